@@ -1,0 +1,80 @@
+# jalousie build and test targets
+
+BUILD     := build
+RTL_DIR   := $(BUILD)/rtl
+COSIM_DIR := $(BUILD)/cosim
+
+PYTHON         := python3
+SIGNOFF        := signoff
+IVERILOG       := iverilog
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+VVP            := vvp
+NGSPICE        := ngspice
+VERILATOR_ARGS := -j 1 --top-module jalousie_seq_cosim
+
+SEQ_RTL   := rtl/jalousie_seq.sv
+COSIM_RTL := rtl/jalousie_seq_cosim.sv
+SEQ_TB    := tb/jalousie_seq_tb.sv
+RESET_TB  := tb/jalousie_seq_reset_tb.sv
+
+COSIM_LIB := $(COSIM_DIR)/jalousie_seq_cosim.so
+SEQ_VVP   := $(RTL_DIR)/jalousie_seq_tb.vvp
+RESET_VVP := $(RTL_DIR)/jalousie_seq_reset_tb.vvp
+SEQ_LOG   := $(RTL_DIR)/jalousie_seq_tb.log
+RESET_LOG := $(RTL_DIR)/jalousie_seq_reset_tb.log
+
+.PHONY: all deps test top cosim rtl-test seq-rtl seq-reset clean
+
+all: cosim test
+
+# Python packages of the measurement
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@mkdir -p $(BUILD)
+	@touch $@
+
+# Measurement and sequencer tests
+test: deps rtl-test
+	$(PYTHON) -m pytest -q tests
+
+# Whole circuit with the sequencer at the typical corner
+top: deps cosim
+	$(SIGNOFF) sim signoff/jalousie.toml top --corner tt
+
+# d_cosim library
+# vlnggen takes the library name from a source ending in .v. With only .sv
+# sources it writes a library named .so, which we rename after the build.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(SEQ_RTL) $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(VERILATOR_ARGS) $(abspath $^) < /dev/null
+	mv $(COSIM_DIR)/.so $@
+
+# Icarus testbenches
+rtl-test: seq-rtl seq-reset
+	@grep -qx 'failures = 0' $(SEQ_LOG)
+	@grep -qx 'unknown_outputs = 0' $(RESET_LOG)
+
+seq-rtl: $(SEQ_VVP)
+	@$(VVP) -n $< > $(SEQ_LOG); status=$$?; cat $(SEQ_LOG); \
+	  test $$status -eq 0 && grep -q '^failures = [0-9]*$$' $(SEQ_LOG)
+
+seq-reset: $(RESET_VVP)
+	@$(VVP) -n $< > $(RESET_LOG); status=$$?; cat $(RESET_LOG); \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]*$$' $(RESET_LOG)
+
+$(SEQ_VVP): $(SEQ_TB) $(SEQ_RTL) | $(RTL_DIR)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+$(RESET_VVP): $(RESET_TB) $(SEQ_RTL) | $(RTL_DIR)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+$(RTL_DIR):
+	@mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of jalousie was reviewed before any design work, and again later by reading the plan and the specification. Each finding below is a concrete case that broke the plan, with its fix and the bench or row that now covers it. A cover that is not built yet is named as such and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The extracted core was simulated only in its own configuration, one row at three corners, so isolation, P1dB and switching were never shown after extraction at ss_cold, ff_hot and ff_cold.
+     - high
+     - Once drawn, the core gets its layout key in ``signoff/jalousie.toml`` and every bench at every corner runs the extracted core. A configuration of its own judges DRC and LVS.
+     - Not built yet: the core layout. Every row runs on the schematic at all five corners until then.
+   * - 2
+     - Extraction is capacitance only, so no row saw wiring resistance. An li1-strapped M1 adds about 7.5 ohm (0.6 dB).
+     - medium
+     - The layout script prints each RF path's resistance, and the top level carries it at the core's RF ports. Until the core is drawn, its schematic carries 0.5 ohm at each RF port and 20 fF on each RF node.
+     - sp_tx, sp_rx and top on the schematic estimate. The drawn resistance is not built yet.
+   * - 3
+     - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.
+     - high
+     - Every arm resistor is sized for a time constant near 10 ns at tt, which puts it at 1.5 times 100/(w C) or more. The model is to carry the real part of each arm's shunt admittance.
+     - tx_insertion_loss and rx_insertion_loss (sp_tx, sp_rx). model_agreement is not built yet.
+   * - 4
+     - The arm had no well junctions, so an off body followed the wrong share of the drain swing and the idle current had no well leakage at all.
+     - medium
+     - Each arm has its own deep n-well. Body and deep n-well are ports of the core, and ``circuits/wells.spice`` adds the kit's pw2dn and ps2dn diodes with the estimated well areas.
+     - idd_tx, idd_rx (idd) and tx_p1db (p1db), all with the well diodes in.
+   * - 5
+     - The compression rule took the threshold at zero body bias. At the negative peak of +6 dBm the floating body is about 0.3 V forward, which leaves only 60 to 120 mV of margin at ff_hot.
+     - medium
+     - The decision rests on the p1db bench at ff_hot. Below +7 dBm there, M2 and M3 would become two-device stacks.
+     - tx_p1db at every corner. The schematic gives +14.3 dBm at ff_hot, so the arms stay single devices.
+   * - 6
+     - At a gap of 1 with a 50 ns gate time constant both series gates stay above threshold for 15 to 30 ns after a mode change.
+     - medium
+     - Gate and body time constants near 10 ns at tt, below 15 ns at ss_hot. A gap below 2 is taken as 2.
+     - bbm at every corner, with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1.
+   * - 7
+     - A 3 ns glitch on mode across a clock edge dropped the active arm for about 250 ns.
+     - medium
+     - The synchronised mode counts only once it has held for two cycles.
+     - sequencer_handshake, with glitches at several clock phases. logic_bench (around the model) is not built yet.
+   * - 8
+     - ready stayed high for up to three clock periods after a mode edge with the old arm still on.
+     - medium
+     - ready falls within four clock periods of a mode edge and rises with the new enable.
+     - sequencer_handshake, which measures the latency at every mode edge of the bench.
+   * - 9
+     - At 85 C the lossy switch adds to the noise figure by F = 1 + (L - 1) T / 290 K, so 1.8 dB of RX loss gives a 6.13 dB front end.
+     - medium
+     - The worst-corner RX loss target is 1.6 dB. The 2.5 dB limit is unchanged.
+     - rx_insertion_loss at ss_hot (0.58 dB on the schematic). The datasheet is not built yet.
+   * - 10
+     - The return-loss budget took the off capacitance at ANT as the main term, while the series on-resistance dominates in RX mode.
+     - medium
+     - The budget uses Ron/(100 + Ron) with the ANT capacitance and a typical target of -16 dB.
+     - tx_antenna_return_loss, rx_antenna_return_loss.
+   * - 11
+     - The tanks were budgeted at 9 to 19 nH, but the shunt nodes hold only 30 to 110 fF, which needs 40 to 140 nH.
+     - low
+     - The shunt arms are 300 um wide, so their off capacitance lets L1 and L2 sit at 24 nH.
+     - sp_tx and sp_rx with L1 = L2 = 24 nH. The datasheet is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The radio reverses mode during the gap. Starting in TX with gap 4, RX is written at cycle 0 and TX at cycle 6. ready rises for RX at cycle 8, so a radio that tests levels starts the PA with the LNA on the antenna. With gap 15 the TX write restarts the count while ready is already low, so a radio that waits for a falling edge waits forever.
+     - high
+     - The handshake is defined by level. After every mode write the radio ignores ready for five clock periods, then waits until ready is high. ready falls within four periods of any mode edge and rises only with the enable of the latest mode.
+     - sequencer_handshake, our row on the RTL bench, which reverses mode at every cycle of the gap and a few beyond for gaps 2, 4 and 15 in both directions.

@@ -1,0 +1,130 @@
+"""Command line: python3 -m jalousie_meas COMMAND [options] [DIR]."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import compression, overlap, sparams, supply, switching
+from .errors import MeasurementError
+from .wrdata import read_wrdata
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasurementError(message)
+
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a positive number")
+    return value
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not finite")
+    return value
+
+
+def span(text):
+    parts = text.split(":")
+    if len(parts) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not START:STOP")
+    start, stop = (number(part) for part in parts)
+    if not stop > start:
+        raise argparse.ArgumentTypeError(f"'{text}' does not end after it starts")
+    return start, stop
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m jalousie_meas",
+                    description="Print jalousie figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND")
+    commands.required = True
+
+    sp = commands.add_parser("sp", help="insertion loss, isolation and antenna match")
+    sp.add_argument("--mode", choices=["tx", "rx"], required=True)
+
+    p1db = commands.add_parser("p1db", help="input 1 dB compression point")
+    p1db.add_argument("--freq", type=positive, default=2.44e9)
+    p1db.add_argument("--dwell", type=positive, default=100e-9)
+    p1db.add_argument("--window", type=positive, default=25e-9)
+    p1db.add_argument("--emf", default="pa_emf")
+    p1db.add_argument("--load", default="ant")
+    p1db.add_argument("--r", type=positive, default=50.0)
+
+    top = commands.add_parser("top", help="path loss per mode and settling after mode edges")
+    top.add_argument("--tx-freq", type=positive, default=2.44e9)
+    top.add_argument("--rx-freq", type=positive, default=2.40e9)
+    top.add_argument("--window", type=positive, default=25e-9)
+    top.add_argument("--stride", type=positive, default=5e-9)
+    top.add_argument("--r", type=positive, default=50.0)
+    top.add_argument("--tolerance", type=positive, default=0.1)
+
+    idd = commands.add_parser("idd", help="static supply current in each mode")
+    idd.add_argument("--current", default="i(vdd)")
+    idd.add_argument("--tx", type=span, required=True, metavar="T0:T1")
+    idd.add_argument("--rx", type=span, required=True, metavar="T0:T1")
+
+    bbm = commands.add_parser("bbm", help="time both switch gates are on")
+    bbm.add_argument("--a", default="gate_tx")
+    bbm.add_argument("--b", default="gate_rx")
+    bbm.add_argument("--threshold", type=number, default=0.3)
+
+    for command in (sp, p1db, top, idd, bbm):
+        command.add_argument("dir", nargs="?", metavar="DIR",
+                             help="bench output folder (default: $SIGNOFF_DIR)")
+    return parser
+
+
+def run(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no DIR given and SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    if args.command == "sp":
+        net = sparams.network(read_wrdata(folder / "sparams.txt"))
+        return sparams.measure(net, args.mode)
+    if args.command == "p1db":
+        return compression.measure(read_wrdata(folder / "p1db.txt"), args.freq, args.dwell,
+                                   args.window, args.emf, args.load, args.r)
+    if args.command == "top":
+        return switching.measure(read_wrdata(folder / "top.txt"), args.tx_freq, args.rx_freq,
+                                 args.window, args.stride, args.r, args.tolerance)
+    if args.command == "idd":
+        return supply.measure(read_wrdata(folder / "idd.txt"), args.current,
+                              {"tx": args.tx, "rx": args.rx})
+    return overlap.measure(read_wrdata(folder / "bbm.txt"), args.a, args.b, args.threshold)
+
+
+def main(argv=None):
+    try:
+        figures = run(build_parser().parse_args(argv))
+        for name, value in figures.items():
+            if math.isnan(value):
+                raise MeasurementError(f"{name} came out as NaN")
+    except MeasurementError as error:
+        print(f"error: {error}".replace("\n", " "), file=sys.stderr)
+        return 2
+    except Exception as error:
+        print(f"error: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+"""Input 1 dB compression point from a stepped-amplitude transient."""
+
+import numpy as np
+
+from .errors import MeasurementError
+from .tones import Waveform, whole_cycles
+
+SETTLED_DB = 0.05
+
+
+def step_gains(time, source, output, freq, dwell, window, r):
+    """Available input power and gain of every step, each in its last two windows."""
+    whole_cycles(freq, window)
+    if dwell <= 0 or 2 * window > dwell:
+        raise MeasurementError(
+            f"two windows of {window * 1e9:.6g} ns do not fit in a {dwell * 1e9:.6g} ns step")
+
+    steps = int(round(time[-1] / dwell))
+    if steps < 2:
+        raise MeasurementError(
+            f"record of {time[-1] * 1e9:.6g} ns holds fewer than two {dwell * 1e9:.6g} ns steps")
+    if steps * dwell > time[-1] + 1e-6 * dwell:
+        raise MeasurementError(
+            f"step {steps} ends at {steps * dwell * 1e9:.6g} ns, "
+            f"after the record ends ({time[-1] * 1e9:.6g} ns)")
+
+    power = np.empty(steps)
+    gains = np.empty((steps, 2))
+    for step in range(steps):
+        end = min((step + 1) * dwell, time[-1])
+        for column, stop in enumerate((end, end - window)):
+            available = abs(source.tone(freq, stop - window, stop)) ** 2 / (8.0 * r)
+            delivered = abs(output.tone(freq, stop - window, stop)) ** 2 / (2.0 * r)
+            if available == 0 or delivered == 0:
+                raise MeasurementError(f"step {step + 1} carries no tone at {freq / 1e9:.6g} GHz")
+            gains[step, column] = 10.0 * np.log10(delivered / available)
+            if column == 0:
+                power[step] = 10.0 * np.log10(available / 1e-3)
+
+    return power, gains[:, 0], gains[:, 1]
+
+
+def p1db(power, gain, earlier_gain):
+    small_signal = gain[0]
+    target = small_signal - 1.0
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise MeasurementError(
+            f"no compression within the sweep (gain fell at most "
+            f"{small_signal - gain.min():.3g} dB, last step at {power[-1]:.3g} dBm)")
+    step = int(below[0])
+
+    drift = np.abs(gain[:step + 1] - earlier_gain[:step + 1])
+    if np.any(drift > SETTLED_DB):
+        late = int(np.argmax(drift > SETTLED_DB))
+        raise MeasurementError(
+            f"step {late + 1} not settled (gain moved {drift[late]:.3g} dB "
+            f"between its last two windows)")
+
+    # linear in dB between the bracketing steps
+    fraction = (gain[step - 1] - target) / (gain[step - 1] - gain[step])
+    point = power[step - 1] + fraction * (power[step] - power[step - 1])
+    return {"p1db_dbm": float(point), "small_signal_gain_db": float(small_signal)}
+
+
+def measure(table, freq, dwell, window, emf, load, r):
+    time = table.expect_scale("time")
+    source = Waveform(time, table.real(emf), emf)
+    output = Waveform(time, table.real(load), load)
+    power, gain, earlier_gain = step_gains(time, source, output, freq, dwell, window, r)
+    return p1db(power, gain, earlier_gain)

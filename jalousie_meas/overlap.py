@@ -1,0 +1,48 @@
+"""Threshold crossings and break-before-make overlap of the two switch gates."""
+
+import numpy as np
+
+from .errors import MeasurementError
+from .tones import check_time
+
+
+def crossings(time, values, level):
+    """Times where values pass level (linear between samples) and +1 rising or -1 falling."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    where = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[where], time[where + 1]
+    v0, v1 = values[where], values[where + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    directions = np.where(above[where + 1], 1, -1)
+    return times, directions
+
+
+def above_intervals(time, values, level, name):
+    times, directions = crossings(time, values, level)
+    if not (np.any(directions > 0) and np.any(directions < 0)):
+        raise MeasurementError(
+            f"{name} does not cross {level:.6g} V both upward and downward in the record")
+
+    starts = list(times[directions > 0])
+    ends = list(times[directions < 0])
+    if values[0] > level:
+        starts.insert(0, time[0])
+    if values[-1] > level:
+        ends.append(time[-1])
+    return np.array(starts), np.array(ends)
+
+
+def overlap(time, first, second, level, names=("a", "b")):
+    time = check_time(time)
+    starts_a, ends_a = above_intervals(time, first, level, names[0])
+    starts_b, ends_b = above_intervals(time, second, level, names[1])
+    common = (np.minimum(ends_a[:, None], ends_b[None, :])
+              - np.maximum(starts_a[:, None], starts_b[None, :]))
+    return float(np.sum(np.clip(common, 0.0, None)))
+
+
+def measure(table, a, b, threshold):
+    time = table.expect_scale("time")
+    total = overlap(time, table.real(a), table.real(b), threshold, (a, b))
+    return {"overlap_ns": total * 1e9}

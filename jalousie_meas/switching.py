@@ -1,0 +1,87 @@
+"""Path loss in each mode and settling after mode edges, from the whole-circuit transient."""
+
+import numpy as np
+
+from .errors import MeasurementError
+from .overlap import crossings
+from .tones import Waveform, check_time, whole_cycles
+
+
+def phases(time, mode):
+    """(start, stop, is_tx, edge) for each phase; edge is None for the first."""
+    mode = np.asarray(mode, dtype=float)
+    level = 0.5 * np.max(mode)
+    times, directions = crossings(time, mode, level)
+    if times.size == 0:
+        raise MeasurementError(f"mode never crosses {level:.6g} V, so there is no edge")
+
+    result = [(time[0], times[0], bool(mode[0] > level), None)]
+    bounds = np.append(times, time[-1])
+    for index, edge in enumerate(times):
+        result.append((edge, bounds[index + 1], bool(directions[index] > 0), edge))
+    return result
+
+
+def window_starts(start, stop, window, stride, limit=100_000):
+    room = stop - start - window
+    if room < -1e-9 * window:
+        return np.empty(0)
+    count = int(np.floor(max(room, 0.0) / stride + 1e-9)) + 1
+    if count > limit:
+        raise MeasurementError(
+            f"phase of {(stop - start) * 1e9:.6g} ns would need {count} windows")
+    return start + stride * np.arange(count)
+
+
+def settle(starts, losses, window, edge, tolerance):
+    """Time from edge to the end of the first window after which the loss stays put."""
+    final = losses[-1]
+    outside = np.nonzero(np.abs(losses - final) > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    return starts[first] + window - edge
+
+
+def measure(table, tx_freq, rx_freq, window, stride, r, tolerance):
+    time = check_time(table.expect_scale("time"))
+    whole_cycles(tx_freq, window)
+    whole_cycles(rx_freq, window)
+    if stride <= 0:
+        raise MeasurementError("stride must be positive")
+
+    pa_emf = Waveform(time, table.real("pa_emf"), "pa_emf")
+    ant_emf = Waveform(time, table.real("ant_emf"), "ant_emf")
+    ant = Waveform(time, table.real("ant"), "ant")
+    rx = Waveform(time, table.real("rx"), "rx")
+
+    def loss(source, node, freq, start):
+        available = abs(source.tone(freq, start, start + window)) ** 2 / (8.0 * r)
+        delivered = abs(node.tone(freq, start, start + window)) ** 2 / (2.0 * r)
+        if available == 0 or delivered == 0:
+            raise MeasurementError(
+                f"no tone at {freq / 1e9:.6g} GHz in {source.name} or {node.name} "
+                f"at {start * 1e9:.6g} ns")
+        return 10.0 * np.log10(available / delivered)
+
+    finals = {True: [], False: []}
+    settles = []
+    for start, stop, is_tx, edge in phases(time, table.real("mode")):
+        starts = window_starts(start, stop, window, stride)
+        if starts.size == 0:
+            name = "TX" if is_tx else "RX"
+            raise MeasurementError(
+                f"{name} phase from {start * 1e9:.6g} to {stop * 1e9:.6g} ns "
+                f"holds no whole {window * 1e9:.6g} ns window")
+
+        if is_tx:
+            losses = np.array([loss(pa_emf, ant, tx_freq, begin) for begin in starts])
+        else:
+            losses = np.array([loss(ant_emf, rx, rx_freq, begin) for begin in starts])
+        finals[is_tx].append(losses[-1])
+        if edge is not None:
+            settles.append(settle(starts, losses, window, edge, tolerance))
+
+    return {
+        "tx_loss_db": float(max(finals[True])),
+        "rx_loss_db": float(max(finals[False])),
+        "settle_ns": float(max(settles)) * 1e9,
+    }

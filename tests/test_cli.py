@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jalousie_meas import write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def cli(*args, folder=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "jalousie_meas", *map(str, args)], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    parsed = {}
+    for line in result.stdout.splitlines():
+        match = LINE.match(line)
+        assert match, line
+        parsed[match.group(1)] = float(match.group(2))
+    return parsed
+
+
+def failure(result):
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: ")
+    return lines[0]
+
+
+def write_sparams(folder, levels_db):
+    """Every S entry -40 dB except the (to, from) levels given."""
+    frequency = np.linspace(2.38e9, 2.50e9, 25)
+    columns = {}
+    for to in range(1, 4):
+        for source in range(1, 4):
+            level = levels_db.get((to, source), -40.0)
+            columns[f"S_{to}_{source}"] = np.full(frequency.size, 10 ** (level / 20) + 0j)
+    write_wrdata(folder / "sparams.txt", "frequency", frequency, columns)
+
+
+def test_sp_end_to_end(tmp_path):
+    write_sparams(tmp_path, {(2, 1): -1.25, (3, 1): -31.0, (3, 2): -33.0, (2, 2): -14.0})
+    result = cli("sp", "--mode", "tx", tmp_path)
+    assert result.stdout == "il_db = 1.25\nisolation_db = 31\nant_s11_db = -14\n"
+
+    write_sparams(tmp_path, {(3, 2): -2.0, (1, 2): -28.0, (1, 3): -26.0, (2, 2): -12.5})
+    rx = figures(cli("sp", "--mode", "rx", folder=tmp_path))
+    assert rx == {"il_db": 2.0, "isolation_db": 26.0, "ant_s11_db": -12.5}
+
+
+def test_idd_on_real_output(tmp_path):
+    shutil.copy(CASES / "rc_tran.txt", tmp_path / "idd.txt")
+    result = cli("idd", "--tx", "0.5e-9:2.5e-9", "--rx", "3.5e-9:5.5e-9", tmp_path)
+    assert result.stdout == "idd_tx_ua = 100\nidd_rx_ua = 50\n"
+
+
+def test_errors_exit_2(tmp_path):
+    assert "sparams.txt: file not found" in failure(cli("sp", "--mode", "tx", tmp_path))
+    assert "SIGNOFF_DIR" in failure(cli("bbm"))
+    assert "--mode" in failure(cli("sp", "--mode", "both", tmp_path))
+    assert "--tx" in failure(cli("idd", "--tx", "5:1", "--rx", "0:1", tmp_path))
+    assert "COMMAND" in failure(cli())
+
+    (tmp_path / "bbm.txt").write_text(" time v(gate_tx) v(gate_rx)\n 0 0 0\n 1e-9 1.8\n")
+    assert "bbm.txt:3: 2 cells" in failure(cli("bbm", tmp_path))
