@@ -3,6 +3,7 @@
 BUILD     := build
 RTL_DIR   := $(BUILD)/rtl
 COSIM_DIR := $(BUILD)/cosim
+MODEL_DIR := $(BUILD)/models
 
 PYTHON         := python3
 SIGNOFF        := signoff
@@ -23,9 +24,17 @@ RESET_VVP := $(RTL_DIR)/jalousie_seq_reset_tb.vvp
 SEQ_LOG   := $(RTL_DIR)/jalousie_seq_tb.log
 RESET_LOG := $(RTL_DIR)/jalousie_seq_reset_tb.log
 
-.PHONY: all deps test top cosim rtl-test seq-rtl seq-reset clean
+.PHONY: all deps models test top cosim rtl-test seq-rtl seq-reset clean
 
-all: cosim test
+all: cosim models test
+
+# Well junction cards from the PDK
+WELL_DIODES := $(MODEL_DIR)/well_diodes.spice
+
+models: $(WELL_DIODES)
+
+$(WELL_DIODES): scripts/well_diodes.py
+	$(PYTHON) scripts/well_diodes.py $@
 
 # Python packages of the measurement
 deps: $(BUILD)/deps.stamp
@@ -40,7 +49,7 @@ test: deps rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit with the sequencer at the typical corner
-top: deps cosim
+top: deps cosim models
 	$(SIGNOFF) sim signoff/jalousie.toml top --corner tt
 
 # d_cosim library

@@ -28,8 +28,8 @@ First review
    * - 3
      - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.
      - high
-     - Every arm resistor is sized for a time constant near 10 ns at tt, which puts it at 1.5 times 100/(w C) or more. The model is to carry the real part of each arm's shunt admittance.
-     - tx_insertion_loss and rx_insertion_loss (sp_tx, sp_rx). model_agreement is not built yet.
+     - Every arm resistor is sized for a time constant near 11 ns at tt. Rb, Rw and the gate resistor of an on arm then exceed 100/(w C) of their nodes at every corner. An off gate floats about half the capacitance and sees half the swing, and its Rg stays at 75 to 105 times 1/(w C), because a longer Rg would break the 15 ns bound of finding 6 at ss_hot. The model is to carry the real part of each arm's shunt admittance.
+     - Our row arm_resistor_factor (arms bench, at least 100 at every corner), tx_insertion_loss and rx_insertion_loss. model_agreement is not built yet.
    * - 4
      - The arm had no well junctions, so an off body followed the wrong share of the drain swing and the idle current had no well leakage at all.
      - medium
@@ -44,7 +44,7 @@ First review
      - At a gap of 1 with a 50 ns gate time constant both series gates stay above threshold for 15 to 30 ns after a mode change.
      - medium
      - Gate and body time constants near 10 ns at tt, below 15 ns at ss_hot. A gap below 2 is taken as 2.
-     - bbm at every corner, with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1.
+     - Our row arm_time_constant (arms bench, Rg Cgg and Rb Cbody at most 15 ns at every corner), and bbm at every corner with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1.
    * - 7
      - A 3 ns glitch on mode across a clock edge dropped the active arm for about 250 ns.
      - medium

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import compression, overlap, sparams, supply, switching
+from . import arms, compression, overlap, sparams, supply, switching
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -81,6 +81,8 @@ def build_parser():
     bbm.add_argument("--b", default="gate_rx")
     bbm.add_argument("--threshold", type=number, default=0.3)
 
+    commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
+
     for command in (sp, p1db, top, idd, bbm):
         command.add_argument("dir", nargs="?", metavar="DIR",
                              help="bench output folder (default: $SIGNOFF_DIR)")
@@ -88,6 +90,13 @@ def build_parser():
 
 
 def run(args):
+    if args.command == "arms":
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError(f"{', '.join(missing)} not set: arms runs as a signoff command bench")
+        return arms.measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                            os.environ["SIGNOFF_NETLIST"], Path.cwd())
+
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("no DIR given and SIGNOFF_DIR is not set")

@@ -1,0 +1,127 @@
+"""Resistor factors and time constants of the floating gate, body and deep n-well of every arm."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from .errors import MeasurementError
+
+FREQ = 2.44e9
+ARMS = ("m1", "m2", "m3", "m4")
+NODES = {
+    "gate": "xdut.xcore.x{arm}.gate",
+    "body": "xdut.body_{arm}",
+    "well": "xdut.dnw_{arm}",
+}
+# arms that are on in each mode
+ON = {"tx": {"m1", "m4"}, "rx": {"m2", "m3"}}
+TOP_FILES = ("circuits/jalousie_core.spice", "circuits/jalousie.spice")
+
+
+def probes():
+    return [(arm, node, NODES[node].format(arm=arm)) for arm in ARMS for node in NODES]
+
+
+def deck(mode, header, netlist, root):
+    """One deck per mode: the whole switch with a zero current source on every floating node."""
+    tx, rx = ("{vdd}", "0") if mode == "tx" else ("0", "{vdd}")
+    circuits = []
+    for name in TOP_FILES:
+        text = (Path(root) / name).read_text()
+        circuits.append(re.sub(r"(?im)^\s*\.include\b.*$", "", text))
+
+    lines = [f"* jalousie arm nodes, {mode} mode",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             *circuits,
+             "VDDL vdd_logic 0 {vdd}",
+             f"VLOGICTX logic_tx 0 {tx}",
+             f"VLOGICRX logic_rx 0 {rx}",
+             "XBUFTX logic_tx 0 0 vdd_logic vdd_logic en_tx sky130_fd_sc_hd__buf_2",
+             "XBUFRX logic_rx 0 0 vdd_logic vdd_logic en_rx sky130_fd_sc_hd__buf_2",
+             "VDD vdd 0 {vdd}",
+             "XDUT tx ant rx en_tx en_rx vdd 0 jalousie",
+             "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]
+    lines += [f"I_{arm}_{node} 0 {path} dc 0 ac 0" for arm, node, path in probes()]
+
+    # DC input resistance from tf, susceptance at 2.44 GHz with that one source on
+    lines.append(".control")
+    for arm, node, path in probes():
+        source = f"i_{arm}_{node}"
+        lines += [f"tf v({path}) {source}",
+                  "print all",
+                  f"alter @{source}[acmag] = 1",
+                  f"ac lin 1 {FREQ:g} {FREQ:g}",
+                  f"let y_{arm}_{node} = imag(1 / v({path}))",
+                  f"print y_{arm}_{node}",
+                  f"alter @{source}[acmag] = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text):
+    """{(arm, node): (resistance in ohm, susceptance in S)} from the log of one deck."""
+    found = {}
+    for arm, node, _ in probes():
+        resistance = re.findall(rf"(?im)^i_{arm}_{node}#input_impedance\s*=\s*(\S+)\s*$", text)
+        susceptance = re.findall(rf"(?im)^y_{arm}_{node}\s*=\s*(\S+)\s*$", text)
+        if len(resistance) != 1 or len(susceptance) != 1:
+            raise MeasurementError(f"the log gives {len(resistance)} resistances and "
+                                   f"{len(susceptance)} susceptances for {arm} {node}, not one of each")
+        try:
+            values = float(resistance[0]), float(susceptance[0])
+        except ValueError:
+            raise MeasurementError(f"{arm} {node}: '{resistance[0]}' or '{susceptance[0]}' "
+                                   f"is not a number") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise MeasurementError(f"{arm} {node}: resistance {values[0]:.6g} ohm and "
+                                   f"susceptance {values[1]:.6g} S must both be positive")
+        found[arm, node] = values
+    return found
+
+
+def figures(samples):
+    """samples: {mode: {(arm, node): (R, B)}} for both modes. The worst of each kind."""
+    if set(samples) != set(ON):
+        raise MeasurementError(f"need both modes, got {sorted(samples)}")
+    factor = {True: {}, False: {}}
+    tau = {True: {}, False: {}}
+    for mode, values in samples.items():
+        for (arm, node), (resistance, susceptance) in values.items():
+            state = arm in ON[mode]
+            factor[state].setdefault(node, []).append(resistance * susceptance)
+            tau[state].setdefault(node, []).append(resistance * susceptance / (2 * math.pi * FREQ))
+
+    def both(table, node):
+        return table[True][node] + table[False][node]
+
+    result = {
+        "gate_factor_on": min(factor[True]["gate"]),
+        "gate_factor_off": min(factor[False]["gate"]),
+        "body_factor": min(both(factor, "body")),
+        "well_factor": min(both(factor, "well")),
+        "gate_tau_ns": max(tau[True]["gate"]) * 1e9,
+        "body_tau_ns": max(both(tau, "body")) * 1e9,
+        "well_tau_ns": max(both(tau, "well")) * 1e9,
+    }
+    result["resistor_factor"] = min(result["gate_factor_on"], result["body_factor"], result["well_factor"])
+    result["switch_tau_ns"] = max(result["gate_tau_ns"], result["body_tau_ns"])
+    return result
+
+
+def measure(folder, header, netlist, root, ngspice="ngspice"):
+    folder = Path(folder)
+    samples = {}
+    for mode in ON:
+        path = folder / f"arms_{mode}.sp"
+        path.write_text(deck(mode, header, netlist, root))
+        done = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"arms_{mode}.log").write_text(log)
+        errors = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+        if done.returncode != 0 or errors:
+            raise MeasurementError(f"ngspice failed on {path.name} (exit {done.returncode}): "
+                                   f"{errors[0].strip() if errors else 'see its log'}")
+        samples[mode] = parse(log)
+    return figures(samples)

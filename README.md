@@ -34,6 +34,8 @@ All figures below come from the schematic (transistors with junction areas and e
 | RX loss, whole circuit with sequencer | at most 2.5 dB | 0.45 dB | 0.58 dB (ss_hot) | top |
 | Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns (tt) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | bbm |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 108 (ff_cold) | arms |
+| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 14.5 ns (ss_hot) | arms |
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
@@ -65,6 +67,7 @@ After every write of mode the radio ignores ready for five clock periods and the
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
+| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models) |
 | doc | Design review table and design failure notes |
 
 ## Tools
@@ -80,4 +83,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models` has built the sequencer's d_cosim library and the well junction cards. The whole sign-off, as CI runs it, is `bash .ci/run`.
