@@ -39,7 +39,7 @@ First review
      - The compression rule took the threshold at zero body bias. At the negative peak of +6 dBm the floating body is about 0.3 V forward, which leaves only 60 to 120 mV of margin at ff_hot.
      - medium
      - The decision rests on the p1db bench at ff_hot. Below +7 dBm there, M2 and M3 would become two-device stacks.
-     - tx_p1db at every corner. The schematic gives +14.3 dBm at ff_hot, so the arms stay single devices.
+     - tx_p1db at every corner. The schematic gives +14.2 dBm at ff_hot, so the arms stay single devices.
    * - 6
      - At a gap of 1 with a 50 ns gate time constant both series gates stay above threshold for 15 to 30 ns after a mode change.
      - medium

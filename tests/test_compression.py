@@ -3,18 +3,12 @@ import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.compression import measure, p1db
+from signals import jittered_time
 
 FREQ = 2.44e9
 DWELL = 100e-9
 WINDOW = 25e-9
 R = 50.0
-
-
-def jittered_time(stop, seed):
-    step = 1 / FREQ / 20
-    rng = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.5, 1.5, int(1.5 * stop / step)))))
-    return np.append(time[time < stop], stop)
 
 
 def sweep(power_dbm, gain_db, drift=None, seed=4):

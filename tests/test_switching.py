@@ -3,6 +3,7 @@ import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.switching import measure
+from signals import jittered_time
 
 TX_FREQ = 2.44e9
 RX_FREQ = 2.40e9
@@ -11,13 +12,6 @@ PA_EMF = np.sqrt(8 * R * 1e-3 * 10 ** (3 / 10))
 ANT_EMF = np.sqrt(8 * R * 1e-3 * 10 ** (-20 / 10))
 OFF_DB = 30.0
 SETTLING_DB = 3.0
-
-
-def jittered_time(stop, seed):
-    step = 1 / TX_FREQ / 20
-    rng = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.5, 1.5, int(1.5 * stop / step)))))
-    return np.append(time[time < stop], stop)
 
 
 def loss_curves(time, edges, initial_tx, finals, delays):

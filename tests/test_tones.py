@@ -3,16 +3,10 @@ import pytest
 
 from jalousie_meas import MeasurementError
 from jalousie_meas.tones import Waveform, whole_cycles
+from signals import jittered_time
 
 TX_FREQ = 2.44e9
 RX_FREQ = 2.40e9
-
-
-def jittered_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, size=int(1.5 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def db_error(measured, expected):
@@ -20,14 +14,14 @@ def db_error(measured, expected):
 
 
 def test_single_tone_amplitude():
-    time = jittered_time(60e-9, 1 / TX_FREQ / 20, seed=1)
+    time = jittered_time(60e-9, seed=1)
     wave = Waveform(time, 0.7 * np.cos(2 * np.pi * TX_FREQ * time + 0.3), "ant")
     for start in (0.0, 11.3e-9, 35e-9):
         assert abs(db_error(wave.tone(TX_FREQ, start, start + 25e-9), 0.7)) < 0.002
 
 
 def test_two_tones_separate():
-    time = jittered_time(60e-9, 1 / TX_FREQ / 20, seed=2)
+    time = jittered_time(60e-9, seed=2)
     values = (0.7 * np.cos(2 * np.pi * TX_FREQ * time)
               + 0.03 * np.sin(2 * np.pi * RX_FREQ * time + 1.0)
               + 0.05 * np.cos(2 * np.pi * 3 * TX_FREQ * time))
@@ -45,7 +39,7 @@ def test_repeated_time_point_is_dropped():
 
 
 def test_refusals():
-    time = jittered_time(30e-9, 1 / TX_FREQ / 20, seed=3)
+    time = jittered_time(30e-9, seed=3)
     wave = Waveform(time, np.cos(2 * np.pi * TX_FREQ * time))
     with pytest.raises(MeasurementError, match="outside the record"):
         wave.tone(TX_FREQ, 10e-9, 35e-9)

@@ -18,23 +18,23 @@ In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacita
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire loads, the core not yet drawn), in the whole run `signoff run signoff/jalousie.toml`. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the five corners with the corner that gave it. Nothing here is from an extracted layout yet, and what is still open stands in `signoff/pending`.
+All figures below come from the schematic (transistors with junction areas and estimated wire loads, the core not yet drawn), in the whole run `signoff run signoff/jalousie.toml` as `.ci/run` makes it on a clean clone. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the five corners with the corner that gave it. Nothing here is from an extracted layout yet, and what is still open stands in `signoff/pending`.
 
 | Figure | Limit | tt, schematic | Worst corner, schematic | Bench |
 |---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.43 dB (ss_hot) | sp_tx |
-| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.0 dB | 47.4 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.1 dB | -23.6 dB (ss_hot) | sp_tx |
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.42 dB (ss_hot) | sp_tx |
+| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 47.4 dB (ss_hot) | sp_tx |
+| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -23.6 dB (ss_hot) | sp_tx |
 | RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | sp_rx |
 | RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 43.1 dB (ss_hot) | sp_rx |
 | Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -21.0 dB (ss_hot) | sp_rx |
-| TX input 1 dB compression point | at least +6 dBm | +15.1 dBm | +14.3 dBm (ff_hot) | p1db |
+| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +14.2 dBm (ff_hot) | p1db |
 | Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.36 dB | 0.43 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.45 dB | 0.58 dB (ss_hot) | top |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.43 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | top |
 | Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns (tt) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 108 (ff_cold) | arms |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 107.5 (ff_cold) | arms |
 | Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 14.5 ns (ss_hot) | arms |
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
