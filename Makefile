@@ -33,7 +33,7 @@ WELL_DIODES := $(MODEL_DIR)/well_diodes.spice
 
 models: $(WELL_DIODES)
 
-$(WELL_DIODES): scripts/well_diodes.py
+$(WELL_DIODES): scripts/well_diodes.py $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 	$(PYTHON) scripts/well_diodes.py $@
 
 # Python packages of the measurement

@@ -86,24 +86,23 @@ def figures(samples):
     if set(samples) != set(ON):
         raise MeasurementError(f"need both modes, got {sorted(samples)}")
     factor = {True: {}, False: {}}
-    tau = {True: {}, False: {}}
     for mode, values in samples.items():
         for (arm, node), (resistance, susceptance) in values.items():
-            state = arm in ON[mode]
-            factor[state].setdefault(node, []).append(resistance * susceptance)
-            tau[state].setdefault(node, []).append(resistance * susceptance / (2 * math.pi * FREQ))
+            factor[arm in ON[mode]].setdefault(node, []).append(resistance * susceptance)
 
-    def both(table, node):
-        return table[True][node] + table[False][node]
+    def both(node):
+        return factor[True][node] + factor[False][node]
 
+    # a time constant R C is the factor w R C over w
+    nanoseconds = 1e9 / (2 * math.pi * FREQ)
     result = {
         "gate_factor_on": min(factor[True]["gate"]),
         "gate_factor_off": min(factor[False]["gate"]),
-        "body_factor": min(both(factor, "body")),
-        "well_factor": min(both(factor, "well")),
-        "gate_tau_ns": max(tau[True]["gate"]) * 1e9,
-        "body_tau_ns": max(both(tau, "body")) * 1e9,
-        "well_tau_ns": max(both(tau, "well")) * 1e9,
+        "body_factor": min(both("body")),
+        "well_factor": min(both("well")),
+        "gate_tau_ns": max(factor[True]["gate"]) * nanoseconds,
+        "body_tau_ns": max(both("body")) * nanoseconds,
+        "well_tau_ns": max(both("well")) * nanoseconds,
     }
     result["resistor_factor"] = min(result["gate_factor_on"], result["body_factor"], result["well_factor"])
     result["switch_tau_ns"] = max(result["gate_tau_ns"], result["body_tau_ns"])
