@@ -4,6 +4,8 @@ BUILD     := build
 RTL_DIR   := $(BUILD)/rtl
 COSIM_DIR := $(BUILD)/cosim
 MODEL_DIR := $(BUILD)/models
+GDS_DIR   := $(BUILD)/gds
+DRAWN_DIR := $(BUILD)/layout
 
 PYTHON         := python3
 SIGNOFF        := signoff
@@ -24,9 +26,9 @@ RESET_VVP := $(RTL_DIR)/jalousie_seq_reset_tb.vvp
 SEQ_LOG   := $(RTL_DIR)/jalousie_seq_tb.log
 RESET_LOG := $(RTL_DIR)/jalousie_seq_reset_tb.log
 
-.PHONY: all deps models test top cosim rtl-test seq-rtl seq-reset clean
+.PHONY: all deps models layout generated picture test top cosim rtl-test seq-rtl seq-reset clean
 
-all: cosim models test
+all: cosim models layout test
 
 # Well junction cards from the PDK
 WELL_DIODES := $(MODEL_DIR)/well_diodes.spice
@@ -35,6 +37,25 @@ models: $(WELL_DIODES)
 
 $(WELL_DIODES): scripts/well_diodes.py $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 	$(PYTHON) scripts/well_diodes.py $@
+
+# Drawn core, with the path resistances and well diodes taken from it.
+# circuits/core_wiring.spice and circuits/wells.spice are committed copies of
+# the last two; make generated refreshes them, and signoff holds them equal.
+CORE_GDS    := $(GDS_DIR)/jalousie_core.gds
+CORE_WIRING := $(DRAWN_DIR)/core_wiring.spice
+CORE_WELLS  := $(DRAWN_DIR)/wells.spice
+CORE_PNG    := doc/jalousie_core.png
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
+	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
+
+generated: $(CORE_WIRING) $(CORE_WELLS)
+	cp $(CORE_WIRING) $(CORE_WELLS) circuits/
+
+picture: $(CORE_GDS)
+	$(PYTHON) layout/plot_core.py $(CORE_GDS) $(CORE_PNG) --width 1200
 
 # Python packages of the measurement
 deps: $(BUILD)/deps.stamp

@@ -1,5 +1,6 @@
 """Resistor factors and time constants of the floating gate, body and deep n-well of every arm."""
 
+import itertools
 import math
 import re
 import subprocess
@@ -10,21 +11,39 @@ from .errors import MeasurementError
 FREQ = 2.44e9
 ARMS = ("m1", "m2", "m3", "m4")
 NODES = {
-    "gate": "xdut.xcore.x{arm}.gate",
+    "gate": "xdut.xcore.{gate}",
     "body": "xdut.body_{arm}",
     "well": "xdut.dnw_{arm}",
 }
 # arms that are on in each mode
 ON = {"tx": {"m1", "m4"}, "rx": {"m2", "m3"}}
-TOP_FILES = ("circuits/jalousie_core.spice", "circuits/jalousie.spice")
+# The core itself comes from the netlist that signoff gives, extracted or schematic.
+TOP_FILES = ("circuits/core_wiring.spice", "circuits/jalousie.spice")
 
 
-def probes():
-    return [(arm, node, NODES[node].format(arm=arm)) for arm in ARMS for node in NODES]
+def gate_nets(netlist_text):
+    """{arm: gate net inside the core}: x<arm>_gate in Magic's flat extraction, x<arm>.gate in the schematic."""
+    core = re.search(r"(?ims)^\.subckt\s+jalousie_core\b.*?^\.ends\b", netlist_text)
+    if not core:
+        raise MeasurementError("the netlist has no .subckt jalousie_core")
+    nets = {}
+    for arm in ARMS:
+        if re.search(rf"(?im)[ \t]x{arm}_gate\b", core[0]):
+            nets[arm] = f"x{arm}_gate"
+        elif re.search(rf"(?im)^x{arm}\s.*\bswitch_arm\b", core[0]):
+            nets[arm] = f"x{arm}.gate"
+        else:
+            raise MeasurementError(f"the core in the netlist has neither a net x{arm}_gate nor an arm x{arm}")
+    return nets
+
+
+def probes(gates):
+    return [(arm, node, NODES[node].format(arm=arm, gate=gates[arm])) for arm in ARMS for node in NODES]
 
 
 def deck(mode, header, netlist, root):
     """One deck per mode: the whole switch with a zero current source on every floating node."""
+    gates = gate_nets(Path(netlist).read_text())
     tx, rx = ("{vdd}", "0") if mode == "tx" else ("0", "{vdd}")
     circuits = []
     for name in TOP_FILES:
@@ -43,11 +62,11 @@ def deck(mode, header, netlist, root):
              "VDD vdd 0 {vdd}",
              "XDUT tx ant rx en_tx en_rx vdd 0 jalousie",
              "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]
-    lines += [f"I_{arm}_{node} 0 {path} dc 0 ac 0" for arm, node, path in probes()]
+    lines += [f"I_{arm}_{node} 0 {path} dc 0 ac 0" for arm, node, path in probes(gates)]
 
     # DC input resistance from tf, susceptance at 2.44 GHz with that one source on
     lines.append(".control")
-    for arm, node, path in probes():
+    for arm, node, path in probes(gates):
         source = f"i_{arm}_{node}"
         lines += [f"tf v({path}) {source}",
                   "print all",
@@ -63,7 +82,7 @@ def deck(mode, header, netlist, root):
 def parse(text):
     """{(arm, node): (resistance in ohm, susceptance in S)} from the log of one deck."""
     found = {}
-    for arm, node, _ in probes():
+    for arm, node in itertools.product(ARMS, NODES):
         resistance = re.findall(rf"(?im)^i_{arm}_{node}#input_impedance\s*=\s*(\S+)\s*$", text)
         susceptance = re.findall(rf"(?im)^y_{arm}_{node}\s*=\s*(\S+)\s*$", text)
         if len(resistance) != 1 or len(susceptance) != 1:

@@ -90,43 +90,81 @@ def test_parse_refuses_bad_logs(text, message):
 
 
 # A stand-in switch of plain resistors and capacitors, with the node names of the real one
-STAND_IN_CORE = """.include switch_arm.spice
-.subckt jalousie_core tx ant rx g1 g3 g2 g4 body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss
-XM1 tx ant g1 body_m1 dnw_m1 vdd vss switch_arm r=10k
-XM2 rx ant g2 body_m2 dnw_m2 vdd vss switch_arm r=20k
-XM3 tx vss g3 body_m3 dnw_m3 vdd vss switch_arm r=20k
-XM4 rx vss g4 body_m4 dnw_m4 vdd vss switch_arm r=20k
-.ends jalousie_core
+STAND_IN_WIRING = """.subckt core_wiring tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss
+RTX tx tx_pin 0.1
+RANT ant ant_pin 0.1
+RRX rx rx_pin 0.1
+RTXRETURN tx_return_pin vss 0.1
+RRXRETURN rx_return_pin vss 0.1
+.ends core_wiring
 """
 STAND_IN_TOP = """.include jalousie_core.spice
+.include core_wiring.spice
 .subckt jalousie tx ant rx en_tx en_rx vdd vss
-XCORE tx ant rx en_tx en_tx en_rx en_rx body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss jalousie_core
+XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin en_tx en_tx en_rx en_rx
++ body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss jalousie_core
+XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wiring
 .ends jalousie
 """
-STAND_IN_CELLS = """.subckt switch_arm drain source control body dnw vdd vss r=10k
+CORE_PORTS = "tx ant rx tx_return rx_return g1 g3 g2 g4 body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss"
+SCHEMATIC_CORE = f"""
+.subckt jalousie_core {CORE_PORTS}
+XM1 tx ant g1 body_m1 dnw_m1 vdd vss switch_arm r=10k
+XM2 rx ant g2 body_m2 dnw_m2 vdd vss switch_arm r=20k
+XM3 tx tx_return g3 body_m3 dnw_m3 vdd vss switch_arm r=20k
+XM4 rx rx_return g4 body_m4 dnw_m4 vdd vss switch_arm r=20k
+.ends jalousie_core
+.subckt switch_arm drain source control body dnw vdd vss r=10k
 RON drain source 5
-RG control gate {r}
+RG control gate {{r}}
 CG gate vss 1p
-RB body vss {r}
+RB body vss {{r}}
 CB body vss 1p
-RW dnw vdd {r}
+RW dnw vdd {{r}}
 CW dnw vss 2p
 .ends switch_arm
-.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+"""
+# The same stand-in written flat, as Magic writes an extraction
+FLAT_CORE = f"""
+.subckt jalousie_core {CORE_PORTS}
+R0 tx ant 5
+R1 g1 xm1_gate 10k
+C0 xm1_gate vss 1p
+R2 body_m1 vss 10k
+C1 body_m1 vss 1p
+R3 dnw_m1 vdd 10k
+C2 dnw_m1 vss 2p
+""" + "".join(f"""R{index}0 {drain} {source} 5
+R{index}1 {gate} xm{index}_gate 20k
+C{index}0 xm{index}_gate vss 1p
+R{index}2 body_m{index} vss 20k
+C{index}1 body_m{index} vss 1p
+R{index}3 dnw_m{index} vdd 20k
+C{index}2 dnw_m{index} vss 2p
+""" for index, drain, source, gate in ((2, "rx", "ant", "g2"), (3, "tx", "tx_return", "g3"), (4, "rx", "rx_return", "g4"))) + """.ends jalousie_core
+"""
+BUFFER = """.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
 RBUF A X 100
 .ends sky130_fd_sc_hd__buf_2
 """
 
 
-def test_stand_in_switch_through_ngspice(tmp_path):
+def stand_in(tmp_path, core):
     root = tmp_path / "root"
     (root / "circuits").mkdir(parents=True)
-    (root / "circuits" / "jalousie_core.spice").write_text(STAND_IN_CORE)
+    (root / "circuits" / "core_wiring.spice").write_text(STAND_IN_WIRING)
     (root / "circuits" / "jalousie.spice").write_text(STAND_IN_TOP)
+    (root / "circuits" / "jalousie_core.spice").write_text("* not read: the core is the netlist's\n.subckt jalousie_core\n.ends\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text(STAND_IN_CELLS)
+    (tmp_path / "cells.spice").write_text(core + BUFFER)
     run = tmp_path / "run"
     run.mkdir()
+    return run, root
+
+
+@pytest.mark.parametrize("core", [SCHEMATIC_CORE, FLAT_CORE], ids=["schematic", "extracted"])
+def test_stand_in_switch_through_ngspice(tmp_path, core):
+    run, root = stand_in(tmp_path, core)
 
     result = measure(run, tmp_path / "header.spice", tmp_path / "cells.spice", root)
 
@@ -140,16 +178,30 @@ def test_stand_in_switch_through_ngspice(tmp_path):
 
 
 def test_missing_circuit_file_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     with pytest.raises(OSError):
-        deck("tx", "header.spice", "cells.spice", tmp_path)
+        deck("tx", "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def test_deck_probes_every_node(tmp_path):
+@pytest.mark.parametrize("core, message", [
+    ("", "no .subckt jalousie_core"),
+    (SCHEMATIC_CORE.replace("XM3 ", "XM5 "), "neither a net xm3_gate nor an arm xm3"),
+    (FLAT_CORE.replace("xm2_gate", "xm2_gat"), "neither a net xm2_gate nor an arm xm2"),
+])
+def test_netlist_without_the_core_fails(tmp_path, core, message):
+    (tmp_path / "cells.spice").write_text(core + BUFFER)
+    with pytest.raises(MeasurementError, match=message):
+        deck("tx", "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.mark.parametrize("core, probe", [(SCHEMATIC_CORE, "xdut.xcore.xm3.gate"), (FLAT_CORE, "xdut.xcore.xm3_gate")])
+def test_deck_probes_every_node(tmp_path, core, probe):
     (tmp_path / "circuits").mkdir()
-    for name in ("jalousie_core.spice", "jalousie.spice"):
+    for name in ("core_wiring.spice", "jalousie.spice"):
         (tmp_path / "circuits" / name).write_text(".include other.spice\n* body\n")
-    text = deck("rx", "/h.spice", "/n.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text(core)
+    text = deck("rx", "/h.spice", tmp_path / "cells.spice", tmp_path)
     assert text.count(" dc 0 ac 0") == 12
-    assert "tf v(xdut.xcore.xm3.gate) i_m3_gate" in text
+    assert f"tf v({probe}) i_m3_gate" in text
     assert "VLOGICRX logic_rx 0 {vdd}" in text and "VLOGICTX logic_tx 0 0" in text
-    assert "other.spice" not in text
+    assert "other.spice" not in text and ".subckt jalousie_core" not in text

@@ -16,6 +16,7 @@ SMALL_KIT = """
 D1 a c diodeint area = {area} pj = {perim}
 .model diodeint d
 + level = 3
++ cj = {sw_pw_dnw_cj*1e-12}
 * comment inside the card
 + rs = {900*1e-12}
 + bv = 16
@@ -24,6 +25,7 @@ D1 a c diodeint area = {area} pj = {perim}
 D1 a c other area = {area} pj = {perim}
 .model other d
 + level = 3
++ cj = {sw_dnw_sub_cj*1e-12}
 + rs = {900*1e-12}
 .ends sky130_fd_pr__model__parasitic__diode_ps2dn
 """
@@ -33,7 +35,7 @@ def cards(text):
     return {match[1]: match[0] for match in re.finditer(r"(?ms)^\.model (\S+) d\n(?:\+.*?\n)+", text)}
 
 
-def test_kit_cards_change_only_rs():
+def test_kit_cards_change_only_rs_and_cj():
     text = KIT.read_text()
     written = cards(well_diodes.generate(text))
     assert sorted(written) == ["jalousie_ps2dn", "jalousie_pw2dn"]
@@ -42,19 +44,24 @@ def test_kit_cards_change_only_rs():
         lines = written[name].strip().split("\n")
         assert len(lines) == len(original)
         changed = [(old, new) for old, new in zip(original[1:], lines[1:]) if old != new]
-        assert changed == [("+ rs = {900*1e-12}", "+ rs = 900")]
+        assert sorted(changed) == sorted([("+ rs = {900*1e-12}", "+ rs = 900"),
+                                          (original[[line.startswith("+ cj =") for line in original].index(True)],
+                                           "+ cj = 0")])
+        assert any(line.startswith("+ cjsw =") and "0" != line.split("=")[1].strip() for line in lines)
 
 
 def test_small_card_keeps_order_and_skips_comments():
     out = well_diodes.generate(SMALL_KIT)
-    assert cards(out)["jalousie_pw2dn"] == ".model jalousie_pw2dn d\n+ level = 3\n+ rs = 900\n+ bv = 16\n"
-    assert cards(out)["jalousie_ps2dn"] == ".model jalousie_ps2dn d\n+ level = 3\n+ rs = 900\n"
+    assert cards(out)["jalousie_pw2dn"] == ".model jalousie_pw2dn d\n+ level = 3\n+ cj = 0\n+ rs = 900\n+ bv = 16\n"
+    assert cards(out)["jalousie_ps2dn"] == ".model jalousie_ps2dn d\n+ level = 3\n+ cj = 0\n+ rs = 900\n"
 
 
 @pytest.mark.parametrize("garble, message", [
     (("rs = {900*1e-12}\n+ bv", "rs = {1e-9}\n+ bv"), "expected one line"),
     (("+ bv = 16", "+ bv = 16\n+ rs = 5"), "expected one line"),
     (("diode_ps2dn a c", "diode_ps2dx a c"), "no .subckt"),
+    (("+ cj = {sw_dnw_sub_cj*1e-12}\n", ""), "expected one line 'cj"),
+    (("+ cj = {sw_pw_dnw_cj*1e-12}", "+ cj = 3e-4\n+ cj = {sw_pw_dnw_cj*1e-12}"), "expected one line 'cj"),
     ((".model other d", ".model other d\n.model third d"), "2 diode .model cards"),
 ])
 def test_unexpected_kit_fails(garble, message):

@@ -1,0 +1,10 @@
+* jalousie core wiring, written by layout/jalousie_core.py from the drawn core. Do not edit.
+* Resistance of each RF path from its pin to its arm. Magic extracts capacitance only.
+
+.subckt core_wiring tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss
+RTX tx tx_pin 0.1267
+RANT ant ant_pin 0.2956
+RRX rx rx_pin 0.1636
+RTXRETURN tx_return_pin vss 0.1455
+RRXRETURN rx_return_pin vss 0.1455
+.ends core_wiring
