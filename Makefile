@@ -13,12 +13,15 @@ IVERILOG       := iverilog
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 VVP            := vvp
 NGSPICE        := ngspice
-VERILATOR_ARGS := -j 1 --top-module jalousie_seq_cosim
+VERILATOR_ARGS  = -j 1 --assert --top-module jalousie_seq_cosim \
+                  --CFLAGS -DVL_USER_STOP_MAYBE --CFLAGS -DVL_USER_FATAL \
+                  --CFLAGS -include --CFLAGS $(abspath $(COSIM_STOP))
 
-SEQ_RTL   := rtl/jalousie_seq.sv
-COSIM_RTL := rtl/jalousie_seq_cosim.sv
-SEQ_TB    := tb/jalousie_seq_tb.sv
-RESET_TB  := tb/jalousie_seq_reset_tb.sv
+SEQ_RTL    := rtl/jalousie_seq.sv
+COSIM_RTL  := rtl/jalousie_seq_cosim.sv
+COSIM_STOP := rtl/cosim_stop.h
+SEQ_TB     := tb/jalousie_seq_tb.sv
+RESET_TB   := tb/jalousie_seq_reset_tb.sv
 
 COSIM_LIB := $(COSIM_DIR)/jalousie_seq_cosim.so
 SEQ_VVP   := $(RTL_DIR)/jalousie_seq_tb.vvp
@@ -78,10 +81,10 @@ top: deps cosim models
 # sources it writes a library named .so, which we rename after the build.
 cosim: $(COSIM_LIB)
 
-$(COSIM_LIB): $(SEQ_RTL) $(COSIM_RTL)
+$(COSIM_LIB): $(SEQ_RTL) $(COSIM_RTL) $(COSIM_STOP)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(VERILATOR_ARGS) $(abspath $^) < /dev/null
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(VERILATOR_ARGS) $(abspath $(SEQ_RTL) $(COSIM_RTL)) < /dev/null
 	mv $(COSIM_DIR)/.so $@
 
 # Icarus testbenches

@@ -29,3 +29,33 @@ Arm resistors short of 100/(w C) at the fast corners
 ----------------------------------------------------
 
 The first cut sized Rw for 270 fF on the deep n-well of M1, a hand estimate of the pw2dn and ps2dn junctions. The arms bench measured 177 fF at tt and 136 fF at ff_cold, where res_high_po is also lowest, so w Rw C was only 72 there, and the off body of M1 read 99. Rw is now 1.5 times as long and Rb 1.1 times. The worst factor is 107 (deep n-well, ff_cold) and the longest time constant that break-before-make sees is 14.5 ns (body, ss_hot), both in the arms bench on the schematic. The first attempt at this measurement took the whole real part of the node admittance as the resistor, which at the gate is mostly the gate capacitance working into the channel and the 25 ohm port loads, and read a factor of 4. The bench now takes R from the DC input resistance of the node and C from its susceptance at 2.44 GHz.
+
+Contact cuts lost to rounding in the first drawing
+--------------------------------------------------
+
+The first drawing of the core gave a TX path resistance of 0.39 ohm and an RX path of 3.7 ohm, for plates of the same build. The cut arrays were sized by comparing the room for them with the cut size in floating point, and a stripe whose room was exactly one cut wide (0.24 - 0.07 against 0.17 um) read as too narrow, so most source and drain stripes got no licon or mcon at all. The comparison now allows 1e-6 um, every stripe has its 14 licons and 13 mcons, and the paths read 0.13 to 0.30 ohm.
+
+Resistor rows shortened for their heads
+---------------------------------------
+
+The first drawing shortened every resistor of several rows by 0.98 um for each extra row, so that its extra contact heads (about 685 ohm each in the kit's model) would leave the total at the schematic's value. LVS merges series resistors and compares their length within 1 %, and it failed on the shortened resistors (XM1/XRG at 15.84 um against 17.8 um, for example). The rows now add up to the schematic's length, and the heads are left to the extraction, where the arms rows measure them.
+
+First DRC of the core
+---------------------
+
+The first complete drawing had 23 kinds of DRC fault. li1 covered the stripe licons on two sides only, where both decks want 0.08 um on two adjacent sides (li.5). The buses overlapped the arms' plates, so two via3 arrays overlapped and merged (via3.1, via3.2). The bleed resistor sat on a centre that was off the 5 nm grid, the via1 arrays under the 0.5 um met2 verticals were two cuts wide with 15 nm of met2 beside them, and the p-tap strip under the VSS rail held two rows of licons with 0.06 um of tap around them (licon.7). The stripes' li1 is now 0.25 um wide and 4.8 um long, each bus fills only the gap between two arms' plates, every coordinate is snapped to the grid, and the rail cuts are single rows. Both decks are clean and LVS matches.
+
+Floating bodies too slow on the extraction
+------------------------------------------
+
+With the schematic's resistor lengths, the extracted arms read a body time constant of 17.2 ns at ss_hot (M3 and M4, on), above the 15 ns bound, and an on gate of 15.7 ns. The worst w R C at ff_cold was 137, well above 100. The extraction adds the wiring and Magic's well capacitance to every floating node and drops the kit's larger area capacitance of the p-well junction, and the resistors have the extra heads of their rows. The window between the two rows was still wide enough, so Rg and Rb are 0.8 times as long: the worst body reads 14.1 ns at ss_hot and the worst factor 111 at ff_cold.
+
+Gate probes lost in the extracted core
+--------------------------------------
+
+The bbm bench stopped at tt on the first extracted run with ``no such vector gate_tx``. signoff renames ``xdut.xcore.xm1.gate`` to the extracted ``xdut.xcore.xm1_gate`` only where the deck places the extracted cell itself, and our deck places ``jalousie``, which holds the core. The deck now names the extracted nets, which are labelled on the layout, and reads enable_gap_ns = 62.5 and overlap_ns = 0 at tt.
+
+A fired assertion hung ngspice
+------------------------------
+
+With ``--assert`` in the Verilator build, a planted bug that raised both enables printed the sequencer's assertion message in the bbm run and then left ngspice asleep until it was killed after 10 minutes, with ``$error`` and with ``$fatal`` alike. The stack showed Verilator's stop routine waiting on a mutex of its context, and ngspice's vlnggen shim creates that context in a ``std::unique_ptr`` that is freed as soon as setup returns. ``rtl/cosim_stop.h`` now replaces Verilator's stop and fatal handlers (through ``VL_USER_STOP_MAYBE`` and ``VL_USER_FATAL``) with ones that print the message and end the process with status 1, so the same bug now fails the bench in seconds (``ngspice: exit code 1``). Note that the generated model still reads whether assertions are on from the freed context. It read them as on in that run, but the proper fix is in the shim, which is ngspice's and is not changed here.

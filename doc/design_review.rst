@@ -19,12 +19,12 @@ First review
      - The extracted core was simulated only in its own configuration, one row at three corners, so isolation, P1dB and switching were never shown after extraction at ss_cold, ff_hot and ff_cold.
      - high
      - Once drawn, the core gets its layout key in ``signoff/jalousie.toml`` and every bench at every corner runs the extracted core. A configuration of its own judges DRC and LVS.
-     - Not built yet: the core layout. Every row runs on the schematic at all five corners until then.
+     - Every bench of ``signoff/jalousie.toml`` at all five corners, on the extracted core. ``signoff/core.toml`` holds DRC, LVS and core_tx_insertion_loss at all five corners.
    * - 2
      - Extraction is capacitance only, so no row saw wiring resistance. An li1-strapped M1 adds about 7.5 ohm (0.6 dB).
      - medium
-     - The layout script prints each RF path's resistance, and the top level carries it at the core's RF ports. Until the core is drawn, its schematic carries 0.5 ohm at each RF port and 20 fF on each RF node.
-     - sp_tx, sp_rx and top on the schematic estimate. The drawn resistance is not built yet.
+     - The layout script computes each RF path's resistance from its drawn squares and cuts, and the top level carries it at the core's pins (0.13 to 0.30 ohm). The fingers are strapped in met1 and the paths run on met2 to met4 plates.
+     - sp_tx, sp_rx, p1db and top on the extracted core with the drawn path resistances, and the rebuilt check of ``signoff/core.toml``, which holds the committed resistances equal to the drawing.
    * - 3
      - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.
      - high
@@ -33,8 +33,8 @@ First review
    * - 4
      - The arm had no well junctions, so an off body followed the wrong share of the drain swing and the idle current had no well leakage at all.
      - medium
-     - Each arm has its own deep n-well. Body and deep n-well are ports of the core, and ``circuits/wells.spice`` adds the kit's pw2dn and ps2dn diodes with the estimated well areas.
-     - idd_tx, idd_rx (idd) and tx_p1db (p1db), all with the well diodes in.
+     - Each arm has its own deep n-well. Body and deep n-well are ports of the core, and ``circuits/wells.spice`` adds the kit's pw2dn and ps2dn diodes with the drawn well areas and perimeters.
+     - idd_tx, idd_rx (idd) and tx_p1db (p1db), with the well diodes on the extracted core, and the arms bench, which prints the capacitance at the body and deep n-well of M1.
    * - 5
      - The compression rule took the threshold at zero body bias. At the negative peak of +6 dBm the floating body is about 0.3 V forward, which leaves only 60 to 120 mV of margin at ff_hot.
      - medium
@@ -88,3 +88,43 @@ Second review
      - high
      - The handshake is defined by level. After every mode write the radio ignores ready for five clock periods, then waits until ready is high. ready falls within four periods of any mode edge and rises only with the enable of the latest mode.
      - sequencer_handshake, our row on the RTL bench, which reverses mode at every cycle of the gap and a few beyond for gaps 2, 4 and 15 in both directions.
+
+Layout
+------
+
+These are the hazards met while drawing the core, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Magic writes the p-well to deep n-well and deep n-well to substrate junctions as linear capacitors (0.12 fF/um2), and ``circuits/wells.spice`` puts the kit's diodes with their own area capacitance on the same nodes, so the junction area was counted twice on every body and deep n-well.
+     - medium
+     - The diode cards keep the leakage and the sidewall capacitance and set the area capacitance to zero. The extraction carries the area part.
+     - The arms bench prints m1_body_cap_ff and m1_well_cap_ff, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
+   * - 2
+     - LVS compares the merged length of each resistor within 1 %, so a resistor drawn short is caught there, but it does not compare the source and drain junction areas. Fingers drawn at a 0.65 um pitch pass DRC and LVS and take the worst body to 17.2 ns at ss_hot.
+     - medium
+     - The fingers are drawn at the schematic's 0.46 um pitch, and the schematic's ad, as, pd and ps follow the drawn 0.31 um stripes.
+     - arm_time_constant on the extraction. The planted fault finger_pitch_wide applies this slip and must fail that row.
+   * - 3
+     - On the extraction, the sizes of the schematic left the worst body at 17.2 ns at ss_hot, above the 15 ns bound of finding 6 of the first review, because the extraction adds wiring to every floating node.
+     - medium
+     - Rg and Rb are 0.8 times as long. The worst body reads 14.1 ns at ss_hot and the lowest w R C 111 at ff_cold.
+     - arm_time_constant and arm_resistor_factor at every corner.
+   * - 4
+     - Each resistor row brings a contact head of its own, so the drawn Rg, Rb and Rw are 6 to 13 % above the schematic's single device.
+     - low
+     - None in the schematic. The arms rows are measured on the extraction, where the heads are.
+     - arm_time_constant and arm_resistor_factor.
+   * - 5
+     - signoff renames a probe such as ``xdut.xcore.xm1.gate`` to the extracted net only where the deck places the extracted cell itself, so the bbm deck stopped on a missing vector.
+     - low
+     - The bbm deck names the extracted gate nets (``xcore.xm1_gate``), which are labelled in the layout.
+     - bbm at every corner.

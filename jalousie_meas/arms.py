@@ -125,6 +125,11 @@ def figures(samples):
     }
     result["resistor_factor"] = min(result["gate_factor_on"], result["body_factor"], result["well_factor"])
     result["switch_tau_ns"] = max(result["gate_tau_ns"], result["body_tau_ns"])
+
+    # M1's body and deep n-well in TX mode, where the well junctions can be added up by hand
+    femtofarads = 1e15 / (2 * math.pi * FREQ)
+    result["m1_body_cap_ff"] = samples["tx"]["m1", "body"][1] * femtofarads
+    result["m1_well_cap_ff"] = samples["tx"]["m1", "well"][1] * femtofarads
     return result
 
 

@@ -84,7 +84,7 @@ def main():
     # Font 0 is a fixed bitmap font and 1 is gothic, so we take the plain
     # stroke font, which scales with the default text size.
     view.set_config("text-font", "2")
-    view.set_config("default-text-size", f"{size / 60:.3f}")
+    view.set_config("default-text-size", f"{size / 160:.3f}")
     view.show_layout(layout, False)
     view.active_cellview().cell = cell
     view.max_hier()
@@ -98,7 +98,7 @@ def main():
         view.insert_layer(view.end_layers(), node)
 
     # render
-    target = box.enlarged(size * 0.02)
+    target = box.enlarged(size * 0.04, size * 0.01)
     height = max(1, round(args.width * target.height() / target.width()))
     try:
         view.save_image_with_options(args.png, args.width, height, 1, 1, 1, target, False)

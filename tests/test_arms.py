@@ -56,6 +56,15 @@ def test_body_and_well_take_the_worst_of_both_states(low, high):
     assert result["switch_tau_ns"] == pytest.approx(300.0 / OMEGA * 1e9)
 
 
+def test_m1_capacitance_in_tx_mode_only():
+    special = {("tx", "m1", "body"): 100.0, ("rx", "m1", "body"): 300.0, ("tx", "m1", "well"): 50.0}
+    result = figures(samples(150.0, special))
+    # susceptance is factor / 10 kohm, so C = factor / (w 10 kohm)
+    assert result["m1_body_cap_ff"] == pytest.approx(100.0 / (OMEGA * 1e4) * 1e15)
+    assert result["m1_body_cap_ff"] == pytest.approx(652.3, abs=0.1)
+    assert result["m1_well_cap_ff"] == pytest.approx(326.2, abs=0.1)
+
+
 def test_both_modes_needed():
     with pytest.raises(MeasurementError, match="both modes"):
         figures({"tx": samples()["tx"]})
