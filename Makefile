@@ -73,7 +73,7 @@ test: deps rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit with the sequencer at the typical corner
-top: deps cosim models
+top: deps cosim models layout
 	$(SIGNOFF) sim signoff/jalousie.toml top --corner tt
 
 # d_cosim library

@@ -33,7 +33,7 @@ The first cut sized Rw for 270 fF on the deep n-well of M1, a hand estimate of t
 Contact cuts lost to rounding in the first drawing
 --------------------------------------------------
 
-The first drawing of the core gave a TX path resistance of 0.39 ohm and an RX path of 3.7 ohm, for plates of the same build. The cut arrays were sized by comparing the room for them with the cut size in floating point, and a stripe whose room was exactly one cut wide (0.24 - 0.07 against 0.17 um) read as too narrow, so most source and drain stripes got no licon or mcon at all. The comparison now allows 1e-6 um, every stripe has its 14 licons and 13 mcons, and the paths read 0.13 to 0.30 ohm.
+The first drawing of the core gave a TX path resistance of 0.39 ohm and an RX path of 3.7 ohm, for plates of the same build. The cut arrays were sized by comparing the room for them with the cut size in floating point, and a stripe whose room was exactly one cut wide (0.24 - 0.07 against 0.17 um) read as too narrow, so most source and drain stripes got no licon or mcon at all. The comparison now allows 1e-6 um, every stripe has its 14 licons and 13 mcons, and the paths read 0.12 to 0.29 ohm.
 
 Resistor rows shortened for their heads
 ---------------------------------------

@@ -23,7 +23,7 @@ First review
    * - 2
      - Extraction is capacitance only, so no row saw wiring resistance. An li1-strapped M1 adds about 7.5 ohm (0.6 dB).
      - medium
-     - The layout script computes each RF path's resistance from its drawn squares and cuts, and the top level carries it at the core's pins (0.13 to 0.30 ohm). The fingers are strapped in met1 and the paths run on met2 to met4 plates.
+     - The layout script computes each RF path's resistance from its drawn squares and cuts, and the top level carries it at the core's pins (0.12 to 0.29 ohm). The fingers are strapped in met1 and the paths run on met2 to met4 plates.
      - sp_tx, sp_rx, p1db and top on the extracted core with the drawn path resistances, and the rebuilt check of ``signoff/core.toml``, which holds the committed resistances equal to the drawing.
    * - 3
      - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.

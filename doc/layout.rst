@@ -84,7 +84,7 @@ Magic extracts capacitance only, so the script computes the resistance of each R
 - A met1 stripe carries its current over half a finger, also spread, so counts a sixth of a finger's squares, with all stripes of the terminal in parallel.
 - The bus counts its squares from the pin to the arm on met3 and met4 in parallel.
 
-TX and RX are taken to their series arm. The shunt arm of the same node is nearer the other end of the same bus and carries little current when it is off.
+The TX, RX and return pins sit over their arm's plate, so their paths are the plate and the stripes. The ANT pin sits between the two series arms, so its path adds the bus to the farther one. TX and RX are taken to their series arm, because the shunt arm of the same node carries little current when it is off.
 
 .. list-table::
    :header-rows: 1
@@ -92,17 +92,17 @@ TX and RX are taken to their series arm. The shunt arm of the same node is neare
    * - Path
      - Resistance (ohm)
    * - TX pin to M1
-     - 0.127
-   * - ANT pin to M1
-     - 0.296
+     - 0.119
+   * - ANT pin to the farther series arm
+     - 0.289
    * - RX pin to M2
-     - 0.164
+     - 0.156
    * - M3 to its return pin
-     - 0.146
+     - 0.144
    * - M4 to its return pin
-     - 0.146
+     - 0.144
 
-These are estimates from the drawing, not an extraction. Even at ten times these values the TX loss would rise by under 0.1 dB.
+These are estimates from the drawing, not an extraction. In series with the 100 ohm of the two ports, the TX and ANT paths together cost 20 log10(1 + 0.41/100), about 0.04 dB of TX loss.
 
 Well junctions
 --------------

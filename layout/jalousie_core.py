@@ -182,6 +182,14 @@ def resistor(drawing, x, rows_y, body):
     return (x + 1.0, rows_y[0]), (far - 1.0, rows_y[-1])
 
 
+def far_end(drawing, end, column):
+    """From a resistor's far head on met1 to a met2 vertical at the given x."""
+    x, y = end
+    drawing.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box(MET1, x - 0.3, y - 0.17, column + 0.3, y + 0.17)
+    drawing.box(VIA1, column - 0.075, y - 0.075, column + 0.075, y + 0.075)
+
+
 def implants(drawing, x0, y0, x1, y1):
     """rpm, p+ implant and npc over a block of poly resistor rows."""
     drawing.box(RPM, x0 - 0.2, y0 - 0.46, x1 + 0.2, y1 + 0.46)
@@ -297,17 +305,20 @@ class Arm:
         channel = x + widest + 1.0
         self.verticals = {}
         for index, key in enumerate(("rg", "rb", "rw")):
-            (far_x, y) = ends[key][1]
             column = channel + 0.5 + index * 1.2
-            d.box(MCON, far_x - 0.085, y - 0.085, far_x + 0.085, y + 0.085)
-            d.box(MET1, far_x - 0.3, y - 0.17, column + 0.3, y + 0.17)
-            d.box(VIA1, column - 0.075, y - 0.075, column + 0.075, y + 0.075)
-            self.verticals[key] = (column, y)
+            far_end(d, ends[key][1], column)
+            self.verticals[key] = (column, ends[key][1][1])
         self.right = channel + 0.5 + 2 * 1.2 + 1.0
 
 
+def to_vss(top, x, y):
+    """A met2 vertical from y up to the VSS rail, dropping onto its met1."""
+    top.box(MET2, x - 0.25, y - 0.3, x + 0.25, Y_VSS_RAIL[1])
+    top.cuts(VIA1, x - 0.17, Y_VSS_RAIL[0] + 0.1, x + 0.17, Y_VSS_RAIL[1] - 0.1, 0.15, 0.17)
+
+
 def draw(root):
-    """The whole core. Returns the layout, the path resistances and the well geometry."""
+    """The whole core: the layout, its arms, each arm's plates and the antenna pin's x."""
     sizes, bleed_length = schematic_sizes(root)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -366,11 +377,8 @@ def draw(root):
     implants(top, bleed_x - span / 2, rows_y[0] - RES_W / 2, bleed_x + span / 2, rows_y[-1] + RES_W / 2)
     via_stack(top, *bleed_near, MET3)
     bleed_column = bleed_x + span / 2 + 1.0
-    top.box(MCON, bleed_far[0] - 0.085, bleed_far[1] - 0.085, bleed_far[0] + 0.085, bleed_far[1] + 0.085)
-    top.box(MET1, bleed_far[0] - 0.3, bleed_far[1] - 0.17, bleed_column + 0.3, bleed_far[1] + 0.17)
-    top.box(VIA1, bleed_column - 0.075, bleed_far[1] - 0.075, bleed_column + 0.075, bleed_far[1] + 0.075)
-    top.box(MET2, bleed_column - 0.25, bleed_far[1] - 0.3, bleed_column + 0.25, Y_VSS_RAIL[1])
-    top.cuts(VIA1, bleed_column - 0.17, Y_VSS_RAIL[0] + 0.1, bleed_column + 0.17, Y_VSS_RAIL[1] - 0.1, 0.15, 0.17)
+    far_end(top, bleed_far, bleed_column)
+    to_vss(top, bleed_column, bleed_far[1])
 
     # Rails: VSS on met1 over the only substrate tap, VDD on met2
     left = min(place(name, arm.right, 0)[0] for name, arm in arms.items() if mirrored[name]) - 1.0
@@ -381,7 +389,7 @@ def draw(root):
     middle = sum(Y_VSS_RAIL) / 2
     top.cuts(LICON, left + 0.45, middle - 0.085, right - 0.45, middle + 0.085, 0.17, 0.34)
     top.cuts(MCON, left + 0.45, middle - 0.085, right - 0.45, middle + 0.085, 0.17, 0.4)
-    top.box(MET1, left, *Y_VSS_RAIL[:1], right, Y_VSS_RAIL[1])
+    top.box(MET1, left, Y_VSS_RAIL[0], right, Y_VSS_RAIL[1])
     top.box(MET2, left, Y_VDD_RAIL[0], right, Y_VDD_RAIL[1])
 
     # Verticals from each bank: Rg to its control pin, Rb to VSS, Rw to VDD
@@ -391,8 +399,7 @@ def draw(root):
         for key, (column, y) in arm.verticals.items():
             x, _ = place(name, column, y)
             if key == "rb":
-                top.box(MET2, x - 0.25, y - 0.3, x + 0.25, Y_VSS_RAIL[1])
-                top.cuts(VIA1, x - 0.17, Y_VSS_RAIL[0] + 0.1, x + 0.17, Y_VSS_RAIL[1] - 0.1, 0.15, 0.17)
+                to_vss(top, x, y)
             elif key == "rw":
                 top.box(MET2, x - 0.25, y - 0.3, x + 0.25, Y_VDD_RAIL[1])
             else:
@@ -420,7 +427,7 @@ def draw(root):
         top.label(layer, text, x, y)
     top.box(BOUNDARY, left, Y_BOTTOM_BUS[0], right, Y_TOP)
 
-    return layout, arms, plates, buses, origin
+    return layout, arms, plates, bleed_x
 
 
 # Path resistances
@@ -429,7 +436,7 @@ def parallel(*sheets):
     return 1 / sum(1 / sheet for sheet in sheets)
 
 
-def path_resistances(arms, plates, buses, origin):
+def path_resistances(arms, plates, ant_pin):
     """Resistance from each RF pin to its arm, from the drawn squares and cuts.
     Current enters a plate along its length, so a plate counts a third of its end-to-end squares,
     and the met1 stripes carry it half a finger, also spread, so a sixth of a finger."""
@@ -448,23 +455,14 @@ def path_resistances(arms, plates, buses, origin):
         resistance += SHEET[MET1] * (FINGER_W / 2 / 0.26) / 6 / stripes
         return resistance
 
-    def along(bus, x_from, x_to):
-        x0, y0, x1, y1 = bus
-        return upper * abs(x_to - x_from) / (y1 - y0)
+    # The antenna pin sits between the series arms, so its path adds the bus to the farther one.
+    bus = Y_BOTTOM_BUS[1] - Y_BOTTOM_BUS[0]
+    ant = max(arm_side(name, "bottom") + upper * min(abs(ant_pin - edge) for edge in plates[name][:2]) / bus
+              for name in ("m1", "m2"))
 
-    def centre(name):
-        return sum(plates[name][:2]) / 2
-
-    bus_top = Y_TOP_BUS[1] - Y_TOP_BUS[0]
-    bus_bottom = Y_BOTTOM_BUS[1] - Y_BOTTOM_BUS[0]
-    ant_pin = (plates["m1"][0] + plates["m2"][1]) / 2
-    return {
-        "tx": arm_side("m1", "top") + upper * 1.0 / 3,
-        "rx": arm_side("m2", "top") + upper * 1.0 / 3,
-        "ant": arm_side("m1", "bottom") + along(buses["ant"], ant_pin, centre("m1")),
-        "tx_return": arm_side("m3", "bottom") + upper * (bus_bottom / (plates["m3"][1] - plates["m3"][0])) / 3,
-        "rx_return": arm_side("m4", "bottom") + upper * (bus_bottom / (plates["m4"][1] - plates["m4"][0])) / 3,
-    }, bus_top
+    # The other pins sit over their arm's plate.
+    return {"tx": arm_side("m1", "top"), "ant": ant, "rx": arm_side("m2", "top"),
+            "tx_return": arm_side("m3", "bottom"), "rx_return": arm_side("m4", "bottom")}
 
 
 def write_wiring(path, resistance):
@@ -514,14 +512,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
     try:
-        layout, arms, plates, buses, origin = draw(root)
+        layout, arms, plates, ant_pin = draw(root)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for path in (args.gds, args.wiring, args.wells):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    resistance, _ = path_resistances(arms, plates, buses, origin)
+    resistance = path_resistances(arms, plates, ant_pin)
     write_wiring(args.wiring, resistance)
     write_wells(args.wells, arms)
     for name, value in resistance.items():

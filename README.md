@@ -18,24 +18,31 @@ In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacita
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire loads, the core not yet drawn), in the whole run `signoff run signoff/jalousie.toml` as `.ci/run` makes it on a clean clone. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the five corners with the corner that gave it. Nothing here is from an extracted layout yet, and what is still open stands in `signoff/pending`.
+The core is drawn (layout/jalousie_core.py, described in doc/layout.rst) and clean in KLayout and Magic DRC and matched in netgen LVS. Every bench now runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin and the well diodes sized from the drawn wells. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
-| Figure | Limit | tt, schematic | Worst corner, schematic | Bench |
-|---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.42 dB (ss_hot) | sp_tx |
-| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 47.4 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -23.6 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 43.1 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -21.0 dB (ss_hot) | sp_rx |
-| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +14.2 dBm (ff_hot) | p1db |
-| Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.43 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | top |
-| Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns (tt) | top |
-| Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 107.5 (ff_cold) | arms |
-| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 14.5 ns (ss_hot) | arms |
+The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` makes them on a clean clone. The schematic column is the CI run of the previous landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, and Rg and Rb 1.25 times as long as now. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. What is still open stands in `signoff/pending`.
+
+| Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
+|---|---|---|---|---|---|
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
+| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.0 dB | 41.7 dB (ss_hot) | sp_tx |
+| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -19.1 dB | -18.1 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.59 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.5 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -16.9 dB | -16.0 dB (ss_hot) | sp_rx |
+| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.2 dBm (ff_cold) | p1db |
+| Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | 1.1 nA | tt only | idd |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.33 dB | 0.40 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.45 dB | 0.57 dB (ss_hot) | top |
+| Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns | 290 ns (tt, ss_hot, ff_hot) | top |
+| Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | 0 ns | bbm |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 150 | 111 (ff_cold) | arms |
+| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.6 ns | 14.1 ns (ss_hot) | arms |
+| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
+
+The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. The arm resistors were shortened on the extraction (doc/design_failures.rst), so the worst body time constant stays under 15 ns.
+
+The whole of `.ci/run` took TIMEWALL of wall time and TIMECPU of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
@@ -60,19 +67,20 @@ After every write of mode the radio ignores ready for five clock periods and the
 
 | Folder | Contents |
 |---|---|
-| circuits | Hand-written SPICE, one block a file: switch_arm, jalousie_core, wells, gate_driver and the top level jalousie |
-| rtl | The sequencer jalousie_seq and its one-vector wrapper for ngspice's d_cosim |
+| circuits | Hand-written SPICE, one block a file: switch_arm, jalousie_core, gate_driver and the top level jalousie, and core_wiring and wells, which the layout script writes from the drawing |
+| layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
+| rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
 | tb | Icarus testbenches of the sequencer |
 | benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
 | scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models) |
-| doc | Design review table and design failure notes |
+| doc | Design review table, design failure notes, the layout notes and the picture of the drawn core |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, GNU make, Python 3 with pip, and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout, GNU make, Python 3 with pip (the klayout module comes from requirements.txt), and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Getting started
 
@@ -83,4 +91,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models` has built the sequencer's d_cosim library and the well junction cards. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards and the drawn core. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
