@@ -14,7 +14,7 @@ jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE
   en_rx --> gate driver --> M2 gate (en_rx), M4 gate (not en_rx)
 ```
 
-In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacitance of M3 and the TX node, so the TX shunt looks open, and M4 shorts the RX node, so the little that leaks through M2 never reaches the LNA. RX mode is the mirror image. During a mode change both series arms are off and both shunt arms are on for the programmed gap.
+In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacitance of M3 and the TX node, so the TX shunt looks open, and M4 shorts the RX node, so the little that leaks through M2 never reaches the LNA. RX mode is the mirror image. During a mode change both series arms are off and both shunt arms are on for the programmed gap. The sequencer's own assertion that en_tx and en_rx are never high together is built into its d_cosim library (Verilator with --assert), so a fired assertion ends any analog run with an error.
 
 ## Results
 
@@ -27,7 +27,7 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 | TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
 | TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.0 dB | 41.7 dB (ss_hot) | sp_tx |
 | Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -19.1 dB | -18.1 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.59 dB (ss_hot) | sp_rx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.58 dB (ss_hot) | sp_rx |
 | RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.5 dB (ss_hot) | sp_rx |
 | Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -16.9 dB | -16.0 dB (ss_hot) | sp_rx |
 | TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.2 dBm (ff_cold) | p1db |
@@ -42,7 +42,7 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. The arm resistors were shortened on the extraction (doc/design_failures.rst), so the worst body time constant stays under 15 ns.
 
-The whole of `.ci/run` took TIMEWALL of wall time and TIMECPU of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
+The whole of `.ci/run` on a clean clone took 10.8 minutes of wall time and 55 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
