@@ -11,10 +11,10 @@ XM1 tx ant g_tx_series body_m1 dnw_m1 vdd vss switch_arm nf=80
 * M2 rx series, 250 um: Ron 3.1 ohm (0.26 dB), Coff 85 fF
 XM2 rx ant g_rx_series body_m2 dnw_m2 vdd vss switch_arm nf=50
 
-* M3 tx shunt, 300 um: w Coff1 Ron3 = 0.005, and its 100 fF keeps L1 near 30 nH
+* M3 tx shunt, 300 um: w Coff1 Ron3 = 0.005, and its 100 fF keeps L1 under 30 nH
 XM3 tx tx_return g_tx_shunt body_m3 dnw_m3 vdd vss switch_arm nf=60
 
-* M4 rx shunt, 300 um: w Coff2 Ron4 = 0.003, and its 100 fF keeps L2 near 30 nH
+* M4 rx shunt, 300 um: w Coff2 Ron4 = 0.003, and its 100 fF keeps L2 under 30 nH
 XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vdd vss switch_arm nf=60
 
 * antenna bleed, holds ANT at 0 V while both series arms are off

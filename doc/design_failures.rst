@@ -59,3 +59,8 @@ A fired assertion hung ngspice
 ------------------------------
 
 With ``--assert`` in the Verilator build, a planted bug that raised both enables printed the sequencer's assertion message in the bbm run and then left ngspice asleep until it was killed after 10 minutes, with ``$error`` and with ``$fatal`` alike. The stack showed Verilator's stop routine waiting on a mutex of its context, and ngspice's vlnggen shim creates that context in a ``std::unique_ptr`` that is freed as soon as setup returns. ``rtl/cosim_stop.h`` now replaces Verilator's stop and fatal handlers (through ``VL_USER_STOP_MAYBE`` and ``VL_USER_FATAL``) with ones that print the message and end the process with status 1, so the same bug now fails the bench in seconds (``ngspice: exit code 1``). Note that the generated model still reads whether assertions are on from the freed context. It read them as on in that run, but the proper fix is in the shim, which is ngspice's and is not changed here.
+
+Tanks detuned by the extraction
+-------------------------------
+
+The first whole run on the extracted core read an antenna match of -19.1 dB in TX mode and -16.9 dB in RX mode at tt, against -26.0 and -23.2 dB on the schematic. The extraction adds about 90 fF of wiring to the TX and RX nodes, most of it between the drain and source wiring of M3 and M4, so 24 nH no longer resonated the off shunt arm at 2.44 GHz. A sweep of L1 and L2 from 8 to 30 nH on the extracted sp_tx and sp_rx decks at tt put the TX loss at its lowest near 15 nH (0.321 dB against 0.326 dB at 24 nH) and the RX loss within 0.002 dB of its lowest there, with the match at -22.6 and -19.4 dB. L1 and L2 are now 15 nH. Below 12 nH the match improves further but the loss rises, because the tank's parallel resistance falls with L.

@@ -68,8 +68,8 @@ First review
    * - 11
      - The tanks were budgeted at 9 to 19 nH, but the shunt nodes hold only 30 to 110 fF, which needs 40 to 140 nH.
      - low
-     - The shunt arms are 300 um wide, so their off capacitance lets L1 and L2 sit at 24 nH.
-     - sp_tx and sp_rx with L1 = L2 = 24 nH. The datasheet is not built yet.
+     - The shunt arms are 300 um wide, so their off capacitance lets L1 and L2 sit at 24 nH on the schematic. The extracted core adds about 90 fF of wiring to the TX and RX nodes, and L1 and L2 are now 15 nH.
+     - sp_tx and sp_rx with L1 = L2 = 15 nH on the extracted core. The datasheet is not built yet.
 
 Second review
 -------------

@@ -40,7 +40,7 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 | Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.6 ns | 14.1 ns (ss_hot) | arms |
 | TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
 
-The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. The arm resistors were shortened on the extraction (doc/design_failures.rst), so the worst body time constant stays under 15 ns.
+The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
 The whole of `.ci/run` on a clean clone took 10.8 minutes of wall time and 55 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
 
