@@ -5,7 +5,7 @@
 * as follow the finger count. Perimeters leave out the gate edge, as the models
 * expect. Resistor lengths scale as 1/nf, so every arm has about the same time
 * constants. They are sized on the extracted core, where the worst body sits
-* at 14 ns at ss_hot against the 15 ns bound and the worst w R C is 111 at
+* at 14 ns at ss_hot against the 15 ns bound and the worst w R C is 112 at
 * ff_cold. An off gate floats about half the on capacitance and sees half the
 * swing, so its Rg stays near 75 times 1/(w C) there, which costs nothing
 * measurable, and a longer Rg would push the on gates past 15 ns.

@@ -48,7 +48,7 @@ The first complete drawing had 23 kinds of DRC fault. li1 covered the stripe lic
 Floating bodies too slow on the extraction
 ------------------------------------------
 
-With the schematic's resistor lengths, the extracted arms read a body time constant of 17.2 ns at ss_hot (M3 and M4, on), above the 15 ns bound, and an on gate of 15.7 ns. The worst w R C at ff_cold was 137, well above 100. The extraction adds the wiring and Magic's well capacitance to every floating node and drops the kit's larger area capacitance of the p-well junction, and the resistors have the extra heads of their rows. The window between the two rows was still wide enough, so Rg and Rb are 0.8 times as long: the worst body reads 14.1 ns at ss_hot and the worst factor 111 at ff_cold.
+With the schematic's resistor lengths, the extracted arms read a body time constant of 17.2 ns at ss_hot (M3 and M4, on), above the 15 ns bound, and an on gate of 15.7 ns. The worst w R C at ff_cold was 137, well above 100. The extraction adds the wiring and Magic's well capacitance to every floating node and drops the kit's larger area capacitance of the p-well junction, and the resistors have the extra heads of their rows. The window between the two rows was still wide enough, so Rg and Rb are 0.8 times as long: the worst body reads 14.1 ns at ss_hot and the worst factor 112 at ff_cold.
 
 Gate probes lost in the extracted core
 --------------------------------------

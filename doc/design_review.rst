@@ -116,7 +116,7 @@ These are the hazards met while drawing the core, each with the run that covers 
    * - 3
      - On the extraction, the sizes of the schematic left the worst body at 17.2 ns at ss_hot, above the 15 ns bound of finding 6 of the first review, because the extraction adds wiring to every floating node.
      - medium
-     - Rg and Rb are 0.8 times as long. The worst body reads 14.1 ns at ss_hot and the lowest w R C 111 at ff_cold.
+     - Rg and Rb are 0.8 times as long. The worst body reads 14.1 ns at ss_hot and the lowest w R C 112 at ff_cold.
      - arm_time_constant and arm_resistor_factor at every corner.
    * - 4
      - Each resistor row brings a contact head of its own, so the drawn Rg, Rb and Rw are 6 to 13 % above the schematic's single device.

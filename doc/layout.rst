@@ -109,7 +109,7 @@ Well junctions
 
 Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes on the same nodes, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). To count the area capacitance once, the diode cards that ``scripts/well_diodes.py`` writes have ``cj = 0``. They keep the sidewall capacitance, which the extraction lacks, and the leakage, which the idd bench needs. Note that the kit's area capacitance of the p-well junction is larger than Magic's figure (0.38 fF/um2 at zero bias, about 0.24 at the 1.8 V it sees), so the extracted body carries less well capacitance than the schematic did.
 
-The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``). In the CI run of the arms bench at tt they read 547 fF and 220 fF. The deep n-well can be added up by hand from the extracted netlist and the cards at 1.8 V of reverse bias:
+The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``). In the CI run of the arms bench at tt they read 551 fF and 221 fF. The deep n-well can be added up by hand from the extracted netlist and the cards at 1.8 V of reverse bias:
 
 .. list-table::
    :header-rows: 1
@@ -122,12 +122,12 @@ The arms bench prints the capacitance at M1's body and deep n-well in TX mode (`
      - 9
    * - Kit, n-well sidewall (117 um of outer edge)
      - 71
-   * - To the body: Magic's 46 fF and the kit's p-well sidewall of 26 fF (98 um), in series with the rest of the body's 547 fF
+   * - To the body: Magic's 46 fF and the kit's p-well sidewall of 26 fF (98 um), in series with the rest of the body's 551 fF
      - 62
    * - Sum
      - 218
 
-With the kit's area capacitance kept as well, the same sum would come to about 296 fF, so the 220 fF that the bench reads shows the area counted once.
+With the kit's area capacitance kept as well, the same sum would come to about 296 fF, so the 221 fF that the bench reads shows the area counted once.
 
 Hazards met here
 ----------------

@@ -20,29 +20,29 @@ In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacita
 
 The core is drawn (layout/jalousie_core.py, described in doc/layout.rst) and clean in KLayout and Magic DRC and matched in netgen LVS. Every bench now runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin and the well diodes sized from the drawn wells. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
-The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` makes them on a clean clone. The schematic column is the CI run of the previous landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, and Rg and Rb 1.25 times as long as now. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. What is still open stands in `signoff/pending`.
+The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` makes them on a clean clone. The schematic column is the CI run of the previous landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. What is still open stands in `signoff/pending`.
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
 |---|---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.39 dB (ss_hot) | sp_tx |
 | TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.0 dB | 41.7 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -19.1 dB | -18.1 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.58 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.5 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -16.9 dB | -16.0 dB (ss_hot) | sp_rx |
-| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.2 dBm (ff_cold) | p1db |
+| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.6 dB | -21.0 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.44 dB | 0.57 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.4 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.4 dB | -18.0 dB (ss_hot) | sp_rx |
+| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.1 dBm (ff_cold) | p1db |
 | Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.33 dB | 0.40 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.45 dB | 0.57 dB (ss_hot) | top |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.39 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.44 dB | 0.56 dB (ss_hot) | top |
 | Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns | 290 ns (tt, ss_hot, ff_hot) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 150 | 111 (ff_cold) | arms |
-| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.6 ns | 14.1 ns (ss_hot) | arms |
-| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.33 dB | 0.40 dB (ss_hot) | sp_tx |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 150 | 112 (ff_cold) | arms |
+| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.7 ns | 14.1 ns (ss_hot) | arms |
+| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.32 dB | 0.39 dB (ss_hot) | sp_tx |
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
-The whole of `.ci/run` on a clean clone took 10.8 minutes of wall time and 55 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
+The whole of `.ci/run` on a clean clone took 10.7 minutes of wall time and 54 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
