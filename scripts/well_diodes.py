@@ -5,7 +5,8 @@
 # the instance area in um2 and divides rs by it. The junction then has a few
 # picoohms in series and an internal node behind some 1e11 S, whose round-off
 # current holds a floating body tens to hundreds of millivolts off after every
-# gate edge. We write rs = 900 (ohm um2), about 2.8 ohm for the largest well,
+# gate edge. We write rs = 900 (ohm um2), about 2.5 ohm for the p-well of M1.
+#
 # Magic extracts the area capacitance of both junctions as linear capacitors
 # (0.12 fF/um2), so the cards drop theirs (cj = 0) to count it once, and keep
 # the leakage and the sidewall capacitance that the extraction lacks. Every
@@ -47,16 +48,18 @@ def model_card(text, subcircuit):
 
 
 def rewrite(card, name):
-    resistances = [index for index, line in enumerate(card) if KIT_RS.fullmatch(line)]
-    if len(resistances) != 1 or sum(bool(re.match(r"\+\s*rs\s*=", line)) for line in card) != 1:
-        raise ValueError(f"{name}: expected one line 'rs = {{900*1e-12}}' in the kit's card")
-    areas = [index for index, line in enumerate(card) if KIT_CJ.fullmatch(line)]
-    if len(areas) != 1 or sum(bool(re.match(r"\+\s*cj\s*=", line)) for line in card) != 1:
-        raise ValueError(f"{name}: expected one line 'cj = {{...*1e-12}}' in the kit's card")
+    def only_line(pattern, key, shown):
+        found = [index for index, line in enumerate(card) if pattern.fullmatch(line)]
+        if len(found) != 1 or sum(bool(re.match(rf"\+\s*{key}\s*=", line)) for line in card) != 1:
+            raise ValueError(f"{name}: expected one line '{shown}' in the kit's card")
+        return found[0]
+
+    resistance = only_line(KIT_RS, "rs", "rs = {900*1e-12}")
+    area = only_line(KIT_CJ, "cj", "cj = {...*1e-12}")
     card = list(card)
     card[0] = f".model {name} d"
-    card[resistances[0]] = RS
-    card[areas[0]] = CJ
+    card[resistance] = RS
+    card[area] = CJ
     return card
 
 
