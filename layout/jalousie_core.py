@@ -111,17 +111,13 @@ def plate(drawing, x0, y0, x1, y1, lowest=MET2):
     return counts
 
 
-def via_stack(drawing, x, y, top):
-    """mcon up to the given metal over a small square centred at (x, y)."""
+def via_stack(drawing, x, y):
+    """li1 up to met3 over a small square centred at (x, y)."""
     drawing.box(LI1, x - 0.25, y - 0.175, x + 0.25, y + 0.175)
     drawing.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     drawing.box(MET1, x - 0.3, y - 0.2, x + 0.3, y + 0.2)
-    if top == MET1:
-        return
     drawing.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     drawing.box(MET2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    if top == MET2:
-        return
     drawing.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     drawing.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
@@ -204,7 +200,6 @@ class Arm:
         self.name, self.nf = name, nf
         self.width = nf * PITCH + SD
         self.drawing = Drawing(layout, f"arm_{name}")
-        self.vias = {}
         self.device()
         self.wells()
         self.bank(lengths)
@@ -236,9 +231,8 @@ class Arm:
             low, high = (0.25, 2.05) if i % 2 == 0 else (2.85, 4.65)
             self.vias["via1"] += d.cuts(VIA1, x + 0.08, low, x + 0.23, high, 0.15, 0.17) / 2
 
-        # terminal plates, drain up and source down
-        self.top_plate = (-0.1, SPLIT_HIGH, w + 0.1)
-        self.bottom_plate = (-0.1, SPLIT_LOW, w + 0.1)
+        # terminal plates, drain up and source down, over this span
+        self.plate_x = (-0.1, w + 0.1)
 
     def wells(self):
         d, w = self.drawing, self.width
@@ -350,7 +344,7 @@ def draw(root):
     # Plates over each device, up and down to the buses
     plates = {}
     for name, arm in arms.items():
-        x0, x1 = sorted(place(name, x, 0)[0] for x in (arm.top_plate[0], arm.top_plate[2]))
+        x0, x1 = sorted(place(name, x, 0)[0] for x in arm.plate_x)
         top_counts = plate(top, x0, SPLIT_HIGH, x1, arm.outline[3], MET2)
         plate(top, x0, arm.outline[3], x1, Y_TOP_BUS[1], MET3)
         bottom_counts = plate(top, x0, arm.outline[1], x1, SPLIT_LOW, MET2)
@@ -375,7 +369,7 @@ def draw(root):
     rows_y = [Y_BOTTOM_BUS[0] + 1.0 + k * ROW_PITCH for k in range(bleed_rows)]
     bleed_near, bleed_far = resistor(top, bleed_x - span / 2, rows_y, bleed_body)
     implants(top, bleed_x - span / 2, rows_y[0] - RES_W / 2, bleed_x + span / 2, rows_y[-1] + RES_W / 2)
-    via_stack(top, *bleed_near, MET3)
+    via_stack(top, *bleed_near)
     bleed_column = bleed_x + span / 2 + 1.0
     far_end(top, bleed_far, bleed_column)
     to_vss(top, bleed_column, bleed_far[1])
