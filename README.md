@@ -75,8 +75,8 @@ After every write of mode the radio ignores ready for five clock periods and the
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
-| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models) |
-| doc | Design review table, design failure notes, the layout notes and the picture of the drawn core |
+| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| doc | Design review table, design failure notes, the layout notes, the crossed corners and the picture of the drawn core |
 
 ## Tools
 
