@@ -29,7 +29,7 @@ RESET_VVP := $(RTL_DIR)/jalousie_seq_reset_tb.vvp
 SEQ_LOG   := $(RTL_DIR)/jalousie_seq_tb.log
 RESET_LOG := $(RTL_DIR)/jalousie_seq_reset_tb.log
 
-.PHONY: all deps models layout generated picture test top cosim rtl-test seq-rtl seq-reset clean
+.PHONY: all deps models layout generated picture test top flow cosim rtl-test seq-rtl seq-reset clean
 
 all: cosim models layout test
 
@@ -75,6 +75,10 @@ test: deps rtl-test
 # Whole circuit with the sequencer at the typical corner
 top: deps cosim models layout
 	$(SIGNOFF) sim signoff/jalousie.toml top --corner tt
+
+# Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	@flow/run.sh
 
 # d_cosim library
 # vlnggen takes the library name from a source ending in .v. With only .sv

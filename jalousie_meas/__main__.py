@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, overlap, sparams, supply, switching
+from . import arms, compression, flow_report, overlap, sparams, supply, switching
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -83,6 +83,12 @@ def build_parser():
 
     commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
 
+    flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
+    flow.add_argument("--route", required=True, metavar="JSON", help="metrics of the flow's route step")
+    flow.add_argument("--drc", required=True, metavar="LYRDB", help="the flow's KLayout DRC report")
+    flow.add_argument("--slow", required=True, metavar="RPT", help="report_checks at the slow corner")
+    flow.add_argument("--fast", required=True, metavar="RPT", help="report_checks at the fast corner")
+
     for command in (sp, p1db, top, idd, bbm):
         command.add_argument("dir", nargs="?", metavar="DIR",
                              help="bench output folder (default: $SIGNOFF_DIR)")
@@ -96,6 +102,9 @@ def run(args):
             raise MeasurementError(f"{', '.join(missing)} not set: arms runs as a signoff command bench")
         return arms.measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                             os.environ["SIGNOFF_NETLIST"], Path.cwd())
+
+    if args.command == "flow":
+        return flow_report.measure(args.route, args.drc, args.slow, args.fast)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
