@@ -8,6 +8,9 @@ from jalousie_meas.__main__ import main
 from jalousie_meas.flow_report import drc_markers, measure, route_violations, worst_slack
 
 CASES = Path(__file__).parent / "cases"
+
+# flow_route.json is cut down from the route metrics of make flow, with
+# nonzero counts put in
 ROUTE = CASES / "flow_route.json"
 DRC = CASES / "flow_drc.lyrdb"
 
