@@ -42,6 +42,8 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
+The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+
 The whole of `.ci/run` on a clean clone took 10.7 minutes of wall time and 54 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
@@ -71,16 +73,17 @@ After every write of mode the radio ignores ready for five clock periods and the
 | layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
 | tb | Icarus testbenches of the sequencer |
+| flow | The sequencer's OpenROAD flow settings, constraints and timing scripts, run by flow/run.sh (make flow) |
 | benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
 | scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
-| doc | Design review table, design failure notes, the layout notes, the crossed corners and the picture of the drawn core |
+| doc | Design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout, GNU make, Python 3 with pip (the klayout module comes from requirements.txt), and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with pip (the klayout module comes from requirements.txt), and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Getting started
 
