@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, flow_report, overlap, sparams, supply, switching
+from . import arms, compression, flow_report, model, overlap, sparams, supply, switching
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -82,6 +82,8 @@ def build_parser():
     bbm.add_argument("--threshold", type=number, default=0.3)
 
     commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
+    commands.add_parser("model", help="fits the real-number model and compares it with the transistors, "
+                                      "runs ngspice and Icarus")
 
     flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
     flow.add_argument("--route", required=True, metavar="JSON", help="metrics of the flow's route step")
@@ -95,13 +97,25 @@ def build_parser():
     return parser
 
 
+def command_bench(command, names):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set: {command} runs as a signoff command bench")
+    return [os.environ[name] for name in names]
+
+
 def run(args):
     if args.command == "arms":
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise MeasurementError(f"{', '.join(missing)} not set: arms runs as a signoff command bench")
-        return arms.measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                            os.environ["SIGNOFF_NETLIST"], Path.cwd())
+        folder, header, netlist = command_bench("arms", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        return arms.measure(folder, header, netlist, Path.cwd())
+    if args.command == "model":
+        folder, header, netlist, corner, vdd = command_bench(
+            "model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"))
+        try:
+            vdd = positive(vdd)
+        except argparse.ArgumentTypeError as error:
+            raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
+        return model.measure(folder, header, netlist, Path.cwd(), corner, vdd)
 
     if args.command == "flow":
         return flow_report.measure(args.route, args.drc, args.slow, args.fast)

@@ -3,10 +3,10 @@
 import itertools
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from .errors import MeasurementError
+from .ngspice import run as ngspice_run
 
 FREQ = 2.44e9
 ARMS = ("m1", "m2", "m3", "m4")
@@ -41,26 +41,30 @@ def probes(gates):
     return [(arm, node, NODES[node].format(arm=arm, gate=gates[arm])) for arm in ARMS for node in NODES]
 
 
-def deck(mode, header, netlist, root):
-    """One deck per mode: the whole switch with a zero current source on every floating node."""
-    gates = gate_nets(Path(netlist).read_text())
+def switch(mode, header, netlist, root):
+    """Deck lines of the whole switch (XDUT tx ant rx), its enables held in mode by the logic stand-in."""
     tx, rx = ("{vdd}", "0") if mode == "tx" else ("0", "{vdd}")
     circuits = []
     for name in TOP_FILES:
         text = (Path(root) / name).read_text()
         circuits.append(re.sub(r"(?im)^\s*\.include\b.*$", "", text))
+    return [f'.include "{header}"',
+            f'.include "{netlist}"',
+            *circuits,
+            "VDDL vdd_logic 0 {vdd}",
+            f"VLOGICTX logic_tx 0 {tx}",
+            f"VLOGICRX logic_rx 0 {rx}",
+            "XBUFTX logic_tx 0 0 vdd_logic vdd_logic en_tx sky130_fd_sc_hd__buf_2",
+            "XBUFRX logic_rx 0 0 vdd_logic vdd_logic en_rx sky130_fd_sc_hd__buf_2",
+            "VDD vdd 0 {vdd}",
+            "XDUT tx ant rx en_tx en_rx vdd 0 jalousie"]
 
+
+def deck(mode, header, netlist, root):
+    """One deck per mode: the whole switch with a zero current source on every floating node."""
+    gates = gate_nets(Path(netlist).read_text())
     lines = [f"* jalousie arm nodes, {mode} mode",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             *circuits,
-             "VDDL vdd_logic 0 {vdd}",
-             f"VLOGICTX logic_tx 0 {tx}",
-             f"VLOGICRX logic_rx 0 {rx}",
-             "XBUFTX logic_tx 0 0 vdd_logic vdd_logic en_tx sky130_fd_sc_hd__buf_2",
-             "XBUFRX logic_rx 0 0 vdd_logic vdd_logic en_rx sky130_fd_sc_hd__buf_2",
-             "VDD vdd 0 {vdd}",
-             "XDUT tx ant rx en_tx en_rx vdd 0 jalousie",
+             *switch(mode, header, netlist, root),
              "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]
     lines += [f"I_{arm}_{node} 0 {path} dc 0 ac 0" for arm, node, path in probes(gates)]
 
@@ -133,18 +137,26 @@ def figures(samples):
     return result
 
 
-def measure(folder, header, netlist, root, ngspice="ngspice"):
-    folder = Path(folder)
+def simulate(folder, header, netlist, root, ngspice="ngspice"):
+    """{mode: {(arm, node): (R, B)}}, both modes simulated in folder."""
     samples = {}
     for mode in ON:
-        path = folder / f"arms_{mode}.sp"
-        path.write_text(deck(mode, header, netlist, root))
-        done = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"arms_{mode}.log").write_text(log)
-        errors = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
-        if done.returncode != 0 or errors:
-            raise MeasurementError(f"ngspice failed on {path.name} (exit {done.returncode}): "
-                                   f"{errors[0].strip() if errors else 'see its log'}")
+        log = ngspice_run(folder, f"arms_{mode}", deck(mode, header, netlist, root), ngspice)
         samples[mode] = parse(log)
-    return figures(samples)
+    return samples
+
+
+def time_constants(samples):
+    """{arm: {(node, state): R C in ns}} for the gate and body of every arm, on and off."""
+    nanoseconds = 1e9 / (2 * math.pi * FREQ)
+    found = {arm: {} for arm in ARMS}
+    for mode, values in samples.items():
+        for (arm, node), (resistance, susceptance) in values.items():
+            if node != "well":
+                state = "on" if arm in ON[mode] else "off"
+                found[arm][node, state] = resistance * susceptance * nanoseconds
+    return found
+
+
+def measure(folder, header, netlist, root, ngspice="ngspice"):
+    return figures(simulate(folder, header, netlist, root, ngspice))

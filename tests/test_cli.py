@@ -76,3 +76,9 @@ def test_errors_exit_2(tmp_path):
 
     (tmp_path / "bbm.txt").write_text(" time v(gate_tx) v(gate_rx)\n 0 0 0\n 1e-9 1.8\n")
     assert "bbm.txt:3: 2 cells" in failure(cli("bbm", tmp_path))
+
+
+def test_command_benches_need_signoff(tmp_path):
+    for command in ("arms", "model"):
+        message = failure(cli(command, folder=tmp_path))
+        assert "SIGNOFF_HEADER" in message and f"{command} runs as a signoff command bench" in message

@@ -1,0 +1,374 @@
+"""Parameters of the real-number model from block simulations, and its agreement with the transistors."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import arms, compression, sparams
+from .errors import MeasurementError
+from .ngspice import run as ngspice_run
+from .wrdata import read_wrdata
+
+FREQ = 2.44e9
+Z0 = 50.0
+PINS = ("tx", "ant", "rx", "tx_return", "rx_return")
+ARMS = arms.ARMS
+# drain and source pin of every arm, and the core's gate pin that drives it
+ARM_PINS = {"m1": ("tx", "ant"), "m2": ("rx", "ant"), "m3": ("tx", "tx_return"), "m4": ("rx", "rx_return")}
+GATE_PINS = {"m1": "g_tx_series", "m3": "g_tx_shunt", "m2": "g_rx_series", "m4": "g_rx_shunt"}
+DRIVE_POINTS = 11
+
+# Available power of the compression steps, after a small-signal step
+COMPRESSION_DBM = (-10, 5, 9, 12, 14, 16, 18, 20)
+COMPRESSION_DWELL = 75e-9
+COMPRESSION_WINDOW = 25e-9
+
+MODEL_FILES = ("model/jalousie_model.sv", "tb/jalousie_model_tone_tb.sv")
+PARAMS_NAME = "jalousie_model_params.svh"
+
+
+def drive_states():
+    """{state: gate drive of m1..m4, each 0 to 1}: all off, each arm alone on, and all gates swept together."""
+    states = {"off": (0.0,) * 4}
+    for index, arm in enumerate(ARMS):
+        states[arm] = tuple(1.0 if other == index else 0.0 for other in range(4))
+    for point in range(1, DRIVE_POINTS - 1):
+        states[f"drive{point:02d}"] = (point / (DRIVE_POINTS - 1),) * 4
+    return states
+
+
+def core_deck(header, netlist, vdd, states):
+    """The core and its wells, gates on sources, one five-port S-parameter point at FREQ per state."""
+    pins = " ".join(PINS)
+    gates = " ".join(f"gate_{arm}" for arm in ("m1", "m3", "m2", "m4"))
+    wells = " ".join(f"body_{arm} dnw_{arm}" for arm in ARMS)
+    lines = ["* jalousie core, five-port admittance in every drive state",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             "VDD vdd 0 {vdd}",
+             *(f"VGATE_{arm} gate_{arm} 0 dc 0" for arm in ARMS),
+             f"XCORE {pins} {gates} {wells} vdd 0 jalousie_core",
+             f"XWELLS {wells} 0 wells",
+             *(f"VPORT{index + 1} {pin} 0 dc 0 ac 1 portnum {index + 1} z0 {Z0:g}"
+               for index, pin in enumerate(PINS)),
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    vectors = " ".join(f"S_{row}_{column}" for row in range(1, 6) for column in range(1, 6))
+    for name, drive in states.items():
+        lines += [f"alter vgate_{arm} dc = {level * vdd:.6g}" for arm, level in zip(ARMS, drive)]
+        lines += [f"sp lin 1 {FREQ:g} {FREQ:g}", f"wrdata core_{name}.txt {vectors}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def admittance(table):
+    """Five-port Y at FREQ from a one-point S-parameter file."""
+    frequency = table.expect_scale("frequency")
+    if frequency.size != 1 or abs(frequency[0] - FREQ) > 1e-6 * FREQ:
+        raise MeasurementError(f"{table.path}: expected one point at {FREQ / 1e9:g} GHz")
+    s = np.empty((5, 5), dtype=complex)
+    for row in range(5):
+        for column in range(5):
+            s[row, column] = table.complex(f"S_{row + 1}_{column + 1}")[0]
+    unit = np.eye(5)
+    y = (unit - s) @ np.linalg.inv(unit + s) / Z0
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError(f"{table.path}: the admittance is not finite")
+    return y
+
+
+def equivalent(y):
+    """Core admittance {state: 5x5 Y} to the elements of the model's equivalent circuit.
+
+    With every arm off, each pin has a shunt to ground and each arm a branch;
+    the far smaller couplings between pins with no arm between them go into
+    the shunts. Each arm alone on changes only its own 2x2 block: its branch
+    and the shunts at its drain and source. The drive states give the share
+    of that change at each gate drive, for conductance and capacitance apart.
+    The small asymmetry of the device models' Y is averaged out.
+    """
+    omega = 2 * math.pi * FREQ
+    index = {pin: number for number, pin in enumerate(PINS)}
+    symmetric = {state: 0.5 * (matrix + matrix.T) for state, matrix in y.items()}
+    off = symmetric["off"]
+
+    def element(value):
+        return (float(value.real), float(value.imag / omega))
+
+    elements = {"pin": {pin: element(off[index[pin], :].sum()) for pin in PINS}, "arm": {}}
+    for arm in ARMS:
+        drain, source = (index[pin] for pin in ARM_PINS[arm])
+        change = symmetric[arm] - off
+        off_branch = -off[drain, source]
+        on_change = -change[drain, source]
+        if not (on_change.real > 0 and on_change.imag != 0):
+            raise MeasurementError(f"{arm} gains {on_change.real:.3g} S and {on_change.imag:.3g} S "
+                                   f"of susceptance when on, not a conducting channel")
+        swept = [0j]
+        for point in range(1, DRIVE_POINTS - 1):
+            swept.append(-(symmetric[f"drive{point:02d}"] - off)[drain, source])
+        swept.append(on_change)
+        elements["arm"][arm] = {
+            "off": element(off_branch),
+            "on": element(off_branch + on_change),
+            "drain": element(change[drain, drain] + change[drain, source]),
+            "source": element(change[source, source] + change[source, drain]),
+            "drive_g": [float(value.real / on_change.real) for value in swept],
+            "drive_c": [float(value.imag / on_change.imag) for value in swept],
+        }
+    return elements
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def off_core(root):
+    """The parts around the core: drawn path resistances, and L1 and L2 with their Q and its frequency."""
+    root = Path(root)
+    wiring = (root / "circuits/core_wiring.spice").read_text()
+    found = {}
+    for name in ("RTX", "RANT", "RRX", "RTXRETURN", "RRXRETURN"):
+        match = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)\s*$", wiring)
+        if len(match) != 1:
+            raise MeasurementError(f"core_wiring.spice holds {len(match)} lines {name}, not one")
+        found[name.lower()] = spice_number(match[0])
+
+    top = (root / "circuits/jalousie.spice").read_text()
+    header = re.search(r"(?im)^\.subckt\s+jalousie\s+.*$", top)
+    if not header:
+        raise MeasurementError("jalousie.spice has no .subckt jalousie line")
+    for name in ("l1", "l2"):
+        value = re.search(rf"\b{name}=(\S+)", header[0])
+        if not value:
+            raise MeasurementError(f"the .subckt jalousie line sets no {name}")
+        found[name] = spice_number(value[1])
+        loss = re.findall(rf"(?im)^RL{name[1]}\s+\S+\s+\S+\s+\{{6\.2832\*(\S+?)\*{name}/(\S+?)\}}\s*$", top)
+        if len(loss) != 1:
+            raise MeasurementError(f"jalousie.spice has no single line RL{name[1]} ... {{6.2832*F*{name}/Q}}")
+        found[f"{name}_q_hz"], found[f"{name}_q"] = (spice_number(part) for part in loss[0])
+    if (found["l1_q"], found["l1_q_hz"]) != (found["l2_q"], found["l2_q_hz"]):
+        raise MeasurementError("L1 and L2 are given different Q")
+    for name, value in found.items():
+        if not value > 0:
+            raise MeasurementError(f"{name} is {value:g}, not positive")
+    return found
+
+
+def switch_deck(mode, header, netlist, root):
+    """The whole switch on transistors, three-port S-parameters across the band."""
+    vectors = " ".join(f"S_{row}_{column}" for row in range(1, 4) for column in range(1, 4))
+    return "\n".join([f"* jalousie whole switch, {mode} mode",
+                      *arms.switch(mode, header, netlist, root),
+                      f"VTX tx 0 dc 0 ac 1 portnum 1 z0 {Z0:g}",
+                      f"VANT ant 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
+                      f"VRX rx 0 dc 0 ac 1 portnum 3 z0 {Z0:g}",
+                      ".control",
+                      "set wr_singlescale",
+                      "set wr_vecnames",
+                      "sp lin 40 2.402G 2.480G",
+                      f"wrdata switch_{mode}.txt {vectors}",
+                      ".endc", ".end", ""])
+
+
+def emf(dbm):
+    """Peak EMF of a 50 ohm source with this available power."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def compression_deck(header, netlist, root):
+    """TX mode, a PA tone stepped through COMPRESSION_DBM, each step ramped in over 2 ns.
+
+    The envelope is a pwl() of time inside the B source, not a PWL source:
+    ngspice then sets no breakpoint at the steps, where a 16 ps maximum step
+    ran into 'timestep too small'.
+    """
+    points = []
+    for step, dbm in enumerate(COMPRESSION_DBM):
+        start = step * COMPRESSION_DWELL
+        points.append(f"{start + 2e-9 if step else 0:.6g}, {emf(dbm):.6g}")
+        points.append(f"{start + COMPRESSION_DWELL:.6g}, {emf(dbm):.6g}")
+    stop = len(COMPRESSION_DBM) * COMPRESSION_DWELL
+    return "\n".join(["* jalousie whole switch, TX mode, stepped PA tone",
+                      *arms.switch("tx", header, netlist, root),
+                      f"BPA pa_emf 0 V = pwl(time, {', '.join(points)}) * sin(2 * pi * {FREQ:g} * time)",
+                      f"RPA pa_emf tx {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
+                      ".control",
+                      f"tran 2p {stop * 1e9:.6g}n 0 16p",
+                      "set wr_singlescale",
+                      "set wr_vecnames",
+                      "wrdata compression.txt v(pa_emf) v(ant)",
+                      ".endc", ".end", ""])
+
+
+def fit_rapp(power_dbm, gain_db):
+    """Rapp limiter on the incident wave amplitude a: gain falls by (10/p) log10(1 + (a/a_sat)^2p) dB.
+
+    Fitted in dB to every step after the first, which sets the small-signal gain.
+    """
+    from scipy.optimize import least_squares
+
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    drop = np.asarray(gain_db, dtype=float) - gain_db[0]
+    amplitude = np.sqrt(2 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+    if drop[-1] > -0.2:
+        raise MeasurementError(f"the gain falls only {-drop[-1]:.3g} dB by {power_dbm[-1]:.3g} dBm, "
+                               f"too little to fit a limiter")
+
+    def residual(x):
+        a_sat, p = np.exp(x)
+        return -(10 / p) * np.log10(1 + (amplitude[1:] / a_sat) ** (2 * p)) - drop[1:]
+
+    # start where the gain is 1 dB down, or at the last step
+    start = amplitude[np.argmax(drop <= -1.0)] if np.any(drop <= -1.0) else amplitude[-1]
+    fit = least_squares(residual, np.log([start, 2.0]), bounds=(np.log([1e-3, 0.3]), np.log([1e3, 20])))
+    if not fit.success:
+        raise MeasurementError(f"the limiter fit failed: {fit.message}")
+    a_sat, p = np.exp(fit.x)
+    return {"a_sat": float(a_sat), "p": float(p), "rms_error_db": float(np.sqrt(np.mean(fit.fun ** 2)))}
+
+
+def time_constants(samples):
+    """{arm: (gate on, gate off, body on, body off)} in ns, from the arms decks."""
+    found = arms.time_constants(samples)
+    return {arm: tuple(found[arm][node, state] for node in ("gate", "body") for state in ("on", "off"))
+            for arm in ARMS}
+
+
+def parameters(corner, elements, taus, rapp, parts):
+    """The model's parameter file: a task that sets every parameter of one corner."""
+    def pair(name, index, value):
+        return [f"    {name}_g[{index}] = {value[0]:.9g};", f"    {name}_c[{index}] = {value[1]:.9g};"]
+
+    lines = [f"// jalousie_model parameters at corner {corner}. Do not edit.",
+             "// Written by python3 -m jalousie_meas model from simulations at this corner: the extracted",
+             "// core's admittance and the arms' time constants, and the whole switch's compression.",
+             "",
+             "  task automatic load_parameters;",
+             f'    corner = "{corner}";',
+             f"    characterised_hz = {FREQ:.9g};",
+             "",
+             "    // core pins, every arm off: G (S) and C (F) to ground"]
+    for index, pin in enumerate(PINS):
+        lines += pair("pin", index, elements["pin"][pin])
+    for index, arm in enumerate(ARMS):
+        element = elements["arm"][arm]
+        lines += ["", f"    // {arm}: branch off and on, shunt change at drain and source when on"]
+        lines += pair("arm_off", index, element["off"]) + pair("arm_on", index, element["on"])
+        lines += pair("arm_drain", index, element["drain"]) + pair("arm_source", index, element["source"])
+        for kind in ("g", "c"):
+            lines += [f"    drive_{kind}[{index}][{point}] = {value:.6f};"
+                      for point, value in enumerate(element[f"drive_{kind}"])]
+        gate_on, gate_off, body_on, body_off = taus[arm]
+        lines += [f"    tau_gate_on[{index}] = {gate_on:.6g};", f"    tau_gate_off[{index}] = {gate_off:.6g};",
+                  f"    tau_body_on[{index}] = {body_on:.6g};", f"    tau_body_off[{index}] = {body_off:.6g};"]
+    lines += ["",
+              "    // TX compression, incident wave amplitude in V",
+              f"    rapp_a_sat = {rapp['a_sat']:.9g};",
+              f"    rapp_p = {rapp['p']:.9g};",
+              "",
+              "    // off-core parts and drawn path resistance",
+              f"    wire_tx = {parts['rtx']:.9g};",
+              f"    wire_ant = {parts['rant']:.9g};",
+              f"    wire_rx = {parts['rrx']:.9g};",
+              f"    wire_tx_return = {parts['rtxreturn']:.9g};",
+              f"    wire_rx_return = {parts['rrxreturn']:.9g};",
+              f"    l1 = {parts['l1']:.9g};",
+              f"    l2 = {parts['l2']:.9g};",
+              f"    tank_q = {parts['l1_q']:.9g};",
+              f"    tank_q_hz = {parts['l1_q_hz']:.9g};",
+              f"    port_r = {Z0:.9g};",
+              "  endtask",
+              ""]
+    return "\n".join(lines)
+
+
+def figures_from(log):
+    """{name: value} of every 'name = number' line that the model's testbench prints."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(model_\w+) = (\S+)\s*$", log):
+        if name in found:
+            raise MeasurementError(f"the model testbench prints {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"the model testbench prints {name} = '{value}'") from None
+    return found
+
+
+def run_model(folder, root, iverilog="iverilog", vvp="vvp"):
+    """The model's tone testbench, compiled against the parameter file in folder."""
+    folder = Path(folder)
+    sources = [str(Path(root) / name) for name in MODEL_FILES]
+    binary = folder / "model_tone.vvp"
+    built = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder),
+                            "-o", str(binary), *sources], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise MeasurementError(f"iverilog failed on the model: {(built.stderr or built.stdout).strip()}")
+    done = subprocess.run([vvp, "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "model_tone.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", log):
+        raise MeasurementError(f"the model testbench failed (exit {done.returncode}), see model_tone.log")
+    wanted = ("model_tx_il_db", "model_tx_isolation_db", "model_rx_il_db", "model_p1db_dbm")
+    found = figures_from(log)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasurementError(f"the model testbench printed no {', '.join(missing)}")
+    return found
+
+
+def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
+    folder = Path(folder)
+
+    # core admittance in every drive state
+    states = drive_states()
+    ngspice_run(folder, "core", core_deck(header, netlist, vdd, states), ngspice)
+    elements = equivalent({state: admittance(read_wrdata(folder / f"core_{state}.txt")) for state in states})
+
+    # gate and body time constants
+    taus = time_constants(arms.simulate(folder, header, netlist, root, ngspice))
+
+    # compression of the whole switch
+    ngspice_run(folder, "compression", compression_deck(header, netlist, root), ngspice)
+    table = read_wrdata(folder / "compression.txt")
+    time = table.expect_scale("time")
+    power, gain, earlier_gain = compression.step_gains(
+        time, compression.Waveform(time, table.real("pa_emf"), "pa_emf"),
+        compression.Waveform(time, table.real("ant"), "ant"),
+        FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0)
+    rapp = fit_rapp(power, gain)
+    switch_p1db = compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
+
+    # the model at this corner
+    (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, off_core(root)))
+    model = run_model(folder, root)
+
+    # the whole switch on transistors, compared last
+    transistor = {}
+    for mode in ("tx", "rx"):
+        ngspice_run(folder, f"switch_{mode}", switch_deck(mode, header, netlist, root), ngspice)
+        transistor[mode] = sparams.measure(sparams.network(read_wrdata(folder / f"switch_{mode}.txt")), mode)
+
+    return {
+        "tx_il_error_db": abs(model["model_tx_il_db"] - transistor["tx"]["il_db"]),
+        "tx_il_db": transistor["tx"]["il_db"],
+        "model_tx_il_db": model["model_tx_il_db"],
+        "rx_il_error_db": abs(model["model_rx_il_db"] - transistor["rx"]["il_db"]),
+        "model_rx_il_db": model["model_rx_il_db"],
+        "model_tx_isolation_db": model["model_tx_isolation_db"],
+        "switch_p1db_dbm": switch_p1db,
+        "model_p1db_dbm": model["model_p1db_dbm"],
+        "rapp_p": rapp["p"],
+        "rapp_error_db": rapp["rms_error_db"],
+    }

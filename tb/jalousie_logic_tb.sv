@@ -1,0 +1,246 @@
+// Self-checking testbench of jalousie_seq driving the real-number model of the switch
+`timescale 1ns/1ps
+
+module jalousie_logic_tb;
+
+  localparam real Period      = 31.25;
+  localparam int  Rounds      = 64;
+  localparam int  DefaultGap  = 4;
+  localparam real SettleNs    = 500.0;
+  localparam real SettleDb    = 0.1;
+  localparam real IsolationDb = 25.0;
+  localparam real PortR       = 50.0;
+  localparam real PaDbm       = 3.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       mode = 1'b0;
+  logic [3:0] gap_in = 4'd0;
+  logic       gap_load = 1'b0;
+  logic       en_tx;
+  logic       en_rx;
+  logic       ready;
+
+  jalousie_seq seq (.*);
+
+  always #(Period / 2.0) clk = ~clk;
+
+  // Two copies of the switch, one fed by the PA and one by the antenna, so
+  // the PA's leak into RX and the antenna's path to RX are read apart.
+  real pa_wave;
+  real antenna_wave = 1.0e-3;
+  real zero = 0.0;
+  real pa_ant_i, pa_ant_q, pa_rx_i, pa_rx_q;
+  real antenna_ant_i, antenna_ant_q, antenna_rx_i, antenna_rx_q;
+
+  jalousie_model pa_path (
+    .en_tx, .en_rx,
+    .tx_i(pa_wave), .tx_q(zero), .ant_in_i(zero), .ant_in_q(zero),
+    .ant_i(pa_ant_i), .ant_q(pa_ant_q), .rx_i(pa_rx_i), .rx_q(pa_rx_q)
+  );
+
+  jalousie_model antenna_path (
+    .en_tx, .en_rx,
+    .tx_i(zero), .tx_q(zero), .ant_in_i(antenna_wave), .ant_in_q(zero),
+    .ant_i(antenna_ant_i), .ant_q(antenna_ant_q), .rx_i(antenna_rx_i), .rx_q(antenna_rx_q)
+  );
+
+  initial pa_wave = $sqrt(2.0 * PortR * 1.0e-3 * 10.0 ** (PaDbm / 10.0));
+
+  function automatic real loss_db(input real i, input real q, input real wave);
+    return -20.0 * $log10($sqrt(i * i + q * q) / wave);
+  endfunction
+
+  function automatic real tx_loss();
+    return loss_db(pa_ant_i, pa_ant_q, pa_wave);
+  endfunction
+
+  function automatic real rx_loss();
+    return loss_db(antenna_rx_i, antenna_rx_q, antenna_wave);
+  endfunction
+
+  // Failure log
+  int failures = 0;
+  int checks = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL t=%0.3f ns: %s", $realtime, what);
+  endtask
+
+  // Seeded stimulus
+  int seed = 20261219;
+
+  function automatic int random_range(input int low, input int high);
+    int value;
+    value = $random(seed);
+    if (value < 0) value = -value;
+    return low + value % (high - low + 1);
+  endfunction
+
+  // Enables never both high
+  always @(en_tx or en_rx) begin
+    checks++;
+    if (en_tx === 1'b1 && en_rx === 1'b1) fail("en_tx and en_rx both high");
+  end
+
+  // No PA tone into RX beyond the isolation of the off path
+  always @(pa_rx_i or pa_rx_q) begin
+    if (rst_n && loss_db(pa_rx_i, pa_rx_q, pa_wave) < IsolationDb) begin
+      fail($sformatf("PA tone reaches RX %.2f dB below the PA", loss_db(pa_rx_i, pa_rx_q, pa_wave)));
+    end
+  end
+
+  // Both enables low for at least the effective gap before an arm is enabled
+  // gap_applied is the gap that the sequencer took at its last mode change
+  real both_low_since = 0.0;
+  int  gap_register = DefaultGap;
+  int  gap_applied = DefaultGap;
+
+  always @(posedge clk) if (gap_load) gap_register <= gap_in;
+
+  always @(en_tx or en_rx) begin
+    if (!en_tx && !en_rx) both_low_since = $realtime;
+  end
+
+  always @(posedge en_tx or posedge en_rx) begin
+    checks++;
+    if ($realtime - both_low_since < (gap_applied < 2 ? 2 : gap_applied) * Period - 0.5)
+      fail($sformatf("arm enabled %.2f ns after both went low, gap %0d",
+                     $realtime - both_low_since, gap_applied));
+  end
+
+  // Settled loss of each mode, taken once at the start
+  real final_tx_loss;
+  real final_rx_loss;
+  bit  calibrated = 1'b0;
+
+  // Mode writes
+  int  writes = 0;
+  real last_write = 0.0;
+  int  gaps_seen [16];
+
+  task automatic check_ready_falls(input int write);
+    #(4.0 * Period);
+    checks++;
+    if (ready !== 1'b0) fail($sformatf("ready still high four periods after mode write %0d", write));
+  endtask
+
+  task automatic check_settled(input int write, input logic written);
+    real loss, final_loss;
+    #(SettleNs);
+    if (write != writes) return;
+    checks++;
+    loss = written ? tx_loss() : rx_loss();
+    final_loss = written ? final_tx_loss : final_rx_loss;
+    if (loss - final_loss > SettleDb || final_loss - loss > SettleDb)
+      fail($sformatf("%s loss %.3f dB, %.3f dB from final, %.0f ns after mode write %0d",
+                     written ? "TX" : "RX", loss, loss - final_loss, SettleNs, write));
+  endtask
+
+  task automatic write_mode(input logic value);
+    mode = value;
+    writes++;
+    last_write = $realtime;
+    fork
+      check_ready_falls(writes);
+    join_none
+    if (calibrated && gap_register == DefaultGap) begin
+      fork
+        check_settled(writes, value);
+      join_none
+    end
+  endtask
+
+  always @(negedge ready) gap_applied = gap_register;
+
+  // Follow the handshake: ignore ready for five periods, then wait for it
+  task automatic handshake;
+    real deadline;
+    #(5.0 * Period);
+    deadline = last_write + (4 + 2 + 15 + 2) * Period;
+    while (ready !== 1'b1 && $realtime < deadline) #1;
+    checks++;
+    if (ready !== 1'b1) begin
+      fail($sformatf("ready not high %.0f ns after mode write %0d", $realtime - last_write, writes));
+    end else if (en_tx !== mode || en_rx !== !mode) begin
+      fail($sformatf("ready high with en_tx %b en_rx %b, mode %b", en_tx, en_rx, mode));
+    end
+  endtask
+
+  // Load a gap on the radio's clock, just after an edge
+  task automatic load_gap(input int value);
+    @(posedge clk);
+    #2;
+    gap_in = value[3:0];
+    gap_load = 1'b1;
+    @(posedge clk);
+    #2;
+    gap_load = 1'b0;
+  endtask
+
+  // Wait a random time that does not fall on a clock edge
+  task automatic idle(input int low_cycles, input int high_cycles);
+    #(random_range(low_cycles, high_cycles) * Period + random_range(1, 31249) * 0.001);
+  endtask
+
+  int order [16];
+  int gap;
+  int reversal;
+
+  initial begin
+    // Reset into RX mode, then the settled loss of each mode
+    #(3.3 * Period);
+    rst_n = 1'b1;
+    #3000;
+    final_rx_loss = rx_loss();
+    write_mode(1'b1);
+    handshake();
+    #3000;
+    final_tx_loss = tx_loss();
+    calibrated = 1'b1;
+    $display("final_tx_loss_db = %.4f", final_tx_loss);
+    $display("final_rx_loss_db = %.4f", final_rx_loss);
+
+    // Every gap from 0 to 15 in a seeded order, each followed by the default
+    // gap, then random gaps
+    for (int k = 0; k < 16; k++) order[k] = k;
+    for (int k = 15; k > 0; k--) begin
+      int other, swap;
+      other = random_range(0, k);
+      swap = order[k];
+      order[k] = order[other];
+      order[other] = swap;
+    end
+    for (int round = 0; round < Rounds; round++) begin
+      if (round < 32) gap = (round % 2 == 0) ? order[round / 2] : DefaultGap;
+      else gap = random_range(0, 15);
+      gaps_seen[gap]++;
+      if (gap != gap_register) load_gap(gap);
+
+      idle(2, 30);
+      write_mode(!mode);
+
+      // Reverse mode during the gap in every other round
+      reversal = random_range(0, 1);
+      if (reversal) begin
+        #((4 + random_range(0, gap < 2 ? 1 : gap - 1)) * Period + random_range(1, 31249) * 0.001);
+        if (ready === 1'b0) write_mode(!mode);
+      end
+
+      handshake();
+      idle(20, 40);
+    end
+
+    #(SettleNs + 100);
+    for (int k = 0; k < 16; k++) begin
+      checks++;
+      if (gaps_seen[k] == 0) fail($sformatf("gap %0d was never run", k));
+    end
+    $display("mode_writes = %0d", writes);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,215 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jalousie_meas import MeasurementError
+from jalousie_meas import model
+from jalousie_meas.model import (ARMS, ARM_PINS, DRIVE_POINTS, FREQ, PINS, Z0, admittance, drive_states,
+                                 equivalent, figures_from, fit_rapp, off_core, parameters, spice_number)
+from jalousie_meas.wrdata import Table
+
+ROOT = Path(__file__).resolve().parents[1]
+OMEGA = 2 * math.pi * FREQ
+
+
+# A core with known elements: pin shunts, arm branches off and on, and the
+# shunt changes of each arm when on. Every value differs, so a swapped arm,
+# pin or state shows.
+PIN_SHUNT = {pin: (1e-5 * (k + 1), 50e-15 * (k + 1)) for k, pin in enumerate(PINS)}
+ARM_OFF = {arm: (2e-5 * (k + 1), 100e-15 + 20e-15 * k) for k, arm in enumerate(ARMS)}
+ARM_ON = {arm: (1 / (2.0 + k), 300e-15 + 10e-15 * k) for k, arm in enumerate(ARMS)}
+ARM_DRAIN = {arm: (1e-4 * (k + 1), 30e-15 * (k + 1)) for k, arm in enumerate(ARMS)}
+ARM_SOURCE = {arm: (3e-4 * (k + 1), 7e-15 * (k + 1)) for k, arm in enumerate(ARMS)}
+
+
+def share(arm, u):
+    """Conductance and capacitance share of each arm at drive u, unlike for every arm."""
+    k = ARMS.index(arm)
+    return u ** (2 + k), u ** (1 + 0.5 * k)
+
+
+def core_y(drive):
+    index = {pin: k for k, pin in enumerate(PINS)}
+    y = np.zeros((5, 5), dtype=complex)
+
+    def stamp(a, b, g, c):
+        value = g + 1j * OMEGA * c
+        y[a, a] += value
+        if b is not None:
+            y[b, b] += value
+            y[a, b] -= value
+            y[b, a] -= value
+
+    for pin, (g, c) in PIN_SHUNT.items():
+        stamp(index[pin], None, g, c)
+    for arm, u in zip(ARMS, drive):
+        drain, source = (index[pin] for pin in ARM_PINS[arm])
+        share_g, share_c = share(arm, u)
+        stamp(drain, source, ARM_OFF[arm][0] + share_g * (ARM_ON[arm][0] - ARM_OFF[arm][0]),
+              ARM_OFF[arm][1] + share_c * (ARM_ON[arm][1] - ARM_OFF[arm][1]))
+        stamp(drain, None, share_g * ARM_DRAIN[arm][0], share_c * ARM_DRAIN[arm][1])
+        stamp(source, None, share_g * ARM_SOURCE[arm][0], share_c * ARM_SOURCE[arm][1])
+    return y
+
+
+def known_states():
+    return {state: core_y(drive) for state, drive in drive_states().items()}
+
+
+def test_drive_states_cover_off_each_arm_and_the_sweep():
+    states = drive_states()
+    assert states["off"] == (0, 0, 0, 0)
+    assert states["m3"] == (0, 0, 1, 0)
+    assert states["drive05"] == (0.5,) * 4
+    assert len(states) == 1 + 4 + DRIVE_POINTS - 2
+
+
+def test_equivalent_recovers_every_element():
+    elements = equivalent(known_states())
+    for pin in PINS:
+        assert elements["pin"][pin] == pytest.approx(PIN_SHUNT[pin], rel=1e-9)
+    for arm in ARMS:
+        found = elements["arm"][arm]
+        assert found["off"] == pytest.approx(ARM_OFF[arm], rel=1e-9)
+        assert found["on"] == pytest.approx(ARM_ON[arm], rel=1e-9)
+        assert found["drain"] == pytest.approx(ARM_DRAIN[arm], rel=1e-9)
+        assert found["source"] == pytest.approx(ARM_SOURCE[arm], rel=1e-9)
+        points = np.arange(DRIVE_POINTS) / (DRIVE_POINTS - 1)
+        assert found["drive_g"] == pytest.approx([share(arm, u)[0] for u in points], abs=1e-9)
+        assert found["drive_c"] == pytest.approx([share(arm, u)[1] for u in points], abs=1e-9)
+
+
+def test_equivalent_averages_an_asymmetric_branch():
+    states = known_states()
+    for matrix in states.values():
+        matrix[0, 1] += 2e-6
+        matrix[1, 0] -= 2e-6
+    elements = equivalent(states)
+    assert elements["arm"]["m1"]["off"] == pytest.approx(ARM_OFF["m1"], rel=1e-9)
+
+
+def test_arm_that_does_not_conduct_fails():
+    states = known_states()
+    states["m2"] = states["off"].copy()
+    with pytest.raises(MeasurementError, match="m2"):
+        equivalent(states)
+
+
+def test_missing_state_fails():
+    states = known_states()
+    del states["drive03"]
+    with pytest.raises(KeyError):
+        equivalent(states)
+
+
+def s_table(s, frequency=FREQ):
+    names = ["frequency"]
+    row = [frequency]
+    for to in range(5):
+        for source in range(5):
+            names += [f"S_{to + 1}_{source + 1}"] * 2
+            row += [s[to, source].real, s[to, source].imag]
+    return Table("case", names, np.array([row]))
+
+
+def test_admittance_from_s_parameters():
+    y = core_y((1.0, 0.0, 0.3, 0.0))
+    unit = np.eye(5)
+    s = (unit - Z0 * y) @ np.linalg.inv(unit + Z0 * y)
+    assert admittance(s_table(s)) == pytest.approx(y, rel=1e-9, abs=1e-12)
+
+
+def test_admittance_at_another_frequency_fails():
+    with pytest.raises(MeasurementError, match="one point"):
+        admittance(s_table(np.zeros((5, 5)), frequency=2.0e9))
+
+
+def rapp_curve(a_sat, p, dbm):
+    amplitude = np.sqrt(2 * Z0 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+    return -0.3 - (10 / p) * np.log10(1 + (amplitude / a_sat) ** (2 * p))
+
+
+@pytest.mark.parametrize("a_sat, p", [(2.3, 1.7), (1.2, 4.0)])
+def test_rapp_fit_recovers_a_known_limiter(a_sat, p):
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    fit = fit_rapp(dbm, rapp_curve(a_sat, p, dbm))
+    assert fit["a_sat"] == pytest.approx(a_sat, rel=1e-4)
+    assert fit["p"] == pytest.approx(p, rel=1e-4)
+    assert fit["rms_error_db"] < 1e-4
+
+
+def test_rapp_fit_without_compression_fails():
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    with pytest.raises(MeasurementError, match="too little"):
+        fit_rapp(dbm, np.full(dbm.size, -0.3))
+
+
+@pytest.mark.parametrize("text, value", [("15n", 15e-9), ("0.1189", 0.1189), ("2.44e9", 2.44e9),
+                                         ("1meg", 1e6), ("3K", 3e3)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "15x", "", "1..2"])
+def test_spice_number_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        spice_number(text)
+
+
+def test_off_core_reads_the_project():
+    parts = off_core(ROOT)
+    assert parts["l1"] == pytest.approx(15e-9)
+    assert parts["l2"] == pytest.approx(15e-9)
+    assert parts["l1_q"] == pytest.approx(15)
+    assert parts["l1_q_hz"] == pytest.approx(2.44e9)
+    assert parts["rant"] == pytest.approx(0.2892)
+    assert parts["rtxreturn"] == pytest.approx(0.1438)
+
+
+def project_copy(tmp_path, edit=None):
+    for name in ("core_wiring.spice", "jalousie.spice"):
+        text = (ROOT / "circuits" / name).read_text()
+        if edit and edit[0] == name:
+            assert edit[1] in text
+            text = text.replace(edit[1], edit[2])
+        (tmp_path / "circuits").mkdir(exist_ok=True)
+        (tmp_path / "circuits" / name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("core_wiring.spice", "RANT ant ant_pin 0.2892", ""), "RANT"),
+    (("core_wiring.spice", "RRX rx rx_pin 0.1557", "RRX rx rx_pin zero"), "SPICE number"),
+    (("jalousie.spice", "l2=15n", "l3=15n"), "l2"),
+    (("jalousie.spice", "l2/15}", "l2/14}"), "different Q"),
+    (("jalousie.spice", "RL1 l1_loss", "RX1 l1_loss"), "RL1"),
+])
+def test_off_core_garbled_fails(tmp_path, edit, message):
+    with pytest.raises(MeasurementError, match=message):
+        off_core(project_copy(tmp_path, edit))
+
+
+def test_parameter_file_sets_every_element():
+    elements = equivalent(known_states())
+    taus = {arm: (10.0 + k, 5.0 + k, 12.0 + k, 13.0 + k) for k, arm in enumerate(ARMS)}
+    text = parameters("tt", elements, taus, {"a_sat": 2.3, "p": 1.7}, off_core(ROOT))
+    # the task line, two header lines, the pins, four arms, the limiter and the off-core parts
+    assert text.count(";") == 1 + 2 + 2 * 5 + 4 * (8 + 2 * DRIVE_POINTS + 4) + 2 + 10
+    assert "    arm_on_g[2] = 0.25;" in text
+    assert "    drive_c[3][10] = 1.000000;" in text
+    assert "    tau_body_off[1] = 14;" in text
+    assert "    l2 = 1.5e-08;" in text
+
+
+def test_model_figures_parsed():
+    log = "model_tx_il_db = 0.3227\nVCD info\nmodel_p1db_dbm = 15.2\n"
+    assert figures_from(log) == {"model_tx_il_db": 0.3227, "model_p1db_dbm": 15.2}
+
+
+@pytest.mark.parametrize("log, message", [("model_tx_il_db = 0.3\nmodel_tx_il_db = 0.4\n", "twice"),
+                                          ("model_tx_il_db = nan-ish\n", "nan-ish")])
+def test_model_figures_garbled_fail(log, message):
+    with pytest.raises(MeasurementError, match=message):
+        figures_from(log)
