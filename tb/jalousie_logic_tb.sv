@@ -126,16 +126,25 @@ module jalousie_logic_tb;
     if (ready !== 1'b0) fail($sformatf("ready still high four periods after mode write %0d", write));
   endtask
 
+  // Loss of the mode written, within SettleDb of its final value SettleNs
+  // after the write; the last time it was outside gives the settling time
+  real settle_worst = 0.0;
+
   task automatic check_settled(input int write, input logic written);
-    real loss, final_loss;
-    #(SettleNs);
-    if (write != writes) return;
-    checks++;
-    loss = written ? tx_loss() : rx_loss();
+    real loss, final_loss, outside_ns;
     final_loss = written ? final_tx_loss : final_rx_loss;
-    if (loss - final_loss > SettleDb || final_loss - loss > SettleDb)
+    outside_ns = 0.0;
+    for (int step = 1; step <= int'(SettleNs); step++) begin
+      #1;
+      if (write != writes) return;
+      loss = written ? tx_loss() : rx_loss();
+      if (loss - final_loss > SettleDb || final_loss - loss > SettleDb) outside_ns = step;
+    end
+    checks++;
+    if (outside_ns >= SettleNs)
       fail($sformatf("%s loss %.3f dB, %.3f dB from final, %.0f ns after mode write %0d",
                      written ? "TX" : "RX", loss, loss - final_loss, SettleNs, write));
+    if (outside_ns + 1.0 > settle_worst) settle_worst = outside_ns + 1.0;
   endtask
 
   task automatic write_mode(input logic value);
@@ -237,6 +246,7 @@ module jalousie_logic_tb;
       checks++;
       if (gaps_seen[k] == 0) fail($sformatf("gap %0d was never run", k));
     end
+    $display("settle_ns = %.0f", settle_worst);
     $display("mode_writes = %0d", writes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
