@@ -1,5 +1,6 @@
 """Parameters of the real-number model from block simulations, and its agreement with the transistors."""
 
+import json
 import math
 import re
 import subprocess
@@ -293,6 +294,60 @@ def parameters(corner, elements, taus, rapp, parts):
     return "\n".join(lines)
 
 
+def network(elements, parts, drive, freq=FREQ):
+    """S-parameters of the model's equivalent circuit with every arm at its drive (0 off, 1 on).
+
+    The same nodal equations as model/jalousie_model.sv, solved with numpy:
+    {"s_ant_tx", "s_rx_tx", "s_ant_ant", "s_rx_ant", "s_tx_tx", "s_tx_ant"}.
+    """
+    omega = 2 * math.pi * freq
+    nodes = {"tx": 0, "ant": 1, "rx": 2, "tx_pin": 3, "ant_pin": 4, "rx_pin": 5, "tx_return": 6, "rx_return": 7}
+    pins = {"tx": "tx_pin", "ant": "ant_pin", "rx": "rx_pin", "tx_return": "tx_return", "rx_return": "rx_return"}
+    y = np.zeros((8, 8), dtype=complex)
+
+    def stamp(a, b, value):
+        a = nodes[a]
+        y[a, a] += value
+        if b is not None:
+            b = nodes[b]
+            y[b, b] += value
+            y[a, b] -= value
+            y[b, a] -= value
+
+    for port in ("tx", "ant", "rx"):
+        stamp(port, None, 1 / Z0)
+    stamp("tx", "tx_pin", 1 / parts["rtx"])
+    stamp("ant", "ant_pin", 1 / parts["rant"])
+    stamp("rx", "rx_pin", 1 / parts["rrx"])
+    stamp("tx_return", None, 1 / parts["rtxreturn"])
+    stamp("rx_return", None, 1 / parts["rrxreturn"])
+    for node, inductance in (("tx", parts["l1"]), ("rx", parts["l2"])):
+        loss = 2 * math.pi * parts["l1_q_hz"] * inductance / parts["l1_q"]
+        stamp(node, None, 1 / (loss + 1j * omega * inductance))
+    for pin, (g, c) in elements["pin"].items():
+        stamp(pins[pin], None, g + 1j * omega * c)
+    points = np.linspace(0, 1, DRIVE_POINTS)
+    for arm, u in zip(ARMS, drive):
+        element = elements["arm"][arm]
+        share_g = np.interp(u, points, element["drive_g"])
+        share_c = np.interp(u, points, element["drive_c"])
+        drain, source = (pins[pin] for pin in ARM_PINS[arm])
+        stamp(drain, source, element["off"][0] + share_g * (element["on"][0] - element["off"][0])
+              + 1j * omega * (element["off"][1] + share_c * (element["on"][1] - element["off"][1])))
+        stamp(drain, None, share_g * element["drain"][0] + 1j * omega * share_c * element["drain"][1])
+        stamp(source, None, share_g * element["source"][0] + 1j * omega * share_c * element["source"][1])
+
+    current = np.zeros((8, 2), dtype=complex)
+    current[nodes["tx"], 0] = current[nodes["ant"], 1] = 2 / Z0
+    v = np.linalg.solve(y, current)
+    return {"s_ant_tx": v[1, 0], "s_rx_tx": v[2, 0], "s_tx_tx": v[0, 0] - 1,
+            "s_ant_ant": v[1, 1] - 1, "s_rx_ant": v[2, 1], "s_tx_ant": v[0, 1]}
+
+
+# Arm drives of each mode: m1, m2, m3, m4
+MODE_DRIVE = {"tx": (1, 0, 0, 1), "rx": (0, 1, 1, 0), "gap": (0, 0, 1, 1)}
+
+
 def figures_from(log):
     """{name: value} of every 'name = number' line that the model's testbench prints."""
     found = {}
@@ -351,7 +406,10 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
     switch_p1db = compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
 
     # the model at this corner
-    (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, off_core(root)))
+    parts = off_core(root)
+    (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, parts))
+    (folder / "jalousie_model_params.json").write_text(json.dumps(
+        {"corner": corner, "elements": elements, "taus": taus, "rapp": rapp, "parts": parts}, indent=1))
     model = run_model(folder, root)
 
     # the whole switch on transistors, compared last
