@@ -213,3 +213,39 @@ def test_model_figures_parsed():
 def test_model_figures_garbled_fail(log, message):
     with pytest.raises(MeasurementError, match=message):
         figures_from(log)
+
+
+def bare_core(series_r):
+    """Every element zero but m1 on, a plain resistor; the tanks and wiring out of the way."""
+    arm = {"off": (0.0, 0.0), "on": (1 / series_r, 0.0), "drain": (0.0, 0.0), "source": (0.0, 0.0),
+           "drive_g": list(np.linspace(0, 1, DRIVE_POINTS)), "drive_c": list(np.linspace(0, 1, DRIVE_POINTS))}
+    elements = {"pin": {pin: (1e-12, 0.0) for pin in PINS}, "arm": {name: dict(arm) for name in ARMS}}
+    parts = {"rtx": 1e-6, "rant": 1e-6, "rrx": 1e-6, "rtxreturn": 1e-6, "rrxreturn": 1e-6,
+             "l1": 1.0, "l2": 1.0, "l1_q": 15.0, "l1_q_hz": FREQ}
+    return elements, parts
+
+
+@pytest.mark.parametrize("series_r", [10.0, 25.0])
+def test_network_series_resistor(series_r):
+    elements, parts = bare_core(series_r)
+    s = model.network(elements, parts, (1, 0, 0, 0))
+    assert s["s_ant_tx"] == pytest.approx(2 * Z0 / (2 * Z0 + series_r), rel=1e-6)
+    assert s["s_tx_tx"] == pytest.approx(series_r / (2 * Z0 + series_r), rel=1e-5)
+    assert abs(s["s_rx_tx"]) < 1e-9
+
+
+def test_network_half_drive_is_twice_the_resistance():
+    elements, parts = bare_core(10.0)
+    s = model.network(elements, parts, (0.5, 0, 0, 0))
+    assert s["s_ant_tx"] == pytest.approx(2 * Z0 / (2 * Z0 + 20.0), rel=1e-6)
+
+
+def test_network_tank_resonates_a_shunt_capacitance():
+    # 100 fF at TX and L1 at resonance leave only the tank's loss, Q w L in parallel
+    elements, parts = bare_core(1e-3)
+    elements["pin"]["tx"] = (0.0, 100e-15)
+    parts["l1"] = 1 / (OMEGA ** 2 * 100e-15)
+    s = model.network(elements, parts, (1, 0, 0, 0))
+    shunt = 15.0 * OMEGA * parts["l1"]
+    load = Z0 * shunt / (Z0 + shunt)
+    assert abs(s["s_ant_tx"]) == pytest.approx(2 * load / (Z0 + load), rel=1e-4)
