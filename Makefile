@@ -35,7 +35,7 @@ LOGIC_VVP := $(RTL_DIR)/jalousie_logic_tb.vvp
 LOGIC_LOG := $(RTL_DIR)/jalousie_logic_tb.log
 
 .PHONY: all deps models layout generated picture test top flow cosim rtl-test seq-rtl seq-reset logic-bench \
-        model-params clean
+        model-params datasheet clean
 
 all: cosim models layout test
 
@@ -65,6 +65,15 @@ generated: $(CORE_WIRING) $(CORE_WELLS)
 
 picture: $(CORE_GDS)
 	$(PYTHON) layout/plot_core.py $(CORE_GDS) $(CORE_PNG) --width 1200
+
+# Datasheet curves and tables from a whole run of both configurations.
+# RUN_NAME says which run it was, for example the CI run of a commit.
+SIGNOFF_RUN := $(BUILD)/signoff/jalousie
+CORE_RUN    := $(BUILD)/signoff/core
+
+datasheet: deps
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the name of the run" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --name "$(RUN_NAME)"
 
 # Python packages of the measurement
 deps: $(BUILD)/deps.stamp

@@ -64,3 +64,8 @@ Tanks detuned by the extraction
 -------------------------------
 
 The first whole run on the extracted core read an antenna match of -19.1 dB in TX mode and -16.9 dB in RX mode at tt, against -26.0 and -23.2 dB on the schematic. The extraction adds about 90 fF of wiring to the TX and RX nodes, most of it between the drain and source wiring of M3 and M4, so 24 nH no longer resonated the off shunt arm at 2.44 GHz. A sweep of L1 and L2 from 8 to 30 nH on the extracted sp_tx and sp_rx decks at tt put the TX loss at its lowest near 15 nH (0.321 dB against 0.326 dB at 24 nH) and the RX loss within 0.002 dB of its lowest there, with the match at -22.6 and -19.4 dB. L1 and L2 are now 15 nH. Below 12 nH the match improves further but the loss rises, because the tank's parallel resistance falls with L.
+
+Compression steps stopped the transient
+---------------------------------------
+
+The first compression deck of the model bench stepped the PA's envelope with a PWL source, like the p1db bench but in 75 ns steps. At tt it stopped at 150 ns with ``Timestep too small ... trouble with node "vdd#branch"``, exactly on a breakpoint of the PWL, with the 16 ps maximum step. A 10 ns ramp stopped at the same breakpoint, and a 10 ps maximum step got through in 2.2 minutes. The envelope is now a ``pwl()`` of time inside the PA's B source, which sets no breakpoints, and the deck runs through at the 16 ps step in 1.4 minutes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jalousie was reviewed before any design work, and again later by reading the plan and the specification. Each finding below is a concrete case that broke the plan, with its fix and the bench or row that now covers it. A cover that is not built yet is named as such and stands in ``signoff/pending``.
+The plan of jalousie was reviewed before any design work, and again later by reading the plan and the specification. Each finding below is a concrete case that broke the plan, with its fix and the bench or row that now covers it.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.
      - high
      - Every arm resistor is sized for a time constant near 11 ns at tt. Rb, Rw and the gate resistor of an on arm then exceed 100/(w C) of their nodes at every corner. An off gate floats about half the capacitance and sees half the swing, and its Rg stays at 75 to 105 times 1/(w C), because a longer Rg would break the 15 ns bound of finding 6 at ss_hot. The model is to carry the real part of each arm's shunt admittance.
-     - Our row arm_resistor_factor (arms bench, at least 100 at every corner), tx_insertion_loss and rx_insertion_loss. model_agreement is not built yet.
+     - Our row arm_resistor_factor (arms bench, at least 100 at every corner), tx_insertion_loss and rx_insertion_loss. model_agreement, where the model bench reads each arm's pin changes from the extracted core in its on state, and its TX loss agrees with the transistors within 0.002 dB at every corner.
    * - 4
      - The arm had no well junctions, so an off body followed the wrong share of the drain swing and the idle current had no well leakage at all.
      - medium
@@ -44,22 +44,22 @@ First review
      - At a gap of 1 with a 50 ns gate time constant both series gates stay above threshold for 15 to 30 ns after a mode change.
      - medium
      - Gate and body time constants near 10 ns at tt, below 15 ns at ss_hot. A gap below 2 is taken as 2.
-     - Our row arm_time_constant (arms bench, Rg Cgg and Rb Cbody at most 15 ns at every corner), and bbm at every corner with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1.
+     - Our row arm_time_constant (arms bench, Rg Cgg and Rb Cbody at most 15 ns at every corner), and bbm at every corner with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1, and logic_bench checks every gap from 0 to 15 with the PA's wave into the model.
    * - 7
      - A 3 ns glitch on mode across a clock edge dropped the active arm for about 250 ns.
      - medium
      - The synchronised mode counts only once it has held for two cycles.
-     - sequencer_handshake, with glitches at several clock phases. logic_bench (around the model) is not built yet.
+     - sequencer_handshake, with glitches at several clock phases. logic_bench, around the model, where no mode write drops the active arm before the sequencer acts on it.
    * - 8
      - ready stayed high for up to three clock periods after a mode edge with the old arm still on.
      - medium
      - ready falls within four clock periods of a mode edge and rises with the new enable.
-     - sequencer_handshake, which measures the latency at every mode edge of the bench.
+     - sequencer_handshake, which measures the latency at every mode edge of the bench, and logic_bench, which checks ready four periods after every mode write.
    * - 9
      - At 85 C the lossy switch adds to the noise figure by F = 1 + (L - 1) T / 290 K, so 1.8 dB of RX loss gives a 6.13 dB front end.
      - medium
      - The worst-corner RX loss target is 1.6 dB. The 2.5 dB limit is unchanged.
-     - rx_insertion_loss at ss_hot (0.58 dB on the schematic). The datasheet is not built yet.
+     - rx_insertion_loss at ss_hot. The datasheet's noise table gives the noise figure that the RX loss adds at 27 C and 85 C.
    * - 10
      - The return-loss budget took the off capacitance at ANT as the main term, while the series on-resistance dominates in RX mode.
      - medium
@@ -69,7 +69,7 @@ First review
      - The tanks were budgeted at 9 to 19 nH, but the shunt nodes hold only 30 to 110 fF, which needs 40 to 140 nH.
      - low
      - The shunt arms are 300 um wide, so their off capacitance lets L1 and L2 sit at 24 nH on the schematic. The extracted core adds about 90 fF of wiring to the TX and RX nodes, and L1 and L2 are now 15 nH.
-     - sp_tx and sp_rx with L1 = L2 = 15 nH on the extracted core. The datasheet is not built yet.
+     - sp_tx and sp_rx with L1 = L2 = 15 nH on the extracted core. The datasheet's inductor table gives the range of L, the tolerance and the lowest self-resonance that keep every row.
 
 Second review
 -------------
@@ -128,3 +128,28 @@ These are the hazards met while drawing the core, each with the run that covers 
      - low
      - The bbm deck names the extracted gate nets (``xcore.xm1_gate``), which are labelled in the layout.
      - bbm at every corner.
+
+Model and sequencer bench
+-------------------------
+
+These are the hazards met while building the real-number model and the bench around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model bench drives the gates from sources, not through the gate driver, so the driver's output resistance is missing from each arm. It is negligible beside the drawn Rg of 14 kohm and more, but with Rg a tenth as long (the planted fault gate_resistor_tenth) the model read 0.43 dB of TX loss at tt against 0.37 dB on the transistors.
+     - low
+     - None in the model. Rg stays above 100/(w C) of its gate, and the agreement is measured against the whole switch with its driver at every corner.
+     - model_agreement and our row arm_resistor_factor at every corner.
+   * - 2
+     - The model moves each arm as a gate and a body pole in series and leaves out the gate driver's delay, so its switching time is not the transistors'.
+     - low
+     - None. The logic bench prints the model's worst settling time (282 ns at the typical parameters) beside the top bench's 290 ns on transistors, which includes its 25 ns measurement window.
+     - The datasheet's switching curve, which draws both through the same mode changes.

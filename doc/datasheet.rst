@@ -1,0 +1,191 @@
+jalousie datasheet
+==================
+
+jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio in sky130. It lets the PA (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms switch the RF. Each device sits in its own isolated p-well inside its own deep n-well, and its gate, body and deep n-well are tied off through res_high_po resistors, so they float at RF. A CMOS gate driver sets the four gates from two enables, two off-chip inductors (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make from a 32 MHz clock.
+
+.. code-block:: text
+
+     TX o---+---[ M1 ]---+---o ANT o---+---[ M2 ]---+---o RX
+            |            |             |            |
+         L1 || M3      Rbleed        (core)     M4 || L2
+            |            |                          |
+           VSS          VSS                        VSS
+
+     clk, rst_n, mode, gap_in, gap_load --> jalousie_seq --> en_tx, en_rx --> gate driver --> M1..M4
+                                                         \-> ready
+
+Ports
+-----
+
+============  =========  ===========================================================
+Port          Direction  Description
+============  =========  ===========================================================
+TX            RF         From the PA, 50 ohm, DC at 0 V through L1
+ANT           RF         To the antenna, 50 ohm, DC at 0 V through the bleed resistor
+RX            RF         To the LNA, 50 ohm, DC at 0 V through L2
+VDD           supply     1.62 to 1.98 V, gate driver and deep n-well bias
+VSS           ground     RF and driver ground, the only substrate tap
+clk           in         32 MHz from the radio
+rst_n         in         Asynchronous assertion, synchronous release
+mode          in         1 selects TX, 0 selects RX, asynchronous
+gap_in[3:0]   in         Gap in clock periods, loaded with gap_load (reset value 4)
+gap_load      in         Loads gap_in on a rising clock edge
+ready         out        Low within four clock periods of a mode edge, high with the new arm
+============  =========  ===========================================================
+
+Operating modes
+---------------
+
+=====  ======  ======  ==========  ==========  ==========  ==========  =====================
+Mode   en_tx   en_rx   M1 TX ser.  M2 RX ser.  M3 TX sh.   M4 RX sh.   Path
+=====  ======  ======  ==========  ==========  ==========  ==========  =====================
+TX     1       0       on          off         off         on          TX to ANT, RX shorted
+RX     0       1       off         on          on          off         ANT to RX, TX shorted
+Gap    0       0       off         off         on          on          none, both ports shorted
+=====  ======  ======  ==========  ==========  ==========  ==========  =====================
+
+In TX mode L1 resonates the off capacitance of M3 and the TX node, so the TX shunt looks open, and M4 shorts the RX node. RX mode is the mirror image. After reset the sequencer applies the synchronised mode as if it were a change, so the switch starts in the gap state and then selects the mode on the mode pin.
+
+Mode change and handshake
+-------------------------
+
+The radio writes mode at any time. The sequencer synchronises it, waits until the synchronised value has held for two cycles (so a glitch never drops the active arm), then drops the active enable and ready together, waits the programmed gap with both series arms off, and raises the new enable and ready. A gap below 2 is taken as 2. A mode write during the gap restarts the wait toward the latest mode.
+
+.. code-block:: text
+
+    clk     _-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_
+    mode    ___----------------------------------------
+    en_rx   --------_______________________________   (RX arm released)
+    en_tx   ________________________---------------   (TX arm enabled)
+    ready   --------________________---------------
+               |<-- up to 4 -->|<-- gap, 4 -->|
+                    periods        periods
+
+The radio ignores ready for five clock periods after it writes mode and then waits until ready is high. ready high then always belongs to the mode last written, even when the radio reverses mode during the gap. With the default gap the new path is within 0.1 dB of its final loss about 290 ns after the mode edge (top bench, tt), of which 250 ns are the synchroniser, the glitch filter and the gap.
+
+Electrical characteristics
+--------------------------
+
+Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with the drawn path resistances, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the run below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
+
+The figures come from this run:
+
+.. include:: datasheet/run.rst
+
+.. include:: datasheet/electrical.rst
+
+Curves
+------
+
+The curves are drawn by ``make datasheet`` (``scripts/datasheet.py``) from the same run.
+
+.. image:: datasheet/sparams.png
+
+Loss, isolation and antenna match across the band in each mode, at every corner. The worst corner for loss and match is ss_hot, where the slow devices and the hot res_high_po give the highest on-resistance.
+
+.. image:: datasheet/compression.png
+
+Gain of the TX path against the available PA power, stepped in a transient (p1db bench), with the model's limiter at the same corner. Compression sets in well above the PA's +3 dBm. The fast cold corner compresses first, because the off arms' floating bodies let their channels open on the negative peaks sooner.
+
+.. image:: datasheet/switching.png
+
+The whole circuit with its sequencer in d_cosim on transistors (top bench at tt, extracted core) against the sequencer RTL driving the model, through the same mode changes. During the gap both series arms are off, and the loss of both paths rises above 35 dB.
+
+.. image:: jalousie_core.png
+
+The drawn core, 260 um by 32.4 um (``make picture``). doc/layout.rst describes it.
+
+External parts
+--------------
+
+L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 5 to 40 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the model's sweep can be checked against in the last row below.
+
+.. include:: datasheet/inductors.rst
+
+.. image:: datasheet/inductors.png
+
+An inductor's self-resonance makes it look larger at 2.44 GHz, by 1 / (1 - (f / SRF)^2). The lowest self-resonant frequency in the table keeps the largest effective L, at the upper tolerance and the upper band edge, inside the range that holds every row.
+
+Noise figure added in receive
+-----------------------------
+
+Our receiver needs a 6 dB noise figure, and the switch's loss comes straight off that budget. A passive network at a physical temperature T, driven from 50 ohm, adds a noise temperature of (1/Ga - 1) T, where Ga is its available gain, so its noise figure is 1 + (1/Ga - 1) T / 290 K. Ga comes from the sp_rx S-parameters at 2.44 GHz (ANT to RX with TX terminated, Ga = |S21|^2 / (1 - |S22|^2)). The figure is computed from the loss, not from a noise simulation.
+
+.. include:: datasheet/noise.rst
+
+The real-number model
+---------------------
+
+``model/jalousie_model.sv`` stands for the whole switch in the radio's top-level simulation. It runs in Icarus and in Verilator. Every RF signal is the complex envelope, in volts peak, of a 50 ohm wave at the carrier: ``tx`` and ``ant_in`` are the waves that the PA and the antenna send into the switch, and ``ant`` and ``rx`` are the waves that it sends out. Each is a pair of reals (I and Q), so waves from the two sources add with their phases.
+
+=============================  =========  ===================================================
+Port                           Direction  Description
+=============================  =========  ===================================================
+en_tx, en_rx                   in         The sequencer's enables, an unknown counts as low
+tx_i, tx_q                     in (real)  Wave from the PA into TX
+ant_in_i, ant_in_q             in (real)  Wave from the antenna into ANT
+ant_i, ant_q                   out        Wave out of ANT toward the antenna
+rx_i, rx_q                     out        Wave out of RX into the LNA
+FREQ_HZ (parameter)            \          Carrier, 2.44 GHz by default, warned beyond 2 % of it
+STEP_NS (parameter)            \          Time step while the arms move, 1 ns by default
+=============================  =========  ===================================================
+
+Equations
+~~~~~~~~~
+
+With every arm off, each of the core's five RF pins (TX, ANT, RX and the two shunt returns) has an admittance G + jwC to VSS, and each arm a branch G_off + jwC_off between its drain and source. An arm that is on has the branch G_on + jwC_on (G_on is 1/Ron) and adds G + jwC at its drain and at its source, which is where the real part of its floating gate, body and well loads enters. The drawn path resistances join the TX, ANT and RX pins to the ports and the shunt returns to VSS. L1 and L2 are a lumped L with the series resistance w0 L / Q. With 50 ohm at each port, the model solves the nodal equations Y V = I for a 1 V wave into TX and one into ANT. For a wave into port k, S_jk = V_j at every other port and S_kk = V_k - 1. The outputs are then
+
+    ant = k(|tx|) S_ant,tx tx + S_ant,ant ant_in,    rx = k(|tx|) S_rx,tx tx + S_rx,ant ant_in,
+
+with the Rapp limiter k(a) = (1 + (a / a_sat)^(2p))^(-1/(2p)) on the PA's wave.
+
+After an enable edge each arm's gate g moves toward its target T (1 on, 0 off) with the gate time constant, dg/dt = (T - g) / tau_gate, and its drive d follows the gate with the body time constant, dd/dt = (g - d) / tau_body. Both time constants are those of the state the arm moves to. The arm's admittance lies between its off and on values by the conduction share at drive d, f_G(d) for the conductances and f_C(d) for the capacitances, taken from the characterised points at 0, 0.1, ... 1 of VDD on the gates. The model solves the equations again at every step while an arm moves and holds them once the arms have settled, so a settled model costs nothing but the output arithmetic.
+
+Parameters
+~~~~~~~~~~
+
+The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_params.svh``, which the model includes from the include path. The model bench writes one at every corner (``python3 -m jalousie_meas model``, run by signoff as the command bench ``model``) from simulations at that corner:
+
+* The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are far below 0.01 fF and go into the pin shunts.
+* The gate and body time constants of each arm, on and off, from the decks of the arms bench (Rg Cgg and Rb Cbody at 2.44 GHz).
+* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB.
+* L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).
+
+The same bench then runs the model on a small 2.44 GHz wave in TX mode and compares its loss with an .sp analysis of the whole switch on transistors, with the gate driver, at the same corner. None of the parameters comes from that comparison. ``model/typical/jalousie_model_params.svh`` is the file of the tt corner, made by ``make model-params``, and the logic bench uses it.
+
+.. include:: datasheet/model.rst
+
+The model's P1dB differs from the transistors' by a few tenths of a dB, because a Rapp limiter has one shape parameter and the fit weighs the whole sweep. It compresses a little early, by about 0.01 dB at +3 dBm.
+
+Using the model
+~~~~~~~~~~~~~~~
+
+Put the corner's parameter folder on the include path, for example ``model/typical`` or the model bench's folder of another corner:
+
+.. code-block:: systemverilog
+
+    // iverilog -g2012 -I model/typical model/jalousie_model.sv radio_top_tb.sv ...
+    jalousie_model #(.FREQ_HZ(2.44e9)) switch_model (
+      .en_tx    (seq_en_tx),     .en_rx    (seq_en_rx),
+      .tx_i     (pa_i),          .tx_q     (pa_q),
+      .ant_in_i (antenna_i),     .ant_in_q (antenna_q),
+      .ant_i    (to_antenna_i),  .ant_q    (to_antenna_q),
+      .rx_i     (to_lna_i),      .rx_q     (to_lna_q)
+    );
+
+A PA at +3 dBm of available power sends a wave of sqrt(2 x 50 ohm x 2 mW) = 0.447 V peak. The delivered power at ANT is then (ant_i^2 + ant_q^2) / (2 x 50 ohm). ``tb/jalousie_logic_tb.sv`` uses two copies of the model, one fed by the PA and one by the antenna, to read the PA's leak into RX apart from the antenna's signal.
+
+Sequencer
+---------
+
+``rtl/jalousie_seq.sv`` is checked by three benches: its own self-checking RTL bench in Icarus (seq_rtl), the Icarus reset test that fails on any unknown output (logic_reset), and the logic bench, which runs it around two copies of the model. In the logic bench a seeded radio stand-in writes every gap from 0 to 15 and then random gaps, writes mode at random times off the clock edges, reverses mode during the gap in about half the rounds, and follows the handshake. It checks that en_tx and en_rx are never high together, that the PA's wave never reaches RX less than 25 dB down, that both enables stay low for the gap before an arm is enabled, that ready falls within four clock periods of every mode write, that ready rises for the mode last written, and that the loss of that mode is within 0.1 dB of its final value 500 ns after every write at the default gap. The flow's settings and its timing are in doc/flow.rst.
+
+Not simulated
+-------------
+
+* No pads, ESD protection, bond wires, package or board. The 50 ohm ports sit on the core's RF pins through the drawn wiring.
+* No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
+* No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
+* No harmonics or intermodulation. The compression rows measure the fundamental only.
+* No layout of the gate driver, the well diodes or the sequencer's output cell. The sequencer's routed netlist is timed but not simulated.
+* No mismatch, which does not bear on these figures, and no antenna mismatch beyond the 50 ohm port.

@@ -1,0 +1,91 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from jalousie_meas import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def attenuator(loss_db, s22=0.0):
+    """Three-port network whose ANT to RX path (ports 2 to 3) has the given loss and RX match."""
+    through = 10 ** (-loss_db / 20)
+    s = np.zeros((3, 3, 3), dtype=complex)
+    s[:, 2, 1] = s[:, 1, 2] = through
+    s[:, 2, 2] = s22
+    return skrf.Network(frequency=skrf.Frequency.from_f([2.43e9, 2.44e9, 2.45e9], unit="Hz"), s=s, z0=50)
+
+
+@pytest.mark.parametrize("loss_db", [0.5, 3.0])
+def test_noise_figure_of_a_matched_attenuator_at_290_k_is_its_loss(loss_db):
+    added, available_loss = datasheet.added_noise_figure(attenuator(loss_db), 290.0)
+    assert added == pytest.approx(loss_db, abs=1e-9)
+    assert available_loss == pytest.approx(loss_db, abs=1e-9)
+
+
+def test_noise_figure_grows_with_temperature():
+    loss_db = 0.5
+    added, _ = datasheet.added_noise_figure(attenuator(loss_db), 358.15)
+    expected = 10 * math.log10(1 + (10 ** (loss_db / 10) - 1) * 358.15 / 290)
+    assert added == pytest.approx(expected, abs=1e-9)
+    assert added > loss_db
+
+
+def test_output_mismatch_raises_the_available_gain():
+    _, available_loss = datasheet.added_noise_figure(attenuator(1.0, s22=0.5), 290.0)
+    assert available_loss == pytest.approx(1.0 + 10 * math.log10(1 - 0.25), abs=1e-9)
+
+
+def sweep(bad_below=None, bad_above=None, corner="ss_hot"):
+    henry = datasheet.INDUCTANCES
+    good = {"tx_loss": np.full(henry.size, 0.4), "rx_loss": np.full(henry.size, 0.5),
+            "isolation": np.full(henry.size, 40.0), "match": np.full(henry.size, -20.0)}
+    result = {name: {key: value.copy() for key, value in good.items()} for name in datasheet.CORNERS}
+    if bad_below is not None:
+        result[corner]["match"][henry < bad_below] = -8.0
+    if bad_above is not None:
+        result[corner]["isolation"][henry > bad_above] = 24.0
+    return result
+
+
+def test_inductor_range_stops_at_the_first_miss_on_each_side():
+    low, high, low_edge, high_edge = datasheet.inductor_range(sweep(bad_below=10e-9, bad_above=25e-9))
+    assert low == pytest.approx(10e-9)
+    assert high == pytest.approx(25e-9)
+    assert not low_edge and not high_edge
+
+
+def test_inductor_range_open_at_the_sweep_ends():
+    low, high, low_edge, high_edge = datasheet.inductor_range(sweep())
+    assert (low, high, low_edge, high_edge) == (datasheet.INDUCTANCES[0], datasheet.INDUCTANCES[-1], True, True)
+
+
+def test_inductor_range_fails_when_15_nh_misses():
+    with pytest.raises(MeasurementError, match="15 nH"):
+        datasheet.inductor_range(sweep(bad_below=20e-9, corner="ff_cold"))
+
+
+def test_spread_is_min_typical_max():
+    assert datasheet.spread({"tt": 2.0, "ss_hot": 3.0, "ff_cold": 1.0}) == (1.0, 2.0, 3.0)
+    assert datasheet.spread({"ff_cold": 1.0, "tt": 2.0, "ss_hot": 3.0}) == (1.0, 2.0, 3.0)
+
+
+def test_run_figures_read_and_missing(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model_tx_il_db = 0.3227\nnoise line\ntx_il_error_db = 0.0018\n")
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+    assert run.figures("model", "tt") == {"model_tx_il_db": 0.3227, "tx_il_error_db": 0.0018}
+    with pytest.raises(MeasurementError, match="no model at ss_hot"):
+        run.figures("model", "ss_hot")
+    (folder / "command.log").write_text("garbled\n")
+    with pytest.raises(MeasurementError, match="no figures"):
+        run.figures("model", "tt")
