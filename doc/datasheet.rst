@@ -98,13 +98,15 @@ The drawn core, 260 um by 32.4 um (``make picture``). doc/layout.rst describes i
 External parts
 --------------
 
-L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 5 to 40 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the model's sweep can be checked against in the last row below.
+L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the last row below can be checked against.
 
 .. include:: datasheet/inductors.rst
 
 .. image:: datasheet/inductors.png
 
-An inductor's self-resonance makes it look larger at 2.44 GHz, by 1 / (1 - (f / SRF)^2). The lowest self-resonant frequency in the table keeps the largest effective L, at the upper tolerance and the upper band edge, inside the range that holds every row.
+The rows themselves leave a wide range, because the tank mainly has to keep the off shunt arm from loading its node. Below about 3 nH the tank shorts the port. Above resonance the node is left capacitive, which costs match but little loss, and the match is best near 8 nH. 15 nH sits on the flat bottom of the loss curve, so a part of 5 % tolerance moves the loss by less than 0.01 dB.
+
+A part's self-resonance makes it look larger near the band, by 1 / (1 - (f / SRF)^2). The lowest self-resonant frequency in the table keeps a part at +5 % and 2.48 GHz inside the swept range that holds every row. The sweep keeps Q at 15 throughout, while a real part loses Q near its self-resonance, which was not simulated, so a part that resonates well above the band (5 GHz or more) is the safe choice.
 
 Noise figure added in receive
 -----------------------------

@@ -31,7 +31,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 BAND = (2.402e9, 2.480e9)
 RECEIVER_NF_DB = 6.0
-INDUCTANCES = np.linspace(5e-9, 40e-9, 141)
+INDUCTANCES = np.geomspace(1e-9, 100e-9, 161)
 TOLERANCE = 0.05
 T0 = 290.0
 
@@ -253,15 +253,34 @@ def inductor_sweep(run):
     return result
 
 
-def inductor_range(sweep):
-    """Lowest and highest L of the sweep for which every row holds at every corner."""
+NOMINAL_L = 15e-9
+LOSS_MARGIN_DB = 0.05
+
+
+def rows_hold(sweep):
+    """Where every row holds at every corner, over INDUCTANCES."""
     good = np.ones(INDUCTANCES.size, dtype=bool)
     for figures in sweep.values():
         good &= (figures["tx_loss"] <= 2.0) & (figures["rx_loss"] <= 2.5)
         good &= (figures["isolation"] >= 25) & (figures["match"] <= -9)
-    nominal = int(np.argmin(np.abs(INDUCTANCES - 15e-9)))
+    return good
+
+
+def loss_holds(sweep, margin=LOSS_MARGIN_DB):
+    """Where TX and RX loss stay within margin of their value at 15 nH, at every corner."""
+    good = np.ones(INDUCTANCES.size, dtype=bool)
+    for figures in sweep.values():
+        for name in ("tx_loss", "rx_loss"):
+            nominal = np.interp(NOMINAL_L, INDUCTANCES, figures[name])
+            good &= figures[name] <= nominal + margin
+    return good
+
+
+def inductor_range(good):
+    """Lowest and highest L of the run of good points around 15 nH, and whether each is the sweep's end."""
+    nominal = int(np.argmin(np.abs(INDUCTANCES - NOMINAL_L)))
     if not good[nominal]:
-        raise MeasurementError("the rows do not hold at 15 nH in the model's sweep")
+        raise MeasurementError("the criterion does not hold at 15 nH in the model's sweep")
     low = nominal
     while low > 0 and good[low - 1]:
         low -= 1
@@ -287,6 +306,7 @@ def inductor_figure(sweep, span, path):
     for axis in axes:
         axis.axvline(15, color="green", linewidth=0.8)
         axis.axvspan(span[0] * 1e9, span[1] * 1e9, color="green", alpha=0.07)
+        axis.set_xscale("log")
         axis.set_xlabel("L1 = L2, nH", fontsize=8)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
@@ -391,7 +411,7 @@ def model_table(run):
                      f"{run.row('rx_insertion_loss', corner):.3f}", f"{found['model_rx_il_db']:.3f}",
                      f"{p1db:.1f}", f"{found['switch_p1db_dbm']:.1f}", f"{found['model_p1db_dbm']:.1f}"))
     return rst_table(("Corner", "TX loss, transistors", "TX loss, model", "RX loss, transistors",
-                      "RX loss, model", "P1dB, p1db bench", "P1dB, model's sweep", "P1dB, model"), rows)
+                      "RX loss, model", "P1dB, p1db bench", "P1dB, model bench sweep", "P1dB, model"), rows)
 
 
 def noise_table(run):
@@ -406,24 +426,31 @@ def noise_table(run):
                       "Left of 6 dB for the LNA and after, dB"), rows)
 
 
-def inductor_table(sweep, span):
+def span_text(span):
     low, high, low_edge, high_edge = span
-    nominal = 15e-9
-    tolerance = min(nominal - low, high - nominal) / nominal
+    return (f"{'below ' if low_edge else ''}{low * 1e9:.1f} to {high * 1e9:.1f} nH"
+            f"{' (the sweep ends there)' if high_edge else ''}")
+
+
+def inductor_table(sweep, rows_span, loss_span):
+    low, high, _, high_edge = rows_span
     # An inductor with self-resonance f_r looks like L / (1 - (f / f_r)^2) at f
-    ratio = nominal * (1 + TOLERANCE) / high
-    srf = BAND[1] / math.sqrt(1 - ratio) if ratio < 1 else float("inf")
-    rows = [("Value", "15 nH", "L1 and L2 alike"),
-            ("Q at 2.44 GHz", "15", "assumed in every bench and in the model"),
-            ("L that keeps every row at every corner",
-             f"{'<= ' if low_edge else ''}{low * 1e9:.2f} to {high * 1e9:.2f}{'+' if high_edge else ''} nH",
-             "model sweep of 5 to 40 nH"),
-            ("Tolerance that keeps every row", f"+/-{tolerance * 100:.0f} %", "with no self-resonance"),
-            ("Lowest self-resonant frequency", f"{srf / 1e9:.1f} GHz",
-             f"at +/-{TOLERANCE * 100:.0f} % tolerance, from L / (1 - (f / SRF)^2) at 2.48 GHz")]
+    ratio = NOMINAL_L * (1 + TOLERANCE) / high
+    srf = BAND[1] / math.sqrt(1 - ratio)
     tt = sweep["tt"]["tx_loss"]
     at = {value: float(np.interp(value, INDUCTANCES, tt)) for value in (15e-9, 24e-9)}
-    rows.append(("TX loss at tt, 15 nH and 24 nH", f"{at[15e-9]:.3f} and {at[24e-9]:.3f} dB", "model sweep"))
+    rows = [("Value", "15 nH", "L1 and L2 alike"),
+            ("Q at 2.44 GHz", "15", "assumed in every bench and in the model"),
+            ("L that keeps every row at every corner", span_text(rows_span),
+             f"model sweep of {INDUCTANCES[0] * 1e9:.0f} to {INDUCTANCES[-1] * 1e9:.0f} nH"),
+            ("Tolerance that keeps every row", f"-{(NOMINAL_L - low) / NOMINAL_L * 100:.0f} %, "
+             f"+{(high - NOMINAL_L) / NOMINAL_L * 100:.0f} %{' or more' if high_edge else ''}",
+             "with no self-resonance"),
+            (f"L within {LOSS_MARGIN_DB} dB of the loss at 15 nH", span_text(loss_span),
+             "TX and RX loss at every corner"),
+            ("Lowest self-resonant frequency", f"{srf / 1e9:.1f} GHz",
+             f"+{TOLERANCE * 100:.0f} % part at 2.48 GHz, effective L up to the range that keeps every row"),
+            ("TX loss at tt, 15 nH and 24 nH", f"{at[15e-9]:.3f} and {at[24e-9]:.3f} dB", "model sweep")]
     return rst_table(("Part", "Value", "Note"), rows)
 
 
@@ -443,13 +470,14 @@ def main():
     compression_figure(run, out / "compression.png")
     switching_figure(run, out / "switching.png")
     sweep = inductor_sweep(run)
-    span = inductor_range(sweep)
-    inductor_figure(sweep, span, out / "inductors.png")
+    rows_span = inductor_range(rows_hold(sweep))
+    loss_span = inductor_range(loss_holds(sweep))
+    inductor_figure(sweep, rows_span, out / "inductors.png")
 
     header = (f".. Generated by make datasheet (scripts/datasheet.py) from {args.name}.\n"
               ".. Do not edit; run make datasheet again.\n\n")
     sections = {"electrical.rst": electrical_table(run), "model.rst": model_table(run),
-                "noise.rst": noise_table(run), "inductors.rst": inductor_table(sweep, span)}
+                "noise.rst": noise_table(run), "inductors.rst": inductor_table(sweep, rows_span, loss_span)}
     for name, text in sections.items():
         (out / name).write_text(header + text + "\n")
     (out / "run.rst").write_text(header + args.name + "\n")

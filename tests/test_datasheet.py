@@ -56,20 +56,31 @@ def sweep(bad_below=None, bad_above=None, corner="ss_hot"):
 
 
 def test_inductor_range_stops_at_the_first_miss_on_each_side():
-    low, high, low_edge, high_edge = datasheet.inductor_range(sweep(bad_below=10e-9, bad_above=25e-9))
-    assert low == pytest.approx(10e-9)
-    assert high == pytest.approx(25e-9)
+    low, high, low_edge, high_edge = datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=10e-9, bad_above=25e-9)))
+    henry = datasheet.INDUCTANCES
+    assert low == henry[henry >= 10e-9][0]
+    assert high == henry[henry <= 25e-9][-1]
     assert not low_edge and not high_edge
 
 
 def test_inductor_range_open_at_the_sweep_ends():
-    low, high, low_edge, high_edge = datasheet.inductor_range(sweep())
+    low, high, low_edge, high_edge = datasheet.inductor_range(datasheet.rows_hold(sweep()))
     assert (low, high, low_edge, high_edge) == (datasheet.INDUCTANCES[0], datasheet.INDUCTANCES[-1], True, True)
 
 
 def test_inductor_range_fails_when_15_nh_misses():
     with pytest.raises(MeasurementError, match="15 nH"):
-        datasheet.inductor_range(sweep(bad_below=20e-9, corner="ff_cold"))
+        datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=20e-9, corner="ff_cold")))
+
+
+def test_loss_margin_is_taken_from_each_corner_at_15_nh():
+    figures = sweep()
+    henry = datasheet.INDUCTANCES
+    figures["ff_hot"]["rx_loss"] = 0.5 + 0.1 * np.abs(np.log(henry / 15e-9))
+    good = datasheet.loss_holds(figures, margin=0.05)
+    inside = good[(henry > 9.2e-9) & (henry < 24e-9)]
+    assert inside.all()
+    assert not good[henry < 8.9e-9].any() and not good[henry > 25e-9].any()
 
 
 def test_spread_is_min_typical_max():

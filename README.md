@@ -16,11 +16,13 @@ jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE
 
 In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacitance of M3 and the TX node, so the TX shunt looks open, and M4 shorts the RX node, so the little that leaks through M2 never reaches the LNA. RX mode is the mirror image. During a mode change both series arms are off and both shunt arms are on for the programmed gap. The sequencer's own assertion that en_tx and en_rx are never high together is built into its d_cosim library (Verilator with --assert), so a fired assertion ends any analog run with an error.
 
+For the radio's top-level simulation there is a real-number model of the whole switch, model/jalousie_model.sv, which runs in Icarus and Verilator and takes its parameters from simulations of the extracted core at each corner. doc/datasheet.rst is written for the radio's integrator: ports, modes, the handshake, the electrical table over the five corners, the curves, the external inductors, the noise figure that the switch adds, and the model and how to use it.
+
 ## Results
 
-The core is drawn (layout/jalousie_core.py, described in doc/layout.rst) and clean in KLayout and Magic DRC and matched in netgen LVS. Every bench now runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin and the well diodes sized from the drawn wells. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
+Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin and the well diodes sized from the drawn wells. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
-The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` makes them on a clean clone. The schematic column is the CI run of the previous landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. What is still open stands in `signoff/pending`.
+The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` made them on a clean clone (the run that the datasheet names). The schematic column is the CI run of an earlier landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure.
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
 |---|---|---|---|---|---|
@@ -39,14 +41,17 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 | Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 150 | 112 (ff_cold) | arms |
 | Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.7 ns | 14.1 ns (ss_hot) | arms |
 | TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.32 dB | 0.39 dB (ss_hot) | sp_tx |
+| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0018 dB | 0.0020 dB (ff_cold) | model |
+
+The model and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.002 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.35 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
-The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
-
-The whole of `.ci/run` on a clean clone took 10.7 minutes of wall time and 54 minutes of CPU time on 8 cores, most of it the top and p1db transients, where Magic writes every finger of the 250 fingers as a device of its own.
-
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
+
+Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss), the gate resistors typed a tenth too short, which also moves the model (arm_resistor_factor), the fingers drawn at a wide pitch (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run once by hand (doc/corners.rst), and no row is missed there.
+
+CI_TIME_PLACEHOLDER
 
 ## Ports
 
@@ -72,18 +77,19 @@ After every write of mode the radio ignores ready for five clock periods and the
 | circuits | Hand-written SPICE, one block a file: switch_arm, jalousie_core, gate_driver and the top level jalousie, and core_wiring and wells, which the layout script writes from the drawing |
 | layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
-| tb | Icarus testbenches of the sequencer |
+| model | jalousie_model.sv, the real-number model, and typical/, its parameters at tt (make model-params) |
+| tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws) |
 | flow | The sequencer's OpenROAD flow settings, constraints and timing scripts, run by flow/run.sh (make flow) |
 | benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
-| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
-| doc | Design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
+| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| doc | The datasheet with its generated tables and curves in doc/datasheet, the design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with pip (the klayout module comes from requirements.txt), and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with pip (numpy, scipy, scikit-rf, matplotlib, pytest and the klayout module come from requirements.txt), and the sky130A PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines, which runs every bench at every corner and judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Getting started
 
@@ -94,4 +100,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards and the drawn core. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards and the drawn core. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
