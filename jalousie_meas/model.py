@@ -17,9 +17,10 @@ FREQ = 2.44e9
 Z0 = 50.0
 PINS = ("tx", "ant", "rx", "tx_return", "rx_return")
 ARMS = arms.ARMS
-# drain and source pin of every arm, and the core's gate pin that drives it
+# drain and source pin of every arm
 ARM_PINS = {"m1": ("tx", "ant"), "m2": ("rx", "ant"), "m3": ("tx", "tx_return"), "m4": ("rx", "rx_return")}
-GATE_PINS = {"m1": "g_tx_series", "m3": "g_tx_shunt", "m2": "g_rx_series", "m4": "g_rx_shunt"}
+# arms on the core's gate pins g_tx_series, g_tx_shunt, g_rx_series and g_rx_shunt
+GATE_ORDER = ("m1", "m3", "m2", "m4")
 DRIVE_POINTS = 11
 
 # Available power of the compression steps, after a small-signal step
@@ -44,7 +45,7 @@ def drive_states():
 def core_deck(header, netlist, vdd, states):
     """The core and its wells, gates on sources, one five-port S-parameter point at FREQ per state."""
     pins = " ".join(PINS)
-    gates = " ".join(f"gate_{arm}" for arm in ("m1", "m3", "m2", "m4"))
+    gates = " ".join(f"gate_{arm}" for arm in GATE_ORDER)
     wells = " ".join(f"body_{arm} dnw_{arm}" for arm in ARMS)
     lines = ["* jalousie core, five-port admittance in every drive state",
              f'.include "{header}"',
