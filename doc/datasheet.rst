@@ -111,7 +111,7 @@ A part's self-resonance makes it look larger near the band, by 1 / (1 - (f / SRF
 Noise figure added in receive
 -----------------------------
 
-Our receiver needs a 6 dB noise figure, and the switch's loss comes straight off that budget. A passive network at a physical temperature T, driven from 50 ohm, adds a noise temperature of (1/Ga - 1) T, where Ga is its available gain, so its noise figure is 1 + (1/Ga - 1) T / 290 K. Ga comes from the sp_rx S-parameters at 2.44 GHz (ANT to RX with TX terminated, Ga = |S21|^2 / (1 - |S22|^2)). The figure is computed from the loss, not from a noise simulation.
+Our receiver needs a 6 dB noise figure, and the switch's loss comes straight off that budget. A passive network at a physical temperature T, driven from 50 ohm, adds a noise temperature of (1/Ga - 1) T, where Ga is its available gain, so its noise figure is 1 + (1/Ga - 1) T / 290 K. Ga comes from the sp_rx S-parameters at 2.44 GHz (ANT to RX with TX terminated, ``Ga = |S21|^2 / (1 - |S22|^2)``). The figure is computed from the loss, not from a noise simulation.
 
 .. include:: datasheet/noise.rst
 
@@ -120,26 +120,30 @@ The real-number model
 
 ``model/jalousie_model.sv`` stands for the whole switch in the radio's top-level simulation. It runs in Icarus and in Verilator. Every RF signal is the complex envelope, in volts peak, of a 50 ohm wave at the carrier: ``tx`` and ``ant_in`` are the waves that the PA and the antenna send into the switch, and ``ant`` and ``rx`` are the waves that it sends out. Each is a pair of reals (I and Q), so waves from the two sources add with their phases.
 
-=============================  =========  ===================================================
-Port                           Direction  Description
-=============================  =========  ===================================================
-en_tx, en_rx                   in         The sequencer's enables, an unknown counts as low
-tx_i, tx_q                     in (real)  Wave from the PA into TX
-ant_in_i, ant_in_q             in (real)  Wave from the antenna into ANT
-ant_i, ant_q                   out        Wave out of ANT toward the antenna
-rx_i, rx_q                     out        Wave out of RX into the LNA
-FREQ_HZ (parameter)            \          Carrier, 2.44 GHz by default, warned beyond 2 % of it
-STEP_NS (parameter)            \          Time step while the arms move, 1 ns by default
-=============================  =========  ===================================================
+==================  ==========  ===================================================
+Port                Direction   Description
+==================  ==========  ===================================================
+en_tx, en_rx        in          The sequencer's enables, an unknown counts as low
+tx_i, tx_q          in, real    Wave from the PA into TX
+ant_in_i, ant_in_q  in, real    Wave from the antenna into ANT
+ant_i, ant_q        out, real   Wave out of ANT toward the antenna
+rx_i, rx_q          out, real   Wave out of RX into the LNA
+FREQ_HZ             parameter   Carrier, 2.44 GHz by default, warned beyond 2 % of it
+STEP_NS             parameter   Time step while the arms move, 1 ns by default
+==================  ==========  ===================================================
 
 Equations
 ~~~~~~~~~
 
 With every arm off, each of the core's five RF pins (TX, ANT, RX and the two shunt returns) has an admittance G + jwC to VSS, and each arm a branch G_off + jwC_off between its drain and source. An arm that is on has the branch G_on + jwC_on (G_on is 1/Ron) and adds G + jwC at its drain and at its source, which is where the real part of its floating gate, body and well loads enters. The drawn path resistances join the TX, ANT and RX pins to the ports and the shunt returns to VSS. L1 and L2 are a lumped L with the series resistance w0 L / Q. With 50 ohm at each port, the model solves the nodal equations Y V = I for a 1 V wave into TX and one into ANT. For a wave into port k, S_jk = V_j at every other port and S_kk = V_k - 1. The outputs are then
 
-    ant = k(|tx|) S_ant,tx tx + S_ant,ant ant_in,    rx = k(|tx|) S_rx,tx tx + S_rx,ant ant_in,
+.. code-block:: text
 
-with the Rapp limiter k(a) = (1 + (a / a_sat)^(2p))^(-1/(2p)) on the PA's wave.
+    ant = k(|tx|) S_ant,tx tx + S_ant,ant ant_in
+    rx  = k(|tx|) S_rx,tx tx  + S_rx,ant ant_in
+    k(a) = (1 + (a / a_sat)^(2p))^(-1/(2p))
+
+where k is the Rapp limiter on the PA's wave.
 
 After an enable edge each arm's gate g moves toward its target T (1 on, 0 off) with the gate time constant, dg/dt = (T - g) / tau_gate, and its drive d follows the gate with the body time constant, dd/dt = (g - d) / tau_body. Both time constants are those of the state the arm moves to. The arm's admittance lies between its off and on values by the conduction share at drive d, f_G(d) for the conductances and f_C(d) for the capacitances, taken from the characterised points at 0, 0.1, ... 1 of VDD on the gates. The model solves the equations again at every step while an arm moves and holds them once the arms have settled, so a settled model costs nothing but the output arithmetic.
 
