@@ -23,6 +23,7 @@ COSIM_STOP := rtl/cosim_stop.h
 SEQ_TB     := tb/jalousie_seq_tb.sv
 RESET_TB   := tb/jalousie_seq_reset_tb.sv
 LOGIC_TB   := tb/jalousie_logic_tb.sv
+PATHS_TB   := tb/jalousie_switch_paths.sv
 MODEL      := model/jalousie_model.sv
 TYPICAL    := model/typical/jalousie_model_params.svh
 
@@ -124,8 +125,8 @@ logic-bench: $(LOGIC_VVP)
 	@$(VVP) -n $< > $(LOGIC_LOG); status=$$?; cat $(LOGIC_LOG); \
 	  test $$status -eq 0 && grep -q '^failures = [0-9]*$$' $(LOGIC_LOG)
 
-$(LOGIC_VVP): $(LOGIC_TB) $(SEQ_RTL) $(MODEL) $(TYPICAL) | $(RTL_DIR)
-	@$(IVERILOG) $(IVERILOG_FLAGS) -I $(dir $(TYPICAL)) -o $@ $(LOGIC_TB) $(SEQ_RTL) $(MODEL)
+$(LOGIC_VVP): $(LOGIC_TB) $(PATHS_TB) $(SEQ_RTL) $(MODEL) $(TYPICAL) | $(RTL_DIR)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I $(dir $(TYPICAL)) -o $@ $(LOGIC_TB) $(PATHS_TB) $(SEQ_RTL) $(MODEL)
 
 # The model's typical parameters, from the model bench at tt. The file is
 # committed, so the logic bench needs no simulation of the switch.

@@ -179,7 +179,7 @@ Put the corner's parameter folder on the include path, for example ``model/typic
       .rx_i     (to_lna_i),      .rx_q     (to_lna_q)
     );
 
-A PA at +3 dBm of available power sends a wave of sqrt(2 x 50 ohm x 2 mW) = 0.447 V peak. The delivered power at ANT is then (ant_i^2 + ant_q^2) / (2 x 50 ohm). ``tb/jalousie_logic_tb.sv`` uses two copies of the model, one fed by the PA and one by the antenna, to read the PA's leak into RX apart from the antenna's signal.
+A PA at +3 dBm of available power sends a wave of sqrt(2 x 50 ohm x 2 mW) = 0.447 V peak. The delivered power at ANT is then (ant_i^2 + ant_q^2) / (2 x 50 ohm). ``tb/jalousie_switch_paths.sv`` holds two copies of the model under the same enables, one fed by the PA and one by the antenna, so that the logic bench reads the PA's leak into RX apart from the antenna's signal.
 
 Sequencer
 ---------

@@ -192,9 +192,10 @@ def model_switching(run, corner="tt"):
     """The sequencer and the model at a corner's parameters through the top bench's mode changes."""
     with tempfile.TemporaryDirectory() as folder:
         binary = Path(folder) / "switching.vvp"
+        sources = [ROOT / "tb/jalousie_model_switching_tb.sv", ROOT / "tb/jalousie_switch_paths.sv",
+                   ROOT / "rtl/jalousie_seq.sv", ROOT / "model/jalousie_model.sv"]
         subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(run.bench("model", corner)),
-                        "-o", str(binary), str(ROOT / "tb/jalousie_model_switching_tb.sv"),
-                        str(ROOT / "rtl/jalousie_seq.sv"), str(ROOT / "model/jalousie_model.sv")], check=True)
+                        "-o", str(binary), *map(str, sources)], check=True)
         text = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
     rows = [line.split() for line in text.splitlines()[1:] if re.match(r"^\d+ ", line)]
     if len(rows) < 2000:

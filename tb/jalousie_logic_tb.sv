@@ -9,8 +9,8 @@ module jalousie_logic_tb;
   localparam real SettleNs    = 500.0;
   localparam real SettleDb    = 0.1;
   localparam real IsolationDb = 25.0;
-  localparam real PortR       = 50.0;
   localparam real PaDbm       = 3.0;
+  localparam real AntennaDbm  = -50.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -25,39 +25,12 @@ module jalousie_logic_tb;
 
   always #(Period / 2.0) clk = ~clk;
 
-  // Two copies of the switch, one fed by the PA and one by the antenna, so
-  // the PA's leak into RX and the antenna's path to RX are read apart.
-  real pa_wave;
-  real antenna_wave = 1.0e-3;
-  real zero = 0.0;
-  real pa_ant_i, pa_ant_q, pa_rx_i, pa_rx_q;
-  real antenna_ant_i, antenna_ant_q, antenna_rx_i, antenna_rx_q;
+  // The switch's model, its paths read apart
+  real tx_loss_db, rx_loss_db, pa_leak_db;
 
-  jalousie_model pa_path (
-    .en_tx, .en_rx,
-    .tx_i(pa_wave), .tx_q(zero), .ant_in_i(zero), .ant_in_q(zero),
-    .ant_i(pa_ant_i), .ant_q(pa_ant_q), .rx_i(pa_rx_i), .rx_q(pa_rx_q)
+  jalousie_switch_paths #(.PA_DBM(PaDbm), .ANTENNA_DBM(AntennaDbm)) paths (
+    .en_tx, .en_rx, .tx_loss_db, .rx_loss_db, .pa_leak_db
   );
-
-  jalousie_model antenna_path (
-    .en_tx, .en_rx,
-    .tx_i(zero), .tx_q(zero), .ant_in_i(antenna_wave), .ant_in_q(zero),
-    .ant_i(antenna_ant_i), .ant_q(antenna_ant_q), .rx_i(antenna_rx_i), .rx_q(antenna_rx_q)
-  );
-
-  initial pa_wave = $sqrt(2.0 * PortR * 1.0e-3 * 10.0 ** (PaDbm / 10.0));
-
-  function automatic real loss_db(input real i, input real q, input real wave);
-    return -20.0 * $log10($sqrt(i * i + q * q) / wave);
-  endfunction
-
-  function automatic real tx_loss();
-    return loss_db(pa_ant_i, pa_ant_q, pa_wave);
-  endfunction
-
-  function automatic real rx_loss();
-    return loss_db(antenna_rx_i, antenna_rx_q, antenna_wave);
-  endfunction
 
   // Failure log
   int failures = 0;
@@ -85,10 +58,8 @@ module jalousie_logic_tb;
   end
 
   // No PA tone into RX beyond the isolation of the off path
-  always @(pa_rx_i or pa_rx_q) begin
-    if (rst_n && loss_db(pa_rx_i, pa_rx_q, pa_wave) < IsolationDb) begin
-      fail($sformatf("PA tone reaches RX %.2f dB below the PA", loss_db(pa_rx_i, pa_rx_q, pa_wave)));
-    end
+  always @(pa_leak_db) begin
+    if (rst_n && pa_leak_db < IsolationDb) fail($sformatf("PA tone reaches RX %.2f dB below the PA", pa_leak_db));
   end
 
   // Both enables low for at least the effective gap before an arm is enabled
@@ -137,7 +108,7 @@ module jalousie_logic_tb;
     for (int step = 1; step <= int'(SettleNs); step++) begin
       #1;
       if (write != writes) return;
-      loss = written ? tx_loss() : rx_loss();
+      loss = written ? tx_loss_db : rx_loss_db;
       if (loss - final_loss > SettleDb || final_loss - loss > SettleDb) outside_ns = step;
     end
     checks++;
@@ -202,11 +173,11 @@ module jalousie_logic_tb;
     #(3.3 * Period);
     rst_n = 1'b1;
     #3000;
-    final_rx_loss = rx_loss();
+    final_rx_loss = rx_loss_db;
     write_mode(1'b1);
     handshake();
     #3000;
-    final_tx_loss = tx_loss();
+    final_tx_loss = tx_loss_db;
     calibrated = 1'b1;
     $display("final_tx_loss_db = %.4f", final_tx_loss);
     $display("final_rx_loss_db = %.4f", final_rx_loss);

@@ -4,7 +4,6 @@
 module jalousie_model_switching_tb;
 
   localparam real Period = 31.25;
-  localparam real PortR  = 50.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -28,32 +27,12 @@ module jalousie_model_switching_tb;
     end
   end
 
-  // PA at +3 dBm into one copy, antenna at -20 dBm into the other
-  real pa_wave, antenna_wave;
-  real zero = 0.0;
-  real pa_ant_i, pa_ant_q, pa_rx_i, pa_rx_q;
-  real antenna_ant_i, antenna_ant_q, antenna_rx_i, antenna_rx_q;
+  // PA at +3 dBm and antenna at -20 dBm, as in the top bench
+  real tx_loss_db, rx_loss_db, pa_leak_db;
 
-  initial begin
-    pa_wave = $sqrt(2.0 * PortR * 1.0e-3 * 10.0 ** (3.0 / 10.0));
-    antenna_wave = $sqrt(2.0 * PortR * 1.0e-3 * 10.0 ** (-20.0 / 10.0));
-  end
-
-  jalousie_model pa_path (
-    .en_tx, .en_rx,
-    .tx_i(pa_wave), .tx_q(zero), .ant_in_i(zero), .ant_in_q(zero),
-    .ant_i(pa_ant_i), .ant_q(pa_ant_q), .rx_i(pa_rx_i), .rx_q(pa_rx_q)
+  jalousie_switch_paths #(.PA_DBM(3.0), .ANTENNA_DBM(-20.0)) paths (
+    .en_tx, .en_rx, .tx_loss_db, .rx_loss_db, .pa_leak_db
   );
-
-  jalousie_model antenna_path (
-    .en_tx, .en_rx,
-    .tx_i(zero), .tx_q(zero), .ant_in_i(antenna_wave), .ant_in_q(zero),
-    .ant_i(antenna_ant_i), .ant_q(antenna_ant_q), .rx_i(antenna_rx_i), .rx_q(antenna_rx_q)
-  );
-
-  function automatic real loss_db(input real i, input real q, input real wave);
-    return -20.0 * $log10($sqrt(i * i + q * q) / wave);
-  endfunction
 
   initial begin
     #100.25 rst_n = 1'b1;
@@ -65,8 +44,7 @@ module jalousie_model_switching_tb;
     $display("time_ns mode en_tx en_rx tx_loss_db rx_loss_db");
     for (int step = 1; step <= 2300; step++) begin
       #1;
-      $display("%0d %b %b %b %.6f %.6f", step, mode, en_tx, en_rx,
-               loss_db(pa_ant_i, pa_ant_q, pa_wave), loss_db(antenna_rx_i, antenna_rx_q, antenna_wave));
+      $display("%0d %b %b %b %.6f %.6f", step, mode, en_tx, en_rx, tx_loss_db, rx_loss_db);
     end
     $finish;
   end

@@ -78,7 +78,7 @@ After every write of mode the radio ignores ready for five clock periods and the
 | layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
 | model | jalousie_model.sv, the real-number model, and typical/, its parameters at tt (make model-params) |
-| tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws) |
+| tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws), and jalousie_switch_paths, two copies of the model that read the PA's and the antenna's paths apart |
 | flow | The sequencer's OpenROAD flow settings, constraints and timing scripts, run by flow/run.sh (make flow) |
 | benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
