@@ -32,6 +32,8 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": 
 BAND = (2.402e9, 2.480e9)
 RECEIVER_NF_DB = 6.0
 INDUCTANCES = np.geomspace(1e-9, 100e-9, 161)
+NOMINAL_L = 15e-9
+LOSS_MARGIN_DB = 0.05
 TOLERANCE = 0.05
 T0 = 290.0
 
@@ -254,10 +256,6 @@ def inductor_sweep(run):
     return result
 
 
-NOMINAL_L = 15e-9
-LOSS_MARGIN_DB = 0.05
-
-
 def rows_hold(sweep):
     """Where every row holds at every corner, over INDUCTANCES."""
     good = np.ones(INDUCTANCES.size, dtype=bool)
@@ -372,8 +370,8 @@ def electrical_table(run):
     add("RX isolation into TX, band", by_corner("rx_isolation"), "dB", ">= 25", core, "sp_rx", 1)
     add("ANT return loss, RX mode, band", by_corner("rx_antenna_return_loss"), "dB", "<= -9", core, "sp_rx", 1)
     add("Input P1dB, TX mode, 2.44 GHz", by_corner("tx_p1db"), "dBm", ">= +6", core, "p1db", 1)
-    add("Static supply current, TX or RX mode", run.row("idd_tx", "tt") * 1e3, "nA", "<= 4000 (tt)",
-        core, "idd", 2)
+    add("Static supply current, worse of TX and RX mode", max(run.row("idd_tx", "tt"), run.row("idd_rx", "tt")) * 1e3,
+        "nA", "<= 4000 (tt)", core, "idd", 2)
     add("TX loss, whole circuit with sequencer", by_corner("function_tx"), "dB", "<= 2.0", core, "top")
     add("RX loss, whole circuit with sequencer", by_corner("function_rx"), "dB", "<= 2.5", core, "top")
     add("Settling to 0.1 dB after a mode edge, default gap", by_corner("switching"), "ns", "<= 500",
