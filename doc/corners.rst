@@ -335,9 +335,12 @@ Benches not run
    * - top
      - every crossing but ss_hot_rc_low
      - It is the longest bench, and its loss figures follow sp_tx and sp_rx within 0.01 dB.
-   * - seq_rtl, logic_reset
+   * - seq_rtl, logic_reset, logic_bench, flow
      - all
-     - The sequencer's RTL benches have no process corner.
+     - The sequencer's benches and its flow have no process corner of the switch.
+   * - model
+     - all
+     - The model bench was built after these runs. The model is characterised and compared with the transistors at the five locked corners only.
    * - every bench
      - ss at 1.62 V and -40 C with high passives
      - This is the locked ss_cold corner, which CI runs.

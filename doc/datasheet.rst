@@ -5,14 +5,16 @@ jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE
 
 .. code-block:: text
 
-     TX o---+---[ M1 ]---+---o ANT o---+---[ M2 ]---+---o RX
-            |            |             |            |
-         L1 || M3      Rbleed        (core)     M4 || L2
-            |            |                          |
-           VSS          VSS                        VSS
+     TX o---+---[ M1 TX series ]---+---o ANT ---+---[ M2 RX series ]---+---o RX
+            |                          |                                |
+      L1 || M3 TX shunt             Rbleed                    M4 RX shunt || L2
+            |                          |                                |
+           VSS                        VSS                              VSS
 
-     clk, rst_n, mode, gap_in, gap_load --> jalousie_seq --> en_tx, en_rx --> gate driver --> M1..M4
-                                                         \-> ready
+     clk, rst_n, mode, gap_in, gap_load --> jalousie_seq --> en_tx, en_rx, ready
+     en_tx, en_rx --> gate driver --> M1 (en_tx), M3 (not en_tx), M2 (en_rx), M4 (not en_rx)
+
+M1 to M4 and Rbleed are the drawn core. L1 and L2 are off-chip.
 
 Ports
 -----
@@ -81,11 +83,11 @@ The curves are drawn by ``make datasheet`` (``scripts/datasheet.py``) from the s
 
 .. image:: datasheet/sparams.png
 
-Loss, isolation and antenna match across the band in each mode, at every corner. The worst corner for loss and match is ss_hot, where the slow devices and the hot res_high_po give the highest on-resistance.
+Loss, isolation and antenna match across the band in each mode, at every corner. The worst corner for loss and match is ss_hot, where the slow devices at 85 C with 1.62 V of gate drive have the highest on-resistance.
 
 .. image:: datasheet/compression.png
 
-Gain of the TX path against the available PA power, stepped in a transient (p1db bench), with the model's limiter at the same corner. Compression sets in well above the PA's +3 dBm. The fast cold corner compresses first, because the off arms' floating bodies let their channels open on the negative peaks sooner.
+Gain of the TX path against the available PA power, stepped in a transient (p1db bench), with the model's limiter at the same corner. Compression sets in well above the PA's +3 dBm. The fast corners compress first, at +14.1 dBm (ff_cold) and +14.3 dBm (ff_hot), 8 dB above the +6 dBm limit.
 
 .. image:: datasheet/switching.png
 
@@ -104,7 +106,7 @@ L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. The
 
 .. image:: datasheet/inductors.png
 
-The rows themselves leave a wide range, because the tank mainly has to keep the off shunt arm from loading its node. Below about 3 nH the tank shorts the port. Above resonance the node is left capacitive, which costs match but little loss, and the match is best near 8 nH. 15 nH sits on the flat bottom of the loss curve, so a part of 5 % tolerance moves the loss by less than 0.01 dB.
+The rows themselves leave a wide range, because the tank mainly has to keep the off shunt arm from loading its node. Below about 3 nH the tank loads the port so heavily that the antenna match fails. With more L than resonates the node, the node is left capacitive, which costs match but little loss, and the match is best near 8 nH. 15 nH sits on the flat bottom of the loss curve, so a part of 5 % tolerance moves the loss by less than 0.01 dB.
 
 A part's self-resonance makes it look larger near the band, by 1 / (1 - (f / SRF)^2). The lowest self-resonant frequency in the table keeps a part at +5 % and 2.48 GHz inside the swept range that holds every row. The sweep keeps Q at 15 throughout, while a real part loses Q near its self-resonance, which was not simulated, so a part that resonates well above the band (5 GHz or more) is the safe choice.
 
@@ -152,7 +154,7 @@ Parameters
 
 The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_params.svh``, which the model includes from the include path. The model bench writes one at every corner (``python3 -m jalousie_meas model``, run by signoff as the command bench ``model``) from simulations at that corner:
 
-* The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are far below 0.01 fF and go into the pin shunts.
+* The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes almost only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are well under 0.01 fF at tt and go into the pin shunts.
 * The gate and body time constants of each arm, on and off, from the decks of the arms bench (Rg Cgg and Rb Cbody at 2.44 GHz).
 * a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB.
 * L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).
@@ -193,5 +195,5 @@ Not simulated
 * No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
 * No harmonics or intermodulation. The compression rows measure the fundamental only.
-* No layout of the gate driver, the well diodes or the sequencer's output cell. The sequencer's routed netlist is timed but not simulated.
+* No layout of the gate driver or of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
 * No mismatch, which does not bear on these figures, and no antenna mismatch beyond the 50 ohm port.
