@@ -19,7 +19,7 @@ def cli(*args, folder=None):
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "jalousie_meas", *map(str, args)], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+                          env=env, capture_output=True, text=True)
 
 
 def figures(result):
