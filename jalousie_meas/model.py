@@ -345,8 +345,9 @@ def network(elements, parts, drive, freq=FREQ):
             "s_ant_ant": v[1, 1] - 1, "s_rx_ant": v[2, 1], "s_tx_ant": v[0, 1]}
 
 
-# Arm drives of each mode: m1, m2, m3, m4
-MODE_DRIVE = {"tx": (1, 0, 0, 1), "rx": (0, 1, 1, 0), "gap": (0, 0, 1, 1)}
+# Arm drives of each mode, m1 to m4; in the gap only the shunt arms are on
+MODE_DRIVE = {mode: tuple(int(arm in on) for arm in ARMS)
+              for mode, on in {**arms.ON, "gap": {"m3", "m4"}}.items()}
 
 
 def figures_from(log):

@@ -41,6 +41,17 @@ def settle(starts, losses, window, edge, tolerance):
     return starts[first] + window - edge
 
 
+def window_loss(source, node, freq, start, window, r):
+    """Loss in dB from the available power of source (an EMF behind r) to node loaded by r, over one window."""
+    available = abs(source.tone(freq, start, start + window)) ** 2 / (8.0 * r)
+    delivered = abs(node.tone(freq, start, start + window)) ** 2 / (2.0 * r)
+    if available == 0 or delivered == 0:
+        raise MeasurementError(
+            f"no tone at {freq / 1e9:.6g} GHz in {source.name} or {node.name} "
+            f"at {start * 1e9:.6g} ns")
+    return 10.0 * np.log10(available / delivered)
+
+
 def measure(table, tx_freq, rx_freq, window, stride, r, tolerance):
     time = check_time(table.expect_scale("time"))
     whole_cycles(tx_freq, window)
@@ -54,13 +65,7 @@ def measure(table, tx_freq, rx_freq, window, stride, r, tolerance):
     rx = Waveform(time, table.real("rx"), "rx")
 
     def loss(source, node, freq, start):
-        available = abs(source.tone(freq, start, start + window)) ** 2 / (8.0 * r)
-        delivered = abs(node.tone(freq, start, start + window)) ** 2 / (2.0 * r)
-        if available == 0 or delivered == 0:
-            raise MeasurementError(
-                f"no tone at {freq / 1e9:.6g} GHz in {source.name} or {node.name} "
-                f"at {start * 1e9:.6g} ns")
-        return 10.0 * np.log10(available / delivered)
+        return window_loss(source, node, freq, start, window, r)
 
     finals = {True: [], False: []}
     settles = []

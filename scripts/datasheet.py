@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jalousie_meas import compression, model, sparams  # noqa: E402
+from jalousie_meas import compression, model, sparams, switching  # noqa: E402
 from jalousie_meas.errors import MeasurementError  # noqa: E402
 from jalousie_meas.tones import Waveform  # noqa: E402
 from jalousie_meas.wrdata import read_wrdata  # noqa: E402
@@ -37,6 +37,10 @@ LOSS_MARGIN_DB = 0.05
 TOLERANCE = 0.05
 T0 = 290.0
 
+# Rows of the locked limits, by name
+LOCKED = tomllib.loads((ROOT / "signoff" / "jalousie.limits.toml").read_text())
+ROWS = {row["name"]: row for row in LOCKED["spec"]}
+
 
 class Run:
     """One whole run of signoff/jalousie.toml: its rows, and what each bench wrote at each corner."""
@@ -52,8 +56,7 @@ class Run:
             for record in csv.DictReader(handle):
                 if record["value"] != "":
                     self.rows.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-        limits = tomllib.loads((ROOT / "signoff" / "jalousie.limits.toml").read_text())
-        self.corners = {corner["name"]: corner for corner in limits["corner"]}
+        self.corners = {corner["name"]: corner for corner in LOCKED["corner"]}
         if tuple(self.corners) != CORNERS:
             raise MeasurementError(f"the locked corners are {list(self.corners)}, not {list(CORNERS)}")
 
@@ -109,7 +112,9 @@ def sparams_figure(run, path):
     figure, axes = plt.subplots(2, 3, figsize=(10, 5.6), sharex=True)
     titles = {"tx": ("TX to ANT loss", "Isolation into RX", "ANT |S11|"),
               "rx": ("ANT to RX loss", "Isolation into TX", "ANT |S11|")}
-    limits = {"tx": (2.0, 25, -9), "rx": (2.5, 25, -9)}
+    limits = {mode: tuple(ROWS[f"{mode}_{name}"].get("min", ROWS[f"{mode}_{name}"].get("max"))
+                          for name in ("insertion_loss", "isolation", "antenna_return_loss"))
+              for mode in ("tx", "rx")}
     for row, mode in enumerate(("tx", "rx")):
         paths = sparams.PATHS[mode]
         for corner in CORNERS:
@@ -180,12 +185,8 @@ def transistor_switching(run, corner="tt", window=25e-9, stride=5e-9):
     ant, rx = Waveform(time, table.real("ant"), "ant"), Waveform(time, table.real("rx"), "rx")
     starts = np.arange(time[0], time[-1] - window, stride)
 
-    def loss(source, node, freq, start):
-        return 20 * np.log10(abs(source.tone(freq, start, start + window)) / 2
-                             / abs(node.tone(freq, start, start + window)))
-
-    tx = np.array([loss(pa, ant, 2.44e9, start) for start in starts])
-    rx_loss = np.array([loss(antenna, rx, 2.40e9, start) for start in starts])
+    tx = np.array([switching.window_loss(pa, ant, 2.44e9, start, window, 50.0) for start in starts])
+    rx_loss = np.array([switching.window_loss(antenna, rx, 2.40e9, start, window, 50.0) for start in starts])
     mode = np.interp(starts + window, time, table.real("mode"))
     return (starts + window) * 1e9, tx, rx_loss, mode
 
@@ -260,8 +261,10 @@ def rows_hold(sweep):
     """Where every row holds at every corner, over INDUCTANCES."""
     good = np.ones(INDUCTANCES.size, dtype=bool)
     for figures in sweep.values():
-        good &= (figures["tx_loss"] <= 2.0) & (figures["rx_loss"] <= 2.5)
-        good &= (figures["isolation"] >= 25) & (figures["match"] <= -9)
+        good &= figures["tx_loss"] <= ROWS["tx_insertion_loss"]["max"]
+        good &= figures["rx_loss"] <= ROWS["rx_insertion_loss"]["max"]
+        good &= figures["isolation"] >= max(ROWS["tx_isolation"]["min"], ROWS["rx_isolation"]["min"])
+        good &= figures["match"] <= min(ROWS["tx_antenna_return_loss"]["max"], ROWS["rx_antenna_return_loss"]["max"])
     return good
 
 
