@@ -1,6 +1,6 @@
 * jalousie wells, written by layout/jalousie_core.py from the drawn wells. Do not edit.
-* Junction leakage and sidewall capacitance of each arm's p-well and deep n-well. The
-* extraction holds their area capacitance, so the cards in build/models have none.
+* The kit's p-well to deep n-well and deep n-well to substrate junctions of each arm.
+* The benches' netlist of the core drops Magic's linear capacitors on the same pairs.
 * Areas in um2, perimeters in um.
 
 .subckt wells body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss

@@ -146,6 +146,62 @@ def simulate(folder, header, netlist, root, ngspice="ngspice"):
     return samples
 
 
+# The two junctions of an arm in the wells cell: (anode, cathode) of each
+JUNCTIONS = {"pw2dn": ("body_{arm}", "dnw_{arm}"), "ps2dn": ("vss", "dnw_{arm}")}
+
+
+def junction_diodes(netlist_text, arm="m1"):
+    """({junction: diode name}, port list) of the wells cell, for one arm's two junctions."""
+    cell = re.search(r"(?ims)^\.subckt\s+wells\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b", netlist_text)
+    if not cell:
+        raise MeasurementError("the netlist has no .subckt wells")
+    ports = cell[1].replace("\n+", " ").split()
+    diodes = {}
+    for junction, (anode, cathode) in JUNCTIONS.items():
+        nodes = (anode.format(arm=arm), cathode.format(arm=arm))
+        names = [name for name, *pins in re.findall(r"(?im)^(d\S+)\s+(\S+)\s+(\S+)\s", cell[2])
+                 if tuple(pin.lower() for pin in pins) == nodes]
+        if len(names) != 1:
+            raise MeasurementError(f"the wells cell has {len(names)} diodes from {nodes[0]} to {nodes[1]}, not one")
+        diodes[junction] = names[0].lower()
+    return diodes, ports
+
+
+def junction_deck(header, netlist, diodes, ports):
+    """The wells cell alone at the switch's bias: every body and VSS at 0 V, every deep n-well at VDD."""
+    def bias(port):
+        if port.lower().startswith("dnw_"):
+            return "vdd"
+        if port.lower().startswith("body_") or port.lower() == "vss":
+            return "0"
+        raise MeasurementError(f"the wells cell has a port {port} that is neither a body, a deep n-well nor vss")
+
+    probes = " ".join(f"@d.xwells.{name}[cd]" for name in diodes.values())
+    return "\n".join(["* jalousie well junctions at their bias",
+                      f'.include "{header}"',
+                      f'.include "{netlist}"',
+                      "VDD vdd 0 {vdd}",
+                      f"XWELLS {' '.join(bias(port) for port in ports)} wells",
+                      ".control", "op", f"print {probes}", ".endc", ".end", ""])
+
+
+def junction_capacitance(log, diodes):
+    """{junction: capacitance in fF} from the log of the junction deck."""
+    found = {}
+    for junction, name in diodes.items():
+        values = re.findall(rf"(?im)^@d\.xwells\.{re.escape(name)}\[cd\]\s*=\s*(\S+)\s*$", log)
+        if len(values) != 1:
+            raise MeasurementError(f"the log gives {len(values)} capacitances of {name}, not one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise MeasurementError(f"{name}: '{values[0]}' is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name}: capacitance {value:.6g} F must be positive")
+        found[junction] = value * 1e15
+    return found
+
+
 def time_constants(samples):
     """{arm: {(node, state): R C in ns}} for the gate and body of every arm, on and off."""
     nanoseconds = 1e9 / (2 * math.pi * FREQ)
@@ -159,4 +215,11 @@ def time_constants(samples):
 
 
 def measure(folder, header, netlist, root, ngspice="ngspice"):
-    return figures(simulate(folder, header, netlist, root, ngspice))
+    result = figures(simulate(folder, header, netlist, root, ngspice))
+
+    # M1's two junctions by the kit's cards, the parts of its body and well capacitance
+    diodes, ports = junction_diodes(Path(netlist).read_text())
+    log = ngspice_run(folder, "junctions", junction_deck(header, netlist, diodes, ports), ngspice)
+    for junction, value in junction_capacitance(log, diodes).items():
+        result[f"m1_{junction}_cap_ff"] = value
+    return result

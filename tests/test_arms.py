@@ -3,7 +3,8 @@ import math
 import pytest
 
 from jalousie_meas import MeasurementError
-from jalousie_meas.arms import ARMS, FREQ, NODES, deck, figures, measure, parse
+from jalousie_meas.arms import (ARMS, FREQ, NODES, deck, figures, junction_capacitance, junction_deck,
+                                junction_diodes, measure, parse)
 
 OMEGA = 2 * math.pi * FREQ
 
@@ -152,6 +153,17 @@ R{index}3 dnw_m{index} vdd 20k
 C{index}2 dnw_m{index} vss 2p
 """ for index, drain, source, gate in ((2, "rx", "ant", "g2"), (3, "tx", "tx_return", "g3"), (4, "rx", "rx_return", "g4"))) + """.ends jalousie_core
 """
+# Junctions with a known capacitance at their bias: the p-well one flat at 0.5 pF,
+# the deep n-well one 2 pF at zero bias with vj 1 V and m 0.5, so 2 / sqrt(2.8) pF at 1.8 V
+WELLS = """.subckt wells body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss
+DPW1 body_m1 dnw_m1 flat area=1
+DDN1 vss dnw_m1 graded area=1
+DPW2 body_m2 dnw_m2 flat area=3
+DDN2 vss dnw_m2 graded area=3
+.ends wells
+.model flat d cjo=0.5p m=0
+.model graded d cjo=2p vj=1 m=0.5
+"""
 BUFFER = """.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
 RBUF A X 100
 .ends sky130_fd_sc_hd__buf_2
@@ -165,7 +177,7 @@ def stand_in(tmp_path, core):
     (root / "circuits" / "jalousie.spice").write_text(STAND_IN_TOP)
     (root / "circuits" / "jalousie_core.spice").write_text("* not read: the core is the netlist's\n.subckt jalousie_core\n.ends\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text(core + BUFFER)
+    (tmp_path / "cells.spice").write_text(core + WELLS + BUFFER)
     run = tmp_path / "run"
     run.mkdir()
     return run, root
@@ -184,6 +196,53 @@ def test_stand_in_switch_through_ngspice(tmp_path, core):
     assert result["switch_tau_ns"] == pytest.approx(20.1, rel=1e-3)
     assert result["well_tau_ns"] == pytest.approx(40.0, rel=1e-3)
     assert (run / "arms_tx.log").exists() and (run / "arms_rx.log").exists()
+
+    # M1's junctions, the deep n-well at the 1.8 V supply and the body at 0 V
+    assert result["m1_pw2dn_cap_ff"] == pytest.approx(500.0, rel=1e-6)
+    assert result["m1_ps2dn_cap_ff"] == pytest.approx(2000.0 / math.sqrt(2.8), rel=1e-6)
+
+
+def test_junction_diodes_of_one_arm():
+    diodes, ports = junction_diodes(WELLS)
+    assert diodes == {"pw2dn": "dpw1", "ps2dn": "ddn1"}
+    assert ports[0] == "body_m1" and ports[-1] == "vss" and len(ports) == 9
+    assert junction_diodes(WELLS, "m2")[0]["pw2dn"] == "dpw2"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no .subckt wells"),
+    (WELLS.replace("DDN1 vss dnw_m1", "DDN1 dnw_m1 vss"), "0 diodes from vss to dnw_m1"),
+    (WELLS.replace("DPW2 body_m2 dnw_m2", "DPW2 body_m1 dnw_m1"), "2 diodes from body_m1 to dnw_m1"),
+])
+def test_junction_diodes_refuse_a_wrong_wells_cell(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        junction_diodes(text)
+
+
+def test_junction_deck_biases_bodies_low_and_wells_high():
+    diodes, ports = junction_diodes(WELLS)
+    text = junction_deck("h.spice", "n.spice", diodes, ports)
+    assert "XWELLS 0 vdd 0 vdd 0 vdd 0 vdd 0 wells" in text
+    assert "print @d.xwells.dpw1[cd] @d.xwells.ddn1[cd]" in text
+    with pytest.raises(MeasurementError, match="port sub"):
+        junction_deck("h.spice", "n.spice", diodes, ports[:-1] + ["sub"])
+
+
+@pytest.mark.parametrize("log, message", [
+    ("@d.xwells.dpw1[cd] = 1e-13\n", "0 capacitances of ddn1"),
+    ("@d.xwells.dpw1[cd] = 1e-13\n@d.xwells.ddn1[cd] = 1e-13\n@d.xwells.ddn1[cd] = 2e-13\n", "2 capacitances"),
+    ("@d.xwells.dpw1[cd] = 1e-13\n@d.xwells.ddn1[cd] = 1e-1x\n", "is not a number"),
+    ("@d.xwells.dpw1[cd] = -1e-13\n@d.xwells.ddn1[cd] = 1e-13\n", "must be positive"),
+])
+def test_junction_log_refused(log, message):
+    with pytest.raises(MeasurementError, match=message):
+        junction_capacitance(log, {"pw2dn": "dpw1", "ps2dn": "ddn1"})
+
+
+def test_junction_log_in_femtofarads():
+    log = "@d.xwells.dpw1[cd] = 1.100118e-13\n@d.xwells.ddn1[cd] = 9.42029e-14\n"
+    assert junction_capacitance(log, {"pw2dn": "dpw1", "ps2dn": "ddn1"}) == pytest.approx(
+        {"pw2dn": 110.0118, "ps2dn": 94.2029})
 
 
 def test_missing_circuit_file_fails(tmp_path):

@@ -35,7 +35,7 @@ def cards(text):
     return {match[1]: match[0] for match in re.finditer(r"(?ms)^\.model (\S+) d\n(?:\+.*?\n)+", text)}
 
 
-def test_kit_cards_change_only_rs_and_cj():
+def test_kit_cards_change_only_rs():
     text = KIT.read_text()
     written = cards(well_diodes.generate(text))
     assert sorted(written) == ["jalousie_ps2dn", "jalousie_pw2dn"]
@@ -44,24 +44,26 @@ def test_kit_cards_change_only_rs_and_cj():
         lines = written[name].strip().split("\n")
         assert len(lines) == len(original)
         changed = [(old, new) for old, new in zip(original[1:], lines[1:]) if old != new]
-        assert sorted(changed) == sorted([("+ rs = {900*1e-12}", "+ rs = 900"),
-                                          (original[[line.startswith("+ cj =") for line in original].index(True)],
-                                           "+ cj = 0")])
-        assert any(line.startswith("+ cjsw =") and "0" != line.split("=")[1].strip() for line in lines)
+        assert changed == [("+ rs = {900*1e-12}", "+ rs = 900")]
+
+        # the junction keeps its area and sidewall capacitance
+        for key in ("cj", "cjsw"):
+            value = [line.split("=", 1)[1].strip() for line in lines if re.match(rf"\+ {key} =", line)]
+            assert len(value) == 1 and "sw_" in value[0], key
 
 
 def test_small_card_keeps_order_and_skips_comments():
     out = well_diodes.generate(SMALL_KIT)
-    assert cards(out)["jalousie_pw2dn"] == ".model jalousie_pw2dn d\n+ level = 3\n+ cj = 0\n+ rs = 900\n+ bv = 16\n"
-    assert cards(out)["jalousie_ps2dn"] == ".model jalousie_ps2dn d\n+ level = 3\n+ cj = 0\n+ rs = 900\n"
+    assert cards(out)["jalousie_pw2dn"] == (".model jalousie_pw2dn d\n+ level = 3\n+ cj = {sw_pw_dnw_cj*1e-12}\n"
+                                            "+ rs = 900\n+ bv = 16\n")
+    assert cards(out)["jalousie_ps2dn"] == ".model jalousie_ps2dn d\n+ level = 3\n+ cj = {sw_dnw_sub_cj*1e-12}\n+ rs = 900\n"
 
 
 @pytest.mark.parametrize("garble, message", [
     (("rs = {900*1e-12}\n+ bv", "rs = {1e-9}\n+ bv"), "expected one line"),
     (("+ bv = 16", "+ bv = 16\n+ rs = 5"), "expected one line"),
     (("diode_ps2dn a c", "diode_ps2dx a c"), "no .subckt"),
-    (("+ cj = {sw_dnw_sub_cj*1e-12}\n", ""), "expected one line 'cj"),
-    (("+ cj = {sw_pw_dnw_cj*1e-12}", "+ cj = 3e-4\n+ cj = {sw_pw_dnw_cj*1e-12}"), "expected one line 'cj"),
+    (("+ rs = {900*1e-12}\n+ bv", "+ bv"), "expected one line"),
     ((".model other d", ".model other d\n.model third d"), "2 diode .model cards"),
 ])
 def test_unexpected_kit_fails(garble, message):
