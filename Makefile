@@ -51,15 +51,29 @@ $(WELL_DIODES): scripts/well_diodes.py $(PDK_ROOT)/sky130A/libs.tech/combined/co
 # Drawn core, with the path resistances and well diodes taken from it.
 # circuits/core_wiring.spice and circuits/wells.spice are committed copies of
 # the last two; make generated refreshes them, and signoff holds them equal.
-CORE_GDS    := $(GDS_DIR)/jalousie_core.gds
-CORE_WIRING := $(DRAWN_DIR)/core_wiring.spice
-CORE_WELLS  := $(DRAWN_DIR)/wells.spice
-CORE_PNG    := doc/jalousie_core.png
+CORE_GDS     := $(GDS_DIR)/jalousie_core.gds
+CORE_WIRING  := $(DRAWN_DIR)/core_wiring.spice
+CORE_WELLS   := $(DRAWN_DIR)/wells.spice
+CORE_PNG     := doc/jalousie_core.png
+CORE_MAGIC   := $(BUILD)/extracted/jalousie_core.spice
+CORE_MERGED  := $(BUILD)/merged/jalousie_core.spice
+CORE_FINGERS := $(BUILD)/merged/jalousie_core_fingers.spice
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS)
 
 $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
+
+# Magic's extraction of the drawn core, and from it the netlists that the
+# benches simulate: identical fingers merged with m, and every finger for the
+# merge check. Both leave out the well junction capacitors, which the well
+# diodes count. While the core's extracted key is set, signoff extract writes
+# that netlist in place of Magic's, so core_netlist is emptied for this call.
+$(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/jalousie_core.spice
+	$(SIGNOFF) extract signoff/core.toml jalousie_core -D core_netlist= --out $(BUILD)/signoff/extract
+
+$(CORE_MERGED) $(CORE_FINGERS) &: $(CORE_MAGIC) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $(CORE_MAGIC) --merged $(CORE_MERGED) --fingers $(CORE_FINGERS)
 
 generated: $(CORE_WIRING) $(CORE_WELLS)
 	cp $(CORE_WIRING) $(CORE_WELLS) circuits/
