@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, flow_report, model, overlap, sparams, supply, switching
+from . import arms, compression, flow_report, merge_check, model, overlap, sparams, supply, switching
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -84,6 +84,10 @@ def build_parser():
     commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
     commands.add_parser("model", help="fits the real-number model and compares it with the transistors, "
                                       "runs ngspice and Icarus")
+    merge = commands.add_parser("merge_check", help="the whole switch on the merged core against every finger, "
+                                                    "runs ngspice")
+    merge.add_argument("--fingers", default=merge_check.FINGERS, metavar="SPICE",
+                       help="the per-finger netlist of the core (default: %(default)s)")
 
     flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
     flow.add_argument("--route", required=True, metavar="JSON", help="metrics of the flow's route step")
@@ -116,6 +120,10 @@ def run(args):
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
         return model.measure(folder, header, netlist, Path.cwd(), corner, vdd)
+
+    if args.command == "merge_check":
+        folder, header, netlist = command_bench("merge_check", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        return merge_check.measure(folder, header, netlist, Path.cwd(), args.fingers)
 
     if args.command == "flow":
         return flow_report.measure(args.route, args.drc, args.slow, args.fast)
