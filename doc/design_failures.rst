@@ -69,3 +69,8 @@ Compression steps stopped the transient
 ---------------------------------------
 
 The first compression deck of the model bench stepped the PA's envelope with a PWL source, like the p1db bench but in 75 ns steps. At tt it stopped at 150 ns with ``Timestep too small ... trouble with node "vdd#branch"``, exactly on a breakpoint of the PWL, with the 16 ps maximum step. A 10 ns ramp stopped at the same breakpoint, and a 10 ps maximum step got through in 2.2 minutes. The envelope is now a ``pwl()`` of time inside the PA's B source, which sets no breakpoints, and the deck runs through at the 16 ps step in 1.4 minutes.
+
+Well junctions counted by Magic's linear capacitance
+----------------------------------------------------
+
+The extracted core carried Magic's linear 0.12 fF/um2 for both well junctions, and the diode cards of ``circuits/wells.spice`` had ``cj = 0`` so that the area was counted once. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at 1.8 V, so M1's p-well junction was simulated as 46 fF where the kit gives 110 fF at tt, and no bench saw how the junctions move with the swing. The diode cards now keep the kit's area capacitance, and the netlist that the benches simulate drops Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS. The junction reaches the body only in series with the deep n-well, which floats behind Rw, so M1's body gained 4 fF. The worst body time constant moved from 14.1 to 14.4 ns at ss_hot and the worst w R C from 112 to 111 at ff_cold (arms bench on the merged extraction), both inside our rows, so no resistor was resized.

@@ -107,27 +107,32 @@ These are estimates from the drawing, not an extraction. In series with the 100 
 Well junctions
 --------------
 
-Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes on the same nodes, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). To count the area capacitance once, the diode cards that ``scripts/well_diodes.py`` writes have ``cj = 0``. They keep the sidewall capacitance, which the extraction lacks, and the leakage, which the idd bench needs. Note that the kit's area capacitance of the p-well junction is larger than Magic's figure (0.38 fF/um2 at zero bias, about 0.24 at the 1.8 V it sees), so the extracted body carries less well capacitance than the schematic did.
+Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at the 1.8 V that the junction sees, and its capacitance moves with the swing. So the netlist that the benches simulate drops Magic's capacitors on exactly those two pairs of every arm (``scripts/merge_fingers.py``, below), and ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes there instead, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). The cards that ``scripts/well_diodes.py`` writes are the kit's, area and sidewall capacitance and leakage included, with only the series resistance put into ngspice's units.
 
-The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``). In the CI run of the arms bench at tt they read 551 fF and 221 fF. The deep n-well can be added up by hand from the extracted netlist and the cards at 1.8 V of reverse bias:
+The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``), and the capacitance of M1's two junctions at the bias that the switch gives them (``m1_pw2dn_cap_ff``, ``m1_ps2dn_cap_ff``), read from the kit's diodes in an operating point of the wells cell alone. In ``signoff sim signoff/jalousie.toml arms --corner tt`` on the merged extraction they read 555 fF, 195 fF, 110 fF and 94 fF. The deep n-well adds up from them:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - fF
-   * - Magic, deep n-well to VSS
-     - 76
+   * - Kit, deep n-well to substrate (ps2dn, 612 um2 and 117 um)
+     - 94
    * - Magic, deep n-well to the RF nets and stubs
      - 9
-   * - Kit, n-well sidewall (117 um of outer edge)
-     - 71
-   * - To the body: Magic's 46 fF and the kit's p-well sidewall of 26 fF (98 um), in series with the rest of the body's 551 fF
-     - 62
+   * - Kit, p-well to deep n-well (pw2dn, 354 um2 and 98 um), in series with the rest of the body (502 fF)
+     - 90
    * - Sum
-     - 218
+     - 193
 
-With the kit's area capacitance kept as well, the same sum would come to about 296 fF, so the 221 fF that the bench reads shows the area counted once.
+The kit's p-well junction is more than twice Magic's 46 fF, but it reaches the body only in series with the deep n-well, which floats behind Rw. The body therefore gains 4 fF (555 fF against 551 fF when Magic's capacitors were simulated), and the worst body time constant moves from 14.1 to 14.4 ns at ss_hot. The deep n-well loses 26 fF, because the kit's deep n-well junction at 1.8 V (23 fF of area) is smaller than Magic's linear 76 fF.
+
+Merged fingers
+--------------
+
+Magic writes every finger as a device of its own, 250 transistors for the core, and in a capacitance-only extraction all fingers of an arm join the same four nets. ``make layout`` therefore takes the drawing through ``signoff extract`` and ``scripts/merge_fingers.py``, which writes the netlist that every bench simulates (``build/merged/jalousie_core.spice``, named by the core's ``extracted`` key). Each group of device lines that agree in every net and size becomes the first of them with ``m`` set to the group's size. A finger that Magic wrote with drain and source the other way round stays in its own group, because the edge fingers have other junction areas. Every other line is copied unchanged, except the well capacitors above. The script also writes the same netlist with every finger kept, for the merge check.
+
+signoff holds a project's own netlist only to the schematic and to half of Magic's capacitance, so the script reads back what it wrote and refuses it unless the capacitance between every pair of nets equals Magic's (the well pairs apart), the sum of ``m`` over each set of nets equals Magic's device count, and every other line is Magic's, in order. Its tests hold the same on a small netlist in ``tests/cases``. The merged core holds 16 transistors, four to an arm: the two orientations of the inner fingers and the two edge fingers. The bench merge_check simulates sp_tx and sp_rx at tt on both netlists, and our row merge_difference holds the largest difference of any figure to 0.01 dB. With the core's extracted key set, ``signoff extract`` returns the project's netlist, so the Makefile empties the variable ``core_netlist`` of ``signoff/core.toml`` for its own call and gets Magic's.
 
 Hazards met here
 ----------------
@@ -138,4 +143,4 @@ Hazards met here
 Working on the layout
 ---------------------
 
-``make layout`` draws the core and writes the two generated files into ``build/layout``. ``signoff run signoff/core.toml --only drc,lvs`` judges the drawing in seconds, and ``signoff extract signoff/core.toml jalousie_core`` writes the extracted netlist to ``build/extracted``. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
+``make layout`` draws the core, writes the two generated files into ``build/layout``, extracts the core with Magic into ``build/extracted`` and writes the merged and per-finger netlists into ``build/merged``. ``signoff run signoff/core.toml --only drc,lvs`` judges the drawing in seconds. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
