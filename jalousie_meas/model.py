@@ -19,9 +19,21 @@ PINS = ("tx", "ant", "rx", "tx_return", "rx_return")
 ARMS = arms.ARMS
 # drain and source pin of every arm
 ARM_PINS = {"m1": ("tx", "ant"), "m2": ("rx", "ant"), "m3": ("tx", "tx_return"), "m4": ("rx", "rx_return")}
-# arms on the core's gate pins g_tx_series, g_tx_shunt, g_rx_series and g_rx_shunt
+# the gate driver's outputs on the core's gate pins, and the arm on each
+GATES = ("g_tx_series", "g_tx_shunt", "g_rx_series", "g_rx_shunt")
 GATE_ORDER = ("m1", "m3", "m2", "m4")
 DRIVE_POINTS = 11
+
+# en_tx and en_rx of each enable state, in the order that the model indexes
+# its drives by, 2 en_tx + en_rx
+ENABLES = {"gap": (0, 0), "rx": (0, 1), "tx": (1, 0), "both": (1, 1)}
+
+# What ngspice prints when an operating point did not converge. It falls back
+# to a transient and then reports the end of it as the operating point.
+OP_FAILURES = ("transient op", "source stepping failed", "singular matrix", "simulation(s) aborted",
+               "timestep too small", "iteration limit")
+# A driver output further than this share of the supply beyond a rail is no real operating point
+RAIL_MARGIN = 0.05
 
 # Available power of the compression steps, after a small-signal step
 COMPRESSION_DBM = (-10, 5, 9, 12, 14, 16, 18, 20)
@@ -183,6 +195,59 @@ def switch_deck(mode, header, netlist, root):
                       ".endc", ".end", ""])
 
 
+def operating_deck(state, header, netlist, root, vdd):
+    """The whole switch through its gate driver, the logic stand-in held in one enable state, at DC."""
+    tx, rx = ENABLES[state]
+    lines = [f"* jalousie whole switch, gate levels with en_tx {tx} and en_rx {rx}",
+             *arms.switch("tx", header, netlist, root),
+             f"RPA tx 0 {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
+             ".control",
+             "set num_threads=1",
+             f"alter vlogictx dc = {tx * vdd:.6g}",
+             f"alter vlogicrx dc = {rx * vdd:.6g}",
+             "op",
+             "let supply = v(vdd)",
+             "print supply"]
+    for gate in GATES:
+        lines += [f"let {gate} = v(xdut.{gate})", f"print {gate}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_levels(log):
+    """{gate: level over the supply} from the log of one operating point deck."""
+    for line in log.splitlines():
+        if any(sign in line.lower() for sign in OP_FAILURES):
+            raise MeasurementError(f"the operating point did not converge: '{line.strip()}'")
+    values = {}
+    for name in ("supply", *GATES):
+        found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise MeasurementError(f"the operating point log gives {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"the operating point log gives {name} = '{found[0]}'") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"the operating point log gives {name} = {found[0]}")
+    supply = values.pop("supply")
+    if not supply > 0:
+        raise MeasurementError(f"the supply is {supply:g} V at the operating point")
+    levels = {gate: value / supply for gate, value in values.items()}
+    for gate, level in levels.items():
+        if not -RAIL_MARGIN <= level <= 1 + RAIL_MARGIN:
+            raise MeasurementError(f"{gate} sits at {level:.4g} of the supply, outside the rails")
+    return levels
+
+
+def mode_drives(levels):
+    """{state: drive of m1..m4} from {state: {gate: level over the supply}} of every enable state."""
+    if set(levels) != set(ENABLES):
+        raise MeasurementError(f"need the gate levels of {sorted(ENABLES)}, got {sorted(levels)}")
+    gate_of = dict(zip(GATE_ORDER, GATES))
+    return {state: tuple(levels[state][gate_of[arm]] for arm in ARMS) for state in ENABLES}
+
+
 def emf(dbm):
     """Peak EMF of a 50 ohm source with this available power."""
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
@@ -247,14 +312,15 @@ def time_constants(samples):
             for arm in ARMS}
 
 
-def parameters(corner, elements, taus, rapp, parts):
+def parameters(corner, elements, taus, rapp, parts, drives):
     """The model's parameter file: a task that sets every parameter of one corner."""
     def pair(name, index, value):
         return [f"    {name}_g[{index}] = {value[0]:.9g};", f"    {name}_c[{index}] = {value[1]:.9g};"]
 
     lines = [f"// jalousie_model parameters at corner {corner}. Do not edit.",
              "// Written by python3 -m jalousie_meas model from simulations at this corner: the extracted",
-             "// core's admittance and the arms' time constants, and the whole switch's compression.",
+             "// core's admittance and the arms' time constants, and the whole switch's gate levels and",
+             "// compression.",
              "",
              "  task automatic load_parameters;",
              f'    corner = "{corner}";',
@@ -274,6 +340,10 @@ def parameters(corner, elements, taus, rapp, parts):
         gate_on, gate_off, body_on, body_off = taus[arm]
         lines += [f"    tau_gate_on[{index}] = {gate_on:.6g};", f"    tau_gate_off[{index}] = {gate_off:.6g};",
                   f"    tau_body_on[{index}] = {body_on:.6g};", f"    tau_body_off[{index}] = {body_off:.6g};"]
+    lines += ["", "    // arm drives that the gate driver makes, by enables"]
+    for state, (tx, rx) in ENABLES.items():
+        lines += [f"    mode_drive[{2 * tx + rx}][{index}] = {value:.9g};  // {state} {arm}"
+                  for index, (arm, value) in enumerate(zip(ARMS, drives[state]))]
     lines += ["",
               "    // TX compression, incident wave amplitude in V",
               f"    rapp_a_sat = {rapp['a_sat']:.9g};",
@@ -297,6 +367,8 @@ def parameters(corner, elements, taus, rapp, parts):
 
 def network(elements, parts, drive, freq=FREQ):
     """S-parameters of the model's equivalent circuit with every arm at its drive (0 off, 1 on).
+
+    The drive of each enable state is the bench's "mode_drive" of that corner.
 
     The same nodal equations as model/jalousie_model.sv, solved with numpy:
     {"s_ant_tx", "s_rx_tx", "s_ant_ant", "s_rx_ant", "s_tx_tx", "s_tx_ant"}.
@@ -345,11 +417,6 @@ def network(elements, parts, drive, freq=FREQ):
             "s_ant_ant": v[1, 1] - 1, "s_rx_ant": v[2, 1], "s_tx_ant": v[0, 1]}
 
 
-# Arm drives of each mode, m1 to m4; in the gap only the shunt arms are on
-MODE_DRIVE = {mode: tuple(int(arm in on) for arm in ARMS)
-              for mode, on in {**arms.ON, "gap": {"m3", "m4"}}.items()}
-
-
 def figures_from(log):
     """{name: value} of every 'name = number' line that the model's testbench prints."""
     found = {}
@@ -388,6 +455,13 @@ def run_model(folder, root, iverilog="iverilog", vvp="vvp"):
 def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
     folder = Path(folder)
 
+    # gate levels through the driver in every enable state, one deck each
+    levels = {}
+    for state in ENABLES:
+        log = ngspice_run(folder, f"op_{state}", operating_deck(state, header, netlist, root, vdd), ngspice)
+        levels[state] = gate_levels(log)
+    drives = mode_drives(levels)
+
     # core admittance in every drive state
     states = drive_states()
     ngspice_run(folder, "core", core_deck(header, netlist, vdd, states), ngspice)
@@ -409,9 +483,10 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
 
     # the model at this corner
     parts = off_core(root)
-    (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, parts))
+    (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, parts, drives))
     (folder / "jalousie_model_params.json").write_text(json.dumps(
-        {"corner": corner, "elements": elements, "taus": taus, "rapp": rapp, "parts": parts}, indent=1))
+        {"corner": corner, "elements": elements, "taus": taus, "rapp": rapp, "parts": parts,
+         "mode_drive": drives}, indent=1))
     model = run_model(folder, root)
 
     # the whole switch on transistors, compared last

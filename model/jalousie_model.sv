@@ -5,8 +5,9 @@
 // We solve the nodal equations of the core's equivalent circuit with its
 // wiring, L1, L2 and the three ports for the S-parameters at FREQ_HZ, and a
 // Rapp limiter compresses the TX wave. After an enable edge each arm's gate
-// and then its drive move with the arm's gate and body time constants, and
-// its admittance follows the drive along the characterised conduction curve.
+// and then its drive move toward the level that the gate driver makes in the
+// new enable state, with the arm's gate and body time constants, and its
+// admittance follows the drive along the characterised conduction curve.
 
 `timescale 1ns / 1ps
 
@@ -27,6 +28,7 @@ module jalousie_model #(
 );
 
   localparam int Arms = 4;
+  localparam int States = 4;
   localparam int Pins = 5;
   localparam int Nodes = 8;
   localparam int DrivePoints = 11;
@@ -56,6 +58,7 @@ module jalousie_model #(
   real   tau_gate_off [Arms];
   real   tau_body_on [Arms];
   real   tau_body_off [Arms];
+  real   mode_drive [States][Arms];
   real   rapp_a_sat;
   real   rapp_p;
   real   wire_tx, wire_ant, wire_rx, wire_tx_return, wire_rx_return;
@@ -223,12 +226,11 @@ module jalousie_model #(
     network_count++;
   endtask
 
-  // Enables to arm targets; an unknown enable counts as low
+  // Enables to the driver's levels as arm targets; an unknown enable counts as low
   task automatic set_targets;
-    target[0] = (en_tx === 1'b1) ? 1.0 : 0.0;
-    target[1] = (en_rx === 1'b1) ? 1.0 : 0.0;
-    target[2] = (en_tx === 1'b1) ? 0.0 : 1.0;
-    target[3] = (en_rx === 1'b1) ? 0.0 : 1.0;
+    logic [1:0] state;
+    state = {en_tx === 1'b1, en_rx === 1'b1};
+    for (int arm = 0; arm < Arms; arm++) target[arm] = mode_drive[state][arm];
   endtask
 
   function automatic bit settled();
@@ -261,9 +263,16 @@ module jalousie_model #(
 
   // Arm states through time
   initial begin
+    // A parameter file older than the mode drives would leave them at 0, all arms off
+    for (int state = 0; state < States; state++)
+      for (int arm = 0; arm < Arms; arm++) mode_drive[state][arm] = -1.0;
     load_parameters();
     if (characterised_hz <= 0.0 || port_r <= 0.0 || tank_q <= 0.0 || rapp_a_sat <= 0.0 || rapp_p <= 0.0)
       $fatal(1, "jalousie_model: parameters of corner '%s' are incomplete", corner);
+    for (int state = 0; state < States; state++)
+      for (int arm = 0; arm < Arms; arm++)
+        if (mode_drive[state][arm] < -0.5)
+          $fatal(1, "jalousie_model: parameters of corner '%s' set no mode_drive[%0d][%0d]", corner, state, arm);
     if (FREQ_HZ < 0.98 * characterised_hz || FREQ_HZ > 1.02 * characterised_hz)
       $warning("jalousie_model: FREQ_HZ %g is more than 2%% from the %g Hz of the characterisation",
                FREQ_HZ, characterised_hz);

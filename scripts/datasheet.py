@@ -99,6 +99,9 @@ class Run:
             for key in ("off", "on", "drain", "source"):
                 arm[key] = tuple(arm[key])
         data["elements"]["pin"] = {pin: tuple(value) for pin, value in data["elements"]["pin"].items()}
+        if set(data.get("mode_drive", ())) != set(model.ENABLES):
+            raise MeasurementError(f"{path}: no mode drive of every enable state, from a model bench older "
+                                   f"than the gate levels")
         return data
 
 
@@ -236,17 +239,18 @@ def inductor_sweep(run):
     result = {}
     for corner in CORNERS:
         data = run.model_parameters(corner)
+        drive = data["mode_drive"]
         figures = {name: [] for name in ("tx_loss", "rx_loss", "isolation", "match")}
         for inductance in INDUCTANCES:
             parts = dict(data["parts"], l1=inductance, l2=inductance)
-            tx = model.network(data["elements"], parts, model.MODE_DRIVE["tx"])
-            rx = model.network(data["elements"], parts, model.MODE_DRIVE["rx"])
+            tx = model.network(data["elements"], parts, drive["tx"])
+            rx = model.network(data["elements"], parts, drive["rx"])
             figures["tx_loss"].append(-db(tx["s_ant_tx"]))
             figures["rx_loss"].append(-db(rx["s_rx_ant"]))
             isolation, match = [], []
             for freq in band:
-                tx = model.network(data["elements"], parts, model.MODE_DRIVE["tx"], freq)
-                rx = model.network(data["elements"], parts, model.MODE_DRIVE["rx"], freq)
+                tx = model.network(data["elements"], parts, drive["tx"], freq)
+                rx = model.network(data["elements"], parts, drive["rx"], freq)
                 # in RX mode the TX port's leak is S_tx,ant, and the reciprocal S_tx,rx equals S_rx,tx
                 isolation.append(min(-db(tx["s_rx_tx"]), -db(tx["s_rx_ant"]),
                                      -db(rx["s_tx_ant"]), -db(rx["s_rx_tx"])))

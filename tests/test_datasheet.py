@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 from pathlib import Path
 
@@ -100,3 +101,20 @@ def test_run_figures_read_and_missing(tmp_path):
     (folder / "command.log").write_text("garbled\n")
     with pytest.raises(MeasurementError, match="no figures"):
         run.figures("model", "tt")
+
+
+def test_model_parameters_need_the_mode_drives(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    data = {"elements": {"arm": {"m1": {"off": [1e-5, 2e-13], "on": [0.5, 2.3e-13], "drain": [0, 0],
+                                        "source": [0, 0]}},
+                         "pin": {"tx": [1e-4, 7e-14]}},
+            "mode_drive": {"gap": [0, 0, 1, 1], "rx": [0, 1, 1, 0], "tx": [0.98, 0, 0.01, 1], "both": [1, 1, 0, 0]}}
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+    (folder / "jalousie_model_params.json").write_text(json.dumps(data))
+    assert run.model_parameters("tt")["mode_drive"]["tx"] == [0.98, 0, 0.01, 1]
+    del data["mode_drive"]["both"]
+    (folder / "jalousie_model_params.json").write_text(json.dumps(data))
+    with pytest.raises(MeasurementError, match="mode drive"):
+        run.model_parameters("tt")

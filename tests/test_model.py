@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -6,8 +7,9 @@ import pytest
 
 from jalousie_meas import MeasurementError
 from jalousie_meas import model
-from jalousie_meas.model import (ARMS, ARM_PINS, DRIVE_POINTS, FREQ, PINS, Z0, admittance, drive_states,
-                                 equivalent, figures_from, fit_rapp, off_core, parameters, spice_number)
+from jalousie_meas.model import (ARMS, ARM_PINS, DRIVE_POINTS, ENABLES, FREQ, GATES, PINS, Z0, admittance,
+                                 drive_states, equivalent, figures_from, fit_rapp, gate_levels, mode_drives,
+                                 off_core, operating_deck, parameters, spice_number)
 from jalousie_meas.wrdata import Table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -191,16 +193,123 @@ def test_off_core_garbled_fails(tmp_path, edit, message):
         off_core(project_copy(tmp_path, edit))
 
 
+# Drives of m1..m4 in each enable state, all unlike
+DRIVES = {"gap": (0.01, 0.02, 0.97, 0.95), "rx": (0.03, 0.94, 0.92, 0.04),
+          "tx": (0.96, 0.05, 0.06, 0.93), "both": (0.91, 0.9, 0.07, 0.08)}
+
+
 def test_parameter_file_sets_every_element():
     elements = equivalent(known_states())
     taus = {arm: (10.0 + k, 5.0 + k, 12.0 + k, 13.0 + k) for k, arm in enumerate(ARMS)}
-    text = parameters("tt", elements, taus, {"a_sat": 2.3, "p": 1.7}, off_core(ROOT))
-    # the task line, two header lines, the pins, four arms, the limiter and the off-core parts
-    assert text.count(";") == 1 + 2 + 2 * 5 + 4 * (8 + 2 * DRIVE_POINTS + 4) + 2 + 10
+    text = parameters("tt", elements, taus, {"a_sat": 2.3, "p": 1.7}, off_core(ROOT), DRIVES)
+    # the task line, two header lines, the pins, four arms, the mode drives, the limiter and the off-core parts
+    assert text.count(";") == 1 + 2 + 2 * 5 + 4 * (8 + 2 * DRIVE_POINTS + 4) + 4 * 4 + 2 + 10
     assert "    arm_on_g[2] = 0.25;" in text
     assert "    drive_c[3][10] = 1.000000;" in text
     assert "    tau_body_off[1] = 14;" in text
     assert "    l2 = 1.5e-08;" in text
+    # the model indexes its drives by 2 en_tx + en_rx
+    assert "    mode_drive[0][2] = 0.97;" in text
+    assert "    mode_drive[1][1] = 0.94;" in text
+    assert "    mode_drive[2][3] = 0.93;" in text
+    assert "    mode_drive[3][0] = 0.91;" in text
+
+
+# Operating point of the whole switch through its driver, as ngspice prints it
+def op_log(levels, supply="1.800000e+00", notes=""):
+    lines = ["Warning: jalousie_pw2dn: IKR too small - model effect disabled!", notes,
+             "Circuit: * jalousie whole switch, gate levels with en_tx 1 and en_rx 0",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "No. of Data Rows : 1", f"supply = {supply}"]
+    lines += [f"{gate} = {value}" for gate, value in levels.items()]
+    return "\n".join(lines + ["Note: Simulation executed from .control section", ""])
+
+
+# TX mode with every gate level unlike the others
+TX_LEVELS = {"g_tx_series": "1.710000e+00", "g_tx_shunt": "3.600000e-02",
+             "g_rx_series": "9.000000e-02", "g_rx_shunt": "1.620000e+00"}
+
+
+def test_gate_levels_over_the_supply():
+    levels = gate_levels(op_log(TX_LEVELS))
+    assert levels == pytest.approx({"g_tx_series": 0.95, "g_tx_shunt": 0.02, "g_rx_series": 0.05,
+                                    "g_rx_shunt": 0.9}, rel=1e-12)
+    assert gate_levels(op_log(TX_LEVELS, supply="1.980000e+00"))["g_tx_series"] == pytest.approx(1.71 / 1.98)
+
+
+def all_states(tx_levels):
+    levels = {state: {gate: 0.5 for gate in GATES} for state in ENABLES}
+    levels["tx"] = gate_levels(op_log(tx_levels))
+    return levels
+
+
+def test_mode_drives_put_each_gate_on_its_arm():
+    drives = mode_drives(all_states(TX_LEVELS))
+    # m1 on g_tx_series, m2 on g_rx_series, m3 on g_tx_shunt, m4 on g_rx_shunt
+    assert drives["tx"] == pytest.approx((0.95, 0.05, 0.02, 0.9), rel=1e-12)
+    assert drives["gap"] == (0.5,) * 4
+
+
+@pytest.mark.parametrize("first, second", [("g_tx_series", "g_tx_shunt"), ("g_tx_shunt", "g_rx_series"),
+                                           ("g_rx_series", "g_rx_shunt")])
+def test_swapped_gate_levels_change_the_drives(first, second):
+    swapped = dict(TX_LEVELS, **{first: TX_LEVELS[second], second: TX_LEVELS[first]})
+    assert mode_drives(all_states(swapped))["tx"] != pytest.approx(mode_drives(all_states(TX_LEVELS))["tx"])
+
+
+def test_mode_drives_need_every_state():
+    levels = all_states(TX_LEVELS)
+    del levels["both"]
+    with pytest.raises(MeasurementError, match="both"):
+        mode_drives(levels)
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_missing_gate_level_fails(gate):
+    levels = dict(TX_LEVELS)
+    del levels[gate]
+    with pytest.raises(MeasurementError, match=gate):
+        gate_levels(op_log(levels))
+
+
+@pytest.mark.parametrize("log, message", [
+    (op_log(TX_LEVELS, supply="1.8V"), "supply = '1.8V'"),
+    (op_log(dict(TX_LEVELS, g_rx_shunt="nan")), "g_rx_shunt = nan"),
+    (op_log(dict(TX_LEVELS, g_tx_shunt="3.6e-02x")), "g_tx_shunt = '3.6e-02x'"),
+    (op_log(TX_LEVELS) + "g_tx_series = 1.710000e+00\n", "2 values of g_tx_series"),
+    (op_log(TX_LEVELS, supply="0.000000e+00"), "supply is 0"),
+    (op_log(dict(TX_LEVELS, g_tx_series="2.500000e+02")), "outside the rails"),
+    (op_log(dict(TX_LEVELS, g_rx_series="-1.000000e+00")), "outside the rails"),
+])
+def test_garbled_gate_level_fails(log, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        gate_levels(log)
+
+
+@pytest.mark.parametrize("notes", [
+    "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully",
+    "Warning: singular matrix:  check node xdut.g_tx_shunt",
+    "doAnalyses: iteration limit reached\nop simulation(s) aborted",
+])
+def test_unconverged_operating_point_fails(notes):
+    with pytest.raises(MeasurementError, match="did not converge"):
+        gate_levels(op_log(TX_LEVELS, notes=notes))
+
+
+def test_gate_levels_after_gmin_stepping_are_taken():
+    notes = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping"
+    assert gate_levels(op_log(TX_LEVELS, notes=notes))["g_rx_shunt"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("state, tx, rx", [("gap", "0", "0"), ("rx", "0", "1.62"), ("tx", "1.62", "0"),
+                                           ("both", "1.62", "1.62")])
+def test_operating_deck_holds_the_enables(state, tx, rx):
+    deck = operating_deck(state, "header.spice", "cells.spice", ROOT, 1.62)
+    assert f"alter vlogictx dc = {tx}\nalter vlogicrx dc = {rx}\nop\n" in deck
+    assert "set num_threads=1" in deck
+    assert "XDUT tx ant rx en_tx en_rx vdd 0 jalousie" in deck
+    for gate in GATES:
+        assert f"let {gate} = v(xdut.{gate})" in deck
 
 
 def test_model_figures_parsed():

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import shutil
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from jalousie_meas.model import ARMS, MODEL_FILES, PARAMS_NAME, equivalent, network, off_core, parameters
-from test_model import known_states
+from test_model import DRIVES, known_states
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -33,7 +34,7 @@ def probe(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_probe")
     elements = equivalent(known_states())
     parts = off_core(ROOT)
-    (folder / PARAMS_NAME).write_text(parameters("probe", elements, TAUS, RAPP, parts))
+    (folder / PARAMS_NAME).write_text(parameters("probe", elements, TAUS, RAPP, parts, DRIVES))
     binary = folder / "probe.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(binary),
                     str(ROOT / MODEL_FILES[0]), str(CASES / "model_probe_tb.sv")], check=True)
@@ -45,12 +46,21 @@ def probe(tmp_path_factory):
     return elements, parts, found, {key: float(value) for key, value in gains.items()}
 
 
-@pytest.mark.parametrize("label, drive", [("gap", (0, 0, 1, 1)), ("tx", (1, 0, 0, 1)), ("rx", (0, 1, 1, 0))])
-def test_settled_states_match_the_nodal_solution(probe, label, drive):
+NAMES = ("s_ant_tx", "s_rx_tx", "s_ant_ant", "s_rx_ant")
+
+
+@pytest.mark.parametrize("state", ["gap", "tx", "rx", "both"])
+def test_settled_states_match_the_nodal_solution(probe, state):
     elements, parts, found, _ = probe
-    expected = network(elements, parts, drive)
-    for name in ("s_ant_tx", "s_rx_tx", "s_ant_ant", "s_rx_ant"):
-        assert found[label, name] == pytest.approx(expected[name], rel=1e-6, abs=1e-9), name
+    expected = network(elements, parts, DRIVES[state])
+    for name in NAMES:
+        assert found[state, name] == pytest.approx(expected[name], rel=1e-6, abs=1e-9), name
+
+
+def test_the_mode_drives_reach_the_model(probe):
+    elements, parts, found, _ = probe
+    full = network(elements, parts, (1, 0, 0, 1))
+    assert abs(found["tx", "s_ant_tx"] - full["s_ant_tx"]) > 1e-3
 
 
 def test_tx_loss_is_the_series_arm_in_tx_mode(probe):
@@ -61,28 +71,25 @@ def test_tx_loss_is_the_series_arm_in_tx_mode(probe):
     assert abs(found["rx", "s_ant_tx"]) < 0.1
 
 
-@pytest.mark.parametrize("edge, moving", [("rise", {"m1": (0, 1), "m3": (1, 0)}),
-                                          ("fall", {"m1": (1, 0), "m3": (0, 1)})])
+@pytest.mark.parametrize("edge, before, after_state", [("rise", "gap", "tx"), ("fall", "tx", "gap")])
 @pytest.mark.parametrize("after", [5, 10, 20, 40])
-def test_edges_follow_gate_and_body_time_constants(probe, edge, moving, after):
+def test_edges_follow_gate_and_body_time_constants(probe, edge, before, after_state, after):
     elements, parts, found, _ = probe
-    fixed = {"m2": 0.0, "m4": 1.0}
 
     def drive_at(error):
-        drive = dict(fixed)
-        for arm, (start, target) in moving.items():
+        drive = []
+        for arm, start, target in zip(ARMS, DRIVES[before], DRIVES[after_state]):
             gate_on, gate_off, body_on, body_off = TAUS[arm]
-            taus = (gate_on, body_on) if target else (gate_off, body_off)
-            drive[arm] = two_pole(start, target, *taus, after) + error[arm]
-        return [drive[arm] for arm in ARMS]
+            taus = (gate_on, body_on) if target > 0.5 else (gate_off, body_off)
+            drive.append(two_pole(start, target, *taus, after) + error[arm])
+        return drive
 
-    exact = network(elements, parts, drive_at({"m1": 0, "m3": 0}))
+    exact = network(elements, parts, drive_at(dict.fromkeys(ARMS, 0.0)))
     # the model steps 1 ns at a time, which puts its drive within 0.005 of the exact one
     spread = 0.0
-    for error_m1 in (-0.005, 0.005):
-        for error_m3 in (-0.005, 0.005):
-            bound = network(elements, parts, drive_at({"m1": error_m1, "m3": error_m3}))
-            spread = max(spread, abs(bound["s_ant_tx"] - exact["s_ant_tx"]))
+    for errors in itertools.product((-0.005, 0.005), repeat=len(ARMS)):
+        bound = network(elements, parts, drive_at(dict(zip(ARMS, errors))))
+        spread = max(spread, abs(bound["s_ant_tx"] - exact["s_ant_tx"]))
     assert abs(found[f"{edge}{after}", "s_ant_tx"] - exact["s_ant_tx"]) <= spread + 1e-9
 
 

@@ -62,10 +62,13 @@ module model_probe_tb;
     #2000;
     probe("rx");
 
+    // both enables high, which the sequencer never does
+    en_tx = 1'b1;
+    #2000;
+    probe("both");
+
     // compression at the limiter's saturation amplitude, TX mode
     en_rx = 1'b0;
-    #1000;
-    en_tx = 1'b1;
     #2000;
     a_sat = dut.rapp_a_sat;
     tx_i = Small;
