@@ -173,13 +173,16 @@ Put the corner's parameter folder on the include path, for example ``model/typic
 .. code-block:: systemverilog
 
     // iverilog -g2012 -I model/typical model/jalousie_model.sv radio_top_tb.sv ...
-    jalousie_model #(.FREQ_HZ(2.44e9)) switch_model (
+    jalousie_model switch_model (
       .en_tx    (seq_en_tx),     .en_rx    (seq_en_rx),
+      .carrier_hz (channel_hz),
       .tx_i     (pa_i),          .tx_q     (pa_q),
       .ant_in_i (antenna_i),     .ant_in_q (antenna_q),
       .ant_i    (to_antenna_i),  .ant_q    (to_antenna_q),
       .rx_i     (to_lna_i),      .rx_q     (to_lna_q)
     );
+
+The radio drives ``carrier_hz`` with the frequency of its channel, for example 2.402e9 + k x 2e6 for BLE RF channel k (0 to 39), and the model solves its network again at every change, so it can hop channels during a run. The carrier must be set at time 0, before any delay, and stay positive, because an undriven real reads 0, and the model stops with a fatal error on a carrier that is not positive. A carrier more than 2 % from the 2.44 GHz of the characterisation gives a warning each time it is set.
 
 A PA at +3 dBm of available power sends a wave of sqrt(2 x 50 ohm x 2 mW) = 0.447 V peak. The delivered power at ANT is then (ant_i^2 + ant_q^2) / (2 x 50 ohm). ``tb/jalousie_switch_paths.sv`` holds two copies of the model under the same enables, one fed by the PA and one by the antenna, so that the logic bench reads the PA's leak into RX apart from the antenna's signal.
 

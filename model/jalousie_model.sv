@@ -1,22 +1,24 @@
 // Real-number model of the jalousie T/R switch for the radio's top-level simulation.
 //
 // Each RF signal is the complex envelope (I and Q, volts peak) of a 50 ohm
-// wave at the carrier: tx and ant_in go into the switch, ant and rx come out.
-// We solve the nodal equations of the core's equivalent circuit with its
-// wiring, L1, L2 and the three ports for the S-parameters at FREQ_HZ, and a
-// Rapp limiter compresses the TX wave. After an enable edge each arm's gate
-// and then its drive move toward the level that the gate driver makes in the
-// new enable state, with the arm's gate and body time constants, and its
-// admittance follows the drive along the characterised conduction curve.
+// wave at the carrier, which the radio sets on carrier_hz: tx and ant_in go
+// into the switch, ant and rx come out. We solve the nodal equations of the
+// core's equivalent circuit with its wiring, L1, L2 and the three ports for
+// the S-parameters at the carrier, again whenever the carrier or an arm
+// changes, and a Rapp limiter compresses the TX wave. After an enable edge
+// each arm's gate and then its drive move toward the level that the gate
+// driver makes in the new enable state, with the arm's gate and body time
+// constants, and its admittance follows the drive along the characterised
+// conduction curve.
 
 `timescale 1ns / 1ps
 
 module jalousie_model #(
-  parameter real FREQ_HZ = 2.44e9,
   parameter real STEP_NS = 1.0
 ) (
   input  logic en_tx,
   input  logic en_rx,
+  input  real  carrier_hz,
   input  real  tx_i,
   input  real  tx_q,
   input  real  ant_in_i,
@@ -73,7 +75,8 @@ module jalousie_model #(
   real target [Arms];
   real last_ns;
 
-  // S-parameters at FREQ_HZ, real and imaginary parts
+  // Carrier of the last solution, and S-parameters there, real and imaginary parts
+  real carrier;
   real s_ant_tx [2];
   real s_rx_tx [2];
   real s_ant_ant [2];
@@ -120,7 +123,7 @@ module jalousie_model #(
   task automatic stamp_tank(input int node, input real inductance);
     real loss_r, reactance, magnitude;
     loss_r = 2.0 * Pi * tank_q_hz * inductance / tank_q;
-    reactance = 2.0 * Pi * FREQ_HZ * inductance;
+    reactance = 2.0 * Pi * carrier * inductance;
     magnitude = loss_r * loss_r + reactance * reactance;
     stamp(node, Ground, loss_r / magnitude, -reactance / magnitude);
   endtask
@@ -175,7 +178,7 @@ module jalousie_model #(
     int  arm_source [Arms];
     arm_drain = '{TxPin, RxPin, TxPin, RxPin};
     arm_source = '{AntPin, AntPin, TxReturn, RxReturn};
-    omega = 2.0 * Pi * FREQ_HZ;
+    omega = 2.0 * Pi * carrier;
 
     for (row = 0; row < Nodes; row++)
       for (column = 0; column < Nodes + 2; column++) begin
@@ -233,6 +236,16 @@ module jalousie_model #(
     for (int arm = 0; arm < Arms; arm++) target[arm] = mode_drive[state][arm];
   endtask
 
+  task automatic take_carrier;
+    if (!(carrier_hz > 0.0))
+      $fatal(1, "jalousie_model: carrier_hz is %g, not a positive frequency (an undriven real reads 0)",
+             carrier_hz);
+    if (carrier_hz < 0.98 * characterised_hz || carrier_hz > 1.02 * characterised_hz)
+      $warning("jalousie_model: carrier %g Hz is more than 2%% from the %g Hz of the characterisation",
+               carrier_hz, characterised_hz);
+    carrier = carrier_hz;
+  endtask
+
   function automatic bit settled();
     for (int arm = 0; arm < Arms; arm++)
       if (gate[arm] != target[arm] || drive[arm] != target[arm]) return 1'b0;
@@ -262,6 +275,8 @@ module jalousie_model #(
   endtask
 
   // Arm states through time
+  bit started = 1'b0;
+
   initial begin
     // A parameter file older than the mode drives would leave them at 0, all arms off
     for (int state = 0; state < States; state++)
@@ -273,10 +288,11 @@ module jalousie_model #(
       for (int arm = 0; arm < Arms; arm++)
         if (mode_drive[state][arm] < -0.5)
           $fatal(1, "jalousie_model: parameters of corner '%s' set no mode_drive[%0d][%0d]", corner, state, arm);
-    if (FREQ_HZ < 0.98 * characterised_hz || FREQ_HZ > 1.02 * characterised_hz)
-      $warning("jalousie_model: FREQ_HZ %g is more than 2%% from the %g Hz of the characterisation",
-               FREQ_HZ, characterised_hz);
 
+    // Read the carrier after the rest of time 0 has run, so that a value set
+    // by the radio at time 0 has reached the port.
+    #0;
+    take_carrier();
     set_targets();
     for (int arm = 0; arm < Arms; arm++) begin
       gate[arm] = target[arm];
@@ -284,12 +300,22 @@ module jalousie_model #(
     end
     last_ns = $realtime;
     update_network();
+    started = 1'b1;
 
     forever begin
       if (settled()) @(en_tx or en_rx);
       else #(STEP_NS);
       advance($realtime);
       set_targets();
+      update_network();
+    end
+  end
+
+  // A new carrier, solved at once with the arms as they are now
+  always @(carrier_hz) begin
+    if (started) begin
+      take_carrier();
+      advance($realtime);
       update_network();
     end
   end

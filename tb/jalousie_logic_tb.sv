@@ -26,10 +26,11 @@ module jalousie_logic_tb;
   always #(Period / 2.0) clk = ~clk;
 
   // The switch's model, its paths read apart
+  real carrier_hz = 2.44e9;
   real tx_loss_db, rx_loss_db, pa_leak_db;
 
   jalousie_switch_paths #(.PA_DBM(PaDbm), .ANTENNA_DBM(AntennaDbm)) paths (
-    .en_tx, .en_rx, .tx_loss_db, .rx_loss_db, .pa_leak_db
+    .en_tx, .en_rx, .carrier_hz, .tx_loss_db, .rx_loss_db, .pa_leak_db
   );
 
   // Failure log
@@ -49,6 +50,16 @@ module jalousie_logic_tb;
     value = $random(seed);
     if (value < 0) value = -value;
     return low + value % (high - low + 1);
+  endfunction
+
+  // The channel hops draw from a seed of their own, so the rest of the stimulus stays as it was
+  int channel_seed = 20261220;
+
+  function automatic real ble_channel_hz();
+    int channel;
+    channel = $random(channel_seed);
+    if (channel < 0) channel = -channel;
+    return 2.402e9 + 2.0e6 * (channel % 40);
   endfunction
 
   // Enables never both high
@@ -120,6 +131,7 @@ module jalousie_logic_tb;
 
   task automatic write_mode(input logic value);
     mode = value;
+    carrier_hz = ble_channel_hz();
     writes++;
     last_write = $realtime;
     fork

@@ -27,11 +27,12 @@ module jalousie_model_switching_tb;
     end
   end
 
-  // PA at +3 dBm and antenna at -20 dBm, as in the top bench
+  // PA at +3 dBm and antenna at -20 dBm, as in the top bench, both at 2.44 GHz
+  real carrier_hz = 2.44e9;
   real tx_loss_db, rx_loss_db, pa_leak_db;
 
   jalousie_switch_paths #(.PA_DBM(3.0), .ANTENNA_DBM(-20.0)) paths (
-    .en_tx, .en_rx, .tx_loss_db, .rx_loss_db, .pa_leak_db
+    .en_tx, .en_rx, .carrier_hz, .tx_loss_db, .rx_loss_db, .pa_leak_db
   );
 
   initial begin

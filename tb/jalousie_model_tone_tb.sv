@@ -9,6 +9,7 @@ module jalousie_model_tone_tb;
 
   logic en_tx = 1'b0;
   logic en_rx = 1'b0;
+  real  carrier_hz = 2.44e9;
   real  tx_i = 0.0, tx_q = 0.0, ant_in_i = 0.0, ant_in_q = 0.0;
   real  ant_i, ant_q, rx_i, rx_q;
 

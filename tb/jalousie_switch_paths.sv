@@ -1,5 +1,5 @@
-// Two copies of jalousie_model under one pair of enables, one fed by the PA and one by the antenna,
-// so that the loss of each path and the PA's leak into RX are read apart
+// Two copies of jalousie_model under one pair of enables and one carrier, one fed by the PA and one
+// by the antenna, so that the loss of each path and the PA's leak into RX are read apart
 `timescale 1ns/1ps
 
 module jalousie_switch_paths #(
@@ -8,6 +8,7 @@ module jalousie_switch_paths #(
 ) (
   input  logic en_tx,
   input  logic en_rx,
+  input  real  carrier_hz,
   output real  tx_loss_db,
   output real  rx_loss_db,
   output real  pa_leak_db
@@ -28,13 +29,13 @@ module jalousie_switch_paths #(
   real antenna_ant_i, antenna_ant_q, antenna_rx_i, antenna_rx_q;
 
   jalousie_model pa_path (
-    .en_tx, .en_rx,
+    .en_tx, .en_rx, .carrier_hz,
     .tx_i(pa_wave), .tx_q(zero), .ant_in_i(zero), .ant_in_q(zero),
     .ant_i(pa_ant_i), .ant_q(pa_ant_q), .rx_i(pa_rx_i), .rx_q(pa_rx_q)
   );
 
   jalousie_model antenna_path (
-    .en_tx, .en_rx,
+    .en_tx, .en_rx, .carrier_hz,
     .tx_i(zero), .tx_q(zero), .ant_in_i(antenna_wave), .ant_in_q(zero),
     .ant_i(antenna_ant_i), .ant_q(antenna_ant_q), .rx_i(antenna_rx_i), .rx_q(antenna_rx_q)
   );
