@@ -41,12 +41,32 @@ def probes(gates):
     return [(arm, node, NODES[node].format(arm=arm, gate=gates[arm])) for arm in ARMS for node in NODES]
 
 
-def switch(mode, header, netlist, root):
-    """Deck lines of the whole switch (XDUT tx ant rx), its enables held in mode by the logic stand-in."""
+def without_driver(text, levels):
+    """The top level's text with its gate driver replaced by sources on the driver's outputs.
+
+    levels maps each output (g_tx_series, g_tx_shunt, g_rx_series, g_rx_shunt) to a level.
+    """
+    lines = re.findall(r"(?im)^XDRIVER\s.*\bgate_driver\s*$", text)
+    if len(lines) != 1:
+        raise MeasurementError(f"the top level has {len(lines)} lines XDRIVER ... gate_driver, not one")
+    nodes = lines[0].split()[1:-1]
+    if sorted(levels) != sorted(nodes[2:6]):
+        raise MeasurementError(f"the gate driver's outputs are {nodes[2:6]}, not {sorted(levels)}")
+    sources = "\n".join(f"VDRIVE_{node} {node} {nodes[-1]} {levels[node]}" for node in nodes[2:6])
+    return text.replace(lines[0], sources)
+
+
+def switch(mode, header, netlist, root, gates=None):
+    """Deck lines of the whole switch (XDUT tx ant rx), its enables held in mode by the logic stand-in.
+
+    With gates, the gate driver is replaced by sources at those levels (see without_driver).
+    """
     tx, rx = ("{vdd}", "0") if mode == "tx" else ("0", "{vdd}")
     circuits = []
     for name in TOP_FILES:
         text = (Path(root) / name).read_text()
+        if gates and name == "circuits/jalousie.spice":
+            text = without_driver(text, gates)
         circuits.append(re.sub(r"(?im)^\s*\.include\b.*$", "", text))
     return [f'.include "{header}"',
             f'.include "{netlist}"',

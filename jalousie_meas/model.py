@@ -256,10 +256,16 @@ def emf(dbm):
 def compression_deck(header, netlist, root):
     """TX mode, a PA tone stepped through COMPRESSION_DBM, each step ramped in over 2 ns.
 
+    The gates sit on sources at the supply and ground of TX mode, like the
+    states of the fit, so that the limiter is that of the switch as designed.
+    A driver slip reaches the model through the mode drives, and one that
+    turns the TX shunt arm on leaves no compression to fit.
+
     The envelope is a pwl() of time inside the B source, not a PWL source:
     ngspice then sets no breakpoint at the steps, where a 16 ps maximum step
     ran into 'timestep too small'.
     """
+    gates = {gate: "{vdd}" if arm in arms.ON["tx"] else "0" for gate, arm in zip(GATES, GATE_ORDER)}
     points = []
     for step, dbm in enumerate(COMPRESSION_DBM):
         start = step * COMPRESSION_DWELL
@@ -267,7 +273,7 @@ def compression_deck(header, netlist, root):
         points.append(f"{start + COMPRESSION_DWELL:.6g}, {emf(dbm):.6g}")
     stop = len(COMPRESSION_DBM) * COMPRESSION_DWELL
     return "\n".join(["* jalousie whole switch, TX mode, stepped PA tone",
-                      *arms.switch("tx", header, netlist, root),
+                      *arms.switch("tx", header, netlist, root, gates),
                       f"BPA pa_emf 0 V = pwl(time, {', '.join(points)}) * sin(2 * pi * {FREQ:g} * time)",
                       f"RPA pa_emf tx {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
                       ".control",

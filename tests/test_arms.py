@@ -4,7 +4,7 @@ import pytest
 
 from jalousie_meas import MeasurementError
 from jalousie_meas.arms import (ARMS, FREQ, NODES, deck, figures, junction_capacitance, junction_deck,
-                                junction_diodes, measure, parse)
+                                junction_diodes, measure, parse, without_driver)
 
 OMEGA = 2 * math.pi * FREQ
 
@@ -273,3 +273,27 @@ def test_deck_probes_every_node(tmp_path, core, probe):
     assert f"tf v({probe}) i_m3_gate" in text
     assert "VLOGICRX logic_rx 0 {vdd}" in text and "VLOGICTX logic_tx 0 0" in text
     assert "other.spice" not in text and ".subckt jalousie_core" not in text
+
+
+TOP_WITH_DRIVER = """.subckt jalousie tx ant rx en_tx en_rx vdd vss
+XCORE tx ant rx g1 g2 g3 g4 vdd vss jalousie_core
+XDRIVER en_tx en_rx g1 g2 g3 g4 vdd vss gate_driver
+.ends jalousie
+"""
+
+
+def test_driver_replaced_by_sources_on_its_outputs():
+    text = without_driver(TOP_WITH_DRIVER, {"g1": "{vdd}", "g2": "0", "g3": "0.5", "g4": "{vdd}"})
+    assert "XDRIVER" not in text
+    assert "VDRIVE_g1 g1 vss {vdd}\nVDRIVE_g2 g2 vss 0\nVDRIVE_g3 g3 vss 0.5\nVDRIVE_g4 g4 vss {vdd}\n" in text
+    assert "XCORE tx ant rx g1 g2 g3 g4 vdd vss jalousie_core" in text
+
+
+@pytest.mark.parametrize("text, levels, message", [
+    (TOP_WITH_DRIVER.replace("XDRIVER", "XBUFFER"), {"g1": 0, "g2": 0, "g3": 0, "g4": 0}, "0 lines XDRIVER"),
+    (TOP_WITH_DRIVER + TOP_WITH_DRIVER, {"g1": 0, "g2": 0, "g3": 0, "g4": 0}, "2 lines XDRIVER"),
+    (TOP_WITH_DRIVER, {"g1": 0, "g2": 0, "g3": 0, "g5": 0}, "outputs are"),
+])
+def test_driver_replacement_refuses_a_wrong_top_level(text, levels, message):
+    with pytest.raises(MeasurementError, match=message):
+        without_driver(text, levels)

@@ -358,3 +358,11 @@ def test_network_tank_resonates_a_shunt_capacitance():
     shunt = 15.0 * OMEGA * parts["l1"]
     load = Z0 * shunt / (Z0 + shunt)
     assert abs(s["s_ant_tx"]) == pytest.approx(2 * load / (Z0 + load), rel=1e-4)
+
+
+def test_compression_deck_holds_the_gates_at_the_tx_levels():
+    root = Path(__file__).resolve().parents[1]
+    text = model.compression_deck("h.spice", "n.spice", root)
+    assert "gate_driver\n" not in text.replace(".subckt gate_driver", "")
+    sources = dict(re.findall(r"(?m)^VDRIVE_(\w+) \1 vss (\S+)$", text))
+    assert sources == {"g_tx_series": "{vdd}", "g_tx_shunt": "0", "g_rx_series": "0", "g_rx_shunt": "{vdd}"}
