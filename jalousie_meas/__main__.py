@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, flow_report, model, overlap, sparams, supply, switching
+from . import arms, compression, flow_report, model, overlap, sparams, stress, supply, switching
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -85,6 +85,13 @@ def build_parser():
     commands.add_parser("model", help="fits the real-number model and compares it with the transistors, "
                                       "runs ngspice and Icarus")
 
+    stress_bench = commands.add_parser("stress", help="voltage across every switch device and harmonics "
+                                                      "at the antenna under the PA's tone, runs ngspice")
+    stress_bench.add_argument("--dbm", type=number, required=True,
+                              help="rated power of the PA, available from 50 ohm")
+    stress_bench.add_argument("--steps-per-period", type=int, default=stress.STEPS_PER_PERIOD,
+                              help="time steps per period in the two runs at the rated power")
+
     flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
     flow.add_argument("--route", required=True, metavar="JSON", help="metrics of the flow's route step")
     flow.add_argument("--drc", required=True, metavar="LYRDB", help="the flow's KLayout DRC report")
@@ -116,6 +123,17 @@ def run(args):
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
         return model.measure(folder, header, netlist, Path.cwd(), corner, vdd)
+
+    if args.command == "stress":
+        folder, header, netlist, vdd = command_bench(
+            "stress", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+        try:
+            vdd = positive(vdd)
+        except argparse.ArgumentTypeError as error:
+            raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
+        if args.steps_per_period < 16:
+            raise MeasurementError(f"--steps-per-period {args.steps_per_period} is below 16")
+        return stress.measure(folder, header, netlist, Path.cwd(), vdd, args.dbm, args.steps_per_period)
 
     if args.command == "flow":
         return flow_report.measure(args.route, args.drc, args.slow, args.fast)

@@ -1,0 +1,570 @@
+import math
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
+from jalousie_meas import stress
+from jalousie_meas.model import emf
+from jalousie_meas.stress import Device
+from signals import jittered_time
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+FREQ = stress.FREQ
+PERIOD = 1 / FREQ
+WINDOW = stress.WINDOW
+
+
+def dbm_amplitude(dbm, r=50.0):
+    """Peak voltage that delivers dbm into r."""
+    return math.sqrt(2 * r * 1e-3 * 10 ** (dbm / 10))
+
+
+def phase(time):
+    return 2 * np.pi * FREQ * time
+
+
+# Harmonics
+
+def test_harmonics_at_known_levels():
+    time = jittered_time(100e-9, seed=3, step=PERIOD / 64)
+    theta = phase(time)
+    ant = (dbm_amplitude(2.7) * np.sin(theta) + dbm_amplitude(-56.3) * np.sin(2 * theta + 0.3)
+           + dbm_amplitude(-77.7) * np.sin(3 * theta + 1.1))
+    found = stress.harmonics(time, ant)
+    assert found["ant_dbm"] == pytest.approx(2.7, abs=1e-3)
+    assert found["h2_dbm"] == pytest.approx(-56.3, abs=0.01)
+    assert found["h3_dbm"] == pytest.approx(-77.7, abs=0.05)
+
+
+def test_harmonic_power_is_into_50_ohm():
+    # 1 V peak into 50 ohm is 10 mW
+    time = np.arange(64 * 200 + 1) * PERIOD / 64
+    theta = phase(time)
+    found = stress.harmonics(time, np.sin(theta) + 0.1 * np.sin(2 * theta) + 0.01 * np.sin(3 * theta))
+    assert found["ant_dbm"] == pytest.approx(10.0, abs=1e-5)
+    assert found["h2_dbm"] == pytest.approx(-10.0, abs=1e-4)
+    assert found["h3_dbm"] == pytest.approx(-30.0, abs=1e-4)
+
+
+def test_harmonics_need_a_tone():
+    time = np.arange(64 * 100 + 1) * PERIOD / 64
+    with pytest.raises(MeasurementError, match="nothing at 2.44 GHz"):
+        stress.harmonics(time, np.zeros_like(time))
+
+
+# Peaks of one device
+
+ON = Device("m1", drain="d", gate="g", source="s", body="b", well="w")
+
+
+def record(functions, stop=100e-9, seed=5):
+    time = jittered_time(stop, seed=seed, step=PERIOD / 64)
+    theta = phase(time)
+    volts = {net: np.broadcast_to(np.asarray(function(theta, time), dtype=float), time.shape).copy()
+             for net, function in functions.items()}
+    volts.setdefault(stress.SUBSTRATE, np.zeros_like(time))
+    return time, volts
+
+
+def known_device(**changes):
+    functions = {
+        "d": lambda theta, time: 0.6 * np.sin(theta),
+        "s": lambda theta, time: 0.2 * np.sin(theta),
+        "g": lambda theta, time: 1.8,
+        "b": lambda theta, time: -0.1,
+        "w": lambda theta, time: 1.8 + 0.05 * np.sin(theta),
+    }
+    functions.update(changes)
+    return record(functions)
+
+
+def test_peaks_of_a_known_device():
+    time, volts = known_device()
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["vds_v"] == pytest.approx(0.4, abs=1e-4)
+    # the gate sees the source's 0.2 V swing and the drain's 0.6 V
+    assert peak["vgs_v"] == pytest.approx(2.0, abs=1e-4)
+    assert peak["vgd_v"] == pytest.approx(2.4, abs=1e-4)
+    assert peak["vgb_v"] == pytest.approx(1.9, abs=1e-6)
+    # the drain's trough at -0.6 V is 0.5 V below the body
+    assert peak["body_forward_v"] == pytest.approx(0.5, abs=1e-4)
+    assert peak["pw_dnw_v"] == pytest.approx(1.95, abs=1e-4)
+    assert peak["dnw_sub_v"] == pytest.approx(1.85, abs=1e-4)
+
+
+def test_swapped_drain_and_source_swap_gate_peaks():
+    time, volts = known_device()
+    swapped = Device("m1", drain="s", gate="g", source="d", body="b", well="w")
+    peak = stress.stresses(time, volts, [swapped], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["vgs_v"] == pytest.approx(2.4, abs=1e-4)
+    assert peak["vgd_v"] == pytest.approx(2.0, abs=1e-4)
+    assert peak["body_forward_v"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_forward_bias_from_the_lower_of_drain_and_source():
+    # the source dips lower than the drain, half a period later
+    time, volts = known_device(s=lambda theta, time: -0.7 * np.sin(theta))
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["body_forward_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_body_never_forward_is_negative():
+    time, volts = known_device(b=lambda theta, time: -1.0)
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["body_forward_v"] == pytest.approx(-0.4, abs=1e-4)
+    assert peak["vgb_v"] == pytest.approx(2.8, abs=1e-6)
+
+
+def test_peak_between_samples():
+    # 1 V peak sampled at 16 points a period with the crests between samples
+    time = (np.arange(16 * 200 + 1) + 0.5) * PERIOD / 16
+    volts = {"d": np.sin(phase(time)), **{net: np.zeros_like(time) for net in ("s", "g", "b", "w", "vss")}}
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert np.max(np.abs(volts["d"])) < 0.99
+    assert peak["vds_v"] == pytest.approx(1.0, abs=2e-4)
+
+
+# Settling and on or off
+
+def test_unsettled_body_fails():
+    # 5 mV per window of drift at the end of the record
+    time, volts = known_device(b=lambda theta, time: -0.1 - 0.005 * time / WINDOW)
+    with pytest.raises(MeasurementError, match="ANT open: b moved -5 mV .* not settled"):
+        stress.case_figures(time, volts, [ON], 1.8, "ANT open")
+
+
+def test_settled_body_with_ripple_passes():
+    time, volts = known_device(b=lambda theta, time: -0.1 + 0.2 * np.sin(theta)
+                               - 0.002 * time / WINDOW)
+    peaks, on = stress.case_figures(time, volts, [ON], 1.8, "ANT matched")
+    assert on == {"m1": True}
+
+
+@pytest.mark.parametrize("vdd, state", [(1.8, True), (1.98, False)])
+def test_on_is_read_from_the_gate_level(vdd, state):
+    # the gate at 0.95 V on average is above half of 1.8 V and below half of 1.98 V
+    time, volts = known_device(g=lambda theta, time: 0.95 + 0.8 * np.sin(theta))
+    off_name = Device("m3", drain="d", gate="g", source="s", body="b", well="w")
+    _, on = stress.case_figures(time, volts, [off_name], vdd, "ANT matched")
+    assert on == {"m3": state}
+
+
+# Worst of the devices
+
+def peaks(**values):
+    base = dict.fromkeys(stress.STRESSES, 0.1)
+    return {**base, **values}
+
+
+def two_cases(first, second):
+    return {"matched": ({"m1": first, "m3": peaks()}, {"m1": True, "m3": False}),
+            "open": ({"m1": peaks(), "m3": second}, {"m1": True, "m3": False})}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_body_forward_in_both_orders(order):
+    values = [peaks(body_forward_v=0.21), peaks(body_forward_v=0.34)]
+    if order:
+        values.reverse()
+    cases = two_cases(*values)
+    found = stress.summary(cases)
+    assert found["body_forward_v"] == pytest.approx(0.34)
+    assert found[f"{'open_m3' if not order else 'matched_m1'}_body_forward_v"] == pytest.approx(0.34)
+
+
+@pytest.mark.parametrize("stress_name", ["vgs_v", "vgd_v", "vgb_v"])
+@pytest.mark.parametrize("case", ["matched", "open"])
+def test_on_gate_peak_takes_only_devices_that_are_on(stress_name, case):
+    cases = two_cases(peaks(), peaks())
+    cases[case][0]["m1"][stress_name] = 2.08
+    # an off device's larger gate voltage and an on device's drain swing do not count
+    cases[case][0]["m3"]["vgs_v"] = 2.5
+    cases[case][0]["m1"]["vds_v"] = 3.0
+    found = stress.summary(cases)
+    assert found["on_gate_peak_v"] == pytest.approx(2.08)
+    assert found["off_peak_v"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("stress_name", ["vds_v", "vgs_v", "vgd_v"])
+def test_off_peak_takes_only_devices_that_are_off(stress_name):
+    cases = two_cases(peaks(), peaks())
+    cases["open"][0]["m3"][stress_name] = 1.47
+    cases["open"][0]["m1"]["vgb_v"] = 2.2
+    cases["matched"][0]["m3"]["vgb_v"] = 2.6
+    found = stress.summary(cases)
+    assert found["off_peak_v"] == pytest.approx(1.47)
+    assert found["on_gate_peak_v"] == pytest.approx(2.2)
+
+
+def test_on_follows_the_gate_not_the_name():
+    cases = two_cases(peaks(vds_v=1.3), peaks(vds_v=0.7))
+    cases["matched"][1].update(m1=False, m3=True)
+    assert stress.summary(cases)["off_peak_v"] == pytest.approx(1.3)
+
+
+def test_every_device_printed_with_its_case():
+    found = stress.summary(two_cases(peaks(vgd_v=1.23), peaks(dnw_sub_v=1.9)))
+    assert found["matched_m1_vgd_v"] == pytest.approx(1.23)
+    assert found["open_m3_dnw_sub_v"] == pytest.approx(1.9)
+    assert len(found) == 3 + 2 * 2 * len(stress.STRESSES)
+
+
+def test_need_devices_on_and_off():
+    cases = two_cases(peaks(), peaks())
+    for _, on in cases.values():
+        on.update(m1=False)
+    with pytest.raises(MeasurementError, match="found 0 on and 4 off"):
+        stress.summary(cases)
+
+
+# Devices from the netlist
+
+def test_devices_grouped_by_gate_and_body():
+    found = stress.devices((CASES / "stacked_switch.spice").read_text())
+    assert found == [
+        Device("m1a", drain="tx", gate="xm1a_gate", source="mid", body="body_m1a", well="dnw_m1a"),
+        Device("m1b", drain="ant", gate="xm1b_gate", source="mid", body="body_m1b", well="dnw_m1b"),
+        Device("m2", drain="ant", gate="xm2.gate", source="rx", body="body_m2", well="dnw_m2"),
+        Device("m3", drain="tx", gate="xm3_gate", source="tx_return", body="body_m3", well="dnw_m3"),
+    ]
+
+
+def test_devices_of_the_extraction_form():
+    fingers = "\n".join(f"X{index} {pair} body_m{arm} sky130_fd_pr__nfet_01v8 w=5 l=0.15"
+                        for index, (arm, pair) in enumerate([
+                            (1, "ant xm1_gate tx"), (1, "tx xm1_gate ant"), (2, "ant xm2_gate rx"),
+                            (3, "tx_return xm3_gate tx"), (4, "rx xm4_gate rx_return")]))
+    text = (f".subckt jalousie_core {CORE_PORTS}\n{fingers}\n.ends jalousie_core\n")
+    found = {device.name: device for device in stress.devices(text)}
+    assert [found[name].drain + " " + found[name].source for name in ("m1", "m2", "m3", "m4")] == [
+        "tx ant", "ant rx", "tx tx_return", "rx rx_return"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X3 ant xm1b_gate mid", "X3 ant xm1b_gate tx"), "gate xm1b_gate and body body_m1b join 3 channel nets"),
+    (("mid body_m1a", "mid bulk_m1a"), "body net bulk_m1a of gate xm1a_gate is not named body_NAME"),
+    (("body_m3 sky130_fd_pr__nfet", "body_m5 sky130_fd_pr__nfet"), "no deep n-well dnw_m5 for body body_m5"),
+    (("X8 tx xm3_gate tx_return body_m3", "X8 tx xm9_gate tx_return body_m3"),
+     "body body_m3 belongs to gates"),
+    (("X7 tx_return xm3_gate tx", "X7 tx xm3_gate tx"), "drain and source both on tx"),
+    (("XF1 drain gate source body", "XF1 drain gate source"), "gives nfet_01v8 3 nodes"),
+    ((".subckt jalousie_core", ".subckt other_core"), "no .subckt jalousie_core"),
+    ((".ends arm", ""), ".subckt arm has no .ends"),
+])
+def test_bad_netlists_fail(change, message):
+    text = (CASES / "stacked_switch.spice").read_text()
+    assert change[0] in text
+    with pytest.raises(MeasurementError, match=message):
+        stress.devices(text.replace(change[0], change[1]))
+
+
+def test_core_without_devices_fails():
+    with pytest.raises(MeasurementError, match="holds no nfet_01v8"):
+        stress.devices(f".subckt jalousie_core {CORE_PORTS}\nR1 tx ant 1\n.ends\n")
+
+
+DUT = "XDUT tx ant rx en_tx en_rx vdd 0 jalousie"
+
+
+def test_bench_nodes_of_ports_and_inner_nets():
+    text = (CASES / "stacked_switch.spice").read_text()
+    found = stress.devices(text)
+    nodes = stress.bench_nodes(stress.device_nets(found), stress.subcircuits(text)["jalousie_core"][0], text, DUT)
+    assert nodes["tx"] == "xdut.tx_pin"
+    assert nodes["tx_return"] == "xdut.tx_return_pin"
+    assert nodes["body_m1b"] == "xdut.body_m1b"
+    assert nodes["xm1a_gate"] == "xdut.xcore.xm1a_gate"
+    assert nodes["mid"] == "xdut.xcore.mid"
+    assert nodes["xm2.gate"] == "xdut.xcore.xm2.gate"
+    # rx and vss are ports of the top level too, so the bench's own nets
+    assert nodes["rx"] == "rx"
+    assert nodes["vss"] == "0"
+
+
+def test_bench_nodes_of_the_real_top_level():
+    text = (ROOT / "circuits" / "jalousie.spice").read_text()
+    ports = CORE_PORTS.split()
+    nets = ["tx", "ant", "rx_return", "xm1_gate", "body_m4", "dnw_m2", "vdd", "vss"]
+    assert stress.bench_nodes(nets, ports, text, DUT) == {
+        "tx": "xdut.tx_pin", "ant": "xdut.ant_pin", "rx_return": "xdut.rx_return_pin",
+        "xm1_gate": "xdut.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "xdut.dnw_m2",
+        "vdd": "vdd", "vss": "0"}
+
+
+@pytest.mark.parametrize("top, dut, message", [
+    ("XCORE ", DUT, "places 0 jalousie_core"),
+    ("", "XDUT tx ant rx en_tx en_rx vdd jalousie", "does not place the 7 ports"),
+    ("", "XDUT tx ant rx en_tx en_rx vdd 0 other", "does not place the 7 ports"),
+    ("", DUT, "joins 19 nets to the 20 ports"),
+])
+def test_bad_top_level_fails(top, dut, message):
+    text = (ROOT / "circuits" / "jalousie.spice").read_text()
+    if top:
+        text = text.replace("jalousie_core\n", "other_core\n")
+    ports = CORE_PORTS.split()
+    if message.startswith("joins"):
+        ports.append("extra")
+    with pytest.raises(MeasurementError, match=message):
+        stress.bench_nodes(["tx"], ports, text, dut)
+
+
+# Forward bias sweep
+
+def test_crossing_between_steps():
+    # 20 mV a step, so 0.3 V lies halfway between two steps
+    power = np.arange(-3.0, 10.0)
+    forward = 0.21 + 0.02 * (power + 3)
+    assert stress.crossing(power, forward) == pytest.approx(1.5)
+    assert stress.crossing(power, forward - 0.02) == pytest.approx(2.5)
+
+
+def test_crossing_first_pass_taken():
+    power = np.arange(0.0, 5.0)
+    forward = np.array([0.1, 0.35, 0.25, 0.4, 0.5])
+    assert stress.crossing(power, forward) == pytest.approx(0.8)
+
+
+def test_crossing_at_the_first_step_fails():
+    with pytest.raises(MeasurementError, match="first step, at -3 dBm, is already 0.31 V forward"):
+        stress.crossing(np.arange(-3.0, 10.0), np.linspace(0.31, 0.6, 13))
+
+
+def test_crossing_never_reached_fails():
+    with pytest.raises(MeasurementError, match="no step passes 0.3 V forward .at most 0.29 V"):
+        stress.crossing(np.arange(-3.0, 10.0), np.linspace(0.1, 0.29, 13))
+
+
+SHUNT = Device("m3", drain="tx", gate="g", source="ret", body="b", well="w")
+
+
+def stepped_record(levels, ends, body=lambda time: -0.05):
+    """PA EMF stepped through levels, the TX node at half of it, the shunt's body and return still."""
+    time = np.linspace(0, ends[-1], int(round(ends[-1] / PERIOD * 32)) + 1)
+    amplitude = np.interp(time, *zip(*stress.envelope(levels, ends)))
+    source = amplitude * np.sin(phase(time))
+    volts = {"tx": 0.5 * source, "ret": np.zeros_like(time), "g": np.zeros_like(time),
+             "b": np.broadcast_to(body(time), time.shape).astype(float), "w": np.full_like(time, 1.8),
+             "vss": np.zeros_like(time)}
+    return time, source, volts
+
+
+def test_sweep_steps_power_and_forward():
+    levels = [-3.0, -2.0, -1.0]
+    ends = [60e-9, 100e-9, 140e-9]
+    time, source, volts = stepped_record(levels, ends)
+    power, forward = stress.sweep_steps(time, source, volts, [SHUNT], ends)
+    assert power == pytest.approx(levels, abs=1e-4)
+    # the body 50 mV below ground, the TX node swinging half the EMF
+    assert forward == pytest.approx([0.5 * emf(level) - 0.05 for level in levels], abs=1e-4)
+
+
+def test_sweep_step_unsettled_fails():
+    levels = [-3.0, -2.0, -1.0]
+    ends = [60e-9, 100e-9, 140e-9]
+    drift = lambda time: np.where(time > 70e-9, -0.05 - 0.3 * (time - 70e-9) / 1e-6, -0.05)
+    time, source, volts = stepped_record(levels, ends, drift)
+    with pytest.raises(MeasurementError, match="sweep step 2: b moved"):
+        stress.sweep_steps(time, source, volts, [SHUNT], ends)
+
+
+def test_sweep_beyond_the_record_fails():
+    time, source, volts = stepped_record([-3.0, -2.0], [60e-9, 100e-9])
+    with pytest.raises(MeasurementError, match="outside the record"):
+        stress.sweep_steps(time, source, volts, [SHUNT], [60e-9, 101e-9])
+
+
+def test_sweep_plan_brackets_the_rated_power():
+    levels, ends = stress.sweep_plan(15)
+    assert levels[0] == 15 - stress.SWEEP_BELOW_DB and levels[-1] == 15 + stress.SWEEP_ABOVE_DB
+    assert np.diff(levels) == pytest.approx(1.0)
+    assert ends[0] == pytest.approx(stress.SWEEP_FIRST)
+    assert np.diff(ends) == pytest.approx(stress.SWEEP_DWELL)
+    assert stress.SWEEP_DWELL > 2 * WINDOW + stress.RAMP
+
+
+# Records and decks
+
+def test_missing_vector_fails(tmp_path):
+    time = np.arange(100) * 1e-12
+    write_wrdata(tmp_path / "stress_matched.txt", "time", time, {"v(xdut.tx_pin)": np.zeros(100)})
+    table = read_wrdata(tmp_path / "stress_matched.txt")
+    assert stress.voltages(table, {"tx": "xdut.tx_pin", "vss": "0"})[1]["vss"] == pytest.approx(0)
+    with pytest.raises(MeasurementError, match="no column 'xdut.body_m1'"):
+        stress.voltages(table, {"tx": "xdut.tx_pin", "body_m1": "xdut.body_m1"})
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="file not found"):
+        read_wrdata(tmp_path / "stress_open.txt")
+
+
+def test_envelope_ramps_each_level():
+    points = stress.envelope([3.0, 4.0], [100e-9, 150e-9])
+    assert points[0] == (0.0, 0.0)
+    assert [time for time, _ in points] == pytest.approx([0, 2e-9, 100e-9, 102e-9, 150e-9])
+    # 3 dBm available from 50 ohm is 0.8934 V of EMF
+    assert points[1][1] == pytest.approx(0.8934, abs=1e-4)
+    assert points[3][1] == pytest.approx(emf(4.0))
+
+
+@pytest.mark.parametrize("load", [True, False])
+def test_deck(load):
+    nodes = {"tx": "xdut.tx_pin", "vss": "0", "ant": "xdut.ant_pin"}
+    text = stress.deck("stress_x", "header.spice", "cells.spice", ROOT,
+                       stress.envelope([3.0], [100e-9]), PERIOD / 64, load, nodes.values())
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert ("RANT ant 0 50" in lines) == load
+    assert "RLNA rx 0 50" in lines and "RPA pa_emf tx 50" in lines
+    assert not any(line.upper().startswith("V") and "PWL" in line.upper() for line in lines)
+    bpa = [line for line in lines if line.startswith("BPA ")]
+    assert bpa == ["BPA pa_emf 0 V = pwl(time, 0, 0, 2e-09, 0.893367, 1e-07, 0.893367) "
+                   "* sin(2 * pi * 2.44e+09 * time)"]
+    assert "set num_threads=1" in lines
+    assert f"tran {PERIOD / 64:.9g} 1e-07 0 {PERIOD / 64:.9g}" in lines
+    assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.tx_pin) v(xdut.ant_pin)" in lines
+    assert any(line.startswith("XDUT ") for line in lines)
+
+
+# The bench, with a stand-in for ngspice
+
+CORE_PORTS = ("tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt "
+              "body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss")
+FLAT_CORE = f""".subckt jalousie_core {CORE_PORTS}
+X1 ant xm1_gate tx body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 tx xm1_gate ant body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 rx xm2_gate ant body_m2 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X4 tx_return xm3_gate tx body_m3 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X5 rx xm4_gate rx_return body_m4 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends jalousie_core
+"""
+
+# Writes the record a deck asks for from its tran line, its envelope and its
+# load: the PA's EMF, ANT at half of it with known harmonics when matched and
+# all of it when open, the TX node as ANT, M3's body still at 0 V, M1's at
+# -0.5 V, the gates of M1 and M4 at 1.8 V and the others at 0 V.
+FAKE_NGSPICE = """#!{python}
+import os, re, sys
+from pathlib import Path
+import numpy as np
+deck = Path(sys.argv[-1]).read_text()
+step, stop = (float(value) for value in re.search(r"^tran (\\S+) (\\S+) 0 ", deck, re.M).groups())
+shape = [float(value) for value in re.search(r"pwl\\(time, ([^)]*)\\)", deck)[1].split(",")]
+name, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
+matched = re.search(r"^RANT ant 0 50$", deck, re.M) is not None
+
+time = np.linspace(0, stop, round(stop / step) + 1)
+theta = 2 * np.pi * 2.44e9 * time
+amplitude = np.interp(time, shape[0::2], shape[1::2])
+ant = amplitude * np.sin(theta)
+if matched:
+    ant = 0.5 * ant + 1e-3 * (0.5 * amplitude) ** 2 * np.sin(2 * theta) + 1e-4 * (0.5 * amplitude) ** 3 * np.sin(3 * theta)
+levels = {{"pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
+          "xdut.rx_pin": 0.01 * ant, "xdut.body_m1": np.full_like(time, -0.5),
+          "xdut.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xcore.xm4_gate": np.full_like(time, 1.8)}}
+names, columns = ["time"], [time]
+for vector in vectors.split():
+    node = vector[2:-1]
+    if node != os.environ.get("FAKE_NGSPICE_DROPS"):
+        names.append(vector)
+        columns.append(levels.get(node, np.full_like(time, 1.8 if "dnw" in node else 0.0)))
+np.savetxt(name, np.column_stack(columns), fmt="% .10e", header=" ".join(names), comments="")
+print("fake ngspice ran", sys.argv[-1])
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    (tmp_path / "cells.spice").write_text(FLAT_CORE)
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return path
+
+
+def expected_crossing(dbm):
+    """0.3 V forward on M3, whose body is still and whose drain swings half the EMF, linear in dBm."""
+    levels, _ = stress.sweep_plan(dbm)
+    forward = [0.5 * emf(level) for level in levels]
+    return stress.crossing(np.array(levels), np.array(forward))
+
+
+def test_bench_with_a_stand_in_simulator(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setattr(stress, "STEPS_PER_PERIOD", 32)
+    found = stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
+                           1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
+    half = 0.5 * emf(3.0)
+    assert found["ant_dbm"] == pytest.approx(3.0, abs=1e-3)
+    assert found["h2_dbm"] == pytest.approx(10 * math.log10((1e-3 * half ** 2) ** 2 / 100 / 1e-3), abs=0.01)
+    assert found["h3_dbm"] == pytest.approx(10 * math.log10((1e-4 * half ** 3) ** 2 / 100 / 1e-3), abs=0.05)
+    assert found["body_forward_limit_dbm"] == pytest.approx(expected_crossing(3.0), abs=1e-3)
+    assert -1 < found["body_forward_limit_dbm"] < 0
+    assert found["matched_m3_vds_v"] == pytest.approx(half, abs=1e-3)
+    assert found["open_m3_vds_v"] == pytest.approx(2 * half, abs=1e-3)
+    assert found["body_forward_v"] == pytest.approx(2 * half, abs=1e-3)
+    assert found["open_m1_body_forward_v"] == pytest.approx(2 * half - 0.5, abs=1e-3)
+    # M1 is on, its gate at 1.8 V against ANT's full swing with ANT open
+    assert found["on_gate_peak_v"] == pytest.approx(1.8 + 2 * half, abs=1e-3)
+    assert found["off_peak_v"] == pytest.approx(2 * half, abs=1e-3)
+    assert found["open_m1_pw_dnw_v"] == pytest.approx(2.3, abs=1e-6)
+    for name in ("stress_matched", "stress_open", "stress_sweep"):
+        assert (tmp_path / "run" / f"{name}.log").exists()
+
+
+def test_bench_fails_on_a_missing_vector(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_DROPS", "xdut.body_m2")
+    with pytest.raises(MeasurementError, match="no column 'xdut.body_m2'"):
+        stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
+                       1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
+
+
+def cli(tmp_path, *args, signoff=True):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["PATH"] = f"{tmp_path / 'bin'}{os.pathsep}{env['PATH']}"
+    if signoff:
+        env.update(SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                   SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "jalousie_meas", "stress", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_cli_prints_every_figure(tmp_path, fake_ngspice):
+    result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32")
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names[:7] == ["ant_dbm", "h2_dbm", "h3_dbm", "body_forward_limit_dbm",
+                         "body_forward_v", "on_gate_peak_v", "off_peak_v"]
+    assert len(names) == 7 + 2 * 4 * len(stress.STRESSES)
+    assert "open_m3_vds_v" in names and "matched_m4_dnw_sub_v" in names
+
+
+@pytest.mark.parametrize("args, signoff, message", [
+    (("--dbm", "3"), False, "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD not set"),
+    (("--dbm", "three"), True, "'three' is not a number"),
+    ((), True, "required: --dbm"),
+    (("--dbm", "3", "--steps-per-period", "8"), True, "below 16"),
+])
+def test_cli_refuses(tmp_path, fake_ngspice, args, signoff, message):
+    result = cli(tmp_path, *args, signoff=signoff)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cli_fails_when_the_simulator_fails(tmp_path, fake_ngspice):
+    fake_ngspice.write_text("#!/bin/sh\necho 'Error: no such vector' \nexit 1\n")
+    result = cli(tmp_path, "--dbm", "3")
+    assert result.returncode == 2
+    assert "ngspice failed on stress_matched.sp" in result.stderr
