@@ -447,7 +447,11 @@ def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=STEPS_PER_
     def simulate(name, points, step, load):
         ngspice_run(folder, name, deck(name, header, netlist, root, points, step, load, nodes.values()), ngspice)
         table = read_wrdata(folder / f"{name}.txt")
-        return table, *voltages(table, nodes)
+        time, volts = voltages(table, nodes)
+        stop = points[-1][0]
+        if abs(time[-1] - stop) > 1e-6 * stop:
+            raise MeasurementError(f"{name}.txt ends at {time[-1] * 1e9:.6g} ns, not at {stop * 1e9:.6g} ns")
+        return table, time, volts
 
     # the rated tone, ANT matched and open
     cases = {}

@@ -460,6 +460,7 @@ shape = [float(value) for value in re.search(r"pwl\\(time, ([^)]*)\\)", deck)[1]
 name, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
 matched = re.search(r"^RANT ant 0 50$", deck, re.M) is not None
 
+stop = float(os.environ.get("FAKE_NGSPICE_STOPS_AT", stop))
 time = np.linspace(0, stop, round(stop / step) + 1)
 theta = 2 * np.pi * 2.44e9 * time
 amplitude = np.interp(time, shape[0::2], shape[1::2])
@@ -526,6 +527,13 @@ def test_bench_with_a_stand_in_simulator(tmp_path, fake_ngspice, monkeypatch):
 def test_bench_fails_on_a_missing_vector(tmp_path, fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_NGSPICE_DROPS", "xdut.body_m2")
     with pytest.raises(MeasurementError, match="no column 'xdut.body_m2'"):
+        stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
+                       1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
+
+
+def test_bench_fails_on_a_short_record(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_STOPS_AT", "90e-9")
+    with pytest.raises(MeasurementError, match="stress_matched.txt ends at 90 ns, not at 100 ns"):
         stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
                        1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
 
