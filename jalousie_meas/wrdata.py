@@ -150,5 +150,5 @@ def write_wrdata(path, scale_name, scale, vectors):
         else:
             names.append(name)
             columns.append(values.astype(float))
-    header = " " + "".join(f"{name:<16s}" for name in names)
+    header = " " + " ".join(f"{name:<15s}" for name in names)
     np.savetxt(path, np.column_stack(columns), fmt="% .8e", delimiter=" ", header=header, comments="")

@@ -87,6 +87,15 @@ def test_round_trip_complex_and_real(tmp_path):
         table.complex("out")
 
 
+def test_round_trip_of_long_names(tmp_path):
+    path = tmp_path / "long.txt"
+    time = np.array([0.0, 1e-9])
+    write_wrdata(path, "time", time, {"v(xdut.xcore.xm1_gate)": time + 1, "v(xdut.body_m1)": time - 1})
+    table = read_wrdata(path)
+    assert np.allclose(table.real("xdut.xcore.xm1_gate"), time + 1)
+    assert np.allclose(table.real("xdut.body_m1"), time - 1)
+
+
 GOOD = " time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n"
 
 
