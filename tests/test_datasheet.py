@@ -118,3 +118,44 @@ def test_model_parameters_need_the_mode_drives(tmp_path):
     (folder / "jalousie_model_params.json").write_text(json.dumps(data))
     with pytest.raises(MeasurementError, match="mode drive"):
         run.model_parameters("tt")
+
+
+def stress_run(tmp_path, edit=None):
+    """A run whose stress bench printed two devices at every corner, M3 worst at ff_cold on Vds and M1 at tt on Vgs."""
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+    for index, corner in enumerate(datasheet.CORNERS):
+        lines = []
+        for case in ("matched", "open"):
+            for device, base in (("m1", 0.1), ("m3", 0.4)):
+                for number, (key, _) in enumerate(datasheet.STRESS_COLUMNS):
+                    value = base + 0.01 * number + (0.5 if case == "open" else 0.0)
+                    if (device, key, corner) in {("m3", "vds_v", "ff_cold"), ("m1", "vgs_v", "tt")}:
+                        value += 0.3
+                    lines.append(f"{case}_{device}_{key} = {value}")
+        text = "\n".join(lines) + "\n"
+        if edit and corner == edit[0]:
+            text = text.replace(*edit[1])
+        folder = tmp_path / "spec" / "stress" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return run
+
+
+def test_stress_table_takes_the_worst_corner_of_each_device():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        table = datasheet.stress_table(stress_run(Path(folder)))
+    rows = [line.split() for line in table.splitlines() if line.startswith(("M1", "M3"))]
+    assert [row[:3] for row in rows] == [["M1", "ANT", "matched"], ["M3", "ANT", "matched"],
+                                         ["M1", "ANT", "open"], ["M3", "ANT", "open"]]
+    # M3's Vds is worst at ff_cold in both cases, every other column ties and names the first corner
+    assert rows[1][3:5] == ["0.70", "(ff_cold)"]
+    assert rows[3][3:5] == ["1.20", "(ff_cold)"]
+    assert rows[0][5:7] == ["0.41", "(tt)"]
+    assert rows[3][5:7] == ["0.91", "(tt)"]
+
+
+def test_stress_table_needs_every_figure(tmp_path):
+    with pytest.raises(MeasurementError, match="open_m3_vgb_v"):
+        datasheet.stress_table(stress_run(tmp_path, ("ss_cold", ("open_m3_vgb_v", "open_m3_other"))))
