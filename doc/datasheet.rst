@@ -68,7 +68,7 @@ The radio ignores ready for five clock periods after it writes mode and then wai
 Electrical characteristics
 --------------------------
 
-Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with the drawn path resistances, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the run below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
+Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances and the kit's well junctions at the drawn areas, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the run below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
 
 The figures come from this run:
 
@@ -96,6 +96,19 @@ The whole circuit with its sequencer in d_cosim on transistors (top bench at tt,
 .. image:: jalousie_core.png
 
 The drawn core, 260 um by 32.4 um (``make picture``). doc/layout.rst describes it.
+
+Harmonics and device stress
+---------------------------
+
+The stress bench drives TX with a constant 2.44 GHz tone at the rated +3 dBm of available power, in TX mode, for 100 ns, long enough for every floating gate and body to settle, once with ANT matched and once with ANT open. An open antenna puts the PA's whole EMF (0.89 V peak) on the TX node, the worst standing wave that the switch can see. The bench reads the harmonics at ANT from the matched run, and the peak voltages of every device from the last 40 periods of both runs. A third run steps the tone in 1 dB steps from -3 to +9 dBm with ANT matched and finds the PA power at which the first body reaches 0.3 V of forward bias.
+
+The kit's nfet_01v8 models hold for Vds and Vgs from 0 to 1.95 V and Vbs from +0.3 to -1.95 V (SkyWater SKY130 PDK documentation, device details, "Operating Voltages where SPICE models are valid"). A figure beyond that range is an extrapolation of the models, not a prediction. Our stretch rows hold the body forward bias to 0.3 V, the on arm's gate to drain, source or body to 1.98 V and H2 and H3 at ANT to -41.2 dBm, the radiated limit in the restricted bands around 4.9 and 7.3 GHz taken at ANT with a 0 dBi antenna and no board filter. They are printed and gate nothing.
+
+Each entry below is the largest over the five corners of the run above, with the corner that gave it (V, peak).
+
+.. include:: datasheet/stress.rst
+
+With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.25 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at ff (1.98 V) its gate to body voltage reaches the 1.98 V of the stretch row with ANT open. The power at which a body first passes 0.3 V with ANT matched is in the electrical table. Above it the compression point and the harmonics are extrapolations too.
 
 External parts
 --------------
@@ -130,7 +143,7 @@ tx_i, tx_q          in, real    Wave from the PA into TX
 ant_in_i, ant_in_q  in, real    Wave from the antenna into ANT
 ant_i, ant_q        out, real   Wave out of ANT toward the antenna
 rx_i, rx_q          out, real   Wave out of RX into the LNA
-FREQ_HZ             parameter   Carrier, 2.44 GHz by default, warned beyond 2 % of it
+carrier_hz          in, real    Carrier in Hz, set by the radio, warned beyond 2 % of 2.44 GHz
 STEP_NS             parameter   Time step while the arms move, 1 ns by default
 ==================  ==========  ===================================================
 
@@ -147,7 +160,7 @@ With every arm off, each of the core's five RF pins (TX, ANT, RX and the two shu
 
 where k is the Rapp limiter on the PA's wave.
 
-After an enable edge each arm's gate g moves toward its target T (1 on, 0 off) with the gate time constant, dg/dt = (T - g) / tau_gate, and its drive d follows the gate with the body time constant, dd/dt = (g - d) / tau_body. Both time constants are those of the state the arm moves to. The arm's admittance lies between its off and on values by the conduction share at drive d, f_G(d) for the conductances and f_C(d) for the capacitances, taken from the characterised points at 0, 0.1, ... 1 of VDD on the gates. The model solves the equations again at every step while an arm moves and holds them once the arms have settled, so a settled model costs nothing but the output arithmetic.
+After an enable edge each arm's gate g moves toward its target T with the gate time constant, dg/dt = (T - g) / tau_gate, and its drive d follows the gate with the body time constant, dd/dt = (g - d) / tau_body. Both time constants are those of the state the arm moves to. The target of each arm in each state of the enables is the level that the gate driver makes on its gate, over VDD, so it is 1 or 0 within a few microvolts in a sound driver, and a driver slip moves it. The arm's admittance lies between its off and on values by the conduction share at drive d, f_G(d) for the conductances and f_C(d) for the capacitances, taken from the characterised points at 0, 0.1, ... 1 of VDD on the gates. The model solves the equations at the carrier that the radio sets, again at every step while an arm moves and whenever the carrier changes, and holds them once the arms have settled, so a settled model costs nothing but the output arithmetic.
 
 Parameters
 ~~~~~~~~~~
@@ -156,10 +169,11 @@ The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_
 
 * The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes almost only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are well under 0.01 fF at tt and go into the pin shunts.
 * The gate and body time constants of each arm, on and off, from the decks of the arms bench (Rg Cgg and Rb Cbody at 2.44 GHz).
-* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB.
+* The four gate levels that the gate driver makes in each state of the enables (TX, RX, both low and both high), from an operating point of the whole switch through its driver, over VDD, as the arms' targets.
+* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. The gates sit on sources at VDD and ground for this run, like the states of the fit, so the limiter is that of the switch as designed.
 * L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).
 
-The same bench then runs the model on a small 2.44 GHz wave in TX mode and compares its loss with an .sp analysis of the whole switch on transistors, with the gate driver, at the same corner. None of the parameters comes from that comparison. ``model/typical/jalousie_model_params.svh`` is the file of the tt corner, made by ``make model-params``, and the logic bench uses it.
+The same bench then runs the model on a small 2.44 GHz wave in TX mode and compares its loss with an .sp analysis of the whole switch on transistors, with the gate driver, at the same corner. None of the parameters comes from that comparison. Our row model_tx_insertion_loss holds the model's own TX loss to the specification's 2.0 dB at every corner, so a driver that turns the wrong arm on fails the model as it fails the transistors. ``model/typical/jalousie_model_params.svh`` is the file of the tt corner, made by ``make model-params``, and the logic bench uses it.
 
 .. include:: datasheet/model.rst
 
@@ -197,6 +211,6 @@ Not simulated
 * No pads, ESD protection, bond wires, package or board. The 50 ohm ports sit on the core's RF pins through the drawn wiring.
 * No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
-* No harmonics or intermodulation. The compression rows measure the fundamental only.
+* No intermodulation. The harmonics come from the stress bench at +3 dBm only, and the compression rows measure the fundamental.
 * No layout of the gate driver or of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
-* No mismatch, which does not bear on these figures, and no antenna mismatch beyond the 50 ohm port.
+* No mismatch, which does not bear on these figures. The antenna is a 50 ohm port in every bench but the stress bench, which also leaves it open.

@@ -153,3 +153,48 @@ These are the hazards met while building the real-number model and the bench aro
      - low
      - None. The logic bench prints the model's worst settling time (282 ns at the typical parameters) beside the top bench's 290 ns on transistors, which includes its 25 ns measurement window.
      - The datasheet's switching curve, which draws both through the same mode changes.
+
+Power handling, before the stacked variant
+------------------------------------------
+
+Before a variant for a stronger PA, the built design was read again against the extracted core of a clean-clone CI run, with constant tones at +3, +10 and +14 dBm at tt and ff_cold in the p1db deck and a timing of the per-finger against a merged netlist. These are the findings, each with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The extracted bodies carried Magic's linear 0.12 fF/um2 for the p-well to deep n-well junction, and the diode cards had no area capacitance, while the kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 at 1.8 V. M1's p-well junction was 46 fF against the kit's 110 fF, with no bias dependence in the compression runs, and a body about 7 % heavier would have put the 14.1 ns body time constant at ss_hot past 15 ns.
+     - high
+     - The diode cards keep the kit's area capacitance, and the simulated netlist drops Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS. The junction reaches the body in series with the floating deep n-well, so the body gained 4 fF and the worst body time constant is 14.4 ns, with no resize.
+     - The arms bench, which prints M1's two junction capacitances at their bias beside its body and deep n-well capacitance (doc/layout.rst adds them up), and our rows arm_time_constant and arm_resistor_factor at every corner. The merge script's tests hold the dropped pairs.
+   * - 2
+     - No bench measured the voltage across a device or the harmonics at ANT. At +14 dBm and ff_cold the on arm M1 sees 2.00 V gate to drain and 2.08 V gate to body, and H3 climbs with the bodies' forward bias. A gating row on the off arms at +3 dBm could never fail, because the PA's EMF is only 0.89 V.
+     - high
+     - The stress bench drives the rated power with ANT matched and open, and prints H2 and H3 at ANT and every device's peak voltages, body forward bias and well voltages, each stack member apart. The power is a parameter. Stretch rows hold the body forward bias to 0.3 V, the on arm's gate to 1.98 V and H2 and H3 to -41.2 dBm.
+     - The stress bench at every corner, our stretch rows stress_body_forward, stress_on_gate_peak, stress_h2 and stress_h3, and ``tests/test_stress.py``. The datasheet's stress table.
+   * - 3
+     - Magic writes every finger as a device, 250 transistors, so a 200 ns p1db transient at tt took 48.8 s against 8.3 s with the fingers merged, and the whole CI run took 47 minutes on the machine that now runs it. A second variant would not fit.
+     - medium
+     - The benches simulate signoff's extraction with each group of identical devices merged into one instance with m, given to signoff through the core's extracted key and built by ``make layout``, so a changed drawing reaches it.
+     - Every bench of ``signoff/jalousie.toml`` and ``signoff/core.toml``. The README gives the wall time of CI before and after.
+   * - 4
+     - signoff holds a project's own extracted netlist only to the schematic and to half of Magic's capacitance, so a merge that dropped the 92 fF across M1 would pass and every RF row would judge a netlist that is not the drawing.
+     - medium
+     - The merge script reads back what it wrote and refuses it unless every capacitance between two nets, every device count and every other line equals Magic's, the two well pairs apart.
+     - ``tests/test_merge_fingers.py``, the script's own check in every build, and our row merge_difference, sp_tx and sp_rx at tt on the merged against the per-finger netlist (at most 0.01 dB).
+   * - 5
+     - The model's characterisation drove every gate from sources, so a slip in the gate driver never reached the model, and gate_resistor_tenth moved the model's TX loss only when it was run by hand.
+     - medium
+     - The fit keeps its source-driven states, and the arms' target in each state of the enables is the gate level that the driver makes in an operating point of the whole switch. The limiter is fitted with the gates at the TX levels on sources, because a driver that turns M3 on leaves no compression to fit.
+     - Our row model_tx_insertion_loss at every corner, and the fault tx_shunt_gate_polarity_model, which must fail it (20.7 dB at tt when run by hand).
+   * - 6
+     - The model solved its network at a FREQ_HZ parameter fixed at 2.44 GHz. Against the transistors at 2.402 and 2.48 GHz its antenna match was off by up to 0.64 dB, with no warning, and a BLE radio hops channels during a run.
+     - low
+     - The carrier is an input that the radio sets, and the model solves again at every change. A carrier that is not positive stops the run, and one more than 2 % from 2.44 GHz gives a warning.
+     - ``tests/test_model_sv.py``, which compares the model with its Python twin at 2.402, 2.44 and 2.48 GHz with the carrier changed during a run, and the logic bench, whose radio stand-in hops channels.
