@@ -108,7 +108,7 @@ Each entry below is the largest over the five corners of the run above, with the
 
 .. include:: datasheet/stress.rst
 
-With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.25 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at ff (1.98 V) its gate to body voltage reaches the 1.98 V of the stretch row with ANT open. The power at which a body first passes 0.3 V with ANT matched is in the electrical table. Above it the compression point and the harmonics are extrapolations too.
+With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.25 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at the ff corners (1.98 V) its gate to body voltage passes the 1.98 V of the stretch row, by 0.03 V with ANT matched and by 0.06 V with ANT open. The power at which a body first passes 0.3 V with ANT matched is in the electrical table. Above it the compression point and the harmonics are extrapolations too.
 
 External parts
 --------------
