@@ -16,40 +16,50 @@ jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE
 
 In TX mode M1 and M4 are on and M2 and M3 are off. L1 resonates the off capacitance of M3 and the TX node, so the TX shunt looks open, and M4 shorts the RX node, so the little that leaks through M2 never reaches the LNA. RX mode is the mirror image. During a mode change both series arms are off and both shunt arms are on for the programmed gap. The sequencer's own assertion that en_tx and en_rx are never high together is built into its d_cosim library (Verilator with --assert), so a fired assertion ends any analog run with an error.
 
-For the radio's top-level simulation there is a real-number model of the whole switch, model/jalousie_model.sv, which runs in Icarus and Verilator and takes its parameters from simulations of the extracted core at each corner. doc/datasheet.rst is written for the radio's integrator: ports, modes, the handshake, the electrical table over the five corners, the curves, the external inductors, the noise figure that the switch adds, and the model and how to use it.
+For the radio's top-level simulation there is a real-number model of the whole switch, model/jalousie_model.sv, which runs in Icarus and Verilator and takes its parameters from simulations of the extracted core at each corner, with each arm driven at the level that the gate driver makes and the carrier set by the radio. doc/datasheet.rst is written for the radio's integrator: ports, modes, the handshake, the electrical table over the five corners, the curves, the external inductors, the noise figure that the switch adds, and the model and how to use it.
 
 ## Results
 
-Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin and the well diodes sized from the drawn wells. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
+Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of Magic's linear capacitors on the same nets. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
-The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` made them on a clean clone (the run that the datasheet names). The schematic column is the CI run of an earlier landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure.
+The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` made them on a clean clone (the run that the datasheet names). The schematic column is the CI run of an earlier landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure.
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
 |---|---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.39 dB (ss_hot) | sp_tx |
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.40 dB (ss_hot) | sp_tx |
 | TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.0 dB | 41.7 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.6 dB | -21.0 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.44 dB | 0.57 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.4 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.4 dB | -18.0 dB (ss_hot) | sp_rx |
+| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.6 dB | -20.7 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.45 dB | 0.57 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.5 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.3 dB | -17.8 dB (ss_hot) | sp_rx |
 | TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.1 dBm (ff_cold) | p1db |
 | Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.39 dB (ss_hot) | top |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.40 dB (ss_hot) | top |
 | RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.44 dB | 0.56 dB (ss_hot) | top |
 | Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns | 290 ns (tt, ss_hot, ff_hot) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 150 | 112 (ff_cold) | arms |
-| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.7 ns | 14.1 ns (ss_hot) | arms |
-| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.32 dB | 0.39 dB (ss_hot) | sp_tx |
-| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0018 dB | 0.0020 dB (ff_cold) | model |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 152 | 111 (ff_cold) | arms |
+| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.7 ns | 14.4 ns (ss_hot) | arms |
+| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.32 dB | 0.40 dB (ss_hot) | sp_tx |
+| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0018 dB | 0.0020 dB (ff_hot) | model |
+| Model TX loss at the driver's gate levels | at most 2.0 dB | | 0.32 dB | 0.40 dB (ss_hot) | model |
+| Merged against per-finger core, largest difference | at most 0.01 dB | | 1e-11 dB | tt only | merge_check |
+| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -55.3 dBm | -52.9 dBm (ss_hot) | stress |
+| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -79.3 dBm | -70.7 dBm (ff_hot) | stress |
+| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.45 V | 0.45 V (ss_cold), missed | stress |
+| On arm gate to drain, source or body, +3 dBm (stretch) | at most 1.98 V | | 1.86 V | 2.04 V (ff_hot), missed | stress |
 
-The model and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.002 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.35 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+The model, the merge check, the stress bench and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.002 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.35 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+
+The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages and the harmonics at ANT. With ANT matched the bodies of the off arms swing 0.23 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.6 to +5.0 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending.
+
+The kit's p-well junction is more than twice Magic's linear capacitance, but it reaches the body in series with the floating deep n-well, so M1's body gained only 4 fF when the kit's cards replaced Magic's capacitors, and the worst body time constant moved from 14.1 to 14.4 ns (doc/layout.rst).
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
-Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss), the gate resistors typed a tenth too short, which also moves the model (arm_resistor_factor), the fingers drawn at a wide pitch (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run once by hand (doc/corners.rst), and no row is missed there.
+Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run once by hand (doc/corners.rst), and no row is missed there.
 
 The whole of `.ci/run` on a clean clone took 11.5 minutes of wall time and 64 minutes of CPU time on 8 cores. Most of it is the top, p1db and model transients, where Magic writes every one of the 250 fingers as a device of its own, and the five planted faults take another minute.
 
@@ -77,14 +87,14 @@ After every write of mode the radio ignores ready for five clock periods and the
 | circuits | Hand-written SPICE, one block a file: switch_arm, jalousie_core, gate_driver and the top level jalousie, and core_wiring and wells, which the layout script writes from the drawing |
 | layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
-| model | jalousie_model.sv, the real-number model, and typical/, its parameters at tt (make model-params) |
+| model | jalousie_model.sv, the real-number model, whose carrier is an input that the radio sets, and typical/, its parameters at tt (make model-params) |
 | tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws), and jalousie_switch_paths, two copies of the model that read the PA's and the antenna's paths apart |
 | flow | The sequencer's OpenROAD flow settings, constraints and timing scripts, run by flow/run.sh (make flow) |
 | benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
-| jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures |
+| jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures, and the command benches arms, model, stress (device voltages and harmonics at a rated PA power) and merge_check (the merged against the per-finger core) |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
-| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and drops its well junction capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
 | doc | The datasheet with its generated tables and curves in doc/datasheet, the design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
@@ -100,4 +110,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards and the drawn core. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards, the drawn core and its merged extraction. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
