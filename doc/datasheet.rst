@@ -113,7 +113,7 @@ With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source 
 External parts
 --------------
 
-L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the last row below can be checked against.
+L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the last row below can be checked against. That sweep ran on the netlist of its time, with Magic's linear well capacitance, so it reads about 0.003 dB lower than the model does now.
 
 .. include:: datasheet/inductors.rst
 
@@ -177,7 +177,7 @@ The same bench then runs the model on a small 2.44 GHz wave in TX mode and compa
 
 .. include:: datasheet/model.rst
 
-The model's P1dB differs from the transistors' by a few tenths of a dB, because a Rapp limiter has one shape parameter and the fit weighs the whole sweep. It compresses a little early, by about 0.01 dB at +3 dBm.
+The model's P1dB differs from the transistors' by a few tenths of a dB, because a Rapp limiter has one shape parameter and the fit weighs the whole sweep. It compresses a little early, by 0.005 to 0.02 dB more than the transistors at +3 dBm over the five corners.
 
 Using the model
 ~~~~~~~~~~~~~~~
