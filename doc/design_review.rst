@@ -106,8 +106,8 @@ These are the hazards met while drawing the core, each with the run that covers 
    * - 1
      - Magic writes the p-well to deep n-well and deep n-well to substrate junctions as linear capacitors (0.12 fF/um2), and ``circuits/wells.spice`` puts the kit's diodes with their own area capacitance on the same nodes, so the junction area was counted twice on every body and deep n-well.
      - medium
-     - The diode cards keep the leakage and the sidewall capacitance and set the area capacitance to zero. The extraction carries the area part.
-     - The arms bench prints m1_body_cap_ff and m1_well_cap_ff, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
+     - At first the diode cards set the area capacitance to zero and the extraction carried the area part. That left the junctions linear and too small (finding 1 of the power-handling table below), so now the cards keep the kit's area capacitance and the simulated netlist drops Magic's capacitors on the same pairs.
+     - The arms bench prints m1_body_cap_ff and m1_well_cap_ff beside M1's two junction capacitances, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
    * - 2
      - LVS compares the merged length of each resistor within 1 %, so a resistor drawn short is caught there, but it does not compare the source and drain junction areas. Fingers drawn at a 0.65 um pitch pass DRC and LVS and take the worst body to 17.2 ns at ss_hot.
      - medium
@@ -146,8 +146,8 @@ These are the hazards met while building the real-number model and the bench aro
    * - 1
      - The model bench drives the gates from sources, not through the gate driver, so the driver's output resistance is missing from each arm. It is negligible beside the drawn Rg of 14 kohm and more, but with Rg a tenth as long (the planted fault gate_resistor_tenth) the model read 0.43 dB of TX loss at tt against 0.37 dB on the transistors.
      - low
-     - None in the model. Rg stays above 100/(w C) of its gate, and the agreement is measured against the whole switch with its driver at every corner.
-     - model_agreement and our row arm_resistor_factor at every corner.
+     - At first none in the model. Now each arm's target in each mode is the gate level that the driver makes in an operating point of the whole switch (finding 5 of the power-handling table below). The driver's output resistance in series with Rg is still left out, and stays negligible while Rg exceeds 100/(w C) of its gate.
+     - model_agreement, our rows model_tx_insertion_loss and arm_resistor_factor at every corner.
    * - 2
      - The model moves each arm as a gate and a body pole in series and leaves out the gate driver's delay, so its switching time is not the transistors'.
      - low
