@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .errors import MeasurementError
+from .netlist import subcircuits
 from .ngspice import run as ngspice_run
 
 FREQ = 2.44e9
@@ -172,18 +173,18 @@ JUNCTIONS = {"pw2dn": ("body_{arm}", "dnw_{arm}"), "ps2dn": ("vss", "dnw_{arm}")
 
 def junction_diodes(netlist_text, arm="m1"):
     """({junction: diode name}, port list) of the wells cell, for one arm's two junctions."""
-    cell = re.search(r"(?ims)^\.subckt\s+wells\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b", netlist_text)
-    if not cell:
+    circuits = subcircuits(netlist_text)
+    if "wells" not in circuits:
         raise MeasurementError("the netlist has no .subckt wells")
-    ports = cell[1].replace("\n+", " ").split()
+    ports, lines = circuits["wells"]
     diodes = {}
     for junction, (anode, cathode) in JUNCTIONS.items():
         nodes = (anode.format(arm=arm), cathode.format(arm=arm))
-        names = [name for name, *pins in re.findall(r"(?im)^(d\S+)\s+(\S+)\s+(\S+)\s", cell[2])
-                 if tuple(pin.lower() for pin in pins) == nodes]
+        names = [fields[0].lower() for fields in (line.split() for line in lines)
+                 if fields[0][0] in "dD" and tuple(pin.lower() for pin in fields[1:3]) == nodes]
         if len(names) != 1:
             raise MeasurementError(f"the wells cell has {len(names)} diodes from {nodes[0]} to {nodes[1]}, not one")
-        diodes[junction] = names[0].lower()
+        diodes[junction] = names[0]
     return diodes, ports
 
 

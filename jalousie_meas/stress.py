@@ -9,6 +9,7 @@ import numpy as np
 from . import arms
 from .errors import MeasurementError
 from .model import emf
+from .netlist import instance, subcircuits
 from .ngspice import run as ngspice_run
 from .tones import Waveform, whole_cycles
 from .wrdata import read_wrdata
@@ -52,67 +53,6 @@ class Device:
 
 
 # Netlist
-
-def logical_lines(text):
-    """SPICE lines with continuations joined, without comments and blank lines."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasurementError(f"continuation line '{raw.strip()}' follows nothing")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def plain_fields(fields):
-    """The fields before the first parameter (name=value or params:), lower case."""
-    plain = []
-    for field in fields:
-        if "=" in field or field.lower() == "params:":
-            break
-        plain.append(field.lower())
-    return plain
-
-
-def subcircuits(text):
-    """{name: (ports, lines)} of every .subckt in a netlist."""
-    found = {}
-    current = None
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise MeasurementError(f".subckt {fields[1]} opens inside .subckt {current[0]}")
-            plain = plain_fields(fields[1:])
-            if not plain:
-                raise MeasurementError(f"'{line}' names no subcircuit")
-            current = (plain[0], plain[1:], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise MeasurementError(f"'{line}' closes no .subckt")
-            found[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise MeasurementError(f".subckt {current[0]} has no .ends")
-    return found
-
-
-def instance(line):
-    """(name, nodes, model or subcircuit) of an X or M line."""
-    fields = line.split()
-    plain = plain_fields(fields[1:])
-    if len(plain) < 2:
-        raise MeasurementError(f"'{line}' has no nodes")
-    return fields[0].lower(), plain[:-1], plain[-1]
-
 
 def fingers(circuits, name, nets=None, prefix="", depth=0):
     """(drain, gate, source, body) of every nfet_01v8 under a subcircuit, in its own net names.
