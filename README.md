@@ -61,7 +61,7 @@ Most of the 290 ns of settling is the sequencer itself: up to four clock periods
 
 Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run by hand on the merged extraction with the kit's well junctions (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 11.1 minutes of wall time on the 8 cores of the machine that ran this work (commit bb4b2ce, 666 s). On the same machine the landing before the merged netlist, the well junction cards and the stress bench (commit 59af22e) took 46.8 minutes (2810 s), most of it in the top bench at each corner, where Magic wrote every one of the 250 fingers as a device of its own. The same landing had taken 11.5 minutes on a faster design machine, so times are only comparable on one machine. Of the 11.1 minutes, the whole-switch configuration's rows take 5.2, the six planted faults 3.0 and the tests 2.1. The CPU time was not measured.
+The whole of `.ci/run` on a clean clone with an empty HOME took 11.1 minutes of wall time on the 8 cores of the machine that ran this work (commit bb4b2ce, 666 s). On the same machine the landing before the merged netlist, the well junction cards and the stress bench (commit 59af22e) took 46.8 minutes (2810 s), most of it in the top bench at each corner, where Magic wrote every one of the 250 fingers as a device of its own. The same landing had taken 11.5 minutes on a faster design machine, so times are only comparable on one machine. Of the 11.1 minutes, the whole-switch configuration's rows take 5.2, the six planted faults 3.0 and the tests 2.1. A second clean-clone run, of commit 69c9691 with the same figures, took 13.9 minutes (832 s) on the same machine, so the machine's own spread is about 25 %. The CPU time was not measured.
 
 ## Ports
 
