@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jalousie_meas import compression, model, sparams, switching  # noqa: E402
+from jalousie_meas import compression, model, sparams, stress, switching  # noqa: E402
 from jalousie_meas.errors import MeasurementError  # noqa: E402
 from jalousie_meas.tones import Waveform  # noqa: E402
 from jalousie_meas.wrdata import read_wrdata  # noqa: E402
@@ -397,22 +397,15 @@ def electrical_table(run):
     add("Model input P1dB", figure("model", "model_p1db_dbm"), "dBm", "", "model", "model", 1)
     add("Merged against per-finger core, largest difference", run.row("merge_difference", "tt"), "dB",
         "<= 0.01 (tt)", core, "merge_check", 4)
-    stress = {corner: run.figures("stress", corner) for corner in CORNERS}
-    add("H2 at ANT, +3 dBm, ANT matched", {corner: found["h2_dbm"] for corner, found in stress.items()}, "dBm",
-        "<= -41.2 (stretch)", core, "stress", 1)
-    add("H3 at ANT, +3 dBm, ANT matched", {corner: found["h3_dbm"] for corner, found in stress.items()}, "dBm",
-        "<= -41.2 (stretch)", core, "stress", 1)
-    add("Body forward bias, +3 dBm, ANT matched or open", {corner: found["body_forward_v"]
-                                                           for corner, found in stress.items()},
-        "V", "<= 0.3 (stretch)", core, "stress")
-    add("On arm gate to drain, source or body, +3 dBm", {corner: found["on_gate_peak_v"]
-                                                         for corner, found in stress.items()},
-        "V", "<= 1.98 (stretch)", core, "stress")
-    add("Off arm drain to source or gate, +3 dBm", {corner: found["off_peak_v"] for corner, found in stress.items()},
-        "V", "", core, "stress")
-    add("PA power at which a body reaches 0.3 V forward", {corner: found["body_forward_limit_dbm"]
-                                                          for corner, found in stress.items()},
-        "dBm", "", core, "stress", 1)
+    add("H2 at ANT, +3 dBm, ANT matched", figure("stress", "h2_dbm"), "dBm", "<= -41.2 (stretch)", core, "stress", 1)
+    add("H3 at ANT, +3 dBm, ANT matched", figure("stress", "h3_dbm"), "dBm", "<= -41.2 (stretch)", core, "stress", 1)
+    add("Body forward bias, +3 dBm, ANT matched or open", figure("stress", "body_forward_v"), "V",
+        "<= 0.3 (stretch)", core, "stress")
+    add("On arm gate to drain, source or body, +3 dBm", figure("stress", "on_gate_peak_v"), "V",
+        "<= 1.98 (stretch)", core, "stress")
+    add("Off arm drain to source or gate, +3 dBm", figure("stress", "off_peak_v"), "V", "", core, "stress")
+    add("PA power at which a body reaches 0.3 V forward", figure("stress", "body_forward_limit_dbm"), "dBm", "",
+        core, "stress", 1)
     logic = run.figures("logic_bench", "tt")
     add("Model settling to 0.1 dB, default gap (typical)", logic["settle_ns"], "ns", "<= 500", "model",
         "logic_bench", 0)
@@ -439,9 +432,8 @@ def model_table(run):
                       "RX loss, model", "P1dB, p1db bench", "P1dB, model bench sweep", "P1dB, model"), rows)
 
 
-STRESS_COLUMNS = (("vds_v", "Vds"), ("vgs_v", "Vgs"), ("vgd_v", "Vgd"), ("vgb_v", "Vgb"),
-                  ("body_forward_v", "Body forward"), ("pw_dnw_v", "P-well to deep n-well"),
-                  ("dnw_sub_v", "Deep n-well to substrate"))
+STRESS_COLUMNS = tuple(zip(stress.STRESSES, ("Vds", "Vgs", "Vgd", "Vgb", "Body forward", "P-well to deep n-well",
+                                               "Deep n-well to substrate"), strict=True))
 
 
 def stress_table(run):
