@@ -74,3 +74,13 @@ Well junctions counted by Magic's linear capacitance
 ----------------------------------------------------
 
 The extracted core carried Magic's linear 0.12 fF/um2 for both well junctions, and the diode cards of ``circuits/wells.spice`` had ``cj = 0`` so that the area was counted once. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at 1.8 V, so M1's p-well junction was simulated as 46 fF where the kit gives 110 fF at tt, and no bench saw how the junctions move with the swing. The diode cards now keep the kit's area capacitance, and the netlist that the benches simulate drops Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS. The junction reaches the body only in series with the deep n-well, which floats behind Rw, so M1's body gained 4 fF. The worst body time constant moved from 14.1 to 14.4 ns at ss_hot and the worst w R C from 112 to 111 at ff_cold (arms bench on the merged extraction), both inside our rows, so no resistor was resized.
+
+Driver fault stopped the model bench
+------------------------------------
+
+Once the model took each arm's drive from the gate levels that the driver makes, the planted fault tx_shunt_gate_polarity was expected to fail our row model_tx_insertion_loss. At tt the model bench stopped instead, in the limiter fit, with "the gain falls only -0.852 dB by 20 dBm, too little to fit a limiter". The compression transient ran through the faulty driver, so M3 was on and the TX path gained 0.85 dB over the sweep in place of compressing, and a bench that stops is no catch. The compression transient now holds the four gates on sources at the TX levels, like the states of the fit, and the fault reads a model TX loss of 20.7 dB at tt, which fails the row.
+
+Harmonics moved with the time step
+----------------------------------
+
+The first stress runs used 32 time steps per period of the 2.44 GHz tone. Halving the step at tt moved H3 at ANT by 2.3 dB and the body forward bias by 11 mV, so the tone runs now take 64 steps a period, at which a run at 128 moved H3 by 0.05 dB and H2 by 0.02 dB.
