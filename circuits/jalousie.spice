@@ -16,10 +16,11 @@
 
 * Magic extracts no resistance, so core_wiring puts the drawn resistance of
 * each RF path in series with the core's pins.
+* Every deep n-well pin of the core is tied to VDD here.
 XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin g_tx_series g_tx_shunt g_rx_series g_rx_shunt
-+ body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss jalousie_core
++ body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd vss jalousie_core
 XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wiring
-XWELLS body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss wells
+XWELLS body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd vss wells
 XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver
 
 * tank inductors

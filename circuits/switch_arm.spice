@@ -4,14 +4,19 @@
 * the inner diffusions (nf/2 of them) and sources take the two ends, so ad and
 * as follow the finger count. Perimeters leave out the gate edge, as the models
 * expect. Resistor lengths scale as 1/nf, so every arm has about the same time
-* constants. They are sized on the extracted core, where the worst body sits
-* at 14 ns at ss_hot against the 15 ns bound and the worst w R C is 112 at
-* ff_cold. An off gate floats about half the on capacitance and sees half the
-* swing, so its Rg stays near 75 times 1/(w C) there, which costs nothing
-* measurable, and a longer Rg would push the on gates past 15 ns.
+* constants, and an arm may set its own length where the drawn rows of its
+* resistor differ. They are sized on the extracted core between two bounds: a
+* step into any gate or body must settle with a tail under 15 ns at ss_hot,
+* and w R C of every on gate and every body must stay above 100 at ff_cold.
+* An off body settles about 2.15 times slower at ss_hot than its w R C allows
+* at ff_cold, so the window between the two is only about 7 % wide.
 
-.subckt switch_arm drain source control body dnw vdd vss nf=40
-+ rg_l=1140 rb_l=1360 rw_l=4800
+* The deep n-well is the port dnw, a tap ring that the top level ties to VDD.
+* Behind a resistor it floated at RF, but its junction to the p-well then
+* made a second pole with the body, and the body settled with a 25 ns tail.
+
+.subckt switch_arm drain source control body dnw vss nf=40
++ rg_l=830 rb_l=1130
 
 * switch device, L minimum for lowest Ron per width
 XM drain gate source body sky130_fd_pr__nfet_01v8 l=0.15 w={nf*5} nf={nf}
@@ -20,9 +25,6 @@ XM drain gate source body sky130_fd_pr__nfet_01v8 l=0.15 w={nf*5} nf={nf}
 * gate, 1.4 fF/um on
 XRG control gate vss sky130_fd_pr__res_high_po_0p35 l={rg_l/nf}
 
-* body, 1.2 fF/um of junction plus the p-well
+* body, 1.2 fF/um of junction plus the p-well junction to the tied deep n-well
 XRB body vss vss sky130_fd_pr__res_high_po_0p35 l={rb_l/nf}
-
-* deep n-well to VDD, so pw2dn does not tie the body to AC ground
-XRW dnw vdd vss sky130_fd_pr__res_high_po_0p35 l={rw_l/nf}
 .ends switch_arm

@@ -1,20 +1,23 @@
-"""Resistor factors and time constants of the floating gate, body and deep n-well of every arm."""
+"""Resistor factors and settling of the floating gate and body of every arm."""
 
 import itertools
 import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from .errors import MeasurementError
 from .netlist import subcircuits
 from .ngspice import run as ngspice_run
+from .tones import check_time
+from .wrdata import read_wrdata
 
 FREQ = 2.44e9
 ARMS = ("m1", "m2", "m3", "m4")
 NODES = {
     "gate": "xdut.xcore.{gate}",
     "body": "xdut.body_{arm}",
-    "well": "xdut.dnw_{arm}",
 }
 # arms that are on in each mode
 ON = {"tx": {"m1", "m4"}, "rx": {"m2", "m3"}}
@@ -57,12 +60,15 @@ def without_driver(text, levels):
     return text.replace(lines[0], sources)
 
 
-def switch(mode, header, netlist, root, gates=None):
+def switch(mode, header, netlist, root, gates=None, logic=None):
     """Deck lines of the whole switch (XDUT tx ant rx), its enables held in mode by the logic stand-in.
 
     With gates, the gate driver is replaced by sources at those levels (see without_driver).
+    With logic, a pair of source values (en_tx, en_rx) drives the logic stand-in in place of mode.
     """
     tx, rx = ("{vdd}", "0") if mode == "tx" else ("0", "{vdd}")
+    if logic:
+        tx, rx = logic
     circuits = []
     for name in TOP_FILES:
         text = (Path(root) / name).read_text()
@@ -143,18 +149,14 @@ def figures(samples):
         "gate_factor_on": min(factor[True]["gate"]),
         "gate_factor_off": min(factor[False]["gate"]),
         "body_factor": min(both("body")),
-        "well_factor": min(both("well")),
-        "gate_tau_ns": max(factor[True]["gate"]) * nanoseconds,
-        "body_tau_ns": max(both("body")) * nanoseconds,
-        "well_tau_ns": max(both("well")) * nanoseconds,
+        "gate_rc_ns": max(factor[True]["gate"]) * nanoseconds,
+        "body_rc_ns": max(both("body")) * nanoseconds,
     }
-    result["resistor_factor"] = min(result["gate_factor_on"], result["body_factor"], result["well_factor"])
-    result["switch_tau_ns"] = max(result["gate_tau_ns"], result["body_tau_ns"])
+    result["resistor_factor"] = min(result["gate_factor_on"], result["body_factor"])
 
-    # M1's body and deep n-well in TX mode, where the well junctions can be added up by hand
+    # M1's body in TX mode, where its junctions can be added up by hand
     femtofarads = 1e15 / (2 * math.pi * FREQ)
     result["m1_body_cap_ff"] = samples["tx"]["m1", "body"][1] * femtofarads
-    result["m1_well_cap_ff"] = samples["tx"]["m1", "well"][1] * femtofarads
     return result
 
 
@@ -223,22 +225,194 @@ def junction_capacitance(log, diodes):
     return found
 
 
-def time_constants(samples):
-    """{arm: {(node, state): R C in ns}} for the gate and body of every arm, on and off."""
-    nanoseconds = 1e9 / (2 * math.pi * FREQ)
+# Settling from a step
+#
+# A floating node can settle on more than one pole, an off gate through its
+# device to the body for one, and a deep n-well behind a resistor would add
+# another through its junction to the body. The figure is the slowest pole,
+# read from the tail of a step response with everything else in the loop.
+
+STEP_FIRST = 5e-9
+STEP_SPACING = 400e-9
+STEP_COUNT = 4
+BODY_STEP = 1e-6
+# the part of the step, as a share of it still to go, where the tail is read
+TAIL = (1e-2, 1e-3)
+TAIL_POINTS = 10
+# the window must run on past the tail for this many time constants, so its end is the final value
+SETTLED_TAUS = 5
+STEP_OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-14"
+STEP_MAX = 0.5e-9
+
+# The gate sequence of a mode change and back, each edge on one enable: RX,
+# gap, TX, gap, RX. The series arm follows its enable and the shunt arm the
+# inverse, so every gate rises once and falls once.
+EDGES = (("rx", 0), ("tx", 1), ("tx", 0), ("rx", 1))
+ENABLED = {"tx": ("m1", "m3"), "rx": ("m2", "m4")}
+SERIES = ("m1", "m2")
+
+
+def step_times():
+    return [STEP_FIRST + index * STEP_SPACING for index in range(STEP_COUNT)]
+
+
+def step_stop():
+    return STEP_FIRST + STEP_COUNT * STEP_SPACING
+
+
+def transient(name, vectors):
+    return [STEP_OPTIONS, ".control", "set num_threads=1",
+            f"tran 0.1n {step_stop():.9g} 0 {STEP_MAX:.9g}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt {' '.join(vectors)}",
+            ".endc", ".end", ""]
+
+
+def body_deck(mode, header, netlist, root):
+    """One mode held, a 1 uA step into each body in turn, a window apart."""
+    lines = [f"* jalousie body steps, {mode} mode",
+             *switch(mode, header, netlist, root),
+             "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]
+    for arm, start in zip(ARMS, step_times()):
+        lines.append(f"I_{arm}_step 0 {NODES['body'].format(arm=arm)} "
+                     f"PWL(0 0 {start:.9g} 0 {start + 0.1e-9:.9g} {BODY_STEP:g})")
+    lines += transient(f"body_{mode}", [f"v({NODES['body'].format(arm=arm)})" for arm in ARMS])
+    return "\n".join(lines)
+
+
+def enable_source(name, levels):
+    """PWL of one enable through the edges of EDGES, 0.2 ns edges, in units of the supply."""
+    level = levels[0]
+    points = [(0.0, level)]
+    for (enable, new), start in zip(EDGES, step_times()):
+        if enable == name:
+            points += [(start, level), (start + 0.2e-9, new)]
+            level = new
+    return "PWL(" + " ".join(f"{time:.9g} {{{value}*vdd}}" for time, value in points) + ")"
+
+
+def gate_deck(header, netlist, root):
+    """The whole switch through its gate driver, the enables stepped through EDGES from RX mode."""
+    gates = gate_nets(Path(netlist).read_text())
+    logic = (enable_source("tx", (0,)), enable_source("rx", (1,)))
+    lines = ["* jalousie gate edges through the driver",
+             *switch("rx", header, netlist, root, logic=logic),
+             "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]
+    lines += transient("gates", [f"v({NODES['gate'].format(gate=gates[arm])})" for arm in ARMS])
+    return "\n".join(lines)
+
+
+def tail(time, values, start, stop, name="signal"):
+    """Time constant in s of the exponential tail of a step from start, settled at stop.
+
+    The share of the step still to go is fitted, in log, over the decade TAIL.
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"{name}: window {start * 1e9:.6g} to {stop * 1e9:.6g} ns lies outside "
+                               f"the record ({time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns)")
+    inside = (time >= start) & (time <= stop)
+    times, levels = time[inside], values[inside]
+    final = np.interp(stop, time, values)
+    step = final - np.interp(start, time, values)
+    if step == 0:
+        raise MeasurementError(f"{name}: no step from {start * 1e9:.6g} ns")
+    remaining = (final - levels) / step
+
+    high, low = TAIL
+    reached = np.nonzero(remaining < low)[0]
+    if reached.size == 0:
+        raise MeasurementError(f"{name}: still {remaining[-1]:.3g} of its step from the end of its window")
+    last = int(reached[0])
+    above = np.nonzero(remaining[:last] >= high)[0]
+    first = int(above[-1]) + 1 if above.size else 0
+    span = remaining[first:last]
+    if span.size < TAIL_POINTS:
+        raise MeasurementError(f"{name}: {span.size} points from {high:g} to {low:g} of its step, "
+                               f"fewer than {TAIL_POINTS}")
+    slope = np.polyfit(times[first:last], np.log(span), 1)[0]
+    if not slope < 0:
+        raise MeasurementError(f"{name}: its tail does not fall")
+    tau = -1 / slope
+    if stop - times[last] < SETTLED_TAUS * tau:
+        raise MeasurementError(f"{name}: the window ends {(stop - times[last]) * 1e9:.3g} ns after the tail, "
+                               f"less than {SETTLED_TAUS} times its {tau * 1e9:.3g} ns")
+    return float(tau)
+
+
+def record(folder, name):
+    """Time and table of one step record, which must reach the deck's stop time."""
+    table = read_wrdata(Path(folder) / f"{name}.txt")
+    time = check_time(table.expect_scale("time"))
+    if time[-1] < step_stop() * (1 - 1e-9):
+        raise MeasurementError(f"{name}.txt ends at {time[-1] * 1e9:.6g} ns, "
+                               f"before its deck's {step_stop() * 1e9:.6g} ns")
+    return time, table
+
+
+def windows():
+    """(start, stop) of every step's window."""
+    return [(start, start + STEP_SPACING) for start in step_times()]
+
+
+def body_tails(folder, mode):
+    """{arm: tail in ns} of every body's own step in one mode's record."""
+    time, table = record(folder, f"body_{mode}")
+    return {arm: tail(time, table.real(NODES["body"].format(arm=arm)), start, stop, f"{arm} body, {mode} mode") * 1e9
+            for arm, (start, stop) in zip(ARMS, windows())}
+
+
+def gate_tails(folder, gates):
+    """{arm: {"rise" or "fall": tail in ns}} of every gate, from the driver's edge with the whole line."""
+    time, table = record(folder, "gates")
     found = {arm: {} for arm in ARMS}
-    for mode, values in samples.items():
-        for (arm, node), (resistance, susceptance) in values.items():
-            if node != "well":
-                state = "on" if arm in ON[mode] else "off"
-                found[arm][node, state] = resistance * susceptance * nanoseconds
+    for (enable, level), (start, stop) in zip(EDGES, windows()):
+        for arm in ENABLED[enable]:
+            rises = bool(level) == (arm in SERIES)
+            edge = "rise" if rises else "fall"
+            values = table.real(NODES["gate"].format(gate=gates[arm]))
+            moved = np.interp(stop, time, values) - np.interp(start, time, values)
+            if (moved > 0) != rises:
+                raise MeasurementError(f"{arm} gate moved {moved:.3g} V at the edge where it should {edge}")
+            found[arm][edge] = tail(time, values, start, stop, f"{arm} gate {edge}") * 1e9
     return found
+
+
+def step_tails(folder, header, netlist, root, ngspice="ngspice"):
+    """{arm: {(node, state): tail in ns}} of gate and body, on and off, both step decks simulated in folder.
+
+    A gate's on tail is its rise, as its arm turns on, and its off tail its fall.
+    """
+    found = {arm: {} for arm in ARMS}
+    for mode in ON:
+        ngspice_run(folder, f"body_{mode}", body_deck(mode, header, netlist, root), ngspice)
+        for arm, value in body_tails(folder, mode).items():
+            found[arm]["body", "on" if arm in ON[mode] else "off"] = value
+    ngspice_run(folder, "gates", gate_deck(header, netlist, root), ngspice)
+    for arm, edges in gate_tails(folder, gate_nets(Path(netlist).read_text())).items():
+        found[arm]["gate", "on"] = edges["rise"]
+        found[arm]["gate", "off"] = edges["fall"]
+    return found
+
+
+def tail_figures(tails):
+    """Every arm's tails by name, the worst gate and body, and the worst of all (switch_tau_ns)."""
+    result = {}
+    for arm in ARMS:
+        for node, state in (("gate", "on"), ("gate", "off"), ("body", "on"), ("body", "off")):
+            result[f"{arm}_{node}_{state}_tail_ns"] = tails[arm][node, state]
+    result["gate_tail_ns"] = max(tails[arm]["gate", state] for arm in ARMS for state in ("on", "off"))
+    result["body_tail_ns"] = max(tails[arm]["body", state] for arm in ARMS for state in ("on", "off"))
+    result["switch_tau_ns"] = max(result["gate_tail_ns"], result["body_tail_ns"])
+    return result
 
 
 def measure(folder, header, netlist, root, ngspice="ngspice"):
     result = figures(simulate(folder, header, netlist, root, ngspice))
+    result.update(tail_figures(step_tails(folder, header, netlist, root, ngspice)))
 
-    # M1's two junctions by the kit's cards, the parts of its body and well capacitance
+    # M1's two junctions by the kit's cards, the parts of its body capacitance
     diodes, ports = junction_diodes(Path(netlist).read_text())
     log = ngspice_run(folder, "junctions", junction_deck(header, netlist, diodes, ports), ngspice)
     for junction, value in junction_capacitance(log, diodes).items():

@@ -58,13 +58,14 @@ def core_deck(header, netlist, vdd, states):
     """The core and its wells, gates on sources, one five-port S-parameter point at FREQ per state."""
     pins = " ".join(PINS)
     gates = " ".join(f"gate_{arm}" for arm in GATE_ORDER)
-    wells = " ".join(f"body_{arm} dnw_{arm}" for arm in ARMS)
+    # every deep n-well tied to VDD, as the top level ties them
+    wells = " ".join(f"body_{arm} vdd" for arm in ARMS)
     lines = ["* jalousie core, five-port admittance in every drive state",
              f'.include "{header}"',
              f'.include "{netlist}"',
              "VDD vdd 0 {vdd}",
              *(f"VGATE_{arm} gate_{arm} 0 dc 0" for arm in ARMS),
-             f"XCORE {pins} {gates} {wells} vdd 0 jalousie_core",
+             f"XCORE {pins} {gates} {wells} 0 jalousie_core",
              f"XWELLS {wells} 0 wells",
              *(f"VPORT{index + 1} {pin} 0 dc 0 ac 1 portnum {index + 1} z0 {Z0:g}"
                for index, pin in enumerate(PINS)),
@@ -311,10 +312,9 @@ def fit_rapp(power_dbm, gain_db):
     return {"a_sat": float(a_sat), "p": float(p), "rms_error_db": float(np.sqrt(np.mean(fit.fun ** 2)))}
 
 
-def time_constants(samples):
-    """{arm: (gate on, gate off, body on, body off)} in ns, from the arms decks."""
-    found = arms.time_constants(samples)
-    return {arm: tuple(found[arm][node, state] for node in ("gate", "body") for state in ("on", "off"))
+def time_constants(tails):
+    """{arm: (gate on, gate off, body on, body off)} in ns, from the tails of the arms' step responses."""
+    return {arm: tuple(tails[arm][node, state] for node in ("gate", "body") for state in ("on", "off"))
             for arm in ARMS}
 
 
@@ -325,8 +325,8 @@ def parameters(corner, elements, taus, rapp, parts, drives):
 
     lines = [f"// jalousie_model parameters at corner {corner}. Do not edit.",
              "// Written by python3 -m jalousie_meas model from simulations at this corner: the extracted",
-             "// core's admittance and the arms' time constants, and the whole switch's gate levels and",
-             "// compression.",
+             "// core's admittance, the tails of the arms' step responses, and the whole switch's gate",
+             "// levels and compression.",
              "",
              "  task automatic load_parameters;",
              f'    corner = "{corner}";',
@@ -474,7 +474,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
     elements = equivalent({state: admittance(read_wrdata(folder / f"core_{state}.txt")) for state in states})
 
     # gate and body time constants
-    taus = time_constants(arms.simulate(folder, header, netlist, root, ngspice))
+    taus = time_constants(arms.step_tails(folder, header, netlist, root, ngspice))
 
     # compression of the whole switch
     ngspice_run(folder, "compression", compression_deck(header, netlist, root), ngspice)

@@ -32,7 +32,7 @@ NTAP_IN, NWELL_W, DNW_IN = 0.995, 2.4, 1.5
 
 # res_high_po_0p35 rows
 RES_W, HEAD, ROW_PITCH = 0.35, 2.08, 0.8
-MAX_BODY = 14.0
+MAX_BODY = 16.0
 
 # Sheet and via resistances of the kit's Magic technology (extract section),
 # ohm/sq and ohm per cut, for the path resistances
@@ -43,8 +43,7 @@ CUT = {"licon": 15.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
 Y_TOP_BUS = (10.5, 16.5)
 Y_BOTTOM_BUS = (-10.9, -4.9)
 Y_VSS_RAIL = (17.5, 18.7)
-Y_VDD_RAIL = (19.2, 20.4)
-Y_TOP = 21.5
+Y_TOP = 20.0
 DNW_SPACE = 6.3
 
 
@@ -125,7 +124,7 @@ def via_stack(drawing, x, y):
 # Sizes from the schematic
 
 def schematic_sizes(root):
-    """{arm: (nf, {rg, rb, rw: length in um})} and the bleed length, read from the core's schematic."""
+    """{arm: (nf, {rg, rb: length in um})} and the bleed length, read from the core's schematic."""
     arm_text = (root / "circuits/switch_arm.spice").read_text()
     header = re.search(r"(?ms)^\.subckt\s+switch_arm\b(.*?)^(?!\+)", arm_text)
     defaults = dict(re.findall(r"(\w+)=([\d.]+)", header[1]))
@@ -134,7 +133,7 @@ def schematic_sizes(root):
     for name, words in re.findall(r"(?im)^X(M\d)\s+(.*switch_arm.*)$", core_text):
         values = defaults | dict(re.findall(r"(\w+)=([\d.]+)", words))
         nf = int(values["nf"])
-        arms[name.lower()] = nf, {key: float(values[f"{key}_l"]) / nf for key in ("rg", "rb", "rw")}
+        arms[name.lower()] = nf, {key: float(values[f"{key}_l"]) / nf for key in ("rg", "rb")}
     bleed = re.search(r"(?im)^XRBLEED\s.*res_high_po_0p35\s+l=([\d.]+)", core_text)
     if sorted(arms) != ["m1", "m2", "m3", "m4"] or not bleed:
         raise ValueError(f"the core schematic gives arms {sorted(arms)} and {'a' if bleed else 'no'} bleed resistor")
@@ -268,26 +267,26 @@ class Arm:
         d.cuts(LICON, x1 - TAP_W + inset, y0 + inset, x1 - inset, y1 - inset, 0.17, 0.34)
 
     def bank(self, lengths):
-        """Rg, Rb and Rw to the right of the arm. Each first row lines up with its stub from the arm."""
+        """Rg and Rb to the right of the arm, and the deep n-well's pin below them.
+        Each first row lines up with its stub from the arm."""
         d = self.drawing
         x = self.outline[2] + 2.0
         self.rows = {key: rows_for(length) for key, length in lengths.items()}
         self.bodies = {key: segments(lengths[key], self.rows[key]) for key in lengths}
         gate_rows = [self.gate_y + k * ROW_PITCH for k in range(self.rows["rg"])]
         body_rows = [self.gate_y - (k + 1) * ROW_PITCH for k in range(self.rows["rb"])]
-        start = body_rows[-1] - ROW_PITCH
-        well_rows = [start - k * ROW_PITCH for k in range(self.rows["rw"])]
-        if gate_rows[-1] + RES_W / 2 + 0.46 > self.outline[3] or well_rows[-1] - RES_W / 2 - 0.46 < self.outline[1]:
-            raise ValueError(f"{self.name}: {len(gate_rows) + len(body_rows) + len(well_rows)} resistor rows do not fit beside the arm")
+        well_y = body_rows[-1] - ROW_PITCH
+        if gate_rows[-1] + RES_W / 2 + 0.46 > self.outline[3] or well_y - 0.46 < self.outline[1]:
+            raise ValueError(f"{self.name}: {len(gate_rows) + len(body_rows)} resistor rows do not fit beside the arm")
 
         ends = {}
-        for key, rows_y in (("rg", gate_rows), ("rb", body_rows), ("rw", well_rows)):
+        for key, rows_y in (("rg", gate_rows), ("rb", body_rows)):
             ends[key] = resistor(d, x, rows_y, self.bodies[key])
         widest = 2 * HEAD + max(self.bodies.values())
-        implants(d, x, well_rows[-1] - RES_W / 2, x + widest, gate_rows[-1] + RES_W / 2)
+        implants(d, x, body_rows[-1] - RES_W / 2, x + widest, gate_rows[-1] + RES_W / 2)
 
         # stubs from the arm to the first rows, met1 over the rings
-        for key, start_x in (("rg", self.width - 0.56), ("rb", self.body_x), ("rw", self.well_x)):
+        for key, start_x in (("rg", self.width - 0.56), ("rb", self.body_x)):
             (near_x, y), _ = ends[key]
             d.box(MET1, start_x - 0.2, y - 0.17, near_x + 0.3, y + 0.17)
             d.box(MCON, near_x - 0.085, y - 0.085, near_x + 0.085, y + 0.085)
@@ -295,14 +294,19 @@ class Arm:
                 d.box(MCON, start_x - 0.085, y - 0.085, start_x + 0.085, y + 0.085)
         self.stubs = {key: (ends[key][0][0] - 1.5, ends[key][0][1]) for key in ends}
 
+        # the deep n-well's pin, a met1 pad on its tap ring, tied to VDD outside the core
+        d.box(MET1, self.well_x - 0.2, well_y - 0.2, self.well_x + 0.2, well_y + 0.2)
+        d.box(MCON, self.well_x - 0.085, well_y - 0.085, self.well_x + 0.085, well_y + 0.085)
+        self.well_pin = (self.well_x, well_y)
+
         # far ends to the verticals that rise to the rails
         channel = x + widest + 1.0
         self.verticals = {}
-        for index, key in enumerate(("rg", "rb", "rw")):
+        for index, key in enumerate(("rg", "rb")):
             column = channel + 0.5 + index * 1.2
             far_end(d, ends[key][1], column)
             self.verticals[key] = (column, ends[key][1][1])
-        self.right = channel + 0.5 + 2 * 1.2 + 1.0
+        self.right = channel + 0.5 + 1.2 + 1.0
 
 
 def to_vss(top, x, y):
@@ -374,7 +378,7 @@ def draw(root):
     far_end(top, bleed_far, bleed_column)
     to_vss(top, bleed_column, bleed_far[1])
 
-    # Rails: VSS on met1 over the only substrate tap, VDD on met2
+    # VSS rail on met1 over the only substrate tap
     left = min(place(name, arm.right, 0)[0] for name, arm in arms.items() if mirrored[name]) - 1.0
     right = max(place(name, arm.right, 0)[0] for name, arm in arms.items() if not mirrored[name]) + 1.0
     top.box(TAP, left + 0.3, Y_VSS_RAIL[0] + 0.2, right - 0.3, Y_VSS_RAIL[1] - 0.2)
@@ -384,9 +388,8 @@ def draw(root):
     top.cuts(LICON, left + 0.45, middle - 0.085, right - 0.45, middle + 0.085, 0.17, 0.34)
     top.cuts(MCON, left + 0.45, middle - 0.085, right - 0.45, middle + 0.085, 0.17, 0.4)
     top.box(MET1, left, Y_VSS_RAIL[0], right, Y_VSS_RAIL[1])
-    top.box(MET2, left, Y_VDD_RAIL[0], right, Y_VDD_RAIL[1])
 
-    # Verticals from each bank: Rg to its control pin, Rb to VSS, Rw to VDD
+    # Verticals from each bank: Rg to its control pin, Rb to VSS
     controls = {"m1": "g_tx_series", "m2": "g_rx_series", "m3": "g_tx_shunt", "m4": "g_rx_shunt"}
     labels = []
     for name, arm in arms.items():
@@ -394,17 +397,16 @@ def draw(root):
             x, _ = place(name, column, y)
             if key == "rb":
                 to_vss(top, x, y)
-            elif key == "rw":
-                top.box(MET2, x - 0.25, y - 0.3, x + 0.25, Y_VDD_RAIL[1])
             else:
                 top.box(MET2, x - 0.25, y - 0.3, x + 0.25, Y_VSS_RAIL[0] - 0.6)
                 top.cuts(VIA2, x - 0.25, Y_VSS_RAIL[0] - 1.1, x + 0.25, Y_VSS_RAIL[0] - 0.6, 0.2, 0.2)
                 top.box(MET3, x - 0.3, Y_VSS_RAIL[0] - 1.2, x + 0.3, Y_TOP)
                 labels.append((MET3, controls[name], x, Y_TOP - 0.3))
 
-        # stubs named for probes
-        for key, port in (("rg", f"x{name}/gate"), ("rb", f"body_{name}"), ("rw", f"dnw_{name}")):
+        # stubs named for probes, and the deep n-well's pin
+        for key, port in (("rg", f"x{name}/gate"), ("rb", f"body_{name}")):
             labels.append((MET1, port, *place(name, *arm.stubs[key])))
+        labels.append((MET1, f"dnw_{name}", *place(name, *arm.well_pin)))
 
     # Ports
     x0, x1 = plates["m1"][:2]
@@ -416,7 +418,6 @@ def draw(root):
         x0, x1 = plates[name][:2]
         labels.append((MET4, port, (x0 + x1) / 2, sum(Y_BOTTOM_BUS) / 2))
     labels.append((MET1, "vss", left + 0.5, sum(Y_VSS_RAIL) / 2))
-    labels.append((MET2, "vdd", left + 0.5, sum(Y_VDD_RAIL) / 2))
     for layer, text, x, y in labels:
         top.label(layer, text, x, y)
     top.box(BOUNDARY, left, Y_BOTTOM_BUS[0], right, Y_TOP)

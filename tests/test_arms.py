@@ -1,10 +1,15 @@
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from jalousie_meas import MeasurementError
-from jalousie_meas.arms import (ARMS, FREQ, NODES, deck, figures, junction_capacitance, junction_deck,
-                                junction_diodes, measure, parse, without_driver)
+from jalousie_meas import MeasurementError, write_wrdata
+from jalousie_meas.arms import (ARMS, EDGES, ENABLED, FREQ, NODES, SERIES, body_deck, body_tails, deck, figures,
+                                gate_deck, gate_tails, junction_capacitance, junction_deck, junction_diodes,
+                                measure, parse, step_stop, tail, tail_figures, windows, without_driver)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 OMEGA = 2 * math.pi * FREQ
 
@@ -25,8 +30,8 @@ def samples(factor=150.0, special=None):
 def test_known_factor_and_time_constant():
     result = figures(samples(150.0))
     assert result["resistor_factor"] == pytest.approx(150.0)
-    assert result["switch_tau_ns"] == pytest.approx(150.0 / OMEGA * 1e9)
-    assert result["switch_tau_ns"] == pytest.approx(9.784, abs=1e-3)
+    assert result["body_rc_ns"] == pytest.approx(150.0 / OMEGA * 1e9)
+    assert result["body_rc_ns"] == pytest.approx(9.784, abs=1e-3)
 
 
 @pytest.mark.parametrize("mode, arm", [("tx", "m1"), ("tx", "m4"), ("rx", "m2"), ("rx", "m3")])
@@ -42,28 +47,24 @@ def test_gate_off_is_only_printed(mode, arm):
     result = figures(samples(150.0, {(mode, arm, "gate"): 60.0}))
     assert result["gate_factor_off"] == pytest.approx(60.0)
     assert result["resistor_factor"] == pytest.approx(150.0)
-    assert result["gate_tau_ns"] == pytest.approx(150.0 / OMEGA * 1e9)
+    assert result["gate_rc_ns"] == pytest.approx(150.0 / OMEGA * 1e9)
 
 
 @pytest.mark.parametrize("low, high", [(("tx", "m2"), ("rx", "m3")), (("rx", "m3"), ("tx", "m2"))])
-def test_body_and_well_take_the_worst_of_both_states(low, high):
-    special = {(*low, "body"): 101.0, (*high, "body"): 300.0, (*high, "well"): 99.0, (*low, "well"): 400.0}
+def test_body_takes_the_worst_of_both_states(low, high):
+    special = {(*low, "body"): 99.0, (*high, "body"): 300.0}
     result = figures(samples(150.0, special))
-    assert result["body_factor"] == pytest.approx(101.0)
-    assert result["well_factor"] == pytest.approx(99.0)
+    assert result["body_factor"] == pytest.approx(99.0)
     assert result["resistor_factor"] == pytest.approx(99.0)
-    assert result["body_tau_ns"] == pytest.approx(300.0 / OMEGA * 1e9)
-    assert result["well_tau_ns"] == pytest.approx(400.0 / OMEGA * 1e9)
-    assert result["switch_tau_ns"] == pytest.approx(300.0 / OMEGA * 1e9)
+    assert result["body_rc_ns"] == pytest.approx(300.0 / OMEGA * 1e9)
 
 
 def test_m1_capacitance_in_tx_mode_only():
-    special = {("tx", "m1", "body"): 100.0, ("rx", "m1", "body"): 300.0, ("tx", "m1", "well"): 50.0}
+    special = {("tx", "m1", "body"): 100.0, ("rx", "m1", "body"): 300.0}
     result = figures(samples(150.0, special))
     # susceptance is factor / 10 kohm, so C = factor / (w 10 kohm)
     assert result["m1_body_cap_ff"] == pytest.approx(100.0 / (OMEGA * 1e4) * 1e15)
     assert result["m1_body_cap_ff"] == pytest.approx(652.3, abs=0.1)
-    assert result["m1_well_cap_ff"] == pytest.approx(326.2, abs=0.1)
 
 
 def test_both_modes_needed():
@@ -82,8 +83,8 @@ def log_text(skip=None, value="1.5e+04"):
 
 def test_parse_reads_every_node():
     found = parse(log_text())
-    assert len(found) == 12
-    assert found["m3", "well"] == (1.5e4, 1e-2)
+    assert len(found) == 8
+    assert found["m3", "body"] == (1.5e4, 1e-2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -111,7 +112,9 @@ RRXRETURN rx_return_pin vss 0.1
 STAND_IN_TOP = """.include jalousie_core.spice
 .include core_wiring.spice
 .subckt jalousie tx ant rx en_tx en_rx vdd vss
-XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin en_tx en_tx en_rx en_rx
+BTXSHUNT tx_shunt vss V = v(vdd) - v(en_tx)
+BRXSHUNT rx_shunt vss V = v(vdd) - v(en_rx)
+XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin en_tx tx_shunt en_rx rx_shunt
 + body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss jalousie_core
 XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wiring
 .ends jalousie
@@ -193,9 +196,19 @@ def test_stand_in_switch_through_ngspice(tmp_path, core):
     # gate resistor. The other arms have 20 kohm, and every well has 2 pF.
     assert result["resistor_factor"] == pytest.approx(OMEGA * 10e3 * 1e-12, rel=1e-3)
     assert result["gate_factor_on"] == pytest.approx(OMEGA * 10.1e3 * 1e-12, rel=1e-3)
-    assert result["switch_tau_ns"] == pytest.approx(20.1, rel=1e-3)
-    assert result["well_tau_ns"] == pytest.approx(40.0, rel=1e-3)
     assert (run / "arms_tx.log").exists() and (run / "arms_rx.log").exists()
+
+    # Step tails: each node is one R C. M1's body is 10 kohm and 1 pF, the other bodies
+    # 20 kohm. A series gate adds the 100 ohm stand-in buffer to its Rg, a shunt gate
+    # follows the inverse of its enable from an ideal source.
+    assert result["m1_body_on_tail_ns"] == pytest.approx(10.0, rel=1e-3)
+    assert result["m1_body_off_tail_ns"] == pytest.approx(10.0, rel=1e-3)
+    assert result["m4_body_off_tail_ns"] == pytest.approx(20.0, rel=1e-3)
+    assert result["m1_gate_on_tail_ns"] == pytest.approx(10.1, rel=1e-3)
+    assert result["m1_gate_off_tail_ns"] == pytest.approx(10.1, rel=1e-3)
+    assert result["m3_gate_off_tail_ns"] == pytest.approx(20.0, rel=1e-3)
+    assert result["switch_tau_ns"] == pytest.approx(20.1, rel=1e-3)
+    assert (run / "body_tx.txt").exists() and (run / "gates.txt").exists()
 
     # M1's junctions, the deep n-well at the 1.8 V supply and the body at 0 V
     assert result["m1_pw2dn_cap_ff"] == pytest.approx(500.0, rel=1e-6)
@@ -269,7 +282,7 @@ def test_deck_probes_every_node(tmp_path, core, probe):
         (tmp_path / "circuits" / name).write_text(".include other.spice\n* body\n")
     (tmp_path / "cells.spice").write_text(core)
     text = deck("rx", "/h.spice", tmp_path / "cells.spice", tmp_path)
-    assert text.count(" dc 0 ac 0") == 12
+    assert text.count(" dc 0 ac 0") == 8
     assert f"tf v({probe}) i_m3_gate" in text
     assert "VLOGICRX logic_rx 0 {vdd}" in text and "VLOGICTX logic_tx 0 0" in text
     assert "other.spice" not in text and ".subckt jalousie_core" not in text
@@ -297,3 +310,162 @@ def test_driver_replaced_by_sources_on_its_outputs():
 def test_driver_replacement_refuses_a_wrong_top_level(text, levels, message):
     with pytest.raises(MeasurementError, match=message):
         without_driver(text, levels)
+
+
+# Settling from a step
+
+def exponential_step(taus, amplitudes, start=5e-9, stop=405e-9, step=0.5e-9, height=0.02, offset=0.3):
+    """A step at start that settles with the given poles, sampled every step."""
+    time = np.arange(0, stop + step / 2, step)
+    after = np.clip(time - start, 0, None)
+    remaining = sum(amplitude * np.exp(-after / tau) for tau, amplitude in zip(taus, amplitudes))
+    return time, offset + height * (1 - remaining)
+
+
+@pytest.mark.parametrize("height", [0.02, -1.8])
+@pytest.mark.parametrize("tau", [12e-9, 24e-9])
+def test_tail_of_one_pole(tau, height):
+    time, values = exponential_step([tau], [1.0], height=height)
+    assert tail(time, values, 5e-9, 405e-9) == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_is_the_slow_pole():
+    # 63 % comes in 10 ns, but the last percent settles with the 18 ns pole
+    time, values = exponential_step([18e-9, 7e-9], [0.3, 0.7])
+    assert tail(time, values, 5e-9, 405e-9) == pytest.approx(18e-9, rel=0.01)
+
+
+def test_tail_does_not_move_with_the_sampling():
+    coarse = tail(*exponential_step([18e-9, 7e-9], [0.3, 0.7], step=0.5e-9), 5e-9, 405e-9)
+    fine = tail(*exponential_step([18e-9, 7e-9], [0.3, 0.7], step=0.25e-9), 5e-9, 405e-9)
+    assert fine == pytest.approx(coarse, rel=2e-3)
+
+
+def test_tail_refusals():
+    time, values = exponential_step([12e-9], [1.0])
+    with pytest.raises(MeasurementError, match="outside the record"):
+        tail(time, values, 5e-9, 500e-9)
+    with pytest.raises(MeasurementError, match="no step"):
+        tail(time, np.full_like(time, 0.3), 5e-9, 405e-9)
+    for slow in (100e-9, 45e-9):
+        slow_time, slow_values = exponential_step([slow], [1.0])
+        with pytest.raises(MeasurementError, match="less than 5 times"):
+            tail(slow_time, slow_values, 5e-9, 405e-9)
+    coarse_time, coarse = exponential_step([12e-9], [1.0], stop=409e-9, step=4e-9)
+    with pytest.raises(MeasurementError, match="fewer than 10"):
+        tail(coarse_time, coarse, 5e-9, 405e-9)
+    # a step that rings through its final value has no exponential tail to read
+    ringing = values + 0.004 * np.sin(2 * np.pi * time / 40e-9) * (time > 5e-9)
+    with pytest.raises(MeasurementError, match="fewer than 10"):
+        tail(time, ringing, 5e-9, 405e-9)
+
+
+def body_record(path, taus):
+    """A body step record of one mode: each arm's body steps in its own window with its own pole."""
+    time = np.arange(0, step_stop() + 0.25e-9, 0.5e-9)
+    vectors = {}
+    for arm, (start, _) in zip(ARMS, windows()):
+        after = np.clip(time - start, 0, None)
+        vectors[f"v({NODES['body'].format(arm=arm)})"] = 0.02 * (1 - np.exp(-after / taus[arm]))
+    write_wrdata(path, "time", time, vectors)
+
+
+def test_body_tails_in_each_window(tmp_path):
+    taus = {"m1": 17e-9, "m2": 21e-9, "m3": 15e-9, "m4": 19e-9}
+    body_record(tmp_path / "body_tx.txt", taus)
+    found = body_tails(tmp_path, "tx")
+    assert found == pytest.approx({arm: tau * 1e9 for arm, tau in taus.items()}, rel=1e-3)
+
+
+def cut(path, stop):
+    """Keep the header and every whole line up to stop, as a run that ended early leaves it."""
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= stop]
+    path.write_text(lines[0] + "".join(kept))
+
+
+@pytest.mark.parametrize("stop", [1.0e-6, 1.6e-6])
+def test_cut_body_record_fails(tmp_path, stop):
+    body_record(tmp_path / "body_rx.txt", {arm: 17e-9 for arm in ARMS})
+    cut(tmp_path / "body_rx.txt", stop)
+    with pytest.raises(MeasurementError, match="before its deck's 1605 ns"):
+        body_tails(tmp_path, "rx")
+
+
+GATES = {"m1": "xm1_gate", "m2": "xm2_gate", "m3": "xm3_gate", "m4": "xm4_gate"}
+
+
+def gate_record(path, taus, swap=None):
+    """Gates through EDGES from RX mode, each with its own pole for rise and fall."""
+    time = np.arange(0, step_stop() + 0.25e-9, 0.5e-9)
+    level = {"m1": 0.0, "m3": 1.8, "m2": 1.8, "m4": 0.0}
+    if swap:
+        level[swap] = 1.8 - level[swap]
+    waves = {arm: np.full_like(time, level[arm]) for arm in ARMS}
+    for (enable, new), (start, _) in zip(EDGES, windows()):
+        for arm in ENABLED[enable]:
+            target = 1.8 * (new if arm in SERIES else 1 - new)
+            if arm == swap:
+                target = 1.8 - target
+            edge = "rise" if target > level[arm] else "fall"
+            after = time > start
+            waves[arm][after] = target + (level[arm] - target) * np.exp(-(time[after] - start) / taus[arm, edge])
+            level[arm] = target
+    write_wrdata(path, "time", time, {f"v(xdut.xcore.{GATES[arm]})": waves[arm] for arm in ARMS})
+
+
+def test_gate_tails_by_edge(tmp_path):
+    taus = {(arm, edge): (10 + index + (3 if edge == "fall" else 0)) * 1e-9
+            for index, arm in enumerate(ARMS) for edge in ("rise", "fall")}
+    gate_record(tmp_path / "gates.txt", taus)
+    found = gate_tails(tmp_path, GATES)
+    for (arm, edge), tau in taus.items():
+        assert found[arm][edge] == pytest.approx(tau * 1e9, rel=1e-3)
+
+
+def test_gate_that_moves_the_wrong_way_fails(tmp_path):
+    gate_record(tmp_path / "gates.txt", {(arm, edge): 12e-9 for arm in ARMS for edge in ("rise", "fall")},
+                swap="m3")
+    with pytest.raises(MeasurementError, match="m3 gate moved"):
+        gate_tails(tmp_path, GATES)
+
+
+def test_cut_gate_record_fails(tmp_path):
+    gate_record(tmp_path / "gates.txt", {(arm, edge): 12e-9 for arm in ARMS for edge in ("rise", "fall")})
+    cut(tmp_path / "gates.txt", 1.2e-6)
+    with pytest.raises(MeasurementError, match="ends at 1200 ns"):
+        gate_tails(tmp_path, GATES)
+
+
+def tails_of(values):
+    return {arm: {key: values.get((arm, *key), 10.0) for key in
+                  (("gate", "on"), ("gate", "off"), ("body", "on"), ("body", "off"))} for arm in ARMS}
+
+
+@pytest.mark.parametrize("first, second", [(("m2", "body", "off"), ("m3", "body", "on")),
+                                           (("m3", "body", "on"), ("m2", "body", "off"))])
+def test_worst_tail_in_both_orders(first, second):
+    result = tail_figures(tails_of({first: 17.0, second: 24.0, ("m4", "gate", "off"): 13.0}))
+    assert result["body_tail_ns"] == 24.0
+    assert result["gate_tail_ns"] == 13.0
+    assert result["switch_tau_ns"] == 24.0
+    assert result[f"{first[0]}_{first[1]}_{first[2]}_tail_ns"] == 17.0
+
+
+def test_slow_gate_sets_the_figure():
+    result = tail_figures(tails_of({("m1", "gate", "on"): 16.0, ("m2", "body", "off"): 14.0}))
+    assert result["switch_tau_ns"] == 16.0
+    assert result["m1_gate_on_tail_ns"] == 16.0
+
+
+def test_step_decks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_CORE)
+    body = body_deck("tx", "/h.spice", netlist, ROOT)
+    assert "I_m1_step 0 xdut.body_m1 PWL(0 0 5e-09 0 5.1e-09 1e-06)" in body
+    assert "I_m4_step 0 xdut.body_m4 PWL(0 0 1.205e-06 0 1.2051e-06 1e-06)" in body
+    assert "tran 0.1n 1.605e-06 0 5e-10" in body and "VLOGICTX logic_tx 0 {vdd}" in body
+    gates = gate_deck("/h.spice", netlist, ROOT)
+    assert "VLOGICTX logic_tx 0 PWL(0 {0*vdd} 4.05e-07 {0*vdd} 4.052e-07 {1*vdd} 8.05e-07 {1*vdd} 8.052e-07 {0*vdd})" in gates
+    assert "VLOGICRX logic_rx 0 PWL(0 {1*vdd} 5e-09 {1*vdd} 5.2e-09 {0*vdd} 1.205e-06 {0*vdd} 1.2052e-06 {1*vdd})" in gates
+    assert "wrdata gates.txt v(xdut.xcore.xm1_gate) v(xdut.xcore.xm2_gate)" in gates

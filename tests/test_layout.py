@@ -7,15 +7,15 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import jalousie_core  # noqa: E402
 
-ARM = """.subckt switch_arm drain source control body dnw vdd vss nf=40
-+ rg_l=1140 rb_l=1360 rw_l=4800
+ARM = """.subckt switch_arm drain source control body dnw vss nf=40
++ rg_l=1140 rb_l=1360
 .ends switch_arm
 """
 CORE = """.subckt jalousie_core tx ant rx
-XM1 tx ant g body_m1 dnw_m1 vdd vss switch_arm nf=80
-XM2 rx ant g body_m2 dnw_m2 vdd vss switch_arm nf=50 rb_l=1000
-XM3 tx r g body_m3 dnw_m3 vdd vss switch_arm nf=60
-XM4 rx r g body_m4 dnw_m4 vdd vss switch_arm
+XM1 tx ant g body_m1 dnw_m1 vss switch_arm nf=80
+XM2 rx ant g body_m2 dnw_m2 vss switch_arm nf=50 rb_l=1000
+XM3 tx r g body_m3 dnw_m3 vss switch_arm nf=60
+XM4 rx r g body_m4 dnw_m4 vss switch_arm
 XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
 .ends jalousie_core
 """
@@ -30,9 +30,9 @@ def schematic(tmp_path, core=CORE):
 
 def test_sizes_follow_the_schematic_and_its_overrides(tmp_path):
     arms, bleed = jalousie_core.schematic_sizes(schematic(tmp_path))
-    assert arms["m1"] == (80, pytest.approx({"rg": 14.25, "rb": 17.0, "rw": 60.0}))
+    assert arms["m1"] == (80, pytest.approx({"rg": 14.25, "rb": 17.0}))
     assert arms["m2"][1]["rb"] == pytest.approx(20.0)
-    assert arms["m4"] == (40, pytest.approx({"rg": 28.5, "rb": 34.0, "rw": 120.0}))
+    assert arms["m4"] == (40, pytest.approx({"rg": 28.5, "rb": 34.0}))
     assert bleed == 54.0
 
 
@@ -45,7 +45,7 @@ def test_schematic_without_an_arm_fails(tmp_path, garble, message):
         jalousie_core.schematic_sizes(schematic(tmp_path, CORE.replace(*garble)))
 
 
-@pytest.mark.parametrize("length, rows, body", [(14.0, 1, 14.0), (14.25, 3, 4.75), (54.0, 5, 10.8), (96.0, 7, 13.715)])
+@pytest.mark.parametrize("length, rows, body", [(16.0, 1, 16.0), (16.5, 3, 5.5), (54.0, 5, 10.8), (96.0, 7, 13.715)])
 def test_rows_are_odd_and_add_up(length, rows, body):
     assert jalousie_core.rows_for(length) == rows
     assert jalousie_core.segments(length, rows) == pytest.approx(body)

@@ -166,7 +166,7 @@ def test_off_core_reads_the_project():
     assert parts["l2"] == pytest.approx(15e-9)
     assert parts["l1_q"] == pytest.approx(15)
     assert parts["l1_q_hz"] == pytest.approx(2.44e9)
-    assert parts["rant"] == pytest.approx(0.2892)
+    assert parts["rant"] == pytest.approx(0.2607)
     assert parts["rtxreturn"] == pytest.approx(0.1438)
 
 
@@ -182,7 +182,7 @@ def project_copy(tmp_path, edit=None):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("core_wiring.spice", "RANT ant ant_pin 0.2892", ""), "RANT"),
+    (("core_wiring.spice", "RANT ant ant_pin 0.2607", ""), "RANT"),
     (("core_wiring.spice", "RRX rx rx_pin 0.1557", "RRX rx rx_pin zero"), "SPICE number"),
     (("jalousie.spice", "l2=15n", "l3=15n"), "l2"),
     (("jalousie.spice", "l2/15}", "l2/14}"), "different Q"),

@@ -291,18 +291,18 @@ def test_bench_nodes_of_ports_and_inner_nets():
 def test_bench_nodes_of_the_real_top_level():
     text = (ROOT / "circuits" / "jalousie.spice").read_text()
     ports = CORE_PORTS.split()
-    nets = ["tx", "ant", "rx_return", "xm1_gate", "body_m4", "dnw_m2", "vdd", "vss"]
+    nets = ["tx", "ant", "rx_return", "xm1_gate", "body_m4", "dnw_m2", "vss"]
+    # the top level ties every deep n-well pin of the core to VDD
     assert stress.bench_nodes(nets, ports, text, DUT) == {
         "tx": "xdut.tx_pin", "ant": "xdut.ant_pin", "rx_return": "xdut.rx_return_pin",
-        "xm1_gate": "xdut.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "xdut.dnw_m2",
-        "vdd": "vdd", "vss": "0"}
+        "xm1_gate": "xdut.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "vdd", "vss": "0"}
 
 
 @pytest.mark.parametrize("top, dut, message", [
     ("XCORE ", DUT, "places 0 jalousie_core"),
     ("", "XDUT tx ant rx en_tx en_rx vdd jalousie", "does not place the 7 ports"),
     ("", "XDUT tx ant rx en_tx en_rx vdd 0 other", "does not place the 7 ports"),
-    ("", DUT, "joins 19 nets to the 20 ports"),
+    ("", DUT, "joins 18 nets to the 19 ports"),
 ])
 def test_bad_top_level_fails(top, dut, message):
     text = (ROOT / "circuits" / "jalousie.spice").read_text()
@@ -436,7 +436,7 @@ def test_deck(load):
 # The bench, with a stand-in for ngspice
 
 CORE_PORTS = ("tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt "
-              "body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vdd vss")
+              "body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss")
 FLAT_CORE = f""".subckt jalousie_core {CORE_PORTS}
 X1 ant xm1_gate tx body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X2 tx xm1_gate ant body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
@@ -467,7 +467,7 @@ amplitude = np.interp(time, shape[0::2], shape[1::2])
 ant = amplitude * np.sin(theta)
 if matched:
     ant = 0.5 * ant + 1e-3 * (0.5 * amplitude) ** 2 * np.sin(2 * theta) + 1e-4 * (0.5 * amplitude) ** 3 * np.sin(3 * theta)
-levels = {{"pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
+levels = {{"vdd": np.full_like(time, 1.8), "pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
           "xdut.rx_pin": 0.01 * ant, "xdut.body_m1": np.full_like(time, -0.5),
           "xdut.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xcore.xm4_gate": np.full_like(time, 1.8)}}
 names, columns = ["time"], [time]
