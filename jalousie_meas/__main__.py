@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import arms, compression, flow_report, merge_check, model, overlap, sparams, stress, supply, switching
+from .decks import RUN_DECK, read_deck
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -102,9 +103,11 @@ def build_parser():
     flow.add_argument("--slow", required=True, metavar="RPT", help="report_checks at the slow corner")
     flow.add_argument("--fast", required=True, metavar="RPT", help="report_checks at the fast corner")
 
-    for command in (sp, p1db, top, idd, bbm):
+    sp.add_argument("dir", nargs="?", metavar="DIR", help="bench output folder (default: $SIGNOFF_DIR)")
+    for command in (p1db, top, idd, bbm):
         command.add_argument("dir", nargs="?", metavar="DIR",
-                             help="bench output folder (default: $SIGNOFF_DIR)")
+                             help=f"bench output folder, which also holds the deck that ran there as {RUN_DECK} "
+                                  "(default: $SIGNOFF_DIR)")
     return parser
 
 
@@ -154,16 +157,19 @@ def run(args):
     if args.command == "sp":
         net = sparams.network(read_wrdata(folder / "sparams.txt"))
         return sparams.measure(net, args.mode)
+
+    # the transient benches, each checked against the deck that wrote its record
+    table = read_wrdata(folder / f"{args.command}.txt")
+    deck = read_deck(folder / RUN_DECK)
     if args.command == "p1db":
-        return compression.measure(read_wrdata(folder / "p1db.txt"), args.freq, args.dwell,
-                                   args.window, args.emf, args.load, args.r)
+        return compression.measure(table, deck, args.freq, args.dwell, args.window,
+                                   args.emf, args.load, args.r)
     if args.command == "top":
-        return switching.measure(read_wrdata(folder / "top.txt"), args.tx_freq, args.rx_freq,
+        return switching.measure(table, deck, args.tx_freq, args.rx_freq,
                                  args.window, args.stride, args.r, args.tolerance)
     if args.command == "idd":
-        return supply.measure(read_wrdata(folder / "idd.txt"), args.current,
-                              {"tx": args.tx, "rx": args.rx})
-    return overlap.measure(read_wrdata(folder / "bbm.txt"), args.a, args.b, args.threshold)
+        return supply.measure(table, deck, args.current, {"tx": args.tx, "rx": args.rx})
+    return overlap.measure(table, deck, args.a, args.b, args.threshold)
 
 
 def main(argv=None):

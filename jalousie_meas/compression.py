@@ -3,22 +3,19 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .tones import Waveform, whole_cycles
+from .tones import Waveform, check_time, whole_cycles
 
 SETTLED_DB = 0.05
 
 
-def step_gains(time, source, output, freq, dwell, window, r):
-    """Available input power and gain of every step, each in its last two windows."""
+def step_gains(time, source, output, freq, dwell, window, r, steps):
+    """Available input power and gain of each of steps steps, each in its last two windows."""
     whole_cycles(freq, window)
     if dwell <= 0 or 2 * window > dwell:
         raise MeasurementError(
             f"two windows of {window * 1e9:.6g} ns do not fit in a {dwell * 1e9:.6g} ns step")
-
-    steps = int(round(time[-1] / dwell))
     if steps < 2:
-        raise MeasurementError(
-            f"record of {time[-1] * 1e9:.6g} ns holds fewer than two {dwell * 1e9:.6g} ns steps")
+        raise MeasurementError(f"{steps} steps of {dwell * 1e9:.6g} ns, fewer than two")
     if steps * dwell > time[-1] + 1e-6 * dwell:
         raise MeasurementError(
             f"step {steps} ends at {steps * dwell * 1e9:.6g} ns, "
@@ -63,9 +60,21 @@ def p1db(power, gain, earlier_gain):
     return {"p1db_dbm": float(point), "small_signal_gain_db": float(small_signal)}
 
 
-def measure(table, freq, dwell, window, emf, load, r):
-    time = table.expect_scale("time")
+def record_gains(table, deck, emf, load, freq, dwell, window, r, steps):
+    """step_gains of a record that must run to the stop time of its deck."""
+    time = check_time(table.expect_scale("time"))
+    deck.check_end(time, table.path)
     source = Waveform(time, table.real(emf), emf)
     output = Waveform(time, table.real(load), load)
-    power, gain, earlier_gain = step_gains(time, source, output, freq, dwell, window, r)
+    return step_gains(time, source, output, freq, dwell, window, r, steps)
+
+
+def measure(table, deck, freq, dwell, window, emf, load, r):
+    # steps of the deck
+    steps = int(round(deck.stop / dwell))
+    if abs(steps * dwell - deck.stop) > 1e-6 * dwell:
+        raise MeasurementError(
+            f"the stop time of {deck.path} ({deck.stop * 1e9:.6g} ns) is not a whole number of "
+            f"{dwell * 1e9:.6g} ns steps")
+    power, gain, earlier_gain = record_gains(table, deck, emf, load, freq, dwell, window, r, steps)
     return p1db(power, gain, earlier_gain)

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import arms, compression, sparams
+from .decks import read_deck
 from .errors import MeasurementError
+from .netlist import spice_number
 from .ngspice import run as ngspice_run
 from .wrdata import read_wrdata
 
@@ -135,16 +137,6 @@ def equivalent(y):
             "drive_c": [float(value.imag / on_change.imag) for value in swept],
         }
     return elements
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise MeasurementError(f"'{text}' is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def off_core(root):
@@ -458,6 +450,14 @@ def run_model(folder, root, iverilog="iverilog", vvp="vvp"):
     return found
 
 
+def compression_steps(folder):
+    """Power and gains of every step of COMPRESSION_DBM, from compression.txt and its deck compression.sp."""
+    folder = Path(folder)
+    return compression.record_gains(
+        read_wrdata(folder / "compression.txt"), read_deck(folder / "compression.sp"), "pa_emf", "ant",
+        FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0, len(COMPRESSION_DBM))
+
+
 def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
     folder = Path(folder)
 
@@ -478,12 +478,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
 
     # compression of the whole switch
     ngspice_run(folder, "compression", compression_deck(header, netlist, root), ngspice)
-    table = read_wrdata(folder / "compression.txt")
-    time = table.expect_scale("time")
-    power, gain, earlier_gain = compression.step_gains(
-        time, compression.Waveform(time, table.real("pa_emf"), "pa_emf"),
-        compression.Waveform(time, table.real("ant"), "ant"),
-        FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0)
+    power, gain, earlier_gain = compression_steps(folder)
     rapp = fit_rapp(power, gain)
     switch_p1db = compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
 

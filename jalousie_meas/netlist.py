@@ -1,6 +1,17 @@
 """SPICE netlists read as subcircuits, each with its ports and its logical lines."""
 
+import re
+
 from .errors import MeasurementError
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def logical_lines(text):

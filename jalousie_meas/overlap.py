@@ -5,6 +5,9 @@ import numpy as np
 from .errors import MeasurementError
 from .tones import check_time
 
+# mode source of the top and bbm decks
+MODE_SOURCE = "vmode"
+
 
 def crossings(time, values, level):
     """Times where values pass level (linear between samples) and +1 rising or -1 falling."""
@@ -42,7 +45,24 @@ def overlap(time, first, second, level, names=("a", "b")):
     return float(np.sum(np.clip(common, 0.0, None)))
 
 
-def measure(table, a, b, threshold):
-    time = table.expect_scale("time")
-    total = overlap(time, table.real(a), table.real(b), threshold, (a, b))
+def check_edges(time, gates, level, deck):
+    """Both gates cross level after every mode edge of the deck, before the next or the stop time."""
+    starts = [start for start, _ in deck.changes(MODE_SOURCE)]
+    if not starts:
+        raise MeasurementError(f"{MODE_SOURCE} in {deck.path} has no mode edge")
+    for name, values in gates.items():
+        times, _ = crossings(time, values, level)
+        for start, end in zip(starts, starts[1:] + [deck.stop]):
+            if not np.any((times > start) & (times <= end)):
+                raise MeasurementError(
+                    f"{name} does not cross {level:.6g} V between the mode edge at {start * 1e9:.6g} ns "
+                    f"and {end * 1e9:.6g} ns")
+
+
+def measure(table, deck, a, b, threshold):
+    time = check_time(table.expect_scale("time"))
+    deck.check_end(time, table.path)
+    gates = {a: table.real(a), b: table.real(b)}
+    check_edges(time, gates, threshold, deck)
+    total = overlap(time, gates[a], gates[b], threshold, (a, b))
     return {"overlap_ns": total * 1e9}

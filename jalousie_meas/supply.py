@@ -22,8 +22,9 @@ def mean_over(time, values, start, stop):
     return float(np.trapezoid(samples, points) / (stop - start))
 
 
-def measure(table, current, windows):
+def measure(table, deck, current, windows):
     time = check_time(table.expect_scale("time"))
+    deck.check_end(time, table.path)
     values = table.real(current)
 
     # ngspice counts source current positive into the + terminal, so a supply reads negative

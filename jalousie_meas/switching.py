@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .overlap import crossings
+from .overlap import MODE_SOURCE, crossings
 from .tones import Waveform, check_time, whole_cycles
 
 
@@ -20,6 +20,21 @@ def phases(time, mode):
     for index, edge in enumerate(times):
         result.append((edge, bounds[index + 1], bool(directions[index] > 0), edge))
     return result
+
+
+def check_edges(edges, ramps, deck):
+    """Every mode ramp of the deck holds exactly one edge of the record, and no edge lies outside them."""
+    edges = list(edges)
+    for start, end in ramps:
+        inside = [edge for edge in edges if start <= edge <= end]
+        if len(inside) != 1:
+            raise MeasurementError(
+                f"mode crosses {len(inside)} times on the ramp of {MODE_SOURCE} from {start * 1e9:.6g} "
+                f"to {end * 1e9:.6g} ns in {deck.path}, expected once")
+        edges.remove(inside[0])
+    if edges:
+        raise MeasurementError(
+            f"mode crosses at {edges[0] * 1e9:.6g} ns, where {MODE_SOURCE} in {deck.path} does not change")
 
 
 def window_starts(start, stop, window, stride, limit=100_000):
@@ -52,8 +67,9 @@ def window_loss(source, node, freq, start, window, r):
     return 10.0 * np.log10(available / delivered)
 
 
-def measure(table, tx_freq, rx_freq, window, stride, r, tolerance):
+def measure(table, deck, tx_freq, rx_freq, window, stride, r, tolerance):
     time = check_time(table.expect_scale("time"))
+    deck.check_end(time, table.path)
     whole_cycles(tx_freq, window)
     whole_cycles(rx_freq, window)
     if stride <= 0:
@@ -67,9 +83,12 @@ def measure(table, tx_freq, rx_freq, window, stride, r, tolerance):
     def loss(source, node, freq, start):
         return window_loss(source, node, freq, start, window, r)
 
+    spans = phases(time, table.real("mode"))
+    check_edges([edge for _, _, _, edge in spans[1:]], deck.changes(MODE_SOURCE), deck)
+
     finals = {True: [], False: []}
     settles = []
-    for start, stop, is_tx, edge in phases(time, table.real("mode")):
+    for start, stop, is_tx, edge in spans:
         starts = window_starts(start, stop, window, stride)
         if starts.size == 0:
             name = "TX" if is_tx else "RX"

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from jalousie_meas import write_wrdata
+from signals import cut_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -63,8 +64,23 @@ def test_sp_end_to_end(tmp_path):
 
 def test_idd_on_real_output(tmp_path):
     shutil.copy(CASES / "rc_tran.txt", tmp_path / "idd.txt")
+    shutil.copy(CASES / "rc_tran.cir", tmp_path / "run.sp")
     result = cli("idd", "--tx", "0.5e-9:2.5e-9", "--rx", "3.5e-9:5.5e-9", tmp_path)
     assert result.stdout == "idd_tx_ua = 100\nidd_rx_ua = 50\n"
+
+    # ngspice's own record, stopped on a line after both windows and before its deck's 6 ns
+    end = cut_record(tmp_path / "idd.txt", 5.8e-9)
+    message = failure(cli("idd", "--tx", "0.5e-9:2.5e-9", "--rx", "3.5e-9:5.5e-9", tmp_path))
+    deck = tmp_path / "run.sp"
+    assert message.endswith(f"idd.txt ends at {end * 1e9:.6g} ns, not at the stop time of {deck} (6 ns)")
+
+
+def test_transient_benches_need_their_deck(tmp_path):
+    shutil.copy(CASES / "rc_tran.txt", tmp_path / "idd.txt")
+    assert "run.sp: deck not found" in failure(cli("idd", "--tx", "0:1e-9", "--rx", "1e-9:2e-9", tmp_path))
+
+    (tmp_path / "run.sp").write_text("title\n.tran 20p 6n\n.control\ntran 20p 6n\n.endc\n.end\n")
+    assert "2 transient analyses" in failure(cli("idd", "--tx", "0:1e-9", "--rx", "1e-9:2e-9", tmp_path))
 
 
 def test_errors_exit_2(tmp_path):

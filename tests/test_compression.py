@@ -1,9 +1,13 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
-from jalousie_meas.compression import measure, p1db
-from signals import jittered_time
+from jalousie_meas.compression import measure, p1db, step_gains
+from jalousie_meas.decks import read_deck
+from jalousie_meas.tones import Waveform
+from signals import bench_deck, cut_record, stand_in_deck, stepped_tone
 
 FREQ = 2.44e9
 DWELL = 100e-9
@@ -12,26 +16,7 @@ R = 50.0
 
 
 def sweep(power_dbm, gain_db, drift=None, seed=4):
-    """EMF and antenna voltage of a stepped sweep; each step ramps in over 1 ns."""
-    steps = len(power_dbm)
-    time = jittered_time(steps * DWELL, seed)
-    emf_steps = np.sqrt(8 * R * 1e-3 * 10 ** (np.asarray(power_dbm) / 10))
-    load_steps = emf_steps / 2 * 10 ** (np.asarray(gain_db) / 20)
-
-    step = np.minimum((time / DWELL).astype(int), steps - 1)
-    into = np.clip((time - step * DWELL) / 1e-9, 0, 1)
-    previous = np.maximum(step - 1, 0)
-    emf_envelope = emf_steps[previous] + into * (emf_steps[step] - emf_steps[previous])
-    load_envelope = load_steps[previous] + into * (load_steps[step] - load_steps[previous])
-    if drift:
-        for index, amount in drift.items():
-            inside = step == index
-            load_envelope[inside] *= 1 + amount * (time[inside] - index * DWELL) / DWELL
-
-    carrier = 2 * np.pi * FREQ * time
-    emf = emf_envelope * np.cos(carrier)
-    load = load_envelope * np.cos(carrier - 0.7) + 0.02 * load_envelope * np.cos(3 * carrier)
-    return time, emf, load
+    return stepped_tone(power_dbm, gain_db, DWELL, drift, seed, FREQ, R)
 
 
 POWER = np.arange(12.0)
@@ -39,25 +24,29 @@ GAIN = -0.8 - 0.4 * np.clip(POWER - 5, 0, None)
 
 
 def write(path, time, emf, load):
+    """A record and a stand-in deck beside it that stops where the record ends."""
     write_wrdata(path, "time", time, {"v(pa_emf)": emf, "v(ant)": load})
-    return read_wrdata(path)
+    return read_wrdata(path), read_deck(stand_in_deck(path.parent, time[-1]))
+
+
+def run(record, window=WINDOW, emf="pa_emf"):
+    table, deck = record
+    return measure(table, deck, FREQ, DWELL, window, emf, "ant", R)
 
 
 def test_known_compression_point(tmp_path):
-    table = write(tmp_path / "p1db.txt", *sweep(POWER, GAIN))
-    figures = measure(table, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+    figures = run(write(tmp_path / "p1db.txt", *sweep(POWER, GAIN)))
     assert figures["p1db_dbm"] == pytest.approx(7.5, abs=0.01)
     assert figures["small_signal_gain_db"] == pytest.approx(-0.8, abs=0.005)
 
 
 def test_unsettled_step(tmp_path):
-    table = write(tmp_path / "early.txt", *sweep(POWER, GAIN, drift={3: 0.05}))
+    record = write(tmp_path / "early.txt", *sweep(POWER, GAIN, drift={3: 0.05}))
     with pytest.raises(MeasurementError, match="step 4 not settled"):
-        measure(table, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+        run(record)
 
     # past the bracketing step it does not matter
-    table = write(tmp_path / "late.txt", *sweep(POWER, GAIN, drift={10: 0.05}))
-    figures = measure(table, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+    figures = run(write(tmp_path / "late.txt", *sweep(POWER, GAIN, drift={10: 0.05})))
     assert figures["p1db_dbm"] == pytest.approx(7.5, abs=0.01)
 
 
@@ -72,16 +61,53 @@ def test_interpolation_between_steps():
 def test_refusals(tmp_path):
     flat = write(tmp_path / "flat.txt", *sweep(POWER[:4], np.full(4, -0.8)))
     with pytest.raises(MeasurementError, match="no compression within the sweep"):
-        measure(flat, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+        run(flat)
     with pytest.raises(MeasurementError, match="do not fit"):
-        measure(flat, FREQ, DWELL, 75e-9, "pa_emf", "ant", R)
+        run(flat, window=75e-9)
     with pytest.raises(MeasurementError, match="not a whole number"):
-        measure(flat, FREQ, DWELL, 20e-9, "pa_emf", "ant", R)
+        run(flat, window=20e-9)
     with pytest.raises(MeasurementError, match="no column 'emf'"):
-        measure(flat, FREQ, DWELL, WINDOW, "emf", "ant", R)
+        run(flat, emf="emf")
 
     time, emf, load = sweep(POWER[:4], GAIN[:4])
     short = time <= 3.6 * DWELL
-    cut = write(tmp_path / "cut.txt", time[short], emf[short], load[short])
+    table, deck = write(tmp_path / "cut.txt", time[short], emf[short], load[short])
     with pytest.raises(MeasurementError, match="after the record ends"):
-        measure(cut, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+        step_gains(time[short], Waveform(time[short], emf[short]), Waveform(time[short], load[short]),
+                   FREQ, DWELL, WINDOW, R, 4)
+    with pytest.raises(MeasurementError, match=r"run.sp \(359.9\d* ns\) is not a whole number of 100 ns steps"):
+        measure(table, deck, FREQ, DWELL, WINDOW, "pa_emf", "ant", R)
+
+
+# The p1db bench's own timing: 20 steps of 100 ns and a stop at 2 us
+BENCH_POWER = np.array([-10.0, *range(19)])
+BENCH_GAIN = -0.3 - 0.5 * np.clip(BENCH_POWER - 12, 0, None)
+
+
+@pytest.fixture(scope="module")
+def bench_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("p1db")
+    time, emf, load = sweep(BENCH_POWER, BENCH_GAIN)
+    write_wrdata(folder / "p1db.txt", "time", time, {"v(pa_emf)": emf, "v(ant)": load})
+    bench_deck(folder, "p1db")
+    return folder
+
+
+def test_bench_record_whole(bench_folder):
+    figures = run((read_wrdata(bench_folder / "p1db.txt"), read_deck(bench_folder / "run.sp")))
+    assert figures["p1db_dbm"] == pytest.approx(14.0, abs=0.01)
+    assert figures["small_signal_gain_db"] == pytest.approx(-0.3, abs=0.005)
+
+    with pytest.raises(MeasurementError, match=r"\(2000 ns\) is not a whole number of 150 ns steps"):
+        measure(read_wrdata(bench_folder / "p1db.txt"), read_deck(bench_folder / "run.sp"),
+                FREQ, 150e-9, WINDOW, "pa_emf", "ant", R)
+
+
+# before the compression point, early in a step after it, in the last window
+@pytest.mark.parametrize("at", [1150e-9, 1720e-9, 1999e-9])
+def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
+    for name in ("p1db.txt", "run.sp"):
+        shutil.copy(bench_folder / name, tmp_path / name)
+    end = cut_record(tmp_path / "p1db.txt", at)
+    with pytest.raises(MeasurementError, match=f"p1db.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
+        run((read_wrdata(tmp_path / "p1db.txt"), read_deck(tmp_path / "run.sp")))

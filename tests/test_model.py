@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalousie_meas import MeasurementError
+from jalousie_meas import MeasurementError, write_wrdata
 from jalousie_meas import model
 from jalousie_meas.model import (ARMS, ARM_PINS, DRIVE_POINTS, ENABLES, FREQ, GATES, PINS, Z0, admittance,
                                  drive_states, equivalent, figures_from, fit_rapp, gate_levels, mode_drives,
                                  off_core, operating_deck, parameters, spice_number)
 from jalousie_meas.wrdata import Table
+from signals import cut_record, stand_in_deck, stepped_tone
 
 ROOT = Path(__file__).resolve().parents[1]
 OMEGA = 2 * math.pi * FREQ
@@ -366,3 +367,49 @@ def test_compression_deck_holds_the_gates_at_the_tx_levels():
     assert "gate_driver\n" not in text.replace(".subckt gate_driver", "")
     sources = dict(re.findall(r"(?m)^VDRIVE_(\w+) \1 vss (\S+)$", text))
     assert sources == {"g_tx_series": "{vdd}", "g_tx_shunt": "0", "g_rx_series": "0", "g_rx_shunt": "{vdd}"}
+
+
+# The compression transient as the model bench writes it: the deck's own tran command,
+# every step of COMPRESSION_DBM, and a record with a known gain in every step.
+COMPRESSION_GAIN = -0.3 - 0.2 * np.arange(len(model.COMPRESSION_DBM))
+
+
+def compression_record(folder, steps=len(model.COMPRESSION_DBM)):
+    time, emf, load = stepped_tone(model.COMPRESSION_DBM[:steps], COMPRESSION_GAIN[:steps],
+                                   model.COMPRESSION_DWELL)
+    write_wrdata(folder / "compression.txt", "time", time, {"v(pa_emf)": emf, "v(ant)": load})
+
+
+def test_compression_steps_of_a_whole_record(tmp_path):
+    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", "n.spice", ROOT))
+    compression_record(tmp_path)
+    power, gain, earlier_gain = model.compression_steps(tmp_path)
+    assert power == pytest.approx(np.array(model.COMPRESSION_DBM, dtype=float), abs=0.01)
+    assert gain == pytest.approx(COMPRESSION_GAIN, abs=0.005)
+    assert earlier_gain == pytest.approx(COMPRESSION_GAIN, abs=0.005)
+
+
+# in the small-signal step, early in the last step, in the last window
+@pytest.mark.parametrize("at", [40e-9, 530e-9, 590e-9])
+def test_compression_record_cut_on_a_line_fails(tmp_path, at):
+    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", "n.spice", ROOT))
+    compression_record(tmp_path)
+    end = cut_record(tmp_path / "compression.txt", at)
+    with pytest.raises(MeasurementError, match=f"compression.txt ends at {end * 1e9:.6g} ns, not at the stop"):
+        model.compression_steps(tmp_path)
+
+
+def test_compression_deck_that_stops_a_step_early_fails(tmp_path):
+    stop = (len(model.COMPRESSION_DBM) - 1) * model.COMPRESSION_DWELL
+    stand_in_deck(tmp_path, stop).rename(tmp_path / "compression.sp")
+    compression_record(tmp_path, len(model.COMPRESSION_DBM) - 1)
+    last = len(model.COMPRESSION_DBM)
+    with pytest.raises(MeasurementError, match=f"step {last} ends at {last * model.COMPRESSION_DWELL * 1e9:.6g} ns, "
+                                               f"after the record ends \\({stop * 1e9:.6g} ns\\)"):
+        model.compression_steps(tmp_path)
+
+
+def test_compression_deck_missing_fails(tmp_path):
+    compression_record(tmp_path)
+    with pytest.raises(MeasurementError, match="compression.sp: deck not found"):
+        model.compression_steps(tmp_path)

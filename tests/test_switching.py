@@ -1,9 +1,12 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
+from jalousie_meas.decks import read_deck
 from jalousie_meas.switching import measure
-from signals import jittered_time
+from signals import bench_deck, cut_record, jittered_time, stand_in_deck
 
 TX_FREQ = 2.44e9
 RX_FREQ = 2.40e9
@@ -45,18 +48,22 @@ def loss_curves(time, edges, initial_tx, finals, delays):
     return curves[True], curves[False]
 
 
-def top_file(path, edges, initial_tx, finals, delays, stop=1000e-9, seed=5):
+def mode_corners(edges, initial_tx, ramp):
+    level = 1.8 * float(initial_tx)
+    at, value = [0.0], [level]
+    for edge in edges:
+        at += [edge - ramp / 2, edge + ramp / 2]
+        value += [level, 1.8 - level]
+        level = 1.8 - level
+    return at, value
+
+
+def top_record(path, edges, initial_tx, finals, delays, stop, seed=5, ramp=1e-9):
     time = jittered_time(stop, seed)
     tx_loss, rx_loss = loss_curves(time, edges, initial_tx, finals, delays)
     tx_phase = 2 * np.pi * TX_FREQ * time
     rx_phase = 2 * np.pi * RX_FREQ * time + 0.4
-
-    level = 1.8 * float(initial_tx)
-    at, value = [0.0], [level]
-    for edge in edges:
-        at += [edge - 0.5e-9, edge + 0.5e-9]
-        value += [level, 1.8 - level]
-        level = 1.8 - level
+    at, value = mode_corners(edges, initial_tx, ramp)
 
     # each node also carries the other tone, which the demodulation must reject
     vectors = {
@@ -72,8 +79,22 @@ def top_file(path, edges, initial_tx, finals, delays, stop=1000e-9, seed=5):
     return read_wrdata(path)
 
 
-def run(table, tolerance=0.1):
-    return measure(table, TX_FREQ, RX_FREQ, 25e-9, 5e-9, R, tolerance)
+def mode_deck(folder, edges, initial_tx, stop):
+    """A stand-in deck whose mode source has these edges."""
+    at, value = mode_corners(edges, initial_tx, 1e-9)
+    corners = " ".join(f"{time:.12g} {level:g}" for time, level in zip(at, value))
+    return read_deck(stand_in_deck(folder, stop, f"VMODE mode 0 PWL({corners})"))
+
+
+def top_file(path, edges, initial_tx, finals, delays, stop=1000e-9, seed=5):
+    """A record and the stand-in deck beside it."""
+    table = top_record(path, edges, initial_tx, finals, delays, stop, seed)
+    return table, mode_deck(path.parent, edges, initial_tx, stop)
+
+
+def run(record, tolerance=0.1):
+    table, deck = record
+    return measure(table, deck, TX_FREQ, RX_FREQ, 25e-9, 5e-9, R, tolerance)
 
 
 EDGES = [100e-9, 400e-9, 700e-9]
@@ -92,25 +113,68 @@ def test_losses_and_settling(tmp_path, finals, delays, expected):
 
 def test_starting_in_tx(tmp_path):
     finals = (1.6, 2.4, 1.4)
-    table = top_file(tmp_path / "top.txt", [300e-9, 650e-9], True, finals, (30e-9, 10e-9))
-    figures = run(table)
+    record = top_file(tmp_path / "top.txt", [300e-9, 650e-9], True, finals, (30e-9, 10e-9))
+    figures = run(record)
     assert figures["tx_loss_db"] == pytest.approx(1.6, abs=0.01)
     assert figures["rx_loss_db"] == pytest.approx(2.4, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(55.0, abs=1e-6)
 
     # a loose tolerance takes the transient as settled
-    assert run(table, tolerance=5.0)["settle_ns"] == pytest.approx(25.0, abs=1e-6)
+    assert run(record, tolerance=5.0)["settle_ns"] == pytest.approx(25.0, abs=1e-6)
 
 
 def test_refusals(tmp_path):
-    table = top_file(tmp_path / "none.txt", [], False, (2.0,), ())
+    record = top_file(tmp_path / "none.txt", [], False, (2.0,), ())
     with pytest.raises(MeasurementError, match="no edge"):
-        run(table)
+        run(record)
 
-    table = top_file(tmp_path / "close.txt", [100e-9, 120e-9], False, (2.0, 1.5, 2.0), (5e-9, 5e-9))
+    record = top_file(tmp_path / "close.txt", [100e-9, 120e-9], False, (2.0, 1.5, 2.0), (5e-9, 5e-9))
     with pytest.raises(MeasurementError, match="TX phase from 100 to 120 ns holds no whole"):
-        run(table)
+        run(record)
 
-    table = top_file(tmp_path / "top.txt", EDGES, False, (2.3, 1.5, 2.1, 1.7), (40e-9,) * 3)
+    table, deck = top_file(tmp_path / "top.txt", EDGES, False, (2.3, 1.5, 2.1, 1.7), (40e-9,) * 3)
     with pytest.raises(MeasurementError, match="not a whole number"):
-        measure(table, TX_FREQ, RX_FREQ, 20e-9, 5e-9, R, 0.1)
+        measure(table, deck, TX_FREQ, RX_FREQ, 20e-9, 5e-9, R, 0.1)
+
+
+def test_record_must_hold_every_mode_edge_of_its_deck(tmp_path):
+    finals, delays = (2.3, 1.5, 2.1, 1.7), (40e-9, 90e-9, 20e-9)
+    table, _ = top_file(tmp_path / "top.txt", EDGES, False, finals, delays)
+
+    # the record's own edges against a deck that lacks one, has one more, or has one elsewhere
+    for edges, message in (
+            ([100e-9, 400e-9], "mode crosses at 700 ns, where vmode"),
+            ([100e-9, 400e-9, 700e-9, 900e-9], "0 times on the ramp of vmode from 899.5 to 900.5 ns"),
+            ([100e-9, 450e-9, 700e-9], "0 times on the ramp of vmode from 449.5 to 450.5 ns")):
+        with pytest.raises(MeasurementError, match=message):
+            run((table, mode_deck(tmp_path, edges, False, 1000e-9)))
+
+
+# The top bench's own timing: mode ramps from 700.6 to 701.1 ns and from 1500.6 to 1501.1 ns,
+# and the run stops at 2.3 us.
+BENCH_EDGES = [700.85e-9, 1500.85e-9]
+
+
+@pytest.fixture(scope="module")
+def bench_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("top")
+    top_record(folder / "top.txt", BENCH_EDGES, False, (2.3, 1.5, 2.1), (40e-9, 90e-9), 2.3e-6, ramp=0.5e-9)
+    bench_deck(folder, "top")
+    return folder
+
+
+def test_bench_record_whole(bench_folder):
+    figures = run((read_wrdata(bench_folder / "top.txt"), read_deck(bench_folder / "run.sp")))
+    assert figures["tx_loss_db"] == pytest.approx(1.5, abs=0.01)
+    assert figures["rx_loss_db"] == pytest.approx(2.3, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(115.0, abs=1e-6)
+
+
+# before the RX edge's settling, before the RX edge, after both edges
+@pytest.mark.parametrize("at", [800e-9, 1145e-9, 2000e-9])
+def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
+    for name in ("top.txt", "run.sp"):
+        shutil.copy(bench_folder / name, tmp_path / name)
+    end = cut_record(tmp_path / "top.txt", at)
+    with pytest.raises(MeasurementError, match=f"top.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
+        run((read_wrdata(tmp_path / "top.txt"), read_deck(tmp_path / "run.sp")))
