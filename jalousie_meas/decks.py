@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .netlist import logical_lines, spice_number
+from .wrdata import read_text
 
 # signoff runs every deck bench as run.sp in the folder that it writes to
 RUN_DECK = "run.sp"
@@ -69,12 +70,7 @@ def tran_lines(lines):
 def read_deck(path):
     """A deck with its one transient analysis, which sets the stop time."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: deck not found") from None
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read the deck ({error.strerror})") from None
+    text = read_text(path, "deck")
 
     # the first line of a deck is its title, whatever it holds
     lines = logical_lines("\n".join(text.splitlines()[1:]))

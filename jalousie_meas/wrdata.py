@@ -85,15 +85,19 @@ def _is_number(cell):
     return True
 
 
+def read_text(path, what="file"):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: {what} not found") from None
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_wrdata(path):
     """Read one wrdata file. Leading lines starting with '#' are comments."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: file not found") from None
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
 
     lines = text.splitlines()
     while lines and not lines[-1].strip():

@@ -53,6 +53,13 @@ def stand_in_deck(folder, stop, *cards):
     return path
 
 
+def cut_copy(source, folder, record, at):
+    """The record and run.sp of folder source copied into folder, the record cut at at by cut_record."""
+    for name in (record, "run.sp"):
+        shutil.copy(Path(source) / name, Path(folder) / name)
+    return cut_record(Path(folder) / record, at)
+
+
 def cut_record(path, at):
     """Drop the rows of a wrdata file after time at, so it ends whole on a line, as ngspice leaves it
     when a run stops early. Returns the time of the last row kept."""

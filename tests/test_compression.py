@@ -1,5 +1,3 @@
-import shutil
-
 import numpy as np
 import pytest
 
@@ -7,7 +5,7 @@ from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.compression import measure, p1db, step_gains
 from jalousie_meas.decks import read_deck
 from jalousie_meas.tones import Waveform
-from signals import bench_deck, cut_record, stand_in_deck, stepped_tone
+from signals import bench_deck, cut_copy, stand_in_deck, stepped_tone
 
 FREQ = 2.44e9
 DWELL = 100e-9
@@ -106,8 +104,6 @@ def test_bench_record_whole(bench_folder):
 # before the compression point, early in a step after it, in the last window
 @pytest.mark.parametrize("at", [1150e-9, 1720e-9, 1999e-9])
 def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
-    for name in ("p1db.txt", "run.sp"):
-        shutil.copy(bench_folder / name, tmp_path / name)
-    end = cut_record(tmp_path / "p1db.txt", at)
+    end = cut_copy(bench_folder, tmp_path, "p1db.txt", at)
     with pytest.raises(MeasurementError, match=f"p1db.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
         run((read_wrdata(tmp_path / "p1db.txt"), read_deck(tmp_path / "run.sp")))

@@ -1,12 +1,10 @@
-import shutil
-
 import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.decks import read_deck
 from jalousie_meas.switching import measure
-from signals import bench_deck, cut_record, jittered_time, stand_in_deck
+from signals import bench_deck, cut_copy, jittered_time, stand_in_deck
 
 TX_FREQ = 2.44e9
 RX_FREQ = 2.40e9
@@ -173,8 +171,6 @@ def test_bench_record_whole(bench_folder):
 # before the RX edge's settling, before the RX edge, after both edges
 @pytest.mark.parametrize("at", [800e-9, 1145e-9, 2000e-9])
 def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
-    for name in ("top.txt", "run.sp"):
-        shutil.copy(bench_folder / name, tmp_path / name)
-    end = cut_record(tmp_path / "top.txt", at)
+    end = cut_copy(bench_folder, tmp_path, "top.txt", at)
     with pytest.raises(MeasurementError, match=f"top.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
         run((read_wrdata(tmp_path / "top.txt"), read_deck(tmp_path / "run.sp")))
