@@ -66,14 +66,16 @@ $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/swi
 
 # Magic's extraction of the drawn core, and from it the netlists that the
 # benches simulate: identical fingers merged with m, and every finger for the
-# merge check. Both leave out the well junction capacitors, which the well
-# diodes count. While the core's extracted key is set, signoff extract writes
-# that netlist in place of Magic's, so core_netlist is emptied for this call.
+# merge check. Both take Magic's 0.12 fF/um2 at the drawn well areas out of its
+# capacitors between each body and deep n-well and each deep n-well and VSS,
+# because the well diodes count those junctions, and keep the wiring that is
+# left. While the core's extracted key is set, signoff extract writes that
+# netlist in place of Magic's, so core_netlist is emptied for this call.
 $(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(SIGNOFF) extract signoff/core.toml jalousie_core -D core_netlist= --out $(BUILD)/signoff/extract
 
-$(CORE_MERGED) $(CORE_FINGERS) &: $(CORE_MAGIC) scripts/merge_fingers.py
-	$(PYTHON) scripts/merge_fingers.py $(CORE_MAGIC) --merged $(CORE_MERGED) --fingers $(CORE_FINGERS)
+$(CORE_MERGED) $(CORE_FINGERS) &: $(CORE_MAGIC) $(CORE_WELLS) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $(CORE_MAGIC) --wells $(CORE_WELLS) --merged $(CORE_MERGED) --fingers $(CORE_FINGERS)
 
 generated: $(CORE_WIRING) $(CORE_WELLS)
 	cp $(CORE_WIRING) $(CORE_WELLS) circuits/

@@ -7,8 +7,9 @@
 # current holds a floating body tens to hundreds of millivolts off after every
 # gate edge. We write rs = 900 (ohm um2), about 2.5 ohm for the p-well of M1.
 # Every other parameter is the kit's, the area capacitance included: the
-# benches' netlist of the drawn core drops Magic's linear capacitors on the
-# same net pairs, so the junctions are counted once, with their bias.
+# benches' netlist of the drawn core takes Magic's linear area junction out of
+# its capacitors on the same net pairs, so the junctions are counted once, with
+# their bias.
 
 import argparse
 import os

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from collections import defaultdict
@@ -9,18 +10,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import merge_fingers  # noqa: E402
 
 CASE = Path(__file__).parent / "cases" / "merge_core.spice"
+WELLS = Path(__file__).parent / "cases" / "merge_wells.spice"
+MAGIC_TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/magic/sky130A.tech")
 NFET = "sky130_fd_pr__nfet_01v8"
 FINGER = "ad=0.775 pd=5.31 as=0.775 ps=5.31 w=5 l=0.15"
-DROPPED = ("Cw1 ", "Cw2 ", "Cw3 ", "Cw4 ")
+WELL_LINES = ("Cw1 ", "Cw2 ", "Cw3 ", "Cw4 ")
+
+# Magic's capacitor less 0.12 fF/um2 at the area of the wells case, worked out by hand
+WIRING = {
+    frozenset(("body_m1", "dnw_m1")): 45.8606e-15 - 0.12e-15 * 353.9,
+    frozenset(("dnw_m1", "vss")): 76.2969e-15 - 0.12e-15 * 611.9,
+    frozenset(("dnw_m2", "vss")): 53e-15 - 0.12e-15 * 424.0,
+    frozenset(("body_m2", "dnw_m2")): 30.3595e-15 - 0.12e-15 * 232.2,
+}
 
 
 def case_lines():
     return CASE.read_text().splitlines()
 
 
-def run(tmp_path, source=CASE):
+def wells_text(areas):
+    """A wells cell with one pw2dn and one ps2dn for each arm, from {arm: (p-well area, deep n-well area)}."""
+    lines = [".subckt wells"]
+    for arm, (well, deep) in areas.items():
+        lines += [f"DPW{arm} body_{arm} dnw_{arm} jalousie_pw2dn area={well} pj=10",
+                  f"DDN{arm} vss dnw_{arm} jalousie_ps2dn area={deep} pj=10"]
+    return "\n".join(lines + [".ends wells", ""])
+
+
+def generate(text=None, wells=None):
+    return merge_fingers.generate(CASE.read_text() if text is None else text,
+                                  WELLS.read_text() if wells is None else wells)
+
+
+def run(tmp_path, source=CASE, wells=WELLS):
     merged, fingers = tmp_path / "merged.spice", tmp_path / "fingers.spice"
-    status = merge_fingers.main([str(source), "--merged", str(merged), "--fingers", str(fingers)])
+    status = merge_fingers.main([str(source), "--wells", str(wells), "--merged", str(merged),
+                                 "--fingers", str(fingers)])
     return status, merged, fingers
 
 
@@ -51,11 +77,26 @@ def test_identical_fingers_merge_and_others_stay_apart(tmp_path):
     ]
 
 
-def test_fingers_netlist_is_magic_less_the_well_pairs(tmp_path):
+def test_fingers_netlist_is_magic_with_the_wiring_of_the_well_pairs(tmp_path):
     _, _, fingers = run(tmp_path)
     lines = fingers.read_text().splitlines()
     assert lines[0] == merge_fingers.GENERATED
-    assert lines[2:] == [line for line in case_lines() if not line.startswith(DROPPED)]
+    assert len(lines[2:]) == len(case_lines())
+    for written, magic in zip(lines[2:], case_lines()):
+        if magic.startswith(WELL_LINES):
+            assert written.split()[:3] == magic.split()[:3]
+        else:
+            assert written == magic
+
+
+def test_area_junction_is_taken_out_of_each_well_pair(tmp_path):
+    _, merged, fingers = run(tmp_path)
+    for path in (merged, fingers):
+        found = capacitors(path.read_text())
+        for pair, value in WIRING.items():
+            assert found[pair] == pytest.approx(value, rel=1e-9)
+    assert WIRING[frozenset(("body_m1", "dnw_m1"))] == pytest.approx(3.3926e-15, rel=1e-9)
+    assert WIRING[frozenset(("dnw_m2", "vss"))] == pytest.approx(2.12e-15, rel=1e-9)
 
 
 def test_every_capacitor_pair_is_held(tmp_path):
@@ -66,15 +107,14 @@ def test_every_capacitor_pair_is_held(tmp_path):
         frozenset(("dnw_m1", "dnw_m2")): 6.012e-17,
         frozenset(("body_m2", "vss")): 8.4162e-16,
         frozenset(("dnw_inner", "vss")): 3.1e-16,
+        **WIRING,
     }
-    assert capacitors(CASE.read_text()).keys() == expected.keys() | {
-        frozenset(("body_m1", "dnw_m1")), frozenset(("dnw_m1", "vss")),
-        frozenset(("dnw_m2", "vss")), frozenset(("body_m2", "dnw_m2"))}
+    assert capacitors(CASE.read_text()).keys() == expected.keys()
     for path in (merged, fingers):
         found = capacitors(path.read_text())
         assert found.keys() == expected.keys()
         for pair, value in expected.items():
-            assert found[pair] == pytest.approx(value, rel=1e-12)
+            assert found[pair] == pytest.approx(value, rel=1e-9)
 
 
 def test_sum_of_m_is_the_number_of_fingers(tmp_path):
@@ -93,8 +133,10 @@ def test_other_lines_are_copied_in_order(tmp_path):
     lines = merged.read_text().splitlines()
     assert lines[:2] == [merge_fingers.GENERATED,
                          merge_fingers.SUMMARY["merged"].format(arms="m1 m2")]
-    assert [line for line in lines[2:] if not line.startswith("X")] == [
-        line for line in case_lines() if not line.startswith(("X", *DROPPED))]
+    assert [line for line in lines[2:] if not line.startswith(("X", *WELL_LINES))] == [
+        line for line in case_lines() if not line.startswith(("X", *WELL_LINES))]
+    assert [line.split()[:3] for line in lines if line.startswith(WELL_LINES)] == [
+        line.split()[:3] for line in case_lines() if line.startswith(WELL_LINES)]
     assert lines.index("R0 tx ant 0.25") > lines.index(f"X5 ant g tx body_m2 {NFET} {FINGER}")
 
 
@@ -103,8 +145,10 @@ def test_existing_multipliers_add_up():
             "X1 a g b body_m1 nfet w=5 m=2\n"
             "X2 a g b body_m1 nfet w=5\n"
             "X3 a g b body_m1 nfet w=5 M=4\n"
+            "C1 body_m1 dnw_m1 2f\n"
+            "C2 dnw_m1 vss 3f\n"
             ".ends c\n")
-    merged, _ = merge_fingers.generate(text)
+    merged, _ = generate(text, wells_text({"m1": (10, 20)}))
     assert devices(merged) == ["X1 a g b body_m1 nfet w=5 m=7"]
 
 
@@ -118,12 +162,17 @@ def test_continuation_lines_are_joined():
             "C1 dnw_m1\n"
             "+ vss 2f\n"
             "C2 a b 1f\n"
+            "C3 body_m1 dnw_m1 1.5f\n"
             ".ends c\n")
-    merged, fingers = merge_fingers.generate(text)
-    assert merged.splitlines()[2:] == [".subckt c a b", "+ body_m1 dnw_m1 vss", "X1 a g b body_m1 nfet",
-                                       "+ w=5 l=0.15 m=2", "C2 a b 1f", ".ends c"]
-    assert "C1" not in fingers and "+ vss 2f" not in fingers
-    assert merge_fingers.check(text, merged, fingers) == []
+    wells = wells_text({"m1": (10, 12.5)})
+    merged, fingers = generate(text, wells)
+    lines = merged.splitlines()[2:]
+    assert lines[:4] == [".subckt c a b", "+ body_m1 dnw_m1 vss", "X1 a g b body_m1 nfet", "+ w=5 l=0.15 m=2"]
+    assert lines[4].split()[:3] == ["C1", "dnw_m1", "vss"]
+    assert float(lines[4].split()[3]) == pytest.approx(2e-15 - 1.5e-15, rel=1e-9)
+    assert lines[5:] == ["C2 a b 1f", "C3 body_m1 dnw_m1 3e-16", ".ends c"]
+    assert "+ vss 2f" not in fingers
+    assert merge_fingers.check(text, wells, merged, fingers) == []
 
 
 def test_arms_come_from_the_ports():
@@ -133,14 +182,26 @@ def test_arms_come_from_the_ports():
             "C3 body_m6 dnw_m6 1f\n"
             "C4 dnw_m6 vss 1f\n"
             ".ends c\n")
-    merged, _ = merge_fingers.generate(text)
-    assert [line.split()[0] for line in merged.splitlines() if line.startswith("C")] == ["C3", "C4"]
-    assert "capacitors of m5 dropped" in merged
+    merged, _ = generate(text, wells_text({"m5": (5, 2.5)}))
+    assert [line for line in merged.splitlines() if line.startswith("C")] == [
+        "C1 body_m5 dnw_m5 4e-16", "C2 dnw_m5 vss 7e-16", "C3 body_m6 dnw_m6 1f", "C4 dnw_m6 vss 1f"]
+    assert "well capacitors of m5." in merged
 
 
 def test_netlist_without_arms_fails():
     with pytest.raises(merge_fingers.NetlistError, match="no subcircuit has an arm"):
-        merge_fingers.generate(".subckt c a b vss\nC1 a b 1f\n.ends c\n")
+        generate(".subckt c a b vss\nC1 a b 1f\n.ends c\n")
+
+
+def test_junction_figure_is_magics():
+    """Every extract variant of Magic's sky130A technology gives 120 aF/um2 on the well layers and no perimeter term."""
+    rules = re.findall(r"(?m)^\s*(default\w+)\s+((?:\S*,)?(?:dnwell|pwell|nwell)\b.*?)\s*$",
+                       MAGIC_TECH.read_text().split("\nextract", 1)[1])
+    assert len(rules) == 9
+    assert {(kind, " ".join(layers.split()[:-1])) for kind, layers in rules} == {
+        ("defaultareacap", "dnwell dwell"), ("defaultoverlap", "pwell well dnwell dwell"),
+        ("defaultareacap", "nwell well dnwell dwell")}
+    assert {float(layers.split()[-1]) * 1e-18 for _, layers in rules} == {merge_fingers.JUNCTION_F_PER_UM2}
 
 
 # refused input
@@ -160,6 +221,11 @@ def test_netlist_without_arms_fails():
     ("R0 tx ant 0.25", "R0 tx ant 0.25 $ path", "line 10: inline comments are not handled"),
     ("R0 tx ant 0.25", "*\n+ tx ant 0.25", "line 11: continuation of nothing"),
     (".ends small", "", ".subckt small has no .ends"),
+    ("Cw1 body_m1 dnw_m1 4.58606e-14\n", "", ".subckt small has 0 capacitors on body_m1/dnw_m1, not one"),
+    ("Cw3 vss dnw_m2 53f\n", "Cw3 vss dnw_m2 50f\nCw3b dnw_m2 vss 3f\n",
+     ".subckt small has 2 capacitors on dnw_m2/vss, not one"),
+    ("Cw1 body_m1 dnw_m1 4.58606e-14", "Cw1 body_m1 dnw_m1 4.2e-14",
+     "line 12: 4.2e-14 F is less than the area junction of 4.2468e-14 F"),
 ])
 def test_garbled_line_fails_with_exit_2(tmp_path, capsys, old, new, message):
     source = tmp_path / "garbled.spice"
@@ -172,8 +238,48 @@ def test_garbled_line_fails_with_exit_2(tmp_path, capsys, old, new, message):
     assert not merged.exists() and not fingers.exists()
 
 
-def test_missing_input_fails(tmp_path, capsys):
-    status, merged, fingers = run(tmp_path, tmp_path / "absent.spice")
+@pytest.mark.parametrize("old, new, message", [
+    ("jalousie_pw2dn area=353.9", "jalousie_nwell area=353.9", "model jalousie_nwell is neither a pw2dn nor a ps2dn"),
+    ("DPW1 body_m1 dnw_m1", "DPW1 dnw_m1 body_m1", "a pw2dn from dnw_m1 to body_m1, not from body_X to dnw_X"),
+    ("DDN2 vss dnw_m2", "DDN2 dnw_m2 vss", "a ps2dn from dnw_m2 to vss, not from vss to dnw_X"),
+    ("DPW2 body_m2 dnw_m2", "DPW2 body_m1 dnw_m2", "a pw2dn from body_m1 to dnw_m2, not from body_m2 to dnw_m2"),
+    ("area=611.9 pj=117.1", "pj=117.1", "0 area parameters, not one"),
+    ("area=611.9", "area=611.9 area=611.9", "2 area parameters, not one"),
+    ("area=232.2", "area=232.2x", "area '232.2x' is not a number"),
+    ("area=232.2", "area=-232.2", "area -232.2 is not positive"),
+    ("DDN1 vss dnw_m1 jalousie_ps2dn", "DDN1 vss", "diode without nets, model and area"),
+    ("DPW2 body_m2 dnw_m2 jalousie_pw2dn area=232.2 pj=70.3\n", "",
+     "the wells netlist has no diode on body_m2/dnw_m2"),
+    (".ends wells", "DPW3 body_m3 dnw_m3 jalousie_pw2dn area=10 pj=10\n.ends wells",
+     "diode on body_m3/dnw_m3, which is no well pair"),
+    (".ends wells", "DPW5 body_m1 dnw_m1 jalousie_pw2dn area=10 pj=10\n.ends wells",
+     "a second junction from body_m1 to dnw_m1"),
+    ("area=353.9", "area=400", "4.58606e-14 F is less than the area junction of 4.8e-14 F"),
+])
+def test_wrong_wells_fail_with_exit_2(tmp_path, capsys, old, new, message):
+    wells = tmp_path / "wells.spice"
+    text = WELLS.read_text()
+    assert old in text
+    wells.write_text(text.replace(old, new, 1))
+    status, merged, fingers = run(tmp_path, wells=wells)
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not merged.exists() and not fingers.exists()
+
+
+def test_wells_without_diodes_fail(tmp_path, capsys):
+    wells = tmp_path / "wells.spice"
+    wells.write_text(".subckt wells body_m1 dnw_m1 vss\n.ends wells\n")
+    status, merged, _ = run(tmp_path, wells=wells)
+    assert status == 2
+    assert "the wells netlist has no pw2dn or ps2dn diode" in capsys.readouterr().err
+    assert not merged.exists()
+
+
+@pytest.mark.parametrize("missing", ["source", "wells"])
+def test_missing_input_fails(tmp_path, capsys, missing):
+    absent = tmp_path / "absent.spice"
+    status, merged, fingers = run(tmp_path, **{missing: absent})
     assert status == 2
     assert "absent.spice" in capsys.readouterr().err
     assert not merged.exists() and not fingers.exists()
@@ -181,23 +287,26 @@ def test_missing_input_fails(tmp_path, capsys):
 
 # self-check of the outputs
 
-def altered(tmp_path, role, old, new):
-    merged, fingers = merge_fingers.generate(CASE.read_text())
+def altered(role, old, new):
+    merged, fingers = generate()
     texts = {"merged": merged, "fingers": fingers}
     assert old in texts[role]
     texts[role] = texts[role].replace(old, new, 1)
-    return merge_fingers.check(CASE.read_text(), texts["merged"], texts["fingers"])
+    return merge_fingers.check(CASE.read_text(), WELLS.read_text(), texts["merged"], texts["fingers"])
+
+
+def well_line(name):
+    merged, _ = generate()
+    return next(line for line in merged.splitlines() if line.startswith(name + " "))
 
 
 def test_outputs_pass_their_own_check():
-    assert merge_fingers.check(CASE.read_text(), *merge_fingers.generate(CASE.read_text())) == []
+    assert merge_fingers.check(CASE.read_text(), WELLS.read_text(), *generate()) == []
 
 
 @pytest.mark.parametrize("role, old, new, problem", [
     ("merged", "Cw0 ant tx 9.2e-14", "Cw0 ant tx 9.3e-14", "merged: capacitance"),
     ("fingers", "Cw7 tx ant 1.5f", "Cw7 tx vss 1.5f", "fingers: capacitance"),
-    ("merged", "Cw6 dnw_m1 dnw_m2 6.012e-17\n", "Cw6 dnw_m1 dnw_m2 6.012e-17\nCw1 body_m1 dnw_m1 1f\n",
-     "well pair ['body_m1', 'dnw_m1'] of m1 is still there"),
     ("merged", "l=0.15 m=3", "l=0.15 m=2", "merged: devices on nets"),
     ("merged", "X4 ant g tx body_m1 sky130_fd_pr__nfet_01v8 ad=1.55", "X4 ant g tx body_m1 sky130_fd_pr__nfet_01v8 ad=0.775",
      "merged: devices ("),
@@ -205,23 +314,76 @@ def test_outputs_pass_their_own_check():
     ("merged", "R0 tx ant 0.25", "R0 tx ant 0.26", "merged: the lines other than devices"),
     ("merged", "R0 tx ant 0.25\n", "", "merged: the lines other than devices"),
 ])
-def test_check_finds_a_difference(tmp_path, role, old, new, problem):
-    assert any(problem in found for found in altered(tmp_path, role, old, new))
+def test_check_finds_a_difference(role, old, new, problem):
+    assert any(problem in found for found in altered(role, old, new))
 
 
-def test_check_finds_lines_out_of_order(tmp_path):
-    merged, fingers = merge_fingers.generate(CASE.read_text())
+def test_check_finds_magics_whole_well_capacitor():
+    problems = altered("merged", well_line("Cw1"), "Cw1 body_m1 dnw_m1 4.58606e-14")
+    assert problems == ["merged: well pair body_m1/dnw_m1 of m1 takes out 0 F, not the area junction of 4.2468e-14 F"]
+
+
+def test_check_finds_a_well_pair_left_out():
+    problems = altered("fingers", well_line("Cw4") + "\n", "")
+    assert "fingers: well pair body_m2/dnw_m2 of m2 is missing" in problems
+    assert "fingers: the lines differ from Magic's" in problems
+
+
+def test_check_holds_the_junction_tightly():
+    name, first, second, value = well_line("Cw2").split()
+    problems = altered("merged", well_line("Cw2"), f"{name} {first} {second} {float(value) + 1e-21:.12g}")
+    assert problems == ["merged: well pair dnw_m1/vss of m1 takes out 7.3427999e-14 F, "
+                        "not the area junction of 7.3428e-14 F"]
+
+
+def test_check_finds_a_wrong_area():
+    written = generate(wells=WELLS.read_text().replace("area=424.0", "area=420.0"))
+    problems = merge_fingers.check(CASE.read_text(), WELLS.read_text(), *written)
+    assert problems == ["merged: well pair dnw_m2/vss of m2 takes out 5.04e-14 F, not the area junction of 5.088e-14 F",
+                        "fingers: well pair dnw_m2/vss of m2 takes out 5.04e-14 F, not the area junction of 5.088e-14 F"]
+
+
+def test_check_finds_a_wrong_pair():
+    # M1's p-well junction taken from M1's body to M2's deep n-well
+    merged, fingers = generate()
+    merged = merged.replace(well_line("Cw1"), "Cw1 body_m1 dnw_m1 4.58606e-14")
+    merged = merged.replace("Cw5 body_m1 dnw_m2 2.1132e-16", "Cw5 body_m1 dnw_m2 -4.225668e-14")
+    problems = merge_fingers.check(CASE.read_text(), WELLS.read_text(), merged, fingers)
+    assert problems[0].startswith("merged: capacitance ('small', frozenset({")
+    assert problems[0].endswith("})): Magic 2.1132e-16, written -4.225668e-14")
+    assert problems[1:] == [
+        "merged: well pair body_m1/dnw_m1 of m1 takes out 0 F, not the area junction of 4.2468e-14 F",
+        "merged: the lines other than devices differ from Magic's",
+        "merged: the lines are not in Magic's order",
+    ]
+
+
+def test_check_finds_a_swapped_subtraction():
+    body, deep = 45.8606e-15 - 0.12e-15 * 611.9, 76.2969e-15 - 0.12e-15 * 353.9
+    merged, fingers = generate()
+    merged = merged.replace(well_line("Cw1"), f"Cw1 body_m1 dnw_m1 {body:.12g}")
+    merged = merged.replace(well_line("Cw2"), f"Cw2 dnw_m1 vss {deep:.12g}")
+    problems = merge_fingers.check(CASE.read_text(), WELLS.read_text(), merged, fingers)
+    assert problems == [
+        "merged: well pair body_m1/dnw_m1 of m1 takes out 7.3428e-14 F, not the area junction of 4.2468e-14 F",
+        "merged: well pair body_m1/dnw_m1 of m1 keeps -2.75674e-14 F, less than nothing",
+        "merged: well pair dnw_m1/vss of m1 takes out 4.2468e-14 F, not the area junction of 7.3428e-14 F",
+    ]
+
+
+def test_check_finds_lines_out_of_order():
+    merged, fingers = generate()
     lines = merged.splitlines()
     first, second = lines.index("X1 g_far g vss sky130_fd_pr__res_high_po_0p35 l=6.335"), 4
     lines[first], lines[second] = lines[second], lines[first]
-    assert merge_fingers.check(CASE.read_text(), "\n".join(lines) + "\n", fingers) == [
+    assert merge_fingers.check(CASE.read_text(), WELLS.read_text(), "\n".join(lines) + "\n", fingers) == [
         "merged: the lines are not in Magic's order"]
 
 
 def test_edited_header_fails_the_check():
-    merged, fingers = merge_fingers.generate(CASE.read_text())
+    merged, fingers = generate()
     with pytest.raises(merge_fingers.NetlistError, match="header"):
-        merge_fingers.check(CASE.read_text(), merged.replace("Do not edit.", "Edited."), fingers)
+        merge_fingers.check(CASE.read_text(), WELLS.read_text(), merged.replace("Do not edit.", "Edited."), fingers)
 
 
 def test_failed_check_leaves_no_output(tmp_path, capsys, monkeypatch):
@@ -229,8 +391,8 @@ def test_failed_check_leaves_no_output(tmp_path, capsys, monkeypatch):
     assert status == 0 and merged.exists()
     real = merge_fingers.generate
 
-    def lossy(text):
-        merged_text, fingers_text = real(text)
+    def lossy(text, wells):
+        merged_text, fingers_text = real(text, wells)
         return merged_text.replace("m=3", "m=2"), fingers_text
 
     monkeypatch.setattr(merge_fingers, "generate", lossy)
@@ -239,3 +401,29 @@ def test_failed_check_leaves_no_output(tmp_path, capsys, monkeypatch):
     assert "merged: devices" in capsys.readouterr().err
     assert not merged.exists() and not fingers.exists()
     assert not list(tmp_path.glob("*.tmp"))
+
+
+def swapped(junction):
+    """Each arm's p-well junction on its deep n-well pair and the other way round."""
+    found = {}
+    for pair, value in junction.items():
+        arm = next(net[len("dnw_"):] for net in pair if net.startswith("dnw_"))
+        deep = "vss" in pair
+        found[frozenset((f"body_{arm}", f"dnw_{arm}")) if deep else frozenset((f"dnw_{arm}", "vss"))] = value
+    return found
+
+
+@pytest.mark.parametrize("wrong, status, problem", [
+    (lambda junction: {pair: value * (0.999 if "vss" in pair else 1) for pair, value in junction.items()}, 1,
+     "merged: well pair dnw_m1/vss of m1 takes out 7.3354572e-14 F, not the area junction of 7.3428e-14 F"),
+    (lambda junction: {**junction, frozenset(("body_m1", "dnw_m1")): junction[frozenset(("body_m2", "dnw_m2"))]}, 1,
+     "merged: well pair body_m1/dnw_m1 of m1 takes out 2.7864e-14 F, not the area junction of 4.2468e-14 F"),
+    (swapped, 2, "line 12: 4.58606e-14 F is less than the area junction of 7.3428e-14 F"),
+])
+def test_wrong_junction_fails_the_build(tmp_path, capsys, monkeypatch, wrong, status, problem):
+    real = merge_fingers.junctions
+    monkeypatch.setattr(merge_fingers, "junctions", lambda pairs, areas: wrong(real(pairs, areas)))
+    found, merged, fingers = run(tmp_path)
+    assert found == status
+    assert problem in capsys.readouterr().err
+    assert not merged.exists() and not fingers.exists()
