@@ -84,3 +84,8 @@ Harmonics moved with the time step
 ----------------------------------
 
 The first stress runs used 32 time steps per period of the 2.44 GHz tone. Halving the step at tt moved H3 at ANT by 2.3 dB and the body forward bias by 11 mV, so the tone runs now take 64 steps a period, at which a run at 128 moved H3 by 0.05 dB and H2 by 0.02 dB.
+
+Well wiring dropped with the junctions
+--------------------------------------
+
+When the netlist that the benches simulate began to leave the well junctions to the kit's diodes, it dropped Magic's whole capacitor between each body and its deep n-well and between each deep n-well and VSS. Only 0.12 fF/um2 of each is junction. The rest is wiring between the same nets, for example 3.4 fF of M1's 45.9 fF between body and deep n-well, and 21 fF over the eight pairs was lost. The merge now takes only the area junction at the drawn areas out and keeps the rest, and its own check holds each part taken out to 0.12 fF/um2 times the area. On the merged extraction at commit 4ab8677 the arms bench reads M1's deep n-well 5 fF heavier at tt (200 fF) and the worst body time constant at ss_hot 14.42 ns against 14.39 ns, and sp_tx at tt reads a TX loss of 0.3227 dB against 0.3224 dB, an isolation of 44.99 dB against 44.97 dB and an antenna match of -22.48 dB against -22.55 dB.

@@ -106,7 +106,7 @@ These are the hazards met while drawing the core, each with the run that covers 
    * - 1
      - Magic writes the p-well to deep n-well and deep n-well to substrate junctions as linear capacitors (0.12 fF/um2), and ``circuits/wells.spice`` puts the kit's diodes with their own area capacitance on the same nodes, so the junction area was counted twice on every body and deep n-well.
      - medium
-     - At first the diode cards set the area capacitance to zero and the extraction carried the area part. That left the junctions linear and too small (finding 1 of the power-handling table below), so now the cards keep the kit's area capacitance and the simulated netlist drops Magic's capacitors on the same pairs.
+     - At first the diode cards set the area capacitance to zero and the extraction carried the area part. That left the junctions linear and too small (finding 1 of the power-handling table below), so now the cards keep the kit's area capacitance and the simulated netlist takes 0.12 fF/um2 at the drawn areas out of Magic's capacitors on the same pairs and keeps their wiring.
      - The arms bench prints m1_body_cap_ff and m1_well_cap_ff beside M1's two junction capacitances, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
    * - 2
      - LVS compares the merged length of each resistor within 1 %, so a resistor drawn short is caught there, but it does not compare the source and drain junction areas. Fingers drawn at a 0.65 um pitch pass DRC and LVS and take the worst body to 17.2 ns at ss_hot.
@@ -171,8 +171,8 @@ Before a variant for a stronger PA, the built design was read again against the 
    * - 1
      - The extracted bodies carried Magic's linear 0.12 fF/um2 for the p-well to deep n-well junction, and the diode cards had no area capacitance, while the kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 at 1.8 V. M1's p-well junction was 46 fF against the kit's 110 fF, with no bias dependence in the compression runs, and a body about 7 % heavier would have put the 14.1 ns body time constant at ss_hot past 15 ns.
      - high
-     - The diode cards keep the kit's area capacitance, and the simulated netlist drops Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS. The junction reaches the body in series with the floating deep n-well, so the body gained 4 fF and the worst body time constant is 14.4 ns, with no resize.
-     - The arms bench, which prints M1's two junction capacitances at their bias beside its body and deep n-well capacitance (doc/layout.rst adds them up), and our rows arm_time_constant and arm_resistor_factor at every corner. The merge script's tests hold the dropped pairs.
+     - The diode cards keep the kit's area capacitance, and the simulated netlist takes 0.12 fF/um2 at the drawn areas out of Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS, and keeps the 2.2 to 3.4 fF of wiring in each. The junction reaches the body in series with the floating deep n-well, so the body gained 5 fF and the worst body time constant is 14.4 ns, with no resize.
+     - The arms bench, which prints M1's two junction capacitances at their bias beside its body and deep n-well capacitance (doc/layout.rst adds them up), and our rows arm_time_constant and arm_resistor_factor at every corner. The merge script's own check and its tests hold the junction taken out of every well pair to 0.12 fF/um2 times the drawn area.
    * - 2
      - No bench measured the voltage across a device or the harmonics at ANT. At +14 dBm and ff_cold the on arm M1 sees 2.00 V gate to drain and 2.08 V gate to body, and H3 climbs with the bodies' forward bias. A gating row on the off arms at +3 dBm could never fail, because the PA's EMF is only 0.89 V.
      - high
@@ -186,7 +186,7 @@ Before a variant for a stronger PA, the built design was read again against the 
    * - 4
      - signoff holds a project's own extracted netlist only to the schematic and to half of Magic's capacitance, so a merge that dropped the 92 fF across M1 would pass and every RF row would judge a netlist that is not the drawing.
      - medium
-     - The merge script reads back what it wrote and refuses it unless every capacitance between two nets, every device count and every other line equals Magic's, the two well pairs apart.
+     - The merge script reads back what it wrote and refuses it unless every capacitance between two nets, every device count and every other line equals Magic's, and each well pair lost exactly its area junction.
      - ``tests/test_merge_fingers.py``, the script's own check in every build, and our row merge_difference, sp_tx and sp_rx at tt on the merged against the per-finger netlist (at most 0.01 dB).
    * - 5
      - The model's characterisation drove every gate from sources, so a slip in the gate driver never reached the model, and gate_resistor_tenth moved the model's TX loss only when it was run by hand.

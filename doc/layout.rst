@@ -107,9 +107,52 @@ These are estimates from the drawing, not an extraction. In series with the 100 
 Well junctions
 --------------
 
-Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at the 1.8 V that the junction sees, and its capacitance moves with the swing. So the netlist that the benches simulate drops Magic's capacitors on exactly those two pairs of every arm (``scripts/merge_fingers.py``, below), and ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes there instead, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). The cards that ``scripts/well_diodes.py`` writes are the kit's, area and sidewall capacitance and leakage included, with only the series resistance put into ngspice's units.
+Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. Every extract variant of the kit's Magic technology file gives 120 aF/um2 for both, with no perimeter term. The same two capacitors also carry the wiring between those nets, 2.2 to 3.4 fF a pair. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at the 1.8 V that the junction sees, and its capacitance moves with the swing. So the netlist that the benches simulate takes 0.12 fF/um2 at the drawn areas out of Magic's capacitor on exactly those two pairs of every arm and keeps the rest as wiring (``scripts/merge_fingers.py``, below). ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes there instead, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). The cards that ``scripts/well_diodes.py`` writes are the kit's, area and sidewall capacitance and leakage included, with only the series resistance put into ngspice's units.
 
-The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``), and the capacitance of M1's two junctions at the bias that the switch gives them (``m1_pw2dn_cap_ff``, ``m1_ps2dn_cap_ff``), read from the kit's diodes in an operating point of the wells cell alone. In ``signoff sim signoff/jalousie.toml arms --corner tt`` on the merged extraction they read 555 fF, 195 fF, 110 fF and 94 fF. The deep n-well adds up from them:
+The area is the p-well inside the n-well ring for the body pair (pw2dn) and the outline of the n-well ring for the deep n-well pair (ps2dn), as in ``circuits/wells.spice``. On the drawn core (``make layout`` at commit 4ab8677) the split reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Magic, fF
+     - Area, um2
+     - Junction taken out, fF
+     - Wiring kept, fF
+   * - M1 body to deep n-well
+     - 45.86
+     - 353.9
+     - 42.47
+     - 3.39
+   * - M1 deep n-well to VSS
+     - 76.30
+     - 611.9
+     - 73.43
+     - 2.87
+   * - M2 body to deep n-well
+     - 30.36
+     - 232.2
+     - 27.86
+     - 2.50
+   * - M2 deep n-well to VSS
+     - 53.05
+     - 424.0
+     - 50.88
+     - 2.17
+   * - M3 and M4 body to deep n-well, each
+     - 35.53
+     - 272.8
+     - 32.74
+     - 2.79
+   * - M3 and M4 deep n-well to VSS, each
+     - 60.80
+     - 486.6
+     - 58.39
+     - 2.40
+
+The eight pairs keep 21.3 fF of wiring in all. Before this split the merge dropped Magic's whole capacitor on each pair, wiring included.
+
+The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``), and the capacitance of M1's two junctions at the bias that the switch gives them (``m1_pw2dn_cap_ff``, ``m1_ps2dn_cap_ff``), read from the kit's diodes in an operating point of the wells cell alone. In ``signoff sim signoff/jalousie.toml arms --corner tt`` on the merged extraction (commit 4ab8677) they read 556 fF, 200 fF, 110 fF and 94 fF. The deep n-well adds up from them:
 
 .. list-table::
    :header-rows: 1
@@ -118,21 +161,21 @@ The arms bench prints the capacitance at M1's body and deep n-well in TX mode (`
      - fF
    * - Kit, deep n-well to substrate (ps2dn, 612 um2 and 117 um)
      - 94
-   * - Magic, deep n-well to the RF nets and stubs
-     - 9
-   * - Kit, p-well to deep n-well (pw2dn, 354 um2 and 98 um), in series with the rest of the body (502 fF)
-     - 90
+   * - Magic, deep n-well to VSS, the RF nets and the stubs
+     - 12
+   * - Kit, p-well to deep n-well (pw2dn, 354 um2 and 98 um) with Magic's 3 fF of wiring beside it, in series with the rest of the body (501 fF)
+     - 92
    * - Sum
-     - 193
+     - 198
 
-The kit's p-well junction is more than twice Magic's 46 fF, but it reaches the body only in series with the deep n-well, which floats behind Rw. The body therefore gains 4 fF (555 fF against 551 fF when Magic's capacitors were simulated), and the worst body time constant moves from 14.1 to 14.4 ns at ss_hot. The deep n-well loses 26 fF, because the kit's deep n-well junction at 1.8 V (23 fF of area) is smaller than Magic's linear 76 fF.
+The kit's p-well junction is more than twice Magic's 42 fF, but it reaches the body only in series with the deep n-well, which floats behind Rw. The body therefore gains 5 fF (556 fF against 551 fF when Magic's capacitors were simulated), and the worst body time constant moves from 14.1 to 14.4 ns at ss_hot (arms bench, same commit). The deep n-well loses 21 fF, because the kit's deep n-well junction at 1.8 V is smaller than Magic's linear 73 fF.
 
 Merged fingers
 --------------
 
-Magic writes every finger as a device of its own, 250 transistors for the core, and in a capacitance-only extraction all fingers of an arm join the same four nets. ``make layout`` therefore takes the drawing through ``signoff extract`` and ``scripts/merge_fingers.py``, which writes the netlist that every bench simulates (``build/merged/jalousie_core.spice``, named by the core's ``extracted`` key). Each group of device lines that agree in every net and size becomes the first of them with ``m`` set to the group's size. A finger that Magic wrote with drain and source the other way round stays in its own group, because the edge fingers have other junction areas. Every other line is copied unchanged, except the well capacitors above. The script also writes the same netlist with every finger kept, for the merge check.
+Magic writes every finger as a device of its own, 250 transistors for the core, and in a capacitance-only extraction all fingers of an arm join the same four nets. ``make layout`` therefore takes the drawing through ``signoff extract`` and ``scripts/merge_fingers.py``, which writes the netlist that every bench simulates (``build/merged/jalousie_core.spice``, named by the core's ``extracted`` key). Each group of device lines that agree in every net and size becomes the first of them with ``m`` set to the group's size. A finger that Magic wrote with drain and source the other way round stays in its own group, because the edge fingers have other junction areas. Every other line is copied unchanged, except the well capacitors above, which keep their names and nets and get the wiring as their value. The script also writes the same netlist with every finger kept, for the merge check.
 
-signoff holds a project's own netlist only to the schematic and to half of Magic's capacitance, so the script reads back what it wrote and refuses it unless the capacitance between every pair of nets equals Magic's (the well pairs apart), the sum of ``m`` over each set of nets equals Magic's device count, and every other line is Magic's, in order. Its tests hold the same on a small netlist in ``tests/cases``. The merged core holds 16 transistors, four to an arm: the two orientations of the inner fingers and the two edge fingers. The bench merge_check simulates sp_tx and sp_rx at tt on both netlists, and our row merge_difference holds the largest difference of any figure to 0.01 dB. With the core's extracted key set, ``signoff extract`` returns the project's netlist, so the Makefile empties the variable ``core_netlist`` of ``signoff/core.toml`` for its own call and gets Magic's.
+signoff holds a project's own netlist only to the schematic and to half of Magic's capacitance, so the script reads back what it wrote and refuses it unless the capacitance between every pair of nets equals Magic's, the sum of ``m`` over each set of nets equals Magic's device count, and every other line is Magic's, in order. On each well pair, Magic's capacitance less the written one must equal 0.12 fF/um2 times the drawn area within a part in 10^9, and what is kept must not be negative, so a wrong area, a wrong pair or the two areas swapped stops ``make layout``. Its tests hold the same on a small netlist in ``tests/cases``. The merged core holds 16 transistors, four to an arm: the two orientations of the inner fingers and the two edge fingers. The bench merge_check simulates sp_tx and sp_rx at tt on both netlists, and our row merge_difference holds the largest difference of any figure to 0.01 dB. With the core's extracted key set, ``signoff extract`` returns the project's netlist, so the Makefile empties the variable ``core_netlist`` of ``signoff/core.toml`` for its own call and gets Magic's.
 
 Hazards met here
 ----------------

@@ -20,7 +20,7 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of Magic's linear capacitors on the same nets. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
+Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
 The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` made them on a clean clone (the run that the datasheet names). The schematic column is the CI run of an earlier landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure.
 
@@ -53,7 +53,7 @@ The model, the merge check, the stress bench and the sequencer's rows have no sc
 
 The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages and the harmonics at ANT. With ANT matched the bodies of the off arms swing 0.23 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.6 to +5.0 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending.
 
-The kit's p-well junction is more than twice Magic's linear capacitance, but it reaches the body in series with the floating deep n-well, so M1's body gained only 4 fF when the kit's cards replaced Magic's capacitors, and the worst body time constant moved from 14.1 to 14.4 ns (doc/layout.rst).
+The kit's p-well junction is more than twice Magic's linear capacitance, but it reaches the body in series with the floating deep n-well, so M1's body gained only 5 fF when the kit's cards replaced the area part of Magic's capacitors, and the worst body time constant moved from 14.1 to 14.4 ns (doc/layout.rst).
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
 
@@ -94,7 +94,7 @@ After every write of mode the radio ignores ready for five clock periods and the
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures, and the command benches arms, model, stress (device voltages and harmonics at a rated PA power) and merge_check (the merged against the per-finger core) |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
-| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and drops its well junction capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and takes the area junction out of its well capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
 | doc | The datasheet with its generated tables and curves in doc/datasheet, the design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
