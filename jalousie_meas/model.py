@@ -254,18 +254,12 @@ def emf(dbm):
 
 
 def compression_deck(header, netlist, root):
-    """TX mode, a PA tone stepped through COMPRESSION_DBM, each step ramped in over 2 ns.
-
-    The gates sit on sources at the supply and ground of TX mode, like the
-    states of the fit, so that the limiter is that of the switch as designed.
-    A driver slip reaches the model through the mode drives, and one that
-    turns the TX shunt arm on leaves no compression to fit.
+    """TX mode through the gate driver, the PA tone stepped through COMPRESSION_DBM with 2 ns ramps.
 
     The envelope is a pwl() of time inside the B source, not a PWL source:
     ngspice then sets no breakpoint at the steps, where a 16 ps maximum step
     ran into 'timestep too small'.
     """
-    gates = {gate: "{vdd}" if arm in arms.ON["tx"] else "0" for gate, arm in zip(GATES, GATE_ORDER)}
     points = []
     for step, dbm in enumerate(COMPRESSION_DBM):
         start = step * COMPRESSION_DWELL
@@ -273,10 +267,11 @@ def compression_deck(header, netlist, root):
         points.append(f"{start + COMPRESSION_DWELL:.6g}, {emf(dbm):.6g}")
     stop = len(COMPRESSION_DBM) * COMPRESSION_DWELL
     return "\n".join(["* jalousie whole switch, TX mode, stepped PA tone",
-                      *arms.switch("tx", header, netlist, root, gates),
+                      *arms.switch("tx", header, netlist, root),
                       f"BPA pa_emf 0 V = pwl(time, {', '.join(points)}) * sin(2 * pi * {FREQ:g} * time)",
                       f"RPA pa_emf tx {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
                       ".control",
+                      "set num_threads=1",
                       f"tran 2p {stop * 1e9:.6g}n 0 16p",
                       "set wr_singlescale",
                       "set wr_vecnames",
@@ -284,31 +279,72 @@ def compression_deck(header, netlist, root):
                       ".endc", ".end", ""])
 
 
+# Bounds of the limiter's shape p
+RAPP_P_RANGE = (0.3, 20.0)
+
+
+def rapp_drop_db(amplitude, a_sat, p):
+    return (10 / p) * np.log10(1 + (np.asarray(amplitude) / a_sat) ** (2 * p))
+
+
 def fit_rapp(power_dbm, gain_db):
     """Rapp limiter on the incident wave amplitude a: gain falls by (10/p) log10(1 + (a/a_sat)^2p) dB.
 
     Fitted in dB to every step after the first, which sets the small-signal gain.
+
+    When no step is 1 dB below the small-signal gain, the sweep shows no
+    compression, and we put the limiter's 1 dB point at the top of the sweep
+    with the steepest shape (p = 20). The model then stays within 0.01 dB of
+    linear up to the step below the top and compresses no earlier than the
+    switch has been shown not to. A driver fault that turns the TX shunt arm
+    on gives such a sweep, and the bench must still print the model's loss.
     """
     from scipy.optimize import least_squares
 
     power_dbm = np.asarray(power_dbm, dtype=float)
     drop = np.asarray(gain_db, dtype=float) - gain_db[0]
     amplitude = np.sqrt(2 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+
+    if not np.any(drop[1:] <= -1.0):
+        p = RAPP_P_RANGE[1]
+        a_sat = amplitude[-1] / (10 ** (p / 10) - 1) ** (1 / (2 * p))
+        error = -rapp_drop_db(amplitude[1:], a_sat, p) - drop[1:]
+        return {"a_sat": float(a_sat), "p": float(p), "rms_error_db": float(np.sqrt(np.mean(error ** 2))),
+                "within_sweep": False}
     if drop[-1] > -0.2:
-        raise MeasurementError(f"the gain falls only {-drop[-1]:.3g} dB by {power_dbm[-1]:.3g} dBm, "
-                               f"too little to fit a limiter")
+        raise MeasurementError(f"the gain is {-drop.min():.3g} dB down within the sweep but only "
+                               f"{0.0 - drop[-1]:.3g} dB down at {power_dbm[-1]:.3g} dBm, which no limiter fits")
 
     def residual(x):
         a_sat, p = np.exp(x)
-        return -(10 / p) * np.log10(1 + (amplitude[1:] / a_sat) ** (2 * p)) - drop[1:]
+        return -rapp_drop_db(amplitude[1:], a_sat, p) - drop[1:]
 
-    # start where the gain is 1 dB down, or at the last step
-    start = amplitude[np.argmax(drop <= -1.0)] if np.any(drop <= -1.0) else amplitude[-1]
-    fit = least_squares(residual, np.log([start, 2.0]), bounds=(np.log([1e-3, 0.3]), np.log([1e3, 20])))
+    # start where the gain is 1 dB down
+    start = amplitude[np.argmax(drop <= -1.0)]
+    fit = least_squares(residual, np.log([start, 2.0]), bounds=(np.log([1e-3, RAPP_P_RANGE[0]]),
+                                                                 np.log([1e3, RAPP_P_RANGE[1]])))
     if not fit.success:
         raise MeasurementError(f"the limiter fit failed: {fit.message}")
     a_sat, p = np.exp(fit.x)
-    return {"a_sat": float(a_sat), "p": float(p), "rms_error_db": float(np.sqrt(np.mean(fit.fun ** 2)))}
+    return {"a_sat": float(a_sat), "p": float(p), "rms_error_db": float(np.sqrt(np.mean(fit.fun ** 2))),
+            "within_sweep": True}
+
+
+def limiter(power, gain, earlier_gain):
+    """(Rapp limiter, the switch's P1dB in dBm) of the compression sweep.
+
+    With no compression within the sweep the switch's P1dB reads as the top
+    of the sweep, like the limiter's, once every step has settled.
+    """
+    rapp = fit_rapp(power, gain)
+    if rapp["within_sweep"]:
+        return rapp, compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
+    drift = np.abs(np.asarray(gain) - np.asarray(earlier_gain))
+    if np.any(drift > compression.SETTLED_DB):
+        late = int(np.argmax(drift > compression.SETTLED_DB))
+        raise MeasurementError(f"step {late + 1} not settled (gain moved {drift[late]:.3g} dB "
+                               f"between its last two windows)")
+    return rapp, float(power[-1])
 
 
 def time_constants(samples):
@@ -484,8 +520,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
         time, compression.Waveform(time, table.real("pa_emf"), "pa_emf"),
         compression.Waveform(time, table.real("ant"), "ant"),
         FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0)
-    rapp = fit_rapp(power, gain)
-    switch_p1db = compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
+    rapp, switch_p1db = limiter(power, gain, earlier_gain)
 
     # the model at this corner
     parts = off_core(root)

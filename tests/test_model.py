@@ -140,12 +140,73 @@ def test_rapp_fit_recovers_a_known_limiter(a_sat, p):
     assert fit["a_sat"] == pytest.approx(a_sat, rel=1e-4)
     assert fit["p"] == pytest.approx(p, rel=1e-4)
     assert fit["rms_error_db"] < 1e-4
+    assert fit["within_sweep"] is True
 
 
-def test_rapp_fit_without_compression_fails():
+# +20 dBm is sqrt(10) V of incident wave, and a Rapp limiter with p = 20 is
+# 1 dB down where (a/a_sat)^40 = 10^2 - 1
+TOP_LIMITER = np.sqrt(10.0) / 99 ** (1 / 40)
+
+
+@pytest.mark.parametrize("rise_db", [0.0, 0.85, -0.2, -0.99])
+def test_sweep_without_compression_puts_the_limiter_at_its_top(rise_db):
     dbm = np.array(model.COMPRESSION_DBM, dtype=float)
-    with pytest.raises(MeasurementError, match="too little"):
-        fit_rapp(dbm, np.full(dbm.size, -0.3))
+    gain = np.linspace(-0.3, -0.3 + rise_db, dbm.size)
+    fit = fit_rapp(dbm, gain)
+    assert fit["within_sweep"] is False
+    assert fit["p"] == 20.0
+    assert fit["a_sat"] == pytest.approx(2.81909, rel=1e-5)
+    assert fit["a_sat"] == pytest.approx(TOP_LIMITER, rel=1e-12)
+    drop = model.rapp_drop_db(np.sqrt(10.0 ** (dbm / 10) / 10), fit["a_sat"], fit["p"])
+    assert drop[-1] == pytest.approx(1.0, rel=1e-9)
+    assert np.all(drop[:-1] < 0.01)
+    # the error is that of the limiter against the sweep, not of a fit
+    expected = np.sqrt(np.mean((-drop[1:] - (gain[1:] - gain[0])) ** 2))
+    assert fit["rms_error_db"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_step_one_db_down_is_fitted():
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    gain = rapp_curve(3.0, 2.0, dbm)
+    assert gain[-1] - gain[0] < -1.0
+    assert fit_rapp(dbm, gain)["within_sweep"] is True
+
+
+def test_gain_back_up_at_the_top_fails():
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    gain = np.full(dbm.size, -0.3)
+    gain[-2] = -1.5
+    gain[-1] = -0.4
+    with pytest.raises(MeasurementError, match="1.2 dB down within the sweep but only 0.1 dB down at 20 dBm, "
+                                               "which no limiter fits"):
+        fit_rapp(dbm, gain)
+
+
+def test_switch_p1db_with_compression_is_the_crossing():
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    gain = np.array([-0.3, -0.3, -0.3, -0.5, -0.8, -1.1, -1.8, -3.0])
+    rapp, p1db = model.limiter(dbm, gain, gain)
+    assert rapp["within_sweep"] is True
+    assert p1db == pytest.approx(16 + 2 * (0.2 / 0.7), rel=1e-12)
+
+
+@pytest.mark.parametrize("rise_db", [0.0, 0.85])
+def test_switch_p1db_without_compression_is_the_top_of_the_sweep(rise_db):
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    gain = np.linspace(-20.7, -20.7 + rise_db, dbm.size)
+    rapp, p1db = model.limiter(dbm, gain, gain + 0.01)
+    assert rapp["within_sweep"] is False
+    assert p1db == 20.0
+
+
+@pytest.mark.parametrize("step", [0, 7])
+def test_unsettled_step_without_compression_fails(step):
+    dbm = np.array(model.COMPRESSION_DBM, dtype=float)
+    gain = np.full(dbm.size, -20.7)
+    earlier = gain.copy()
+    earlier[step] += 0.06
+    with pytest.raises(MeasurementError, match=f"step {step + 1} not settled"):
+        model.limiter(dbm, gain, earlier)
 
 
 @pytest.mark.parametrize("text, value", [("15n", 15e-9), ("0.1189", 0.1189), ("2.44e9", 2.44e9),
@@ -360,9 +421,12 @@ def test_network_tank_resonates_a_shunt_capacitance():
     assert abs(s["s_ant_tx"]) == pytest.approx(2 * load / (Z0 + load), rel=1e-4)
 
 
-def test_compression_deck_holds_the_gates_at_the_tx_levels():
+def test_compression_deck_runs_through_the_gate_driver_in_tx_mode():
     root = Path(__file__).resolve().parents[1]
     text = model.compression_deck("h.spice", "n.spice", root)
-    assert "gate_driver\n" not in text.replace(".subckt gate_driver", "")
-    sources = dict(re.findall(r"(?m)^VDRIVE_(\w+) \1 vss (\S+)$", text))
-    assert sources == {"g_tx_series": "{vdd}", "g_tx_shunt": "0", "g_rx_series": "0", "g_rx_shunt": "{vdd}"}
+    assert "VDRIVE_" not in text
+    assert re.findall(r"(?m)^XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver$",
+                      text)
+    assert re.findall(r"(?m)^VLOGICTX logic_tx 0 (\S+)$", text) == ["{vdd}"]
+    assert re.findall(r"(?m)^VLOGICRX logic_rx 0 (\S+)$", text) == ["0"]
+    assert "set num_threads=1" in text
