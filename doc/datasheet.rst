@@ -170,7 +170,7 @@ The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_
 * The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes almost only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are well under 0.01 fF at tt and go into the pin shunts.
 * The gate and body time constants of each arm, on and off, from the decks of the arms bench (Rg Cgg and Rb Cbody at 2.44 GHz).
 * The four gate levels that the gate driver makes in each state of the enables (TX, RX, both low and both high), from an operating point of the whole switch through its driver, over VDD, as the arms' targets.
-* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. The gates sit on sources at VDD and ground for this run, like the states of the fit, so the limiter is that of the switch as designed.
+* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. This run goes through the gate driver with the enables in TX mode. When no step is 1 dB below the small-signal gain, the sweep shows no compression, and the limiter gets p = 20 and its 1 dB point at the top of the sweep (+20 dBm), so the model stays linear through the sweep. The switch itself compresses 1 dB between +14.1 and +15.9 dBm over the five corners (electrical table), well inside the sweep.
 * L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).
 
 The same bench then runs the model on a small 2.44 GHz wave in TX mode and compares its loss with an .sp analysis of the whole switch on transistors, with the gate driver, at the same corner. None of the parameters comes from that comparison. Our row model_tx_insertion_loss holds the model's own TX loss to the specification's 2.0 dB at every corner, so a driver that turns the wrong arm on fails the model as it fails the transistors. ``model/typical/jalousie_model_params.svh`` is the file of the tt corner, made by ``make model-params``, and the logic bench uses it.

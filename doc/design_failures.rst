@@ -78,7 +78,7 @@ The extracted core carried Magic's linear 0.12 fF/um2 for both well junctions, a
 Driver fault stopped the model bench
 ------------------------------------
 
-Once the model took each arm's drive from the gate levels that the driver makes, the planted fault tx_shunt_gate_polarity was expected to fail our row model_tx_insertion_loss. At tt the model bench stopped instead, in the limiter fit, with "the gain falls only -0.852 dB by 20 dBm, too little to fit a limiter". The compression transient ran through the faulty driver, so M3 was on and the TX path gained 0.85 dB over the sweep in place of compressing, and a bench that stops is no catch. The compression transient now holds the four gates on sources at the TX levels, like the states of the fit, and the fault reads a model TX loss of 20.7 dB at tt, which fails the row.
+Once the model took each arm's drive from the gate levels that the driver makes, the planted fault tx_shunt_gate_polarity was expected to fail our row model_tx_insertion_loss. At tt the model bench stopped instead, in the limiter fit, with "the gain falls only -0.852 dB by 20 dBm, too little to fit a limiter". The compression transient ran through the faulty driver, so M3 was on and the TX path gained 0.85 dB over the sweep in place of compressing, and a bench that stops is no catch. The compression transient then held the four gates on sources at the TX levels, which hid the driver from the limiter. It now runs through the driver again, and a sweep in which no step is 1 dB below the small-signal gain gets a limiter with p = 20 and its 1 dB point at the top of the sweep, with the switch's P1dB read as the top of the sweep. Under the fault the model bench at tt (commit 5f3248b, extracted core, on a patched copy) prints a model TX loss of 20.69 dB, which fails the row, and P1dB figures of +20 dBm. The clean bench at tt reads a switch P1dB of 15.02 dBm and a model P1dB of 15.28 dBm, against 15.00 and 15.25 dBm with the gates on sources.
 
 Harmonics moved with the time step
 ----------------------------------

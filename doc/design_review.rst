@@ -191,8 +191,8 @@ Before a variant for a stronger PA, the built design was read again against the 
    * - 5
      - The model's characterisation drove every gate from sources, so a slip in the gate driver never reached the model, and gate_resistor_tenth moved the model's TX loss only when it was run by hand.
      - medium
-     - The fit keeps its source-driven states, and the arms' target in each state of the enables is the gate level that the driver makes in an operating point of the whole switch. The limiter is fitted with the gates at the TX levels on sources, because a driver that turns M3 on leaves no compression to fit.
-     - Our row model_tx_insertion_loss at every corner, and the fault tx_shunt_gate_polarity_model, which must fail it (20.7 dB at tt when run by hand).
+     - The fit keeps its source-driven states, and the arms' target in each state of the enables is the gate level that the driver makes in an operating point of the whole switch. The limiter is fitted to a transient through the driver in TX mode. A sweep with no step 1 dB down, as under a driver that turns M3 on, gets a limiter with its 1 dB point at the top of the sweep, and the bench still prints the model's figures.
+     - Our row model_tx_insertion_loss at every corner, and the fault tx_shunt_gate_polarity_model, which must fail it (20.69 dB at tt in the model bench on a patched copy of commit 5f3248b, extracted core). ``tests/test_model.py`` holds the limiter of a sweep with no compression to known values.
    * - 6
      - The model solved its network at a FREQ_HZ parameter fixed at 2.44 GHz. Against the transistors at 2.402 and 2.48 GHz its antenna match was off by up to 0.64 dB, with no warning, and a BLE radio hops channels during a run.
      - low
