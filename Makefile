@@ -40,12 +40,23 @@ LOGIC_LOG := $(RTL_DIR)/jalousie_logic_tb.log
 
 all: cosim models layout test
 
+# Files of the sky130A PDK that the build and the tests read
+KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+KIT_MAGIC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+
+$(KIT_DIODES) $(KIT_MAGIC):
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "error: PDK_ROOT is not set. Set it to the folder that holds sky130A." >&2; \
+	else \
+	  echo "error: $@ is missing. PDK_ROOT ($(PDK_ROOT)) holds no complete sky130A." >&2; \
+	fi; exit 1
+
 # Well junction cards from the PDK
 WELL_DIODES := $(MODEL_DIR)/well_diodes.spice
 
 models: $(WELL_DIODES)
 
-$(WELL_DIODES): scripts/well_diodes.py $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+$(WELL_DIODES): scripts/well_diodes.py $(KIT_DIODES)
 	$(PYTHON) scripts/well_diodes.py $@
 
 # Drawn core, with the path resistances and well diodes taken from it.
@@ -71,7 +82,7 @@ $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/swi
 # because the well diodes count those junctions, and keep the wiring that is
 # left. While the core's extracted key is set, signoff extract writes that
 # netlist in place of Magic's, so core_netlist is emptied for this call.
-$(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/jalousie_core.spice
+$(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/jalousie_core.spice | $(KIT_MAGIC)
 	$(SIGNOFF) extract signoff/core.toml jalousie_core -D core_netlist= --out $(BUILD)/signoff/extract
 
 $(CORE_MERGED) $(CORE_FINGERS) &: $(CORE_MAGIC) $(CORE_WELLS) scripts/merge_fingers.py
@@ -101,11 +112,14 @@ $(BUILD)/deps.stamp: requirements.txt
 	@touch $@
 
 # Measurement and sequencer tests
-test: deps rtl-test
+test: deps rtl-test | $(KIT_DIODES) $(KIT_MAGIC)
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit with the sequencer at the typical corner
 top: deps cosim models layout
+	@echo "Running the top bench at tt: the whole switch on the merged extraction with its sequencer in d_cosim,"
+	@echo "from RX to TX and back at the default gap. It takes about 2 minutes in one ngspice thread on an"
+	@echo "8-core machine and prints nothing until it is done."
 	$(SIGNOFF) sim signoff/jalousie.toml top --corner tt
 
 # Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
