@@ -206,6 +206,17 @@ def test_junction_figure_is_magics():
 
 # refused input
 
+def refused(tmp_path, case, old, new, role):
+    """Run the merge with one edit in a case file given as role, which must exit 2 and write nothing."""
+    edited = tmp_path / f"edited_{case.name}"
+    text = case.read_text()
+    assert old in text
+    edited.write_text(text.replace(old, new, 1))
+    status, merged, fingers = run(tmp_path, **{role: edited})
+    assert status == 2
+    assert not merged.exists() and not fingers.exists()
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("R0 tx ant 0.25", "Q0 tx ant g npn", "line 10: unknown element 'Q0'"),
     ("Cw0 ant tx 9.2e-14", "Cw0 ant tx", "line 11: capacitor without a value"),
@@ -228,14 +239,8 @@ def test_junction_figure_is_magics():
      "line 12: 4.2e-14 F is less than the area junction of 4.2468e-14 F"),
 ])
 def test_garbled_line_fails_with_exit_2(tmp_path, capsys, old, new, message):
-    source = tmp_path / "garbled.spice"
-    text = CASE.read_text()
-    assert old in text
-    source.write_text(text.replace(old, new, 1))
-    status, merged, fingers = run(tmp_path, source)
-    assert status == 2
+    refused(tmp_path, CASE, old, new, "source")
     assert message in capsys.readouterr().err
-    assert not merged.exists() and not fingers.exists()
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -257,14 +262,8 @@ def test_garbled_line_fails_with_exit_2(tmp_path, capsys, old, new, message):
     ("area=353.9", "area=400", "4.58606e-14 F is less than the area junction of 4.8e-14 F"),
 ])
 def test_wrong_wells_fail_with_exit_2(tmp_path, capsys, old, new, message):
-    wells = tmp_path / "wells.spice"
-    text = WELLS.read_text()
-    assert old in text
-    wells.write_text(text.replace(old, new, 1))
-    status, merged, fingers = run(tmp_path, wells=wells)
-    assert status == 2
+    refused(tmp_path, WELLS, old, new, "wells")
     assert message in capsys.readouterr().err
-    assert not merged.exists() and not fingers.exists()
 
 
 def test_wells_without_diodes_fail(tmp_path, capsys):
