@@ -78,9 +78,14 @@ The extracted core carried Magic's linear 0.12 fF/um2 for both well junctions, a
 Driver fault stopped the model bench
 ------------------------------------
 
-Once the model took each arm's drive from the gate levels that the driver makes, the planted fault tx_shunt_gate_polarity was expected to fail our row model_tx_insertion_loss. At tt the model bench stopped instead, in the limiter fit, with "the gain falls only -0.852 dB by 20 dBm, too little to fit a limiter". The compression transient ran through the faulty driver, so M3 was on and the TX path gained 0.85 dB over the sweep in place of compressing, and a bench that stops is no catch. The compression transient now holds the four gates on sources at the TX levels, like the states of the fit, and the fault reads a model TX loss of 20.7 dB at tt, which fails the row.
+Once the model took each arm's drive from the gate levels that the driver makes, the planted fault tx_shunt_gate_polarity was expected to fail our row model_tx_insertion_loss. At tt the model bench stopped instead, in the limiter fit, with "the gain falls only -0.852 dB by 20 dBm, too little to fit a limiter". The compression transient ran through the faulty driver, so M3 was on and the TX path gained 0.85 dB over the sweep in place of compressing, and a bench that stops is no catch. The compression transient then held the four gates on sources at the TX levels, which hid the driver from the limiter. It now runs through the driver again, and a sweep in which no step is 1 dB below the small-signal gain gets a limiter with p = 20 and its 1 dB point at the top of the sweep, with the switch's P1dB read as the top of the sweep. Under the fault the model bench at tt (commit 5f3248b, extracted core, on a patched copy) prints a model TX loss of 20.69 dB, which fails the row, and P1dB figures of +20 dBm. The clean bench at tt reads a switch P1dB of 15.02 dBm and a model P1dB of 15.28 dBm, against 15.00 and 15.25 dBm with the gates on sources.
 
 Harmonics moved with the time step
 ----------------------------------
 
 The first stress runs used 32 time steps per period of the 2.44 GHz tone. Halving the step at tt moved H3 at ANT by 2.3 dB and the body forward bias by 11 mV, so the tone runs now take 64 steps a period, at which a run at 128 moved H3 by 0.05 dB and H2 by 0.02 dB.
+
+Well wiring dropped with the junctions
+--------------------------------------
+
+When the netlist that the benches simulate began to leave the well junctions to the kit's diodes, it dropped Magic's whole capacitor between each body and its deep n-well and between each deep n-well and VSS. Only 0.12 fF/um2 of each is junction. The rest is wiring between the same nets, for example 3.4 fF of M1's 45.9 fF between body and deep n-well, and 21 fF over the eight pairs was lost. The merge now takes only the area junction at the drawn areas out and keeps the rest, and its own check holds each part taken out to 0.12 fF/um2 times the area. On the merged extraction at commit 4ab8677 the arms bench reads M1's deep n-well 5 fF heavier at tt (200 fF) and the worst body time constant at ss_hot 14.42 ns against 14.39 ns, and sp_tx at tt reads a TX loss of 0.3227 dB against 0.3224 dB, an isolation of 44.99 dB against 44.97 dB and an antenna match of -22.48 dB against -22.55 dB.
