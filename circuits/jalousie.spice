@@ -8,11 +8,13 @@
 * L1 and L2 are off-core parts with Q 15 at 2.44 GHz, each a lumped L with
 * series R = w L / 15. They resonate the off shunt arm and its node at
 * 2.44 GHz and hold the TX and RX nodes at 0 V. The extracted core adds about
-* 90 fF of wiring to each of these nodes, so they sit at 15 nH: at tt the TX
-* loss is at its best and the RX loss within 0.002 dB of it, and the antenna
-* match is 2.4 to 3.5 dB better than at 24 nH.
+* 90 fF of wiring to each of these nodes, and with the deep n-wells tied to
+* VDD each off body loads its shunt arm through its p-well junction, so they
+* sit at 12 nH: at tt the TX loss is within 0.001 dB of its best and the RX
+* loss within 0.001 dB of its own, and the antenna match is 1.8 to 2.4 dB
+* better than at 15 nH.
 
-.subckt jalousie tx ant rx en_tx en_rx vdd vss l1=15n l2=15n
+.subckt jalousie tx ant rx en_tx en_rx vdd vss l1=12n l2=12n
 
 * Magic extracts no resistance, so core_wiring puts the drawn resistance of
 * each RF path in series with the core's pins.

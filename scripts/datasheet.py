@@ -32,7 +32,8 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": 
 BAND = (2.402e9, 2.480e9)
 RECEIVER_NF_DB = 6.0
 INDUCTANCES = np.geomspace(1e-9, 100e-9, 161)
-NOMINAL_L = 15e-9
+# L1 and L2 as the top level sets them
+NOMINAL_L = model.off_core(ROOT)["l1"]
 LOSS_MARGIN_DB = 0.05
 TOLERANCE = 0.05
 T0 = 290.0
@@ -273,7 +274,7 @@ def rows_hold(sweep):
 
 
 def loss_holds(sweep, margin=LOSS_MARGIN_DB):
-    """Where TX and RX loss stay within margin of their value at 15 nH, at every corner."""
+    """Where TX and RX loss stay within margin of their value at NOMINAL_L, at every corner."""
     good = np.ones(INDUCTANCES.size, dtype=bool)
     for figures in sweep.values():
         for name in ("tx_loss", "rx_loss"):
@@ -283,10 +284,10 @@ def loss_holds(sweep, margin=LOSS_MARGIN_DB):
 
 
 def inductor_range(good):
-    """Lowest and highest L of the run of good points around 15 nH, and whether each is the sweep's end."""
+    """Lowest and highest L of the run of good points around NOMINAL_L, and whether each is the sweep's end."""
     nominal = int(np.argmin(np.abs(INDUCTANCES - NOMINAL_L)))
     if not good[nominal]:
-        raise MeasurementError("the criterion does not hold at 15 nH in the model's sweep")
+        raise MeasurementError(f"the criterion does not hold at {NOMINAL_L * 1e9:.3g} nH in the model's sweep")
     low = nominal
     while low > 0 and good[low - 1]:
         low -= 1
@@ -483,19 +484,20 @@ def inductor_table(sweep, rows_span, loss_span):
     ratio = NOMINAL_L * (1 + TOLERANCE) / high
     srf = BAND[1] / math.sqrt(1 - ratio)
     tt = sweep["tt"]["tx_loss"]
-    at = {value: float(np.interp(value, INDUCTANCES, tt)) for value in (15e-9, 24e-9)}
-    rows = [("Value", "15 nH", "L1 and L2 alike"),
+    at = {value: float(np.interp(value, INDUCTANCES, tt)) for value in (NOMINAL_L, 24e-9)}
+    rows = [("Value", f"{NOMINAL_L * 1e9:.3g} nH", "L1 and L2 alike"),
             ("Q at 2.44 GHz", "15", "assumed in every bench and in the model"),
             ("L that keeps every row at every corner", span_text(rows_span),
              f"model sweep of {INDUCTANCES[0] * 1e9:.0f} to {INDUCTANCES[-1] * 1e9:.0f} nH"),
             ("Tolerance that keeps every row", f"-{(NOMINAL_L - low) / NOMINAL_L * 100:.0f} %, "
              f"+{(high - NOMINAL_L) / NOMINAL_L * 100:.0f} %{' or more' if high_edge else ''}",
              "with no self-resonance"),
-            (f"L within {LOSS_MARGIN_DB} dB of the loss at 15 nH", span_text(loss_span),
+            (f"L within {LOSS_MARGIN_DB} dB of the loss at {NOMINAL_L * 1e9:.3g} nH", span_text(loss_span),
              "TX and RX loss at every corner"),
             ("Lowest self-resonant frequency", f"{srf / 1e9:.1f} GHz",
              f"+{TOLERANCE * 100:.0f} % part at 2.48 GHz, effective L up to the range that keeps every row"),
-            ("TX loss at tt, 15 nH and 24 nH", f"{at[15e-9]:.3f} and {at[24e-9]:.3f} dB", "model sweep")]
+            (f"TX loss at tt, {NOMINAL_L * 1e9:.3g} nH and 24 nH", f"{at[NOMINAL_L]:.3f} and {at[24e-9]:.3f} dB",
+             "model sweep")]
     return rst_table(("Part", "Value", "Note"), rows)
 
 

@@ -69,19 +69,20 @@ def test_inductor_range_open_at_the_sweep_ends():
     assert (low, high, low_edge, high_edge) == (datasheet.INDUCTANCES[0], datasheet.INDUCTANCES[-1], True, True)
 
 
-def test_inductor_range_fails_when_15_nh_misses():
-    with pytest.raises(MeasurementError, match="15 nH"):
+def test_inductor_range_fails_when_the_design_value_misses():
+    with pytest.raises(MeasurementError, match="12 nH"):
         datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=20e-9, corner="ff_cold")))
 
 
-def test_loss_margin_is_taken_from_each_corner_at_15_nh():
+def test_loss_margin_is_taken_from_each_corner_at_the_design_value():
     figures = sweep()
     henry = datasheet.INDUCTANCES
-    figures["ff_hot"]["rx_loss"] = 0.5 + 0.1 * np.abs(np.log(henry / 15e-9))
+    figures["ff_hot"]["rx_loss"] = 0.5 + 0.1 * np.abs(np.log(henry / 12e-9))
     good = datasheet.loss_holds(figures, margin=0.05)
-    inside = good[(henry > 9.2e-9) & (henry < 24e-9)]
+    # 0.1 |ln(L / 12 nH)| stays under 0.05 dB from 12 / e^0.5 to 12 e^0.5 nH
+    inside = good[(henry > 7.4e-9) & (henry < 19.5e-9)]
     assert inside.all()
-    assert not good[henry < 8.9e-9].any() and not good[henry > 25e-9].any()
+    assert not good[henry < 7.1e-9].any() and not good[henry > 20.1e-9].any()
 
 
 def test_spread_is_min_typical_max():

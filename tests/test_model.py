@@ -224,8 +224,8 @@ def test_spice_number_garbled_fails(text):
 
 def test_off_core_reads_the_project():
     parts = off_core(ROOT)
-    assert parts["l1"] == pytest.approx(15e-9)
-    assert parts["l2"] == pytest.approx(15e-9)
+    assert parts["l1"] == pytest.approx(12e-9)
+    assert parts["l2"] == pytest.approx(12e-9)
     assert parts["l1_q"] == pytest.approx(15)
     assert parts["l1_q_hz"] == pytest.approx(2.44e9)
     assert parts["rant"] == pytest.approx(0.2607)
@@ -246,7 +246,7 @@ def project_copy(tmp_path, edit=None):
 @pytest.mark.parametrize("edit, message", [
     (("core_wiring.spice", "RANT ant ant_pin 0.2607", ""), "RANT"),
     (("core_wiring.spice", "RRX rx rx_pin 0.1557", "RRX rx rx_pin zero"), "SPICE number"),
-    (("jalousie.spice", "l2=15n", "l3=15n"), "l2"),
+    (("jalousie.spice", "l2=12n", "l3=12n"), "l2"),
     (("jalousie.spice", "l2/15}", "l2/14}"), "different Q"),
     (("jalousie.spice", "RL1 l1_loss", "RX1 l1_loss"), "RL1"),
 ])
@@ -269,7 +269,7 @@ def test_parameter_file_sets_every_element():
     assert "    arm_on_g[2] = 0.25;" in text
     assert "    drive_c[3][10] = 1.000000;" in text
     assert "    tau_body_off[1] = 14;" in text
-    assert "    l2 = 1.5e-08;" in text
+    assert "    l2 = 1.2e-08;" in text
     # the model indexes its drives by 2 en_tx + en_rx
     assert "    mode_drive[0][2] = 0.97;" in text
     assert "    mode_drive[1][1] = 0.94;" in text

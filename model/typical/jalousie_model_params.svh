@@ -51,9 +51,9 @@
     drive_c[0][8] = 25.170219;
     drive_c[0][9] = 11.173636;
     drive_c[0][10] = 1.000000;
-    tau_gate_on[0] = 9.1435;
-    tau_gate_off[0] = 9.42025;
-    tau_body_on[0] = 10.5882;
+    tau_gate_on[0] = 9.14279;
+    tau_gate_off[0] = 9.4158;
+    tau_body_on[0] = 10.588;
     tau_body_off[0] = 11.3668;
 
     // m2: branch off and on, shunt change at drain and source when on
@@ -87,10 +87,10 @@
     drive_c[1][8] = 41.770026;
     drive_c[1][9] = 18.160661;
     drive_c[1][10] = 1.000000;
-    tau_gate_on[1] = 9.0738;
-    tau_gate_off[1] = 9.53419;
-    tau_body_on[1] = 10.7135;
-    tau_body_off[1] = 11.5133;
+    tau_gate_on[1] = 9.07295;
+    tau_gate_off[1] = 9.52953;
+    tau_body_on[1] = 10.7132;
+    tau_body_off[1] = 11.5132;
 
     // m3: branch off and on, shunt change at drain and source when on
     arm_off_g[2] = -2.02970045e-05;
@@ -123,8 +123,8 @@
     drive_c[2][8] = 33.875297;
     drive_c[2][9] = 14.837695;
     drive_c[2][10] = 1.000000;
-    tau_gate_on[2] = 8.61463;
-    tau_gate_off[2] = 9.343;
+    tau_gate_on[2] = 8.61442;
+    tau_gate_off[2] = 9.32972;
     tau_body_on[2] = 10.6999;
     tau_body_off[2] = 11.4277;
 
@@ -159,9 +159,9 @@
     drive_c[3][8] = 33.867516;
     drive_c[3][9] = 14.834420;
     drive_c[3][10] = 1.000000;
-    tau_gate_on[3] = 8.61407;
-    tau_gate_off[3] = 9.30927;
-    tau_body_on[3] = 10.7;
+    tau_gate_on[3] = 8.61384;
+    tau_gate_off[3] = 9.28862;
+    tau_body_on[3] = 10.6999;
     tau_body_off[3] = 11.4277;
 
     // arm drives that the gate driver makes, by enables
@@ -183,8 +183,8 @@
     mode_drive[3][3] = 2.739836e-07;  // both m4
 
     // TX compression, incident wave amplitude in V
-    rapp_a_sat = 2.39080446;
-    rapp_p = 1.63629773;
+    rapp_a_sat = 2.38377416;
+    rapp_p = 1.63754935;
 
     // off-core parts and drawn path resistance
     wire_tx = 0.1189;
@@ -192,8 +192,8 @@
     wire_rx = 0.1557;
     wire_tx_return = 0.1438;
     wire_rx_return = 0.1438;
-    l1 = 1.5e-08;
-    l2 = 1.5e-08;
+    l1 = 1.2e-08;
+    l2 = 1.2e-08;
     tank_q = 15;
     tank_q_hz = 2.44e+09;
     port_r = 50;
