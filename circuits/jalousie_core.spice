@@ -6,8 +6,8 @@
 + body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss
 
 * M1 tx series, 400 um: Ron 1.9 ohm (0.17 dB), Coff 136 fF.
-* Its Rb is drawn in one row with two heads, where the others take three rows,
-* so it is longer for the same w R C and settles a little faster at ss_hot.
+* Its Rb is drawn in one row, where the others take three rows with two more
+* heads, so it is longer for the same resistance.
 XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1230
 
 * M2 rx series, 250 um: Ron 3.1 ohm (0.26 dB), Coff 85 fF.

@@ -89,3 +89,30 @@ Well wiring dropped with the junctions
 --------------------------------------
 
 When the netlist that the benches simulate began to leave the well junctions to the kit's diodes, it dropped Magic's whole capacitor between each body and its deep n-well and between each deep n-well and VSS. Only 0.12 fF/um2 of each is junction. The rest is wiring between the same nets, for example 3.4 fF of M1's 45.9 fF between body and deep n-well, and 21 fF over the eight pairs was lost. The merge now takes only the area junction at the drawn areas out and keeps the rest, and its own check holds each part taken out to 0.12 fF/um2 times the area. On the merged extraction at commit 4ab8677 the arms bench reads M1's deep n-well 5 fF heavier at tt (200 fF) and the worst body time constant at ss_hot 14.42 ns against 14.39 ns, and sp_tx at tt reads a TX loss of 0.3227 dB against 0.3224 dB, an isolation of 44.99 dB against 44.97 dB and an antenna match of -22.48 dB against -22.55 dB.
+
+Bodies settled on two poles
+---------------------------
+
+The arms bench used to take each time constant as the DC resistance of a floating node times its capacitance at 2.44 GHz, where the deep n-well floated behind Rw. Over a mode change the deep n-well does not float. Its own R C was 12.6 ns at tt and 19.5 ns at ss_hot, and the kit's p-well junction (110 fF on M1 at tt) couples it to the body, so each body settled on two poles. A 1 uA step into M1's body at tt reached 63 % in 12 ns but 1 % only in 66 ns. The bench now reads every body from a step and every gate from the driver's edge, and takes the time constant of the tail from 1 % to 0.1 % of the step. On the drawing of commit bccfbdd that read 18.1 ns at tt, 24.9 ns at ss_hot and 22.5 ns at ss_cold, against the 15 ns of our row arm_time_constant, while w R C at ff_cold was 110.7 for the bodies and 127.5 for the deep n-wells against its floor of 100.
+
+Three arrangements were tried on copies of that drawing, each over the five corners with the step bench (``signoff sim signoff/jalousie.toml arms``, merged extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slowest tail at ss_hot
+     - Worst w R C at ff_cold
+   * - Rb and Rw shortened to 0.90 and 0.78 of their lengths, the most that w R C allowed
+     - 21.0 ns
+     - 100.7
+   * - 12.5 fF per finger from each deep n-well to VSS (0.6 to 1 pF an arm, an ideal capacitor at the top level), Rw at 0.21 and Rb at 0.82 of their lengths
+     - 17.6 ns
+     - 92.4
+   * - Each deep n-well tied to VDD (a 0 V source across the drawn Rw), Rg at 0.67 and Rb at 0.82 of their lengths
+     - 14.9 ns
+     - 101.2
+
+Shortening the resistors leaves the two poles close together, and they split apart through the junction. The capacitor to VSS weakens the coupling, but it loads the body at RF about as much as a tied well, needs a larger w R C floor for the deep n-well, and still missed both rows. Tying the deep n-well removes the second pole and leaves each body a single pole of Rb and its whole capacitance, p-well junction included. So Rw is gone, each deep n-well is a pin of the core that the top level ties to VDD, and Rg and Rb were sized again on the extraction. An off body settles about 2.15 times slower at ss_hot than its w R C allows at ff_cold, against the 2.3 that the two rows leave, so the window is about 7 % wide. With rows of at most 14 um, M1's Rb jumped from one row to three at the length that the window asked for, and three rows' extra heads put it at 14.9 ns, so the rows may now be 16 um long and M1's Rb is one row of 15.4 um. On the merged extraction of commit f7a2c20 the slowest tail is 14.64 ns at ss_hot (M2's body, off) and the worst w R C 103.3 at ff_cold. Halving the step bench's largest time step moved no body tail by more than 0.002 ns and no gate tail by more than 0.05 ns at ss_hot, and tightening reltol tenfold moved none by more than 0.05 ns.
+
+The tie costs the floating body some of its isolation from ground. Each shunt arm's node gains its off body's p-well junction, so L1 and L2 went from 15 to 12 nH, where the TX and RX loss at tt sit within 0.001 dB of their lowest. At tt the TX loss rose from 0.322 to 0.341 dB and the antenna match moved from -22.6 to -22.5 dB in TX mode and from -19.3 to -19.7 dB in RX mode (sp_tx and sp_rx), and P1dB moved from +15.1 to +15.3 dBm (p1db). The planted fault finger_pitch_wide now reads 17.0 ns at ss_hot against the clean drawing's 14.6 ns, so it still fails arm_time_constant, which the clean design meets.

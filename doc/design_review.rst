@@ -28,7 +28,7 @@ First review
    * - 3
      - Rg and Rb at ten times 1/(w C) load the signal with about 2 kohm, because an on device's gate and body follow the swing, which costs 0.17 to 0.3 dB that the budget left out.
      - high
-     - Every arm resistor is sized for a time constant near 11 ns at tt. Rb, Rw and the gate resistor of an on arm then exceed 100/(w C) of their nodes at every corner. An off gate floats about half the capacitance and sees half the swing, and its Rg stays at 75 to 105 times 1/(w C), because a longer Rg would break the 15 ns bound of finding 6 at ss_hot. The model is to carry the real part of each arm's shunt admittance.
+     - Rb and the gate resistor of an on arm exceed 100/(w C) of their nodes at every corner, and every gate and body still settles within the 15 ns of finding 6 at ss_hot. An off gate floats about half the capacitance and sees half the swing, and its Rg stays at about 50 to 80 times 1/(w C), because a longer Rg would slow the off bodies past that bound. The model is to carry the real part of each arm's shunt admittance.
      - Our row arm_resistor_factor (arms bench, at least 100 at every corner), tx_insertion_loss and rx_insertion_loss. model_agreement, where the model bench reads each arm's pin changes from the extracted core in its on state, and its TX loss agrees with the transistors within 0.002 dB at every corner.
    * - 4
      - The arm had no well junctions, so an off body followed the wrong share of the drain swing and the idle current had no well leakage at all.
@@ -43,8 +43,8 @@ First review
    * - 6
      - At a gap of 1 with a 50 ns gate time constant both series gates stay above threshold for 15 to 30 ns after a mode change.
      - medium
-     - Gate and body time constants near 10 ns at tt, below 15 ns at ss_hot. A gap below 2 is taken as 2.
-     - Our row arm_time_constant (arms bench, Rg Cgg and Rb Cbody at most 15 ns at every corner), and bbm at every corner with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1, and logic_bench checks every gap from 0 to 15 with the PA's wave into the model.
+     - Gate and body settling tails near 11 ns at tt, below 15 ns at ss_hot. A gap below 2 is taken as 2.
+     - Our row arm_time_constant (arms bench, the slowest tail of a step into every body and of every gate from the driver's edge, at most 15 ns at every corner), and bbm at every corner with our rows bbm_overlap (0 ns) and bbm_minimum_gap (enables 60 to 65 ns apart with 1 in the gap register). sequencer_handshake checks gaps 0 and 1, and logic_bench checks every gap from 0 to 15 with the PA's wave into the model.
    * - 7
      - A 3 ns glitch on mode across a clock edge dropped the active arm for about 250 ns.
      - medium
@@ -107,7 +107,7 @@ These are the hazards met while drawing the core, each with the run that covers 
      - Magic writes the p-well to deep n-well and deep n-well to substrate junctions as linear capacitors (0.12 fF/um2), and ``circuits/wells.spice`` puts the kit's diodes with their own area capacitance on the same nodes, so the junction area was counted twice on every body and deep n-well.
      - medium
      - At first the diode cards set the area capacitance to zero and the extraction carried the area part. That left the junctions linear and too small (finding 1 of the power-handling table below), so now the cards keep the kit's area capacitance and the simulated netlist takes 0.12 fF/um2 at the drawn areas out of Magic's capacitors on the same pairs and keeps their wiring.
-     - The arms bench prints m1_body_cap_ff and m1_well_cap_ff beside M1's two junction capacitances, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
+     - The arms bench prints m1_body_cap_ff beside M1's two junction capacitances, whose parts are added up in the layout document. Our rows arm_resistor_factor and arm_time_constant at every corner.
    * - 2
      - LVS compares the merged length of each resistor within 1 %, so a resistor drawn short is caught there, but it does not compare the source and drain junction areas. Fingers drawn at a 0.65 um pitch pass DRC and LVS and take the worst body to 17.2 ns at ss_hot.
      - medium
@@ -119,7 +119,7 @@ These are the hazards met while drawing the core, each with the run that covers 
      - Rg and Rb are 0.8 times as long. The worst body reads 14.1 ns at ss_hot and the lowest w R C 112 at ff_cold.
      - arm_time_constant and arm_resistor_factor at every corner.
    * - 4
-     - Each resistor row brings a contact head of its own, so the drawn Rg, Rb and Rw are 6 to 13 % above the schematic's single device.
+     - Each resistor row brings a contact head of its own, so the drawn Rg, Rb and Rw (since taken out) were 6 to 13 % above the schematic's single device.
      - low
      - None in the schematic. The arms rows are measured on the extraction, where the heads are.
      - arm_time_constant and arm_resistor_factor.
@@ -171,8 +171,8 @@ Before a variant for a stronger PA, the built design was read again against the 
    * - 1
      - The extracted bodies carried Magic's linear 0.12 fF/um2 for the p-well to deep n-well junction, and the diode cards had no area capacitance, while the kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 at 1.8 V. M1's p-well junction was 46 fF against the kit's 110 fF, with no bias dependence in the compression runs, and a body about 7 % heavier would have put the 14.1 ns body time constant at ss_hot past 15 ns.
      - high
-     - The diode cards keep the kit's area capacitance, and the simulated netlist takes 0.12 fF/um2 at the drawn areas out of Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS, and keeps the 2.2 to 3.4 fF of wiring in each. The junction reaches the body in series with the floating deep n-well, so the body gained 5 fF and the worst body time constant is 14.4 ns, with no resize.
-     - The arms bench, which prints M1's two junction capacitances at their bias beside its body and deep n-well capacitance (doc/layout.rst adds them up), and our rows arm_time_constant and arm_resistor_factor at every corner. The merge script's own check and its tests hold the junction taken out of every well pair to 0.12 fF/um2 times the drawn area.
+     - The diode cards keep the kit's area capacitance, and the simulated netlist takes 0.12 fF/um2 at the drawn areas out of Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS, and keeps the 1.9 to 3.4 fF of wiring in each. With the deep n-well floating, the junction reached the body in series with it, and the body gained 5 fF. The deep n-wells are now tied to VDD (settling table below), so the junction loads the body in full.
+     - The arms bench, which prints M1's two junction capacitances at their bias beside its body capacitance (doc/layout.rst adds them up), and our rows arm_time_constant and arm_resistor_factor at every corner. The merge script's own check and its tests hold the junction taken out of every well pair to 0.12 fF/um2 times the drawn area.
    * - 2
      - No bench measured the voltage across a device or the harmonics at ANT. At +14 dBm and ff_cold the on arm M1 sees 2.00 V gate to drain and 2.08 V gate to body, and H3 climbs with the bodies' forward bias. A gating row on the off arms at +3 dBm could never fail, because the PA's EMF is only 0.89 V.
      - high

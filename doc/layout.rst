@@ -1,11 +1,11 @@
 Core layout
 ===========
 
-The drawn block is ``jalousie_core``: the four switch arms, their gate, body and deep n-well resistors, and the antenna bleed resistor. ``layout/jalousie_core.py`` draws it with klayout.db into ``build/gds/jalousie_core.gds`` (``make layout``). The script reads the finger counts and resistor lengths from the core's schematic, so the two cannot drift apart without a schematic change. It knows this core and nothing else.
+The drawn block is ``jalousie_core``: the four switch arms, their gate and body resistors, a pin on each arm's deep n-well, and the antenna bleed resistor. ``layout/jalousie_core.py`` draws it with klayout.db into ``build/gds/jalousie_core.gds`` (``make layout``). The script reads the finger counts and resistor lengths from the core's schematic, so the two cannot drift apart without a schematic change. It knows this core and nothing else.
 
 .. image:: jalousie_core.png
 
-The picture comes from ``make picture`` (``layout/plot_core.py``) on the built GDS. The core is 260 um by 32.4 um.
+The picture comes from ``make picture`` (``layout/plot_core.py``) on the built GDS. The core is 257.6 um by 30.9 um.
 
 Floorplan
 ---------
@@ -33,18 +33,18 @@ The arms sit in one row. From left to right they are M3 (TX shunt), M1 (TX serie
    * - VSS
      - met1 rail over a p-tap strip along the top edge, the only substrate tap
      - ``vss`` on met1
-   * - VDD
-     - met2 rail above it
-     - ``vdd`` on met2
+   * - Deep n-wells
+     - met1 pad on each arm's n-tap ring, beside its resistor bank
+     - ``dnw_m1`` to ``dnw_m4`` on met1
    * - Gate controls
      - met3 stubs at the top edge, one per arm
      - ``g_tx_series``, ``g_tx_shunt``, ``g_rx_series``, ``g_rx_shunt`` on met3
 
-The shunt arms return through pins of their own, not through VSS, so that the top level can put the drawn return resistance in series with them (below). They are joined to VSS outside the core.
+The shunt arms return through pins of their own, not through VSS, so that the top level can put the drawn return resistance in series with them (below). They are joined to VSS outside the core. The deep n-well pins are likewise tied to VDD outside the core, so the core has no supply pin of its own.
 
 Each arm has its resistor bank beside it: M3's on its left, M1's on its right, M2's on its left and M4's on its right. The antenna bleed resistor lies under the ANT bus between the two inner banks.
 
-The labels ``xm1/gate`` to ``xm4/gate`` (the gate behind Rg), ``body_m1`` to ``body_m4`` and ``dnw_m1`` to ``dnw_m4`` sit on the met1 stubs from each arm to its bank, so that benches can probe them on the extraction and under a layout fault.
+The labels ``xm1/gate`` to ``xm4/gate`` (the gate behind Rg) and ``body_m1`` to ``body_m4`` sit on the met1 stubs from each arm to its bank, so that benches can probe them on the extraction and under a layout fault.
 
 Arms
 ----
@@ -67,12 +67,12 @@ Going outwards from the device:
    * - Deep n-well edge
      - 1.5 um outside the p-well edge, 0.9 um inside the n-well's outer edge
 
-The body ring and the n-tap ring each leave on one met1 stub to Rb and Rw. Neighbouring deep n-wells are 6.8 um apart, against the 6.3 um rule, and no two arms share a well.
+The body ring leaves on one met1 stub to Rb, and the n-tap ring carries the met1 pad of the deep n-well's pin below it. Neighbouring deep n-wells are 6.8 um apart, against the 6.3 um rule, and no two arms share a well.
 
 Resistors
 ---------
 
-Rg, Rb, Rw and the bleed resistor are res_high_po_0p35. Each is drawn as an odd number of straight rows of at most 14 um, joined end to end on li1, so that it starts at its stub on the arm's side of the bank and ends on the far side. There, met2 verticals take Rg to its control pin, Rb to the VSS rail and Rw to the VDD rail. The rows of one resistor add up to the schematic's length, which LVS checks after merging them. Note that each row brings its own contact head, about 685 ohm in the kit's model, so a resistor of n rows is (n - 1) heads above the schematic's single device (6 to 13 % here). The arms bench runs on the extraction and sees this.
+Rg, Rb and the bleed resistor are res_high_po_0p35. Each is drawn as an odd number of straight rows of at most 16 um, joined end to end on li1, so that it starts at its stub on the arm's side of the bank and ends on the far side. There, met2 verticals take Rg to its control pin and Rb to the VSS rail. The rows of one resistor add up to the schematic's length, which LVS checks after merging them. Note that each row brings its own contact head, about 685 ohm in the kit's model, so a resistor of n rows is (n - 1) heads above the schematic's single device. The arms bench runs on the extraction and sees this. M1's Rb (15.4 um) is the one body resistor drawn in a single row, which is why its length in the schematic is longer than the others' scaling alone gives.
 
 Path resistance
 ---------------
@@ -94,7 +94,7 @@ The TX, RX and return pins sit over their arm's plate, so their paths are the pl
    * - TX pin to M1
      - 0.119
    * - ANT pin to the farther series arm
-     - 0.289
+     - 0.261
    * - RX pin to M2
      - 0.156
    * - M3 to its return pin
@@ -102,14 +102,14 @@ The TX, RX and return pins sit over their arm's plate, so their paths are the pl
    * - M4 to its return pin
      - 0.144
 
-These are estimates from the drawing, not an extraction. In series with the 100 ohm of the two ports, the TX and ANT paths together cost 20 log10(1 + 0.41/100), about 0.04 dB of TX loss.
+These are estimates from the drawing, not an extraction. In series with the 100 ohm of the two ports, the TX and ANT paths together cost 20 log10(1 + 0.38/100), about 0.03 dB of TX loss.
 
 Well junctions
 --------------
 
 Magic's sky130 technology writes the p-well to deep n-well junction and the deep n-well to substrate junction as linear capacitors of 0.12 fF/um2 over the drawn areas, between the body and deep n-well nets and between the deep n-well and VSS. Every extract variant of the kit's Magic technology file gives 120 aF/um2 for both, with no perimeter term. The same two capacitors also carry the wiring between those nets, 2.2 to 3.4 fF a pair. The kit's pw2dn card gives 0.38 fF/um2 at zero bias and about 0.24 fF/um2 at the 1.8 V that the junction sees, and its capacitance moves with the swing. So the netlist that the benches simulate takes 0.12 fF/um2 at the drawn areas out of Magic's capacitor on exactly those two pairs of every arm and keeps the rest as wiring (``scripts/merge_fingers.py``, below). ``circuits/wells.spice`` puts the kit's pw2dn and ps2dn diodes there instead, with the drawn areas and perimeters (written by the layout script, and held equal by signoff like the path resistances). The cards that ``scripts/well_diodes.py`` writes are the kit's, area and sidewall capacitance and leakage included, with only the series resistance put into ngspice's units.
 
-The area is the p-well inside the n-well ring for the body pair (pw2dn) and the outline of the n-well ring for the deep n-well pair (ps2dn), as in ``circuits/wells.spice``. On the drawn core (``make layout`` at commit 4ab8677) the split reads:
+The area is the p-well inside the n-well ring for the body pair (pw2dn) and the outline of the n-well ring for the deep n-well pair (ps2dn), as in ``circuits/wells.spice``. On the drawn core (``make layout`` at commit f7a2c20) the split reads:
 
 .. list-table::
    :header-rows: 1
@@ -120,55 +120,41 @@ The area is the p-well inside the n-well ring for the body pair (pw2dn) and the 
      - Junction taken out, fF
      - Wiring kept, fF
    * - M1 body to deep n-well
-     - 45.86
+     - 45.80
      - 353.9
      - 42.47
-     - 3.39
+     - 3.33
    * - M1 deep n-well to VSS
-     - 76.30
+     - 76.05
      - 611.9
      - 73.43
-     - 2.87
+     - 2.62
    * - M2 body to deep n-well
-     - 30.36
+     - 30.29
      - 232.2
      - 27.86
-     - 2.50
+     - 2.43
    * - M2 deep n-well to VSS
-     - 53.05
+     - 52.79
      - 424.0
      - 50.88
-     - 2.17
+     - 1.91
    * - M3 and M4 body to deep n-well, each
-     - 35.53
+     - 35.46
      - 272.8
      - 32.74
-     - 2.79
+     - 2.72
    * - M3 and M4 deep n-well to VSS, each
-     - 60.80
+     - 60.54
      - 486.6
      - 58.39
-     - 2.40
+     - 2.15
 
-The eight pairs keep 21.3 fF of wiring in all. Before this split the merge dropped Magic's whole capacitor on each pair, wiring included.
+The eight pairs keep 20.0 fF of wiring in all. Before this split the merge dropped Magic's whole capacitor on each pair, wiring included.
 
-The arms bench prints the capacitance at M1's body and deep n-well in TX mode (``m1_body_cap_ff``, ``m1_well_cap_ff``), and the capacitance of M1's two junctions at the bias that the switch gives them (``m1_pw2dn_cap_ff``, ``m1_ps2dn_cap_ff``), read from the kit's diodes in an operating point of the wells cell alone. In ``signoff sim signoff/jalousie.toml arms --corner tt`` on the merged extraction (commit 4ab8677) they read 556 fF, 200 fF, 110 fF and 94 fF. The deep n-well adds up from them:
+Every deep n-well pin is tied to VDD at the top level, so the p-well junction and its wiring load the body straight to AC ground, and the deep n-well junction sits across the supply. The arms bench prints the capacitance at M1's body in TX mode (``m1_body_cap_ff``) and the capacitance of M1's two junctions at the bias that the switch gives them (``m1_pw2dn_cap_ff``, ``m1_ps2dn_cap_ff``), read from the kit's diodes in an operating point of the wells cell alone. In ``signoff sim signoff/jalousie.toml arms --corner tt`` on the merged extraction (commit f7a2c20) they read 617 fF, 110 fF and 94 fF. M1's body adds up as about 504 fF of its own junctions and gate, the 110 fF of the p-well junction and 3 fF of wiring beside it.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - fF
-   * - Kit, deep n-well to substrate (ps2dn, 612 um2 and 117 um)
-     - 94
-   * - Magic, deep n-well to VSS, the RF nets and the stubs
-     - 12
-   * - Kit, p-well to deep n-well (pw2dn, 354 um2 and 98 um) with Magic's 3 fF of wiring beside it, in series with the rest of the body (501 fF)
-     - 92
-   * - Sum
-     - 198
-
-The kit's p-well junction is more than twice Magic's 42 fF, but it reaches the body only in series with the deep n-well, which floats behind Rw. The body therefore gains 5 fF (556 fF against 551 fF when Magic's capacitors were simulated), and the worst body time constant moves from 14.1 to 14.4 ns at ss_hot (arms bench, same commit). The deep n-well loses 21 fF, because the kit's deep n-well junction at 1.8 V is smaller than Magic's linear 73 fF.
+When the deep n-wells floated behind Rw, the p-well junction reached the body only in series with the deep n-well, and M1's body read 556 fF at tt. The deep n-well then formed a second pole with the body, and the bodies settled with tails of up to 25 ns at ss_hot. The design failure notes give the three attempts at this and why the wells are now tied.
 
 Merged fingers
 --------------
