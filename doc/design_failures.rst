@@ -116,3 +116,8 @@ Three arrangements were tried on copies of that drawing, each over the five corn
 Shortening the resistors leaves the two poles close together, and they split apart through the junction. The capacitor to VSS weakens the coupling, but it loads the body at RF about as much as a tied well, needs a larger w R C floor for the deep n-well, and still missed both rows. Tying the deep n-well removes the second pole and leaves each body a single pole of Rb and its whole capacitance, p-well junction included. So Rw is gone, each deep n-well is a pin of the core that the top level ties to VDD, and Rg and Rb were sized again on the extraction. An off body settles about 2.15 times slower at ss_hot than its w R C allows at ff_cold, against the 2.3 that the two rows leave, so the window is about 7 % wide. With rows of at most 14 um, M1's Rb jumped from one row to three at the length that the window asked for, and three rows' extra heads put it at 14.9 ns, so the rows may now be 16 um long and M1's Rb is one row of 15.4 um. On the merged extraction of commit f7a2c20 the slowest tail is 14.64 ns at ss_hot (M2's body, off) and the worst w R C 103.3 at ff_cold. Halving the step bench's largest time step moved no body tail by more than 0.002 ns and no gate tail by more than 0.05 ns at ss_hot, and tightening reltol tenfold moved none by more than 0.05 ns.
 
 The tie costs the floating body some of its isolation from ground. Each shunt arm's node gains its off body's p-well junction, so L1 and L2 went from 15 to 12 nH, where the TX and RX loss at tt sit within 0.001 dB of their lowest. At tt the TX loss rose from 0.322 to 0.341 dB and the antenna match moved from -22.6 to -22.5 dB in TX mode and from -19.3 to -19.7 dB in RX mode (sp_tx and sp_rx), and P1dB moved from +15.1 to +15.3 dBm (p1db). The planted fault finger_pitch_wide now reads 17.0 ns at ss_hot against the clean drawing's 14.6 ns, so it still fails arm_time_constant, which the clean design meets.
+
+Compression point moved with the time step
+------------------------------------------
+
+The p1db bench and the model's compression transient both take a largest time step of 16 ps, about 25 points a period of 2.44 GHz. Halving it did not leave P1dB in place. The p1db bench at ff_cold (commit f7a2c20, on a copy with only the deck's step changed) read +14.229, +14.279 and +14.316 dBm at 16, 8 and 4 ps, and the model bench's transient at tt read +15.018, +15.064 and +15.122 dBm (commit 5f3248b). The small-signal gain moved by less than 0.001 dB. Each halving raises P1dB by 0.04 to 0.06 dB and the steps shrink slowly, so the 16 ps figures read about 0.1 to 0.2 dB low, which errs on the safe side of a lower limit of +6 dBm, and the step stays at 16 ps. The datasheet's compression point is to be read with that in mind.

@@ -198,3 +198,43 @@ Before a variant for a stronger PA, the built design was read again against the 
      - low
      - The carrier is an input that the radio sets, and the model solves again at every change. A carrier that is not positive stops the run, and one more than 2 % from 2.44 GHz gives a warning.
      - ``tests/test_model_sv.py``, which compares the model with its Python twin at 2.402, 2.44 and 2.48 GHz with the carrier changed during a run, and the logic bench, whose radio stand-in hops channels.
+
+Settling, records and tones
+---------------------------
+
+A later reading of the landed design measured three figures that were held less tightly than they claimed: the settling of the floating nodes, transient records that end early, and harmonics at a time step that had not converged. These are its findings with their repairs. The first of them changed the architecture: the deep n-wells are tied to VDD and no longer float behind Rw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The arms bench took each time constant as DC resistance times the capacitance at 2.44 GHz, where the deep n-well floats. Over a mode change the deep n-well (Rw Cw 12.6 ns at tt) forms a second pole with the body through the p-well junction. A 1 uA step into M1's body at tt reached 1 % only in 66 ns, and the bodies' tails read 24.9 ns at ss_hot against the 15 ns bound.
+     - medium
+     - The arms bench reads every body from a 1 uA step in both modes and every gate from the driver's edge with its whole line, and takes the tail from 1 % to 0.1 % of the step. Shorter resistors (21.0 ns) and a capacitor from each deep n-well to VSS (17.6 ns) missed, so each deep n-well is a pin that the top level ties to VDD, Rg and Rb were sized again (14.64 ns at ss_hot, w R C 103.3 at ff_cold), and L1 and L2 went to 12 nH. The design failure notes give the three attempts.
+     - Our row arm_time_constant at every corner, on the tails, and arm_resistor_factor. ``tests/test_arms.py`` (tails of one and two poles, both edges, factor of 2, refusals, records cut short). The fault finger_pitch_wide, which reads 17.0 ns at ss_hot and must fail arm_time_constant.
+   * - 2
+     - ``python3 -m jalousie_meas top`` on a top.txt cut at a line boundary at 800 ns printed a TX loss of 40.8 dB and a settling of 25 ns with exit 0, and 25 ns passes its row. Cut at 1145 ns it printed 275 ns. Only a cut inside a line was caught.
+     - high
+     - One reader takes the stop time from the deck that ran (run.sp in the bench's folder, or the deck a command bench wrote), and top, p1db, bbm, idd and the model's compression transient refuse a record that ends before it or lacks an event they measure: both mode edges on the ramps of the deck's mode source, the gates crossing after each edge, every power step.
+     - ``tests/test_decks.py``, and in ``tests/test_switching.py``, ``test_compression.py``, ``test_overlap.py``, ``test_supply.py``, ``test_model.py`` and ``test_cli.py`` a whole record that passes and the same record cut on a line before its stop time and before an event, which must fail. The arms bench's step records are held to their deck's stop time in ``tests/test_arms.py``.
+   * - 4
+     - The merge dropped the whole of Magic's capacitor on each body to deep n-well pair and each deep n-well to VSS pair, but only 0.12 fF/um2 of each is junction (42.47 of 45.86 fF on M1's body pair), so 21 fF of wiring was lost over the eight pairs.
+     - low
+     - The merge takes out only 0.12 fF/um2 at the drawn areas of ``circuits/wells.spice`` and keeps the rest, and its own check holds each part taken out to that product within a part in 10^9.
+     - ``tests/test_merge_fingers.py`` with a hand-written case, and the merge's check in every ``make layout``.
+   * - 6
+     - The model's limiter was fitted with the gates on sources standing in for the gate driver, so that the driver fault would not stop the bench.
+     - low
+     - The limiter is fitted through the driver in TX mode. A sweep with no step 1 dB down gets a limiter with its 1 dB point at the top of the sweep, and the bench still prints the model's figures.
+     - Our row model_tx_insertion_loss and the fault tx_shunt_gate_polarity_model, which reads 20.69 dB at tt on a patched copy. ``tests/test_model.py``.
+   * - 7
+     - An empty PDK_ROOT gave "No rule to make target .../models_diodes.spice", ``make top`` ran two silent minutes, the Python packages were not pinned, and the arm schematic's junction perimeters left out the gate edge, though the kit's nfet_01v8 cards set permod = 1.
+     - low
+     - The Makefile says which PDK file is missing, ``make top`` says what it runs and for how long, requirements.txt pins the versions that CI installs, and pd and ps include the gate edge, as Magic's do.
+     - Run by hand: ``make models`` with PDK_ROOT empty and wrong, and ``signoff run signoff/core.toml --only drc,lvs`` after the perimeter change (LVS matches). CI installs the pinned packages.
