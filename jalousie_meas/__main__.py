@@ -93,7 +93,7 @@ def build_parser():
                                                       "at the antenna under the PA's tone, runs ngspice")
     stress_bench.add_argument("--dbm", type=number, required=True,
                               help="rated power of the PA, available from 50 ohm")
-    stress_bench.add_argument("--steps-per-period", type=int, default=stress.STEPS_PER_PERIOD,
+    stress_bench.add_argument("--steps-per-period", type=int, default=stress.TONE_STEPS_PER_PERIOD,
                               help="time steps per period in the two runs at the rated power")
 
     flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
@@ -139,8 +139,6 @@ def run(args):
             vdd = positive(vdd)
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
-        if args.steps_per_period < 16:
-            raise MeasurementError(f"--steps-per-period {args.steps_per_period} is below 16")
         return stress.measure(folder, header, netlist, Path.cwd(), vdd, args.dbm, args.steps_per_period)
 
     if args.command == "flow":

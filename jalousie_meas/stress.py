@@ -23,9 +23,14 @@ TOP = "jalousie"
 SUBSTRATE = "vss"
 
 # The time step is a whole fraction of the period, so the samples stay in
-# step with the tone. At 32 steps a period H3 at -83 dBc still moved 2.3 dB
-# when the step was halved, and the forward bias 11 mV.
-STEPS_PER_PERIOD = 64
+# step with the tone. At ngspice's default reltol of 1e-3 the forward bias
+# and H3 kept moving with every halving of the step down to 512 steps a
+# period, so the decks set reltol to 1e-5 (design failure note "Harmonics
+# moved with the time step").
+TONE_STEPS_PER_PERIOD = 128
+SWEEP_STEPS_PER_PERIOD = 64
+MIN_STEPS_PER_PERIOD = 16
+RELTOL = 1e-5
 WINDOW = 40 / FREQ
 RAMP = 2e-9
 TONE_STOP = 100e-9
@@ -202,6 +207,7 @@ def deck(name, header, netlist, root, points, step, load, nodes):
     if load:
         lines.append(f"RANT ant 0 {Z0:g}")
     lines += [f"RLNA rx 0 {Z0:g}",
+              f".options reltol={RELTOL:g}",
               ".control",
               "set num_threads=1",
               f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
@@ -267,14 +273,18 @@ def dense(time, volts, nets, start, stop):
     return dict(zip(nets, spline(grid).T))
 
 
-STRESSES = ("vds_v", "vgs_v", "vgd_v", "vgb_v", "body_forward_v", "pw_dnw_v", "dnw_sub_v")
+# Junctions read as their least reverse bias, so for them the lowest is the worst
+JUNCTIONS = ("pw_dnw_reverse_min_v", "dnw_sub_reverse_min_v")
+STRESSES = ("vds_v", "vgs_v", "vgd_v", "vgb_v", "body_forward_v", *JUNCTIONS)
 
 
 def stresses(time, volts, devices, start, stop):
-    """{device: {stress: peak from start to stop}}.
+    """{device: {stress: its worst from start to stop}}.
 
     body_forward_v is the body above the lower of drain and source, negative
-    if never forward. pw_dnw_v and dnw_sub_v are magnitudes.
+    if never forward. The junctions are the least of the deep n-well above the
+    body (pw_dnw_reverse_min_v) and above the substrate (dnw_sub_reverse_min_v),
+    negative where a junction is driven forward.
     """
     grid = dense(time, volts, device_nets(devices), start, stop)
     substrate = grid[SUBSTRATE]
@@ -288,8 +298,8 @@ def stresses(time, volts, devices, start, stop):
             "vgd_v": np.max(np.abs(gate - drain)),
             "vgb_v": np.max(np.abs(gate - body)),
             "body_forward_v": np.max(body - np.minimum(drain, source)),
-            "pw_dnw_v": np.max(np.abs(body - well)),
-            "dnw_sub_v": np.max(np.abs(well - substrate)),
+            "pw_dnw_reverse_min_v": np.min(well - body),
+            "dnw_sub_reverse_min_v": np.min(well - substrate),
         }
         found[device.name] = {name: float(value) for name, value in found[device.name].items()}
     return found
@@ -351,9 +361,12 @@ def crossing(power, forward, limit=FORWARD_LIMIT_V):
 def summary(cases):
     """Worst figures over {case: (peaks, on)}, and every device's own, prefixed with its case."""
     forward, on_gate, off = [], [], []
+    junctions = {junction: [] for junction in JUNCTIONS}
     for peaks, on in cases.values():
         for name, peak in peaks.items():
             forward.append(peak["body_forward_v"])
+            for junction, values in junctions.items():
+                values.append(peak[junction])
             if on[name]:
                 on_gate += [peak["vgs_v"], peak["vgd_v"], peak["vgb_v"]]
             else:
@@ -361,7 +374,8 @@ def summary(cases):
     if not on_gate or not off:
         raise MeasurementError(f"need devices both on and off, found {len(on_gate) // 3} on "
                                f"and {len(off) // 3} off")
-    found = {"body_forward_v": max(forward), "on_gate_peak_v": max(on_gate), "off_peak_v": max(off)}
+    found = {"body_forward_v": max(forward), "on_gate_peak_v": max(on_gate), "off_peak_v": max(off),
+             **{junction: min(values) for junction, values in junctions.items()}}
     for case, (peaks, _) in cases.items():
         for name, peak in peaks.items():
             found.update({f"{case}_{name}_{stress}": peak[stress] for stress in STRESSES})
@@ -370,11 +384,20 @@ def summary(cases):
 
 # Bench
 
-def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=STEPS_PER_PERIOD, ngspice="ngspice"):
+def check_steps(steps_per_period, where):
+    if steps_per_period != int(steps_per_period):
+        raise MeasurementError(f"{where}: {steps_per_period} steps a period is not a whole number")
+    if steps_per_period < MIN_STEPS_PER_PERIOD:
+        raise MeasurementError(f"{where}: {steps_per_period} steps a period is below {MIN_STEPS_PER_PERIOD}")
+
+
+def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=TONE_STEPS_PER_PERIOD, ngspice="ngspice"):
     """Figures of the rated tone with ANT matched and open, and the forward bias limit from the sweep.
 
-    steps_per_period sets the time step of the two rated-tone runs; the sweep keeps STEPS_PER_PERIOD.
+    steps_per_period sets the time step of the two rated-tone runs; the sweep keeps SWEEP_STEPS_PER_PERIOD.
     """
+    check_steps(steps_per_period, "the rated tone")
+    check_steps(SWEEP_STEPS_PER_PERIOD, "the sweep")
     folder = Path(folder)
     text = Path(netlist).read_text()
     found = devices(text)
@@ -404,7 +427,8 @@ def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=STEPS_PER_
 
     # forward bias against PA power, ANT matched
     levels, ends = sweep_plan(dbm)
-    table, time, volts = simulate("stress_sweep", envelope(levels, ends), 1 / FREQ / STEPS_PER_PERIOD, True)
+    table, time, volts = simulate("stress_sweep", envelope(levels, ends), 1 / FREQ / SWEEP_STEPS_PER_PERIOD,
+                                  True)
     power, forward = sweep_steps(time, table.real("pa_emf"), volts, found, ends)
     result["body_forward_limit_dbm"] = crossing(power, forward)
 

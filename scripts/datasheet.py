@@ -432,12 +432,16 @@ def model_table(run):
                       "RX loss, model", "P1dB, p1db bench", "P1dB, model bench sweep", "P1dB, model"), rows)
 
 
-STRESS_COLUMNS = tuple(zip(stress.STRESSES, ("Vds", "Vgs", "Vgd", "Vgb", "Body forward", "P-well to deep n-well",
-                                               "Deep n-well to substrate"), strict=True))
+STRESS_COLUMNS = tuple(zip(stress.STRESSES, ("Vds", "Vgs", "Vgd", "Vgb", "Body forward",
+                                               "P-well junction, least reverse",
+                                               "Deep n-well junction, least reverse"), strict=True))
 
 
 def stress_table(run):
-    """Peak voltage of every device, ANT matched and open, the largest over the corners and where."""
+    """Every device's stresses, ANT matched and open, the worst over the corners and where.
+
+    The worst is the largest peak, or the least reverse bias of a well junction.
+    """
     found = {corner: run.figures("stress", corner) for corner in CORNERS}
     devices = sorted({name[len("matched_"):-len("_vds_v")] for name in found["tt"]
                       if name.startswith("matched_") and name.endswith("_vds_v")})
@@ -453,7 +457,7 @@ def stress_table(run):
                     values = {corner: figures[name] for corner, figures in found.items()}
                 except KeyError:
                     raise MeasurementError(f"the stress bench printed no {name} at every corner") from None
-                worst = max(values, key=values.get)
+                worst = (min if key in stress.JUNCTIONS else max)(values, key=values.get)
                 cells.append(f"{values[worst]:.2f} ({worst})")
             rows.append(cells)
     return rst_table(("Device", "Case", *(label for _, label in STRESS_COLUMNS)), rows)

@@ -121,7 +121,11 @@ def test_model_parameters_need_the_mode_drives(tmp_path):
 
 
 def stress_run(tmp_path, edit=None):
-    """A run whose stress bench printed two devices at every corner, M3 worst at ff_cold on Vds and M1 at tt on Vgs."""
+    """A run whose stress bench printed two devices at every corner.
+
+    M3 is worst at ff_cold on Vds, M1 at tt on Vgs, and M3's p-well junction
+    least reverse biased at ss_hot, where it is also lowest.
+    """
     run = datasheet.Run.__new__(datasheet.Run)
     run.folder = tmp_path
     for index, corner in enumerate(datasheet.CORNERS):
@@ -132,6 +136,10 @@ def stress_run(tmp_path, edit=None):
                     value = base + 0.01 * number + (0.5 if case == "open" else 0.0)
                     if (device, key, corner) in {("m3", "vds_v", "ff_cold"), ("m1", "vgs_v", "tt")}:
                         value += 0.3
+                    if (device, key, corner) == ("m3", "pw_dnw_reverse_min_v", "ss_hot"):
+                        value -= 0.6
+                    if (device, key, corner) == ("m3", "pw_dnw_reverse_min_v", "ff_hot"):
+                        value += 0.6
                     lines.append(f"{case}_{device}_{key} = {value}")
         text = "\n".join(lines) + "\n"
         if edit and corner == edit[0]:
@@ -154,6 +162,11 @@ def test_stress_table_takes_the_worst_corner_of_each_device():
     assert rows[3][3:5] == ["1.20", "(ff_cold)"]
     assert rows[0][5:7] == ["0.41", "(tt)"]
     assert rows[3][5:7] == ["0.91", "(tt)"]
+    # the junctions take the lowest corner, and a tie the first
+    assert rows[1][13:15] == ["-0.15", "(ss_hot)"]
+    assert rows[3][13:15] == ["0.35", "(ss_hot)"]
+    assert rows[0][13:15] == ["0.15", "(tt)"]
+    assert rows[0][15:17] == ["0.16", "(tt)"]
 
 
 def test_stress_table_needs_every_figure(tmp_path):

@@ -95,8 +95,9 @@ def test_peaks_of_a_known_device():
     assert peak["vgb_v"] == pytest.approx(1.9, abs=1e-6)
     # the drain's trough at -0.6 V is 0.5 V below the body
     assert peak["body_forward_v"] == pytest.approx(0.5, abs=1e-4)
-    assert peak["pw_dnw_v"] == pytest.approx(1.95, abs=1e-4)
-    assert peak["dnw_sub_v"] == pytest.approx(1.85, abs=1e-4)
+    # the deep n-well's trough at 1.75 V against the body at -0.1 V and VSS
+    assert peak["pw_dnw_reverse_min_v"] == pytest.approx(1.85, abs=1e-4)
+    assert peak["dnw_sub_reverse_min_v"] == pytest.approx(1.75, abs=1e-4)
 
 
 def test_swapped_drain_and_source_swap_gate_peaks():
@@ -120,6 +121,25 @@ def test_body_never_forward_is_negative():
     peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
     assert peak["body_forward_v"] == pytest.approx(-0.4, abs=1e-4)
     assert peak["vgb_v"] == pytest.approx(2.8, abs=1e-6)
+
+
+def test_junctions_forward_at_the_trough_read_negative():
+    # the deep n-well swings 0.6 V about 0.4 V, the body sits at 0.1 V
+    time, volts = known_device(w=lambda theta, time: 0.4 + 0.6 * np.sin(theta),
+                               b=lambda theta, time: 0.1)
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["pw_dnw_reverse_min_v"] == pytest.approx(-0.3, abs=1e-4)
+    assert peak["dnw_sub_reverse_min_v"] == pytest.approx(-0.2, abs=1e-4)
+
+
+def test_junction_sign_follows_well_and_body():
+    # the same swing with body and well exchanged: the p-well junction is now
+    # forward by the well's whole crest above the body
+    time, volts = known_device(w=lambda theta, time: 0.1,
+                               b=lambda theta, time: 0.4 + 0.6 * np.sin(theta))
+    peak = stress.stresses(time, volts, [ON], time[-1] - WINDOW, time[-1])["m1"]
+    assert peak["pw_dnw_reverse_min_v"] == pytest.approx(-0.9, abs=1e-4)
+    assert peak["dnw_sub_reverse_min_v"] == pytest.approx(0.1, abs=1e-6)
 
 
 def test_peak_between_samples():
@@ -209,11 +229,24 @@ def test_on_follows_the_gate_not_the_name():
     assert stress.summary(cases)["off_peak_v"] == pytest.approx(1.3)
 
 
+@pytest.mark.parametrize("junction", stress.JUNCTIONS)
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_junction_reverse_bias_in_both_orders(junction, order):
+    values = [peaks(**{junction: 1.21}), peaks(**{junction: -0.04})]
+    if order:
+        values.reverse()
+    found = stress.summary(two_cases(*values))
+    assert found[junction] == pytest.approx(-0.04)
+    assert found[f"{'open_m3' if not order else 'matched_m1'}_{junction}"] == pytest.approx(-0.04)
+    other = next(name for name in stress.JUNCTIONS if name != junction)
+    assert found[other] == pytest.approx(0.1)
+
+
 def test_every_device_printed_with_its_case():
-    found = stress.summary(two_cases(peaks(vgd_v=1.23), peaks(dnw_sub_v=1.9)))
+    found = stress.summary(two_cases(peaks(vgd_v=1.23), peaks(dnw_sub_reverse_min_v=1.9)))
     assert found["matched_m1_vgd_v"] == pytest.approx(1.23)
-    assert found["open_m3_dnw_sub_v"] == pytest.approx(1.9)
-    assert len(found) == 3 + 2 * 2 * len(stress.STRESSES)
+    assert found["open_m3_dnw_sub_reverse_min_v"] == pytest.approx(1.9)
+    assert len(found) == 5 + 2 * 2 * len(stress.STRESSES)
 
 
 def test_need_devices_on_and_off():
@@ -428,6 +461,7 @@ def test_deck(load):
     assert bpa == ["BPA pa_emf 0 V = pwl(time, 0, 0, 2e-09, 0.893367, 1e-07, 0.893367) "
                    "* sin(2 * pi * 2.44e+09 * time)"]
     assert "set num_threads=1" in lines
+    assert lines.index(".options reltol=1e-05") < lines.index(".control")
     assert f"tran {PERIOD / 64:.9g} 1e-07 0 {PERIOD / 64:.9g}" in lines
     assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.tx_pin) v(xdut.ant_pin)" in lines
     assert any(line.startswith("XDUT ") for line in lines)
@@ -461,6 +495,8 @@ name, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
 matched = re.search(r"^RANT ant 0 50$", deck, re.M) is not None
 
 stop = float(os.environ.get("FAKE_NGSPICE_STOPS_AT", stop))
+if "reltol=1e-05" not in deck:
+    sys.exit("fake ngspice: the deck does not tighten reltol")
 time = np.linspace(0, stop, round(stop / step) + 1)
 theta = 2 * np.pi * 2.44e9 * time
 amplitude = np.interp(time, shape[0::2], shape[1::2])
@@ -477,6 +513,12 @@ for vector in vectors.split():
         names.append(vector)
         columns.append(levels.get(node, np.full_like(time, 1.8 if "dnw" in node else 0.0)))
 np.savetxt(name, np.column_stack(columns), fmt="% .10e", header=" ".join(names), comments="")
+
+# FAKE_NGSPICE_CUT=RECORD:TIME keeps that record's lines up to TIME, as if ngspice stopped there
+record, _, cut = os.environ.get("FAKE_NGSPICE_CUT", "").partition(":")
+if record == Path(name).stem:
+    lines = Path(name).read_text().splitlines(keepends=True)
+    Path(name).write_text("".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= float(cut)]))
 print("fake ngspice ran", sys.argv[-1])
 """
 
@@ -503,7 +545,7 @@ def expected_crossing(dbm):
 
 
 def test_bench_with_a_stand_in_simulator(tmp_path, fake_ngspice, monkeypatch):
-    monkeypatch.setattr(stress, "STEPS_PER_PERIOD", 32)
+    monkeypatch.setattr(stress, "SWEEP_STEPS_PER_PERIOD", 32)
     found = stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
                            1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
     half = 0.5 * emf(3.0)
@@ -519,7 +561,11 @@ def test_bench_with_a_stand_in_simulator(tmp_path, fake_ngspice, monkeypatch):
     # M1 is on, its gate at 1.8 V against ANT's full swing with ANT open
     assert found["on_gate_peak_v"] == pytest.approx(1.8 + 2 * half, abs=1e-3)
     assert found["off_peak_v"] == pytest.approx(2 * half, abs=1e-3)
-    assert found["open_m1_pw_dnw_v"] == pytest.approx(2.3, abs=1e-6)
+    # M1's deep n-well at 1.8 V, its body at -0.5 V
+    assert found["open_m1_pw_dnw_reverse_min_v"] == pytest.approx(2.3, abs=1e-6)
+    assert found["dnw_sub_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
+    # the other bodies sit at 0 V
+    assert found["pw_dnw_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
     for name in ("stress_matched", "stress_open", "stress_sweep"):
         assert (tmp_path / "run" / f"{name}.log").exists()
 
@@ -538,6 +584,40 @@ def test_bench_fails_on_a_short_record(tmp_path, fake_ngspice, monkeypatch):
                        1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
 
 
+@pytest.mark.parametrize("record, cut, message", [
+    ("stress_matched", 99e-9, "stress_matched.txt ends at 98.9882 ns, not at 100 ns"),
+    ("stress_open", 60e-9, "stress_open.txt ends at 59.9898 ns, not at 100 ns"),
+    ("stress_sweep", 600e-9, "stress_sweep.txt ends at 599.997 ns, not at 610 ns"),
+    # before the fourth sweep step ends, at 205 ns
+    ("stress_sweep", 200e-9, "stress_sweep.txt ends at 199.999 ns, not at 610 ns"),
+])
+def test_bench_fails_on_a_record_cut_at_a_line(tmp_path, fake_ngspice, monkeypatch, record, cut, message):
+    monkeypatch.setattr(stress, "SWEEP_STEPS_PER_PERIOD", 32)
+    arguments = (tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT, 1.8, 3.0)
+    stress.measure(*arguments, steps_per_period=32, ngspice=str(fake_ngspice))
+    assert (tmp_path / "run" / f"{record}.txt").read_text().count("\n") > 1000
+
+    monkeypatch.setenv("FAKE_NGSPICE_CUT", f"{record}:{cut}")
+    with pytest.raises(MeasurementError, match=message):
+        stress.measure(*arguments, steps_per_period=32, ngspice=str(fake_ngspice))
+    last = (tmp_path / "run" / f"{record}.txt").read_text().splitlines()[-1]
+    assert float(last.split()[0]) <= cut
+
+
+@pytest.mark.parametrize("tone, sweep, message", [
+    (8, 64, "the rated tone: 8 steps a period is below 16"),
+    (15, 64, "the rated tone: 15 steps a period is below 16"),
+    (64.5, 64, "the rated tone: 64.5 steps a period is not a whole number"),
+    (128, 8, "the sweep: 8 steps a period is below 16"),
+])
+def test_bench_refuses_a_coarse_step(tmp_path, fake_ngspice, monkeypatch, tone, sweep, message):
+    monkeypatch.setattr(stress, "SWEEP_STEPS_PER_PERIOD", sweep)
+    with pytest.raises(MeasurementError, match=message):
+        stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
+                       1.8, 3.0, steps_per_period=tone, ngspice=str(fake_ngspice))
+    assert not list((tmp_path / "run").iterdir())
+
+
 def cli(tmp_path, *args, signoff=True):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["PATH"] = f"{tmp_path / 'bin'}{os.pathsep}{env['PATH']}"
@@ -552,17 +632,18 @@ def test_cli_prints_every_figure(tmp_path, fake_ngspice):
     result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names[:7] == ["ant_dbm", "h2_dbm", "h3_dbm", "body_forward_limit_dbm",
-                         "body_forward_v", "on_gate_peak_v", "off_peak_v"]
-    assert len(names) == 7 + 2 * 4 * len(stress.STRESSES)
-    assert "open_m3_vds_v" in names and "matched_m4_dnw_sub_v" in names
+    assert names[:9] == ["ant_dbm", "h2_dbm", "h3_dbm", "body_forward_limit_dbm",
+                         "body_forward_v", "on_gate_peak_v", "off_peak_v",
+                         "pw_dnw_reverse_min_v", "dnw_sub_reverse_min_v"]
+    assert len(names) == 9 + 2 * 4 * len(stress.STRESSES)
+    assert "open_m3_vds_v" in names and "matched_m4_dnw_sub_reverse_min_v" in names
 
 
 @pytest.mark.parametrize("args, signoff, message", [
     (("--dbm", "3"), False, "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD not set"),
     (("--dbm", "three"), True, "'three' is not a number"),
     ((), True, "required: --dbm"),
-    (("--dbm", "3", "--steps-per-period", "8"), True, "below 16"),
+    (("--dbm", "3", "--steps-per-period", "8"), True, "the rated tone: 8 steps a period is below 16"),
 ])
 def test_cli_refuses(tmp_path, fake_ngspice, args, signoff, message):
     result = cli(tmp_path, *args, signoff=signoff)
