@@ -506,6 +506,10 @@ if matched:
 levels = {{"pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
           "xdut.rx_pin": 0.01 * ant, "xdut.body_m1": np.full_like(time, -0.5),
           "xdut.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xcore.xm4_gate": np.full_like(time, 1.8)}}
+# FAKE_NGSPICE_WELL=NODE swings that deep n-well 0.5 V about 0.2 V, 0.3 V below VSS at the trough
+well = os.environ.get("FAKE_NGSPICE_WELL")
+if well:
+    levels[well] = 0.2 + 0.5 * np.sin(theta)
 names, columns = ["time"], [time]
 for vector in vectors.split():
     node = vector[2:-1]
@@ -618,8 +622,9 @@ def test_bench_refuses_a_coarse_step(tmp_path, fake_ngspice, monkeypatch, tone, 
     assert not list((tmp_path / "run").iterdir())
 
 
-def cli(tmp_path, *args, signoff=True):
+def cli(tmp_path, *args, signoff=True, extra=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(extra or {})
     env["PATH"] = f"{tmp_path / 'bin'}{os.pathsep}{env['PATH']}"
     if signoff:
         env.update(SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
@@ -637,6 +642,20 @@ def test_cli_prints_every_figure(tmp_path, fake_ngspice):
                          "pw_dnw_reverse_min_v", "dnw_sub_reverse_min_v"]
     assert len(names) == 9 + 2 * 4 * len(stress.STRESSES)
     assert "open_m3_vds_v" in names and "matched_m4_dnw_sub_reverse_min_v" in names
+
+
+def test_cli_prints_a_junction_forward_at_the_trough(tmp_path, fake_ngspice):
+    result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32", extra={"FAKE_NGSPICE_WELL": "xdut.dnw_m2"})
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in result.stdout.splitlines())}
+    # M2's body sits at 0 V, so both of its junctions are 0.3 V forward in both cases
+    for case in ("matched", "open"):
+        assert found[f"{case}_m2_pw_dnw_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
+        assert found[f"{case}_m2_dnw_sub_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
+        assert found[f"{case}_m3_dnw_sub_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
+    assert found["pw_dnw_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
+    assert found["dnw_sub_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
 
 
 @pytest.mark.parametrize("args, signoff, message", [
