@@ -518,6 +518,8 @@ The forward bias row is missed at every crossing, by 0.12 to 0.15 V. The worst d
 
 The on gate row is missed at ss_cold_1v98 only, at 2.048 V. It is M1's gate to body with ANT open, and it follows the supply, 1.67 to 1.69 V at 1.62 V and 1.86 V at 1.8 V. At 1.98 V M1's gate to source is already past the 1.95 V to which the same models hold, so that figure is an extrapolation too. The off devices see 0.87 V at most, and both harmonics hold with 11.7 dB (H2, ss_hot_rc_low) and 29.6 dB (H3, ff_hot_rc_high) to spare. We did not run the stress bench at the locked corners here.
 
+The crossings above were run while the stress bench still took 64 steps a period at ngspice's default reltol of 1e-3, and were not run again. Its decks now set reltol to 1e-5 (design failure note "Harmonics moved with the time step"), which at the locked corners lowered H3 by 0.7 to 2.1 dB and the worst forward bias with ANT open by up to 5 mV, and left the same stretch rows missed.
+
 Benches not run
 ---------------
 

@@ -83,4 +83,106 @@ Once the model took each arm's drive from the gate levels that the driver makes,
 Harmonics moved with the time step
 ----------------------------------
 
-The first stress runs used 32 time steps per period of the 2.44 GHz tone. Halving the step at tt moved H3 at ANT by 2.3 dB and the body forward bias by 11 mV, so the tone runs now take 64 steps a period, at which a run at 128 moved H3 by 0.05 dB and H2 by 0.02 dB.
+The first stress runs used 32 time steps per period of the 2.44 GHz tone, and halving the step at tt moved H3 at ANT by 2.3 dB and the body forward bias by 11 mV. The bench then took 64 steps a period, on the strength of a run at 128 steps that was said to move H3 by only 0.05 dB. Our own runs did not bear that out. With ngspice's default reltol of 1e-3, H3 and the forward bias kept moving with every halving of the step from 64 to 512 steps a period, at every corner: at tt H3 read -79.3, -78.8, -77.9 and -78.4 dBm, and the largest moves were 1.4 dB of H3 and 13.1 mV of forward bias (M3 with ANT matched), both at ss_hot from 64 to 128 steps. From 256 to 512 the forward bias with ANT open still moved by 7.7 mV (ff_hot).
+
+The step was not the cause. The mean level of a floating body rose with the number of time points. M3's body with ANT open at ss_cold averaged 2.1 mV over the last periods of the run at 64 steps, 6.0 mV at 128, 13.8 mV at 256 and 15.0 mV at 512. ngspice accepts a time point once the Newton update is inside reltol, and a body that floats behind Rb keeps the charge error of every point. With reltol at 1e-5 the same mean is within 0.1 mV of zero at 64, 128 and 256 steps.
+
+The three decks of the bench now set reltol to 1e-5. The tone runs take 128 steps a period and the sweep 64. At 1e-5 the forward bias needs no finer step than 64, but H3 still moved by up to 1.9 dB from 64 to 128 steps (ff_cold, at -90 dBm). The table gives the change of each figure when the step is halved, at the corner where it moved most. Every run is on the extracted core. The runs at 64 steps and 1e-3 are the bench as it was (signoff sim at commit bccfbdd), those at 128 steps and 1e-5 the bench as it is now (signoff sim at commit 08beccc), and the others are the bench's own decks with the step or reltol changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps a period
+     - reltol
+     - Corner
+     - Figure
+     - Change
+   * - 64 to 128
+     - 1e-3
+     - ss_hot
+     - H3
+     - +1.43 dB
+   * - 128 to 256
+     - 1e-3
+     - ff_cold
+     - H3
+     - +1.16 dB
+   * - 256 to 512
+     - 1e-3
+     - ss_cold
+     - H3
+     - +0.64 dB
+   * - 64 to 128
+     - 1e-3
+     - ss_hot
+     - forward bias, M3, ANT matched
+     - +13.1 mV
+   * - 128 to 256
+     - 1e-3
+     - tt
+     - forward bias, ANT open
+     - +8.1 mV
+   * - 256 to 512
+     - 1e-3
+     - ff_hot
+     - forward bias, ANT open
+     - +7.7 mV
+   * - 64 to 128
+     - 1e-5
+     - ff_cold
+     - H3
+     - +1.92 dB
+   * - 128 to 256
+     - 1e-5
+     - ff_hot (worst H3)
+     - H3
+     - +0.02 dB
+   * - 128 to 256
+     - 1e-5
+     - ff_cold
+     - H3
+     - +0.08 dB
+   * - 256 to 512
+     - 1e-5
+     - ff_hot
+     - H3
+     - +0.04 dB
+   * - 128 to 256
+     - 1e-5
+     - ss_hot (worst H2)
+     - H2
+     - -0.001 dB
+   * - 64 to 128
+     - 1e-5
+     - tt
+     - forward bias, M3, ANT matched
+     - +0.40 mV
+   * - 128 to 256
+     - 1e-5
+     - ss_hot
+     - forward bias, M3, ANT matched
+     - +0.30 mV
+   * - 128 to 256
+     - 1e-5
+     - ss_cold (worst forward bias)
+     - forward bias, ANT open
+     - -0.01 mV
+   * - 128 to 256
+     - 1e-5
+     - ss_hot
+     - any printed figure of any device, both cases
+     - 0.33 mV
+   * - 64 to 128, sweep
+     - 1e-5
+     - ff_hot
+     - forward bias at any power step
+     - 0.32 mV
+   * - 64 to 128, sweep
+     - 1e-5
+     - ff_hot
+     - power at 0.3 V forward
+     - -0.01 dB
+
+Tightening reltol further to 1e-6 at 128 steps moved H3 by another 0.20 dB at ff_hot and 0.19 dB at ss_hot, and at 1e-6 halving the step from 128 to 256 moved it by 0.15 and 0.16 dB, so H3 holds to about 0.2 dB. The forward bias moved by less than 0.3 mV in both. The bench at 64 steps and 1e-3 had read H3 2.1 dB high at tt (-79.3 against -81.5 dBm) and M3's matched forward bias 10 mV high (0.251 against 0.241 V).
+
+At ss_hot, the slowest corner, the two tone runs took 19 s of CPU time at 64 steps, 47 s at 128, 75 s at 256 and 127 s at 512 with reltol at 1e-5 (58 s at 128 steps and 1e-6), against 23 s at 64 steps and 1e-3, and the sweep 83 s against 65 s. The whole bench went from 88 to 130 s there, each run alone on the machine that ran this work.

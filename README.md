@@ -44,14 +44,14 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 | Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0018 dB | 0.0020 dB (ff_hot) | model |
 | Model TX loss at the driver's gate levels | at most 2.0 dB | | 0.32 dB | 0.40 dB (ss_hot) | model |
 | Merged against per-finger core, largest difference | at most 0.01 dB | | 1e-11 dB | tt only | merge_check |
-| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -55.3 dBm | -52.9 dBm (ss_hot) | stress |
-| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -79.3 dBm | -70.7 dBm (ff_hot) | stress |
-| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.45 V | 0.45 V (ss_cold), missed | stress |
+| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -55.5 dBm | -53.0 dBm (ss_hot) | stress |
+| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -81.5 dBm | -71.5 dBm (ff_hot) | stress |
+| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.44 V | 0.45 V (ss_cold), missed | stress |
 | On arm gate to drain, source or body, +3 dBm (stretch) | at most 1.98 V | | 1.86 V | 2.04 V (ff_hot), missed | stress |
 
 The model, the merge check, the stress bench and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.002 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.35 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
 
-The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages and the harmonics at ANT. With ANT matched the bodies of the off arms swing 0.23 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.6 to +5.0 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending.
+The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT. Its four rows above come from the bench alone at each corner (`signoff sim`, commit 08beccc), after its decks tightened ngspice's reltol to 1e-5, which moved H3 by up to 2.1 dB and the forward bias by up to 10 mV from the figures of the CI run (design failure note "Harmonics moved with the time step"). With ANT matched the bodies of the off arms swing 0.22 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.8 to +5.2 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending. No well junction goes forward at any corner, and the least reverse bias is 1.19 V, across M1's deep n-well junction with ANT open at ss_hot.
 
 The kit's p-well junction is more than twice Magic's linear capacitance, but it reaches the body in series with the floating deep n-well, so M1's body gained only 4 fF when the kit's cards replaced Magic's capacitors, and the worst body time constant moved from 14.1 to 14.4 ns (doc/layout.rst).
 
@@ -61,7 +61,7 @@ Most of the 290 ns of settling is the sequencer itself: up to four clock periods
 
 Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run by hand on the merged extraction with the kit's well junctions (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 11.1 minutes of wall time on the 8 cores of the machine that ran this work (commit bb4b2ce, 666 s). On the same machine the landing before the merged netlist, the well junction cards and the stress bench (commit 59af22e) took 46.8 minutes (2810 s), most of it in the top bench at each corner, where Magic wrote every one of the 250 fingers as a device of its own. The same landing had taken 11.5 minutes on a faster design machine, so times are only comparable on one machine. Of the 11.1 minutes, the whole-switch configuration's rows take 5.2, the six planted faults 3.0 and the tests 2.1. A second clean-clone run, of commit 69c9691 with the same figures, took 13.9 minutes (832 s) on the same machine, so the machine's own spread is about 25 %. The CPU time was not measured.
+The whole of `.ci/run` on a clean clone with an empty HOME took 11.1 minutes of wall time on the 8 cores of the machine that ran this work (commit bb4b2ce, 666 s). On the same machine the landing before the merged netlist, the well junction cards and the stress bench (commit 59af22e) took 46.8 minutes (2810 s), most of it in the top bench at each corner, where Magic wrote every one of the 250 fingers as a device of its own. The same landing had taken 11.5 minutes on a faster design machine, so times are only comparable on one machine. Of the 11.1 minutes, the whole-switch configuration's rows take 5.2, the six planted faults 3.0 and the tests 2.1. A second clean-clone run, of commit 69c9691 with the same figures, took 13.9 minutes (832 s) on the same machine, so the machine's own spread is about 25 %. The CPU time was not measured. Since then the stress bench has tightened its tolerance, and at ss_hot, its slowest corner, its three simulations take 130 s of CPU time against 88 s before (each run alone on the same machine). They run one after the other, so the bench adds at most about 40 s to the wall time of CI.
 
 ## Ports
 
