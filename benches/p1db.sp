@@ -30,6 +30,9 @@ RPA pa_emf tx 50
 RANT ant 0 50
 RLNA rx 0 50
 
+* At ngspice's default reltol of 1e-3 P1dB rose by 0.04 to 0.06 dB with every
+* halving of the step. At 1e-4 it stays within 0.02 dB.
+.options reltol=1e-4
 .tran 2p 2u 0 16p
 .control
 run

@@ -222,4 +222,4 @@ The tie costs the floating body some of its isolation from ground. Each shunt ar
 Compression point moved with the time step
 ------------------------------------------
 
-The p1db bench and the model's compression transient both take a largest time step of 16 ps, about 25 points a period of 2.44 GHz. Halving it did not leave P1dB in place. The p1db bench at ff_cold (commit f7a2c20, on a copy with only the deck's step changed) read +14.229, +14.279 and +14.316 dBm at 16, 8 and 4 ps, and the model bench's transient at tt read +15.018, +15.064 and +15.122 dBm (commit 5f3248b). The small-signal gain moved by less than 0.001 dB. Each halving raises P1dB by 0.04 to 0.06 dB and the steps shrink slowly, so the 16 ps figures read about 0.1 to 0.2 dB low, which errs on the safe side of a lower limit of +6 dBm, and the step stays at 16 ps. The datasheet's compression point is to be read with that in mind.
+The p1db bench and the model's compression transient both take a largest time step of 16 ps, about 25 points a period of 2.44 GHz. Halving it did not leave P1dB in place. The p1db bench at ff_cold (commit f7a2c20, on a copy with only the deck changed) read +14.229, +14.279 and +14.316 dBm at 16, 8 and 4 ps, and the model bench's transient at tt read +15.018, +15.064 and +15.122 dBm (commit 5f3248b), while the small-signal gain moved by less than 0.001 dB. As in the stress bench, the cause was ngspice's default reltol of 1e-3, not the step. At reltol 1e-5 the p1db bench read +14.323 dBm at both 16 and 8 ps, but took three times as long. At 1e-4 it read +14.322 dBm at 16 ps and +14.304 dBm at 8 ps in the same time as before, and the model's transient at tt +15.322 and +15.298 dBm. Both decks now set reltol to 1e-4 and keep 16 ps, so their P1dB holds to about 0.02 dB. The top bench's losses moved by 0.0002 dB at tt when its reltol went to 1e-4, so it keeps the default.

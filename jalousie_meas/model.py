@@ -41,6 +41,8 @@ RAIL_MARGIN = 0.05
 COMPRESSION_DBM = (-10, 5, 9, 12, 14, 16, 18, 20)
 COMPRESSION_DWELL = 75e-9
 COMPRESSION_WINDOW = 25e-9
+# At ngspice's default of 1e-3 the compression point rose with every halving of the step
+COMPRESSION_RELTOL = 1e-4
 
 MODEL_FILES = ("model/jalousie_model.sv", "tb/jalousie_model_tone_tb.sv")
 PARAMS_NAME = "jalousie_model_params.svh"
@@ -263,6 +265,7 @@ def compression_deck(header, netlist, root):
                       *arms.switch("tx", header, netlist, root),
                       f"BPA pa_emf 0 V = pwl(time, {', '.join(points)}) * sin(2 * pi * {FREQ:g} * time)",
                       f"RPA pa_emf tx {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
+                      f".options reltol={COMPRESSION_RELTOL:g}",
                       ".control",
                       "set num_threads=1",
                       f"tran 2p {stop * 1e9:.6g}n 0 16p",

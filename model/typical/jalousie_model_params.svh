@@ -183,8 +183,8 @@
     mode_drive[3][3] = 2.739836e-07;  // both m4
 
     // TX compression, incident wave amplitude in V
-    rapp_a_sat = 2.38377416;
-    rapp_p = 1.63754935;
+    rapp_a_sat = 2.37333371;
+    rapp_p = 1.67718635;
 
     // off-core parts and drawn path resistance
     wire_tx = 0.1189;
