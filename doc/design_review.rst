@@ -223,11 +223,21 @@ A later reading of the landed design measured three figures that were held less 
      - high
      - One reader takes the stop time from the deck that ran (run.sp in the bench's folder, or the deck a command bench wrote), and top, p1db, bbm, idd and the model's compression transient refuse a record that ends before it or lacks an event they measure: both mode edges on the ramps of the deck's mode source, the gates crossing after each edge, every power step.
      - ``tests/test_decks.py``, and in ``tests/test_switching.py``, ``test_compression.py``, ``test_overlap.py``, ``test_supply.py``, ``test_model.py`` and ``test_cli.py`` a whole record that passes and the same record cut on a line before its stop time and before an event, which must fail. The arms bench's step records are held to their deck's stop time in ``tests/test_arms.py``.
+   * - 3
+     - At 64 steps a period the stress bench read H3 1.4 dB low at ff_hot and the body forward bias 10 mV low at ss_cold with ANT open, against 320 steps, and the failure note that claimed 0.05 dB from 64 to 128 steps did not match the runs.
+     - medium
+     - The cause was ngspice's default reltol of 1e-3, under which the forward bias and H3 moved with every halving down to 512 steps. The stress decks set reltol to 1e-5 and the tones take 128 steps a period (the sweep 64). Halving the step then moves the forward bias and every device figure by at most 0.44 mV and H3 by at most 0.08 dB at any corner, and a tenfold tighter reltol moves H3 by 0.2 dB more, so the harmonics stay in CI. The p1db deck and the model's compression transient had the same fault (0.04 to 0.06 dB of P1dB a halving) and now set reltol to 1e-4, which holds P1dB to 0.02 dB at 16 ps.
+     - The stress bench at every corner, with its stretch rows, and the failure notes on the harmonics and on the compression point, which give the runs. ``tests/test_stress.py`` for the step floor.
    * - 4
      - The merge dropped the whole of Magic's capacitor on each body to deep n-well pair and each deep n-well to VSS pair, but only 0.12 fF/um2 of each is junction (42.47 of 45.86 fF on M1's body pair), so 21 fF of wiring was lost over the eight pairs.
      - low
      - The merge takes out only 0.12 fF/um2 at the drawn areas of ``circuits/wells.spice`` and keeps the rest, and its own check holds each part taken out to that product within a part in 10^9.
      - ``tests/test_merge_fingers.py`` with a hand-written case, and the merge's check in every ``make layout``.
+   * - 5
+     - The stress bench printed the well junctions' peak voltages as magnitudes, so a junction driven forward at the trough of the swing read as a large reverse peak.
+     - medium
+     - Each junction is printed as its least reverse bias over the window, deep n-well minus body (pw_dnw_reverse_min_v) and deep n-well minus VSS (dnw_sub_reverse_min_v), negative where it goes forward, for every device in both cases, with the lowest of all beside them. With the deep n-wells tied to VDD no junction goes forward at +3 dBm at any corner.
+     - ``tests/test_stress.py``, with a junction that goes forward at the trough and must read negative, a swapped sign, and the worst taken in both orders. The stress bench at every corner and the datasheet's stress table.
    * - 6
      - The model's limiter was fitted with the gates on sources standing in for the gate driver, so that the driver fault would not stop the bench.
      - low
