@@ -217,7 +217,7 @@ Three arrangements were tried on copies of that drawing, each over the five corn
 
 Shortening the resistors leaves the two poles close together, and they split apart through the junction. The capacitor to VSS weakens the coupling, but it loads the body at RF about as much as a tied well, needs a larger w R C floor for the deep n-well, and still missed both rows. Tying the deep n-well removes the second pole and leaves each body a single pole of Rb and its whole capacitance, p-well junction included. So Rw is gone, each deep n-well is a pin of the core that the top level ties to VDD, and Rg and Rb were sized again on the extraction. An off body settles about 2.15 times slower at ss_hot than its w R C allows at ff_cold, against the 2.3 that the two rows leave, so the window is about 7 % wide. With rows of at most 14 um, M1's Rb jumped from one row to three at the length that the window asked for, and three rows' extra heads put it at 14.9 ns, so the rows may now be 16 um long and M1's Rb is one row of 15.4 um. On the merged extraction of commit f7a2c20 the slowest tail is 14.64 ns at ss_hot (M2's body, off) and the worst w R C 103.3 at ff_cold. Halving the step bench's largest time step moved no body tail by more than 0.002 ns and no gate tail by more than 0.05 ns at ss_hot, and tightening reltol tenfold moved none by more than 0.05 ns.
 
-The tie costs the floating body some of its isolation from ground. Each shunt arm's node gains its off body's p-well junction, so L1 and L2 went from 15 to 12 nH, where the TX and RX loss at tt sit within 0.001 dB of their lowest. At tt the TX loss rose from 0.322 to 0.341 dB and the antenna match moved from -22.6 to -22.5 dB in TX mode and from -19.3 to -19.7 dB in RX mode (sp_tx and sp_rx), and P1dB moved from +15.1 to +15.3 dBm (p1db). The planted fault finger_pitch_wide now reads 17.0 ns at ss_hot against the clean drawing's 14.6 ns, so it still fails arm_time_constant, which the clean design meets.
+The tie costs the floating body some of its isolation from ground. Each shunt arm's node gains its off body's p-well junction, so L1 and L2 went from 15 to 12 nH, where the TX and RX loss at tt sit within 0.001 dB of their lowest. At tt the TX loss rose from 0.322 to 0.341 dB and the antenna match moved from -22.6 to -22.5 dB in TX mode and from -19.3 to -19.7 dB in RX mode (sp_tx and sp_rx), and P1dB moved from +15.1 to +15.3 dBm (p1db). An off body now holds a little less of the middle of its device's swing. At +3 dBm and tt the worst body forward bias rose from 0.242 to 0.263 V with ANT matched and from 0.442 to 0.479 V with ANT open, the PA power at which a matched body first reaches 0.3 V fell from +5.0 to +4.2 dBm, H2 at ANT rose from -55.5 to -53.3 dBm, and the on arm's gate to body peak rose from 1.86 to 1.94 V (stress bench, 128 steps a period). The planted fault finger_pitch_wide now reads 17.0 ns at ss_hot against the clean drawing's 14.6 ns, so it still fails arm_time_constant, which the clean design meets.
 
 Compression point moved with the time step
 ------------------------------------------
