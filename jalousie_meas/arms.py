@@ -346,17 +346,21 @@ def body_tails(folder, mode):
 
 
 def gate_tails(folder, gates):
-    """{arm: {"rise" or "fall": tail in ns}} of every gate, from the driver's edge with the whole line."""
+    """{arm: {"rise" or "fall": tail in ns}} of every gate, from the driver's edge with the whole line.
+
+    Each gate is read at the two edges of its enable and named by the way it
+    moved there, so a driver of the wrong polarity still gives both tails and
+    leaves its slip to the rows that judge the levels.
+    """
     time, table = record(folder, "gates")
     found = {arm: {} for arm in ARMS}
-    for (enable, level), (start, stop) in zip(EDGES, windows()):
+    for (enable, _), (start, stop) in zip(EDGES, windows()):
         for arm in ENABLED[enable]:
-            rises = bool(level) == (arm in SERIES)
-            edge = "rise" if rises else "fall"
             values = table.real(NODES["gate"].format(gate=gates[arm]))
             moved = np.interp(stop, time, values) - np.interp(start, time, values)
-            if (moved > 0) != rises:
-                raise MeasurementError(f"{arm} gate moved {moved:.3g} V at the edge where it should {edge}")
+            edge = "rise" if moved > 0 else "fall"
+            if edge in found[arm]:
+                raise MeasurementError(f"{arm} gate moved the same way ({edge}) at both edges of its enable")
             found[arm][edge] = tail(time, values, start, stop, f"{arm} gate {edge}") * 1e9
     return found
 

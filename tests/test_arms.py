@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalousie_meas import MeasurementError, write_wrdata
+from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.arms import (ARMS, EDGES, ENABLED, FREQ, NODES, SERIES, body_deck, body_tails, deck, figures,
                                 gate_deck, gate_tails, junction_capacitance, junction_deck, junction_diodes,
                                 measure, parse, step_stop, tail, tail_figures, windows)
@@ -399,10 +399,28 @@ def test_gate_tails_by_edge(tmp_path):
         assert found[arm][edge] == pytest.approx(tau * 1e9, rel=1e-3)
 
 
-def test_gate_that_moves_the_wrong_way_fails(tmp_path):
-    gate_record(tmp_path / "gates.txt", {(arm, edge): 12e-9 for arm in ARMS for edge in ("rise", "fall")},
-                swap="m3")
-    with pytest.raises(MeasurementError, match="m3 gate moved"):
+def test_gate_of_the_wrong_polarity_is_named_by_its_move(tmp_path):
+    taus = {(arm, edge): (10 + index + (3 if edge == "fall" else 0)) * 1e-9
+            for index, arm in enumerate(ARMS) for edge in ("rise", "fall")}
+    gate_record(tmp_path / "gates.txt", taus, swap="m3")
+    found = gate_tails(tmp_path, GATES)
+    assert found["m3"] == pytest.approx({"rise": taus["m3", "rise"] * 1e9, "fall": taus["m3", "fall"] * 1e9},
+                                        rel=1e-3)
+
+
+def test_gate_that_moves_one_way_twice_fails(tmp_path):
+    path = tmp_path / "gates.txt"
+    gate_record(path, {(arm, edge): 12e-9 for arm in ARMS for edge in ("rise", "fall")})
+    table = read_wrdata(path)
+    time = table.scale
+    waves = {name: table.real(name) for name in table.names[1:]}
+    # M1's gate rises at its first edge and rises again, by 0.1 V, at its second
+    m1 = waves["v(xdut.xcore.xm1_gate)"]
+    start = windows()[2][0]
+    after = time > start
+    m1[after] = 1.8 + 0.1 * (1 - np.exp(-(time[after] - start) / 12e-9))
+    write_wrdata(path, "time", time, waves)
+    with pytest.raises(MeasurementError, match="m1 gate moved the same way"):
         gate_tails(tmp_path, GATES)
 
 
