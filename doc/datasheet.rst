@@ -1,7 +1,7 @@
 jalousie datasheet
 ==================
 
-jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio in sky130. It lets the PA (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms switch the RF. Each device sits in its own isolated p-well inside its own deep n-well, and its gate, body and deep n-well are tied off through res_high_po resistors, so they float at RF. A CMOS gate driver sets the four gates from two enables, two off-chip inductors (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make from a 32 MHz clock.
+jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio in sky130. It lets the PA (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms switch the RF. Each device sits in its own isolated p-well inside its own deep n-well. Its gate and body are tied off through res_high_po resistors, so they float at RF, and its deep n-well is tied to VDD. A CMOS gate driver sets the four gates from two enables, two off-chip inductors (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make from a 32 MHz clock.
 
 .. code-block:: text
 
@@ -113,13 +113,13 @@ With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source 
 External parts
 --------------
 
-L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 15 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when L1 and L2 were chosen (doc/design_failures.rst, section "Tanks detuned by the extraction"), gave a TX loss of 0.321 dB at 15 nH and 0.326 dB at 24 nH, which the last row below can be checked against. That sweep ran on the netlist of its time, with Magic's linear well capacitance, so it reads about 0.003 dB lower than the model does now.
+L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 12 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when the deep n-wells were tied to VDD (doc/design_failures.rst, section "Bodies settled on two poles"), gave a TX loss of 0.3405 dB at 12 nH and 0.3421 dB at 15 nH, against which the last row below can be checked.
 
 .. include:: datasheet/inductors.rst
 
 .. image:: datasheet/inductors.png
 
-The rows themselves leave a wide range, because the tank mainly has to keep the off shunt arm from loading its node. Below about 3 nH the tank loads the port so heavily that the antenna match fails. With more L than resonates the node, the node is left capacitive, which costs match but little loss, and the match is best near 8 nH. 15 nH sits on the flat bottom of the loss curve, so a part of 5 % tolerance moves the loss by less than 0.01 dB.
+The rows themselves leave a wide range, because the tank mainly has to keep the off shunt arm from loading its node. Below about 3 nH the tank loads the port so heavily that the antenna match fails. With more L than resonates the node, the node is left capacitive, which costs match but little loss, and the match is best near 8 nH. 12 nH sits on the flat bottom of the loss curve, so a part of 5 % tolerance moves the loss by less than 0.01 dB.
 
 A part's self-resonance makes it look larger near the band, by 1 / (1 - (f / SRF)^2). The lowest self-resonant frequency in the table keeps a part at +5 % and 2.48 GHz inside the swept range that holds every row. The sweep keeps Q at 15 throughout, while a real part loses Q near its self-resonance, which was not simulated, so a part that resonates well above the band (5 GHz or more) is the safe choice.
 
@@ -168,7 +168,7 @@ Parameters
 The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_params.svh``, which the model includes from the include path. The model bench writes one at every corner (``python3 -m jalousie_meas model``, run by signoff as the command bench ``model``) from simulations at that corner:
 
 * The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes almost only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are well under 0.01 fF at tt and go into the pin shunts.
-* The gate and body time constants of each arm, on and off, from the decks of the arms bench (Rg Cgg and Rb Cbody at 2.44 GHz).
+* The gate and body time constants of each arm, on and off, from the step decks of the arms bench: the tail of each body's response to a 1 uA step in each mode, and of each gate's response to the driver's edge as its arm turns on and off.
 * The four gate levels that the gate driver makes in each state of the enables (TX, RX, both low and both high), from an operating point of the whole switch through its driver, over VDD, as the arms' targets.
 * a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. This run goes through the gate driver with the enables in TX mode. When no step is 1 dB below the small-signal gain, the sweep shows no compression, and the limiter gets p = 20 and its 1 dB point at the top of the sweep (+20 dBm), so the model stays linear through the sweep. The switch itself compresses 1 dB between +14.1 and +15.9 dBm over the five corners (electrical table), well inside the sweep.
 * L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).

@@ -1,6 +1,6 @@
 # jalousie
 
-jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio, built in sky130. It lets the power amplifier (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms do the switching. Each device sits in its own isolated p-well inside its own deep n-well, with its gate, body and deep n-well tied off through res_high_po resistors, so that gate and body float at RF (body floating). A CMOS gate driver sets the four gates, two off-chip inductors with Q 15 (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make at 32 MHz. The main figure is TX insertion loss at 2.44 GHz.
+jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio, built in sky130. It lets the power amplifier (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms do the switching. Each device sits in its own isolated p-well inside its own deep n-well, with its gate and body tied off through res_high_po resistors, so that gate and body float at RF (body floating), and its deep n-well tied to VDD. A CMOS gate driver sets the four gates, two off-chip inductors with Q 15 (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make at 32 MHz. The main figure is TX insertion loss at 2.44 GHz.
 
 ```
   TX ---+---[ M1 tx series ]---+--- ANT ---+---[ M2 rx series ]---+--- RX
@@ -53,9 +53,9 @@ The model, the merge check, the stress bench and the sequencer's rows have no sc
 
 The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT. Its four rows above come from the bench alone at each corner (`signoff sim`, commit 08beccc), after its decks tightened ngspice's reltol to 1e-5, which moved H3 by up to 2.1 dB and the forward bias by up to 10 mV from the figures of the CI run (design failure note "Harmonics moved with the time step"). With ANT matched the bodies of the off arms swing 0.22 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.8 to +5.2 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending. No well junction goes forward at any corner, and the least reverse bias is 1.19 V, across M1's deep n-well junction with ANT open at ss_hot.
 
-The kit's p-well junction is more than twice Magic's linear capacitance, but it reaches the body in series with the floating deep n-well, so M1's body gained only 5 fF when the kit's cards replaced the area part of Magic's capacitors, and the worst body time constant moved from 14.1 to 14.4 ns (doc/layout.rst).
+Every floating gate and body is held to settle with a tail under 15 ns (our row arm_time_constant). The arms bench reads each body from a 1 uA step in both modes and each gate from the driver's edge, with its whole line, and takes the time constant of the tail from 1 % to 0.1 % of the step. The deep n-wells used to float behind resistors, and each then formed a second pole with its body through the p-well junction, so the bodies settled with tails of up to 24.9 ns at ss_hot. Shorter resistors and a capacitor from each deep n-well to VSS did not close the gap, so the deep n-wells are now pins of the core that the top level ties to VDD, Rg and Rb sit in the window between the 15 ns tail at ss_hot and w R C of 100 at ff_cold, and L1 and L2 moved to 12 nH. The tie costs about 0.02 dB of TX loss and some of the off bodies' swing: the body forward bias at +3 dBm rose by about 0.02 V with ANT matched (doc/design_failures.rst, "Bodies settled on two poles").
 
-The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors are 0.8 times as long, so the worst body time constant stays under 15 ns, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes.
+The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors were shortened to keep the floating nodes settling in time, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes, and later to 12 nH with the deep n-wells tied.
 
 Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
