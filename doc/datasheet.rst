@@ -104,11 +104,11 @@ The stress bench drives TX with a constant 2.44 GHz tone at the rated +3 dBm of 
 
 The kit's nfet_01v8 models hold for Vds and Vgs from 0 to 1.95 V and Vbs from +0.3 to -1.95 V (SkyWater SKY130 PDK documentation, device details, "Operating Voltages where SPICE models are valid"). A figure beyond that range is an extrapolation of the models, not a prediction. Our stretch rows hold the body forward bias to 0.3 V, the on arm's gate to drain, source or body to 1.98 V and H2 and H3 at ANT to -41.2 dBm, the radiated limit in the restricted bands around 4.9 and 7.3 GHz taken at ANT with a 0 dBi antenna and no board filter. They are printed and gate nothing.
 
-The table gives each device's worst figure over the five corners, in volts, with the corner that gave it. It comes from the stress bench alone at each corner (signoff sim at commit 08beccc, extracted core), after the bench's tolerance was tightened, and so do the figures in the text of this section. The stress rows of the electrical table come from the run above, made before that change, and read up to 2.1 dB higher for H3 and 10 mV higher for the forward bias of a matched body. The peaks are the largest voltage between two terminals. The two junction columns give the least reverse bias over the last 40 periods, of the deep n-well above the body for the p-well junction, and of the deep n-well above VSS for the deep n-well junction. A junction driven forward at the trough of the swing reads negative.
+The table gives each device's worst figure over the five corners, in volts, with the corner that gave it. It comes from the stress bench of the run that the electrical table names, and so do the figures in the text of this section. The peaks are the largest voltage between two terminals. The two junction columns give the least reverse bias over the last 40 periods, of the deep n-well above the body for the p-well junction, and of the deep n-well above VSS for the deep n-well junction. A junction driven forward at the trough of the swing reads negative.
 
 .. include:: datasheet/stress.rst
 
-With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.24 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at the ff corners (1.98 V) its gate to body voltage passes the 1.98 V of the stretch row, by 0.03 V with ANT matched and by 0.06 V with ANT open. With ANT matched a body first passes 0.3 V at +4.8 dBm (ss_cold) to +5.2 dBm (ff_hot) of PA power. Above that the compression point and the harmonics are extrapolations too. No well junction of any device goes forward at any corner. The least reverse bias is M1's with ANT open, 1.28 V across its p-well junction (ss_cold) and 1.19 V across its deep n-well junction (ss_hot).
+With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.27 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at the ff corners (1.98 V) its gate to body voltage passes the 1.98 V of the stretch row, by 0.06 V with ANT matched and by 0.12 V with ANT open. With ANT matched a body first passes 0.3 V at +4.0 dBm (ss_cold) to +4.4 dBm (ff_hot) of PA power. Above that the compression point and the harmonics are extrapolations too. The deep n-wells sit at VDD, so no well junction of any device goes forward at any corner. The least reverse bias is M1's p-well junction with ANT open, 0.93 V at ss_cold.
 
 External parts
 --------------

@@ -231,7 +231,6 @@ STEP_MAX = 0.5e-9
 # inverse, so every gate rises once and falls once.
 EDGES = (("rx", 0), ("tx", 1), ("tx", 0), ("rx", 1))
 ENABLED = {"tx": ("m1", "m3"), "rx": ("m2", "m4")}
-SERIES = ("m1", "m2")
 
 
 def step_times():
@@ -262,9 +261,8 @@ def body_deck(mode, header, netlist, root):
     return "\n".join(lines)
 
 
-def enable_source(name, levels):
-    """PWL of one enable through the edges of EDGES, 0.2 ns edges, in units of the supply."""
-    level = levels[0]
+def enable_source(name, level):
+    """PWL of one enable from level through the edges of EDGES, 0.2 ns edges, in units of the supply."""
     points = [(0.0, level)]
     for (enable, new), start in zip(EDGES, step_times()):
         if enable == name:
@@ -276,7 +274,7 @@ def enable_source(name, levels):
 def gate_deck(header, netlist, root):
     """The whole switch through its gate driver, the enables stepped through EDGES from RX mode."""
     gates = gate_nets(Path(netlist).read_text())
-    logic = (enable_source("tx", (0,)), enable_source("rx", (1,)))
+    logic = (enable_source("tx", 0), enable_source("rx", 1))
     lines = ["* jalousie gate edges through the driver",
              *switch("rx", header, netlist, root, logic=logic),
              "RPA tx 0 50", "RANT ant 0 50", "RLNA rx 0 50"]

@@ -69,12 +69,15 @@ def record_gains(table, deck, emf, load, freq, dwell, window, r, steps):
     return step_gains(time, source, output, freq, dwell, window, r, steps)
 
 
-def measure(table, deck, freq, dwell, window, emf, load, r):
-    # steps of the deck
+def deck_gains(table, deck, freq, dwell, window, emf, load, r):
+    """record_gains over every step that the deck's stop time holds."""
     steps = int(round(deck.stop / dwell))
     if abs(steps * dwell - deck.stop) > 1e-6 * dwell:
         raise MeasurementError(
             f"the stop time of {deck.path} ({deck.stop * 1e9:.6g} ns) is not a whole number of "
             f"{dwell * 1e9:.6g} ns steps")
-    power, gain, earlier_gain = record_gains(table, deck, emf, load, freq, dwell, window, r, steps)
-    return p1db(power, gain, earlier_gain)
+    return record_gains(table, deck, emf, load, freq, dwell, window, r, steps)
+
+
+def measure(table, deck, freq, dwell, window, emf, load, r):
+    return p1db(*deck_gains(table, deck, freq, dwell, window, emf, load, r))

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jalousie_meas import compression, model, sparams, stress, switching  # noqa: E402
+from jalousie_meas.decks import RUN_DECK, read_deck  # noqa: E402
 from jalousie_meas.errors import MeasurementError  # noqa: E402
 from jalousie_meas.tones import Waveform  # noqa: E402
 from jalousie_meas.wrdata import read_wrdata  # noqa: E402
@@ -151,11 +152,8 @@ def sparams_figure(run, path):
 def compression_curves(run, corner):
     """Available input power and gain of the p1db bench's steps, and the model's limiter there."""
     folder = run.bench("p1db", corner)
-    table = read_wrdata(folder / "p1db.txt")
-    time = table.expect_scale("time")
-    power, gain, _ = compression.step_gains(
-        time, Waveform(time, table.real("pa_emf"), "pa_emf"), Waveform(time, table.real("ant"), "ant"),
-        2.44e9, 100e-9, 25e-9, 50.0)
+    power, gain, _ = compression.deck_gains(read_wrdata(folder / "p1db.txt"), read_deck(folder / RUN_DECK),
+                                            2.44e9, 100e-9, 25e-9, "pa_emf", "ant", 50.0)
     rapp = run.model_parameters(corner)["rapp"]
     model_gain = -run.figures("model", corner)["model_tx_il_db"]
     amplitude = np.sqrt(2 * 50.0 * 1e-3 * 10 ** (power / 10))

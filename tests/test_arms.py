@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
-from jalousie_meas.arms import (ARMS, EDGES, ENABLED, FREQ, NODES, SERIES, body_deck, body_tails, deck, figures,
+from jalousie_meas.arms import (ARMS, EDGES, ENABLED, FREQ, NODES, body_deck, body_tails, deck, figures,
                                 gate_deck, gate_tails, junction_capacitance, junction_deck, junction_diodes,
                                 measure, parse, step_stop, tail, tail_figures, windows)
 
@@ -369,6 +369,7 @@ def test_cut_body_record_fails(tmp_path, stop):
 
 
 GATES = {"m1": "xm1_gate", "m2": "xm2_gate", "m3": "xm3_gate", "m4": "xm4_gate"}
+SERIES = ("m1", "m2")
 
 
 def gate_record(path, taus, swap=None):

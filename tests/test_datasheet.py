@@ -173,3 +173,34 @@ def test_stress_table_takes_the_worst_corner_of_each_device():
 def test_stress_table_needs_every_figure(tmp_path):
     with pytest.raises(MeasurementError, match="open_m3_vgb_v"):
         datasheet.stress_table(stress_run(tmp_path, ("ss_cold", ("open_m3_vgb_v", "open_m3_other"))))
+
+
+def test_compression_curves_read_the_p1db_record_through_its_deck(tmp_path):
+    from jalousie_meas import write_wrdata
+    from signals import bench_deck, stepped_tone
+
+    power = [-10.0] + [float(dbm) for dbm in range(0, 19)]
+    gain = [-0.3] * 12 + [-0.5, -0.8, -1.2, -1.6, -2.0, -2.4, -2.8, -3.2]
+    folder = tmp_path / "spec" / "p1db" / "tt"
+    folder.mkdir(parents=True)
+    bench_deck(folder, "p1db")
+    time, emf, load = stepped_tone(power, gain, 100e-9)
+    write_wrdata(folder / "p1db.txt", "time", time, {"v(pa_emf)": emf, "v(ant)": load})
+    model_folder = tmp_path / "spec" / "model" / "tt"
+    model_folder.mkdir(parents=True)
+    (model_folder / "command.log").write_text("model_tx_il_db = 0.3\n")
+    parameters = {"elements": {"arm": {}, "pin": {}}, "rapp": {"a_sat": 2.0, "p": 2.0},
+                  "mode_drive": {state: [0, 0, 0, 0] for state in ("gap", "rx", "tx", "both")}}
+    (model_folder / "jalousie_model_params.json").write_text(json.dumps(parameters))
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+
+    found_power, found_gain, limited = datasheet.compression_curves(run, "tt")
+    assert found_power == pytest.approx(power, abs=0.01)
+    assert found_gain == pytest.approx(gain, abs=0.01)
+    assert limited[0] == pytest.approx(-0.3, abs=0.01)
+
+    # the same record cut on a line is refused
+    (folder / "p1db.txt").write_text("".join((folder / "p1db.txt").read_text().splitlines(keepends=True)[:-500]))
+    with pytest.raises(MeasurementError, match="p1db.txt ends at"):
+        datasheet.compression_curves(run, "tt")

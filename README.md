@@ -26,42 +26,42 @@ The extracted columns come from the whole runs `signoff run signoff/core.toml` a
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
 |---|---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.40 dB (ss_hot) | sp_tx |
-| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.0 dB | 41.7 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.6 dB | -20.7 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.45 dB | 0.57 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 40.8 dB | 37.5 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.3 dB | -17.8 dB (ss_hot) | sp_rx |
-| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.1 dBm | +14.1 dBm (ff_cold) | p1db |
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.34 dB | 0.42 dB (ss_hot) | sp_tx |
+| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.5 dB | 42.4 dB (ss_hot) | sp_tx |
+| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.5 dB | -20.1 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.59 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 41.3 dB | 38.1 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.7 dB | -17.7 dB (ss_hot) | sp_rx |
+| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.4 dBm | +14.3 dBm (ff_cold) | p1db |
 | Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.32 dB | 0.40 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.44 dB | 0.56 dB (ss_hot) | top |
-| Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 290 ns | 290 ns (tt, ss_hot, ff_hot) | top |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.34 dB | 0.42 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.58 dB (ss_hot) | top |
+| Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 285 ns | 285 ns (every corner) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 152 | 152 | 111 (ff_cold) | arms |
-| Arm gate and body time constant, worst | at most 15 ns | 12.4 ns | 11.7 ns | 14.4 ns (ss_hot) | arms |
-| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.32 dB | 0.40 dB (ss_hot) | sp_tx |
-| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0018 dB | 0.0020 dB (ff_hot) | model |
-| Model TX loss at the driver's gate levels | at most 2.0 dB | | 0.32 dB | 0.40 dB (ss_hot) | model |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | | 127 | 103 (ff_cold) | arms |
+| Slowest settling tail of any gate or body | at most 15 ns | | 11.5 ns | 14.6 ns (ss_hot) | arms |
+| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.34 dB | 0.42 dB (ss_hot) | sp_tx |
+| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0030 dB | 0.0043 dB (ff_cold) | model |
+| Model TX loss at the driver's gate levels | at most 2.0 dB | | 0.34 dB | 0.42 dB (ss_hot) | model |
 | Merged against per-finger core, largest difference | at most 0.01 dB | | 1e-11 dB | tt only | merge_check |
-| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -55.5 dBm | -53.0 dBm (ss_hot) | stress |
-| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -81.5 dBm | -71.5 dBm (ff_hot) | stress |
-| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.44 V | 0.45 V (ss_cold), missed | stress |
-| On arm gate to drain, source or body, +3 dBm (stretch) | at most 1.98 V | | 1.86 V | 2.04 V (ff_hot), missed | stress |
+| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -53.3 dBm | -50.9 dBm (ss_hot) | stress |
+| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -83.9 dBm | -76.3 dBm (ff_hot) | stress |
+| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.48 V | 0.49 V (ss_cold), missed | stress |
+| On arm gate to drain, source or body, +3 dBm (stretch) | at most 1.98 V | | 1.94 V | 2.10 V (ff_hot), missed | stress |
 
-The model, the merge check, the stress bench and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.002 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.35 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+The model, the merge check, the stress bench and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.005 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.24 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
 
-The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT. Its four rows above come from the bench alone at each corner (`signoff sim`, commit 08beccc), after its decks tightened ngspice's reltol to 1e-5, which moved H3 by up to 2.1 dB and the forward bias by up to 10 mV from the figures of the CI run (design failure note "Harmonics moved with the time step"). With ANT matched the bodies of the off arms swing 0.22 to 0.25 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.8 to +5.2 dBm. With ANT open they reach 0.42 to 0.45 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.01 V to its body with ANT matched and 2.04 V with ANT open. Both stretch rows are missed and stand in signoff/pending. No well junction goes forward at any corner, and the least reverse bias is 1.19 V, across M1's deep n-well junction with ANT open at ss_hot.
+The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT. Its decks set ngspice's reltol to 1e-5, because at the default the forward bias and H3 moved with every halving of the time step (design failure note "Harmonics moved with the time step"). With ANT matched the bodies of the off arms swing 0.26 to 0.27 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.0 to +4.4 dBm. With ANT open they reach 0.45 to 0.49 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.04 V to its body with ANT matched and 2.10 V with ANT open. Both stretch rows are missed and stand in signoff/pending. The deep n-wells sit at VDD, so no well junction goes forward at any corner, and the least reverse bias is 0.93 V, across M1's p-well junction with ANT open at ss_cold.
 
 Every floating gate and body is held to settle with a tail under 15 ns (our row arm_time_constant). The arms bench reads each body from a 1 uA step in both modes and each gate from the driver's edge, with its whole line, and takes the time constant of the tail from 1 % to 0.1 % of the step. The deep n-wells used to float behind resistors, and each then formed a second pole with its body through the p-well junction, so the bodies settled with tails of up to 24.9 ns at ss_hot. Shorter resistors and a capacitor from each deep n-well to VSS did not close the gap, so the deep n-wells are now pins of the core that the top level ties to VDD, Rg and Rb sit in the window between the 15 ns tail at ss_hot and w R C of 100 at ff_cold, and L1 and L2 moved to 12 nH. The tie costs about 0.02 dB of TX loss and some of the off bodies' swing: the body forward bias at +3 dBm rose by about 0.02 V with ANT matched (doc/design_failures.rst, "Bodies settled on two poles").
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors were shortened to keep the floating nodes settling in time, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes, and later to 12 nH with the deep n-wells tied.
 
-Most of the 290 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
+Most of the 285 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
 Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run by hand on the merged extraction with the kit's well junctions (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 11.1 minutes of wall time on the 8 cores of the machine that ran this work (commit bb4b2ce, 666 s). On the same machine the landing before the merged netlist, the well junction cards and the stress bench (commit 59af22e) took 46.8 minutes (2810 s), most of it in the top bench at each corner, where Magic wrote every one of the 250 fingers as a device of its own. The same landing had taken 11.5 minutes on a faster design machine, so times are only comparable on one machine. Of the 11.1 minutes, the whole-switch configuration's rows take 5.2, the six planted faults 3.0 and the tests 2.1. A second clean-clone run, of commit 69c9691 with the same figures, took 13.9 minutes (832 s) on the same machine, so the machine's own spread is about 25 %. The CPU time was not measured. Since then the stress bench has tightened its tolerance, and at ss_hot, its slowest corner, its three simulations take 130 s of CPU time against 88 s before (each run alone on the same machine). They run one after the other, so the bench adds at most about 40 s to the wall time of CI.
+The whole of `.ci/run` on a clean clone with an empty HOME took 11.3 minutes of wall time and 46.8 minutes of CPU time on the 8 cores of the machine that ran this work (commit 8580dd4, 675 s wall, 2716 s user and 90 s system, both SIGNOFF PASS, 6 of 6 faults caught and 463 tests). On the same machine the landing before it (commit bccfbdd) took 10.7 minutes of wall time and 42 minutes of CPU time, so the step benches, the record checks and the tighter tolerances of the stress, p1db and model decks cost about 5 % of wall time. Times are only comparable on one machine: the landing 59af22e, before the merged netlist, took 11.5 minutes on one design machine and 46.8 minutes on this one.
 
 ## Ports
 
