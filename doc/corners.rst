@@ -60,70 +60,26 @@ Crossings
      - 27
      - low
 
-Slow and cold at 1.62 V is the locked ss_cold corner, so it is not repeated here. The slow transistors against low passives take 1.62 V, where their on resistance is highest. The fast transistors against high passives also take 1.62 V, because both paths lose more there than at 1.98 V. We checked this with sp_tx, sp_rx and arms at ff_hot_rc_high and ff_cold_rc_high with the supply set to 1.98 V (``--at vdd=1.98``). TX loss fell from 0.38 to 0.35 dB (hot) and from 0.27 to 0.25 dB (cold), RX loss from 0.54 to 0.49 dB and from 0.37 to 0.33 dB, and the arm time constant from 13.9 to 13.8 ns and from 13.3 to 13.1 ns. The stress bench's on gate peak is the exception. An on device's gate sits at the supply, so that peak is highest at 1.98 V, and among the crossings only ss_cold_1v98 has 1.98 V.
+Slow and cold at 1.62 V is the locked ss_cold corner, so it is not repeated here. The slow transistors against low passives take 1.62 V, where their on resistance is highest. The fast transistors against high passives also take 1.62 V, because both paths lose more there than at 1.98 V (an earlier run of sp_tx, sp_rx and arms at ff_hot_rc_high and ff_cold_rc_high with ``--at vdd=1.98`` showed this, on the drawing before the deep n-wells were tied, and was not repeated). The stress bench's on gate peak is the exception. An on device's gate sits at the supply, so that peak is highest at 1.98 V, and among the crossings only ss_cold_1v98 has 1.98 V.
 
 How the runs were made
 ----------------------
 
-The corners, benches and rows are kept in ``scripts/crossed_corners.toml``. CI does not read it, because ``.ci/run`` only takes the configurations in ``signoff/``. Its cells and ``[spice]`` section are copies of ``signoff/jalousie.toml``, and so are its benches, less the model, merge check and sequencer benches. Its rows are copies of the locked rows and of our own, less the ones that hold at tt only and those of the benches left out. Every figure below comes from ``signoff sim`` with this configuration at commit 0c7efeb, after ``make cosim models layout``, with at most two simulations at once and one ngspice thread each. For example:
+The corners, benches and rows are kept in ``scripts/crossed_corners.toml``. CI does not read it, because ``.ci/run`` only takes the configurations in ``signoff/``. Its cells and ``[spice]`` section are copies of ``signoff/jalousie.toml``, and so are its benches, less the model, merge check and sequencer benches. Its rows are copies of the locked rows and of our own, less those of the benches left out. Every figure below comes from ``signoff sim`` with this configuration on the drawing of commit 5374756 (deep n-wells tied to VDD, L1 and L2 at 12 nH), after ``make cosim models layout``, one bench after another and each over all nine crossings at once:
 
 .. code-block:: sh
 
-   signoff sim scripts/crossed_corners.toml sp_tx sp_rx -j 2 --out build/crossed/sp \
-       --corner ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_hot_rc_low,ss_cold_rc_low,ff_hot_rc_high,ff_cold_rc_high,tt_rc_high,tt_rc_low
+   for bench in sp_tx sp_rx idd bbm arms p1db top stress; do
+       signoff sim scripts/crossed_corners.toml $bench --out build/crossed/$bench \
+           --corner ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_hot_rc_low,ss_cold_rc_low,ff_hot_rc_high,ff_cold_rc_high,tt_rc_high,tt_rc_low
+   done
 
-Every bench simulates the core through its ``extracted`` key, that is the netlist that ``make layout`` writes from Magic's capacitance extraction of the drawn GDS, with the drawn path resistances and well areas. Identical fingers are merged into one instance with ``m``, and Magic's linear capacitors between each body and its deep n-well and between each deep n-well and VSS are left out, because the well diodes carry those junctions with the kit's area capacitance (``make models``). The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs are schematic, so signoff words each row as "met on the schematic". Each run leaves its deck or command and its log in ``build/crossed/FOLDER/spec/BENCH/CROSSING/``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Benches
-     - Crossings
-     - Folder
-     - CPU time (min)
-   * - sp_tx, sp_rx
-     - all nine
-     - sp
-     - 0.5
-   * - sp_tx, sp_rx at 1.98 V
-     - ff_hot_rc_high, ff_cold_rc_high
-     - sp_ff_1v98
-     - 0.2
-   * - arms
-     - all nine
-     - arms
-     - 0.5
-   * - arms at 1.98 V
-     - ff_hot_rc_high, ff_cold_rc_high
-     - arms_ff_1v98
-     - 0.2
-   * - bbm, idd
-     - all nine
-     - bbm_idd
-     - 1.4
-   * - p1db
-     - ff_hot_1v62, ff_cold_1v62, ff_hot_rc_high, ff_cold_rc_high
-     - p1db
-     - 6.0
-   * - top
-     - ss_hot_rc_low
-     - top
-     - 1.8
-   * - stress
-     - all nine
-     - stress
-     - 13.5
-   * - sp_tx, sp_rx, arms with ``signoff/jalousie.toml``, for comparison
-     - locked ss_hot and ff_cold
-     - locked
-     - 0.3
-
-The CPU time is the user and system time of each ``signoff sim`` call and its simulations, taken with the shell's ``time``. The whole set took about 25 minutes of CPU time, more than half of it in the stress bench.
+Every bench simulates the core through its ``extracted`` key, that is the netlist that ``make layout`` writes from Magic's capacitance extraction of the drawn GDS, with the drawn path resistances and well areas. Identical fingers are merged into one instance with ``m``, and the area junction is taken out of Magic's capacitors between each body and its deep n-well and between each deep n-well and VSS, because the well diodes carry those junctions with the kit's cards (``make models``). The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs are schematic, so signoff words each row as "met on the schematic". Each run leaves its deck or command and its log in ``build/crossed/BENCH/spec/BENCH/CROSSING/``. The set took about 15 minutes of wall time on the 8 cores of the design machine, with other work beside it. CPU time was not measured.
 
 Results
 -------
 
-No figure misses a row that gates at any crossing. Of the stretch rows, which gate nothing, stress_body_forward is missed at all nine crossings and stress_on_gate_peak at ss_cold_1v98 (see the stress table below). The worst figure of every row over the crossings it was run at:
+No figure misses a row that gates at any crossing. Of the stretch rows, which gate nothing, stress_body_forward is missed at all nine crossings and stress_on_gate_peak at ss_cold_1v98, as at the locked corners (see the stress section below).
 
 .. list-table::
    :header-rows: 1
@@ -135,53 +91,53 @@ No figure misses a row that gates at any crossing. Of the stretch rows, which ga
      - Margin
    * - tx_insertion_loss
      - at most 2.0 dB
-     - 0.41 dB
+     - 0.43 dB
      - ss_hot_rc_low
-     - 1.59 dB
+     - 1.57 dB
    * - tx_isolation
      - at least 25 dB
-     - 41.8 dB
+     - 42.4 dB
      - ss_hot_rc_low
-     - 16.8 dB
+     - 17.4 dB
    * - tx_antenna_return_loss
      - at most -9 dB
-     - -20.7 dB
+     - -20.1 dB
      - ss_hot_rc_low
-     - 11.7 dB
+     - 11.1 dB
    * - rx_insertion_loss
+     - at most 2.5 dB
+     - 0.59 dB
+     - ss_hot_rc_low
+     - 1.91 dB
+   * - rx_isolation
+     - at least 25 dB
+     - 38.2 dB
+     - ss_hot_rc_low
+     - 13.2 dB
+   * - rx_antenna_return_loss
+     - at most -9 dB
+     - -17.7 dB
+     - ss_hot_rc_low
+     - 8.7 dB
+   * - tx_p1db
+     - at least +6 dBm
+     - +14.3 dBm
+     - ff_cold_rc_high
+     - 8.3 dB
+   * - function_tx
+     - at most 2.0 dB
+     - 0.43 dB
+     - ss_hot_rc_low
+     - 1.57 dB
+   * - function_rx
      - at most 2.5 dB
      - 0.58 dB
      - ss_hot_rc_low
      - 1.92 dB
-   * - rx_isolation
-     - at least 25 dB
-     - 37.5 dB
-     - ss_hot_rc_low
-     - 12.5 dB
-   * - rx_antenna_return_loss
-     - at most -9 dB
-     - -17.8 dB
-     - ss_hot_rc_low
-     - 8.8 dB
-   * - tx_p1db
-     - at least +6 dBm
-     - +14.1 dBm
-     - ff_cold_rc_high
-     - 8.1 dB
-   * - function_tx
-     - at most 2.0 dB
-     - 0.40 dB
-     - ss_hot_rc_low (the only one run)
-     - 1.60 dB
-   * - function_rx
-     - at most 2.5 dB
-     - 0.57 dB
-     - ss_hot_rc_low (the only one run)
-     - 1.93 dB
    * - switching
      - at most 500 ns
      - 285 ns
-     - ss_hot_rc_low (the only one run)
+     - all nine
      - 215 ns
    * - bbm_overlap
      - at most 0 ns
@@ -195,46 +151,46 @@ No figure misses a row that gates at any crossing. Of the stretch rows, which ga
      - 2.4 ns
    * - arm_resistor_factor
      - at least 100
-     - 111
+     - 104
      - ff_cold_1v62
-     - 11 %
+     - 4 %
    * - arm_time_constant
      - at most 15 ns
-     - 13.9 ns
-     - ff_hot_rc_high
-     - 1.1 ns (7 %)
+     - 13.4 ns
+     - ss_cold_1v98
+     - 1.6 ns (11 %)
    * - tx_insertion_loss_stretch
      - at most 1.3 dB
-     - 0.41 dB
+     - 0.43 dB
      - ss_hot_rc_low
-     - 0.89 dB
+     - 0.87 dB
    * - tx_p1db_stretch
      - at least +10 dBm
-     - +14.1 dBm
+     - +14.3 dBm
      - ff_cold_rc_high
-     - 4.1 dB
+     - 4.3 dB
    * - stress_h2
      - at most -41.2 dBm
-     - -52.9 dBm
+     - -50.9 dBm
      - ss_hot_rc_low
-     - 11.7 dB
+     - 9.7 dB
    * - stress_h3
      - at most -41.2 dBm
-     - -70.8 dBm
-     - ff_hot_rc_high
-     - 29.6 dB
+     - -77.5 dBm
+     - ff_hot_1v62
+     - 36.3 dB
    * - stress_body_forward
      - at most 0.3 V
-     - 0.454 V
-     - ss_cold_1v98
-     - missed by 0.154 V, at all nine
+     - 0.491 V
+     - ss_cold_rc_low
+     - missed by 0.191 V, at all nine
    * - stress_on_gate_peak
      - at most 1.98 V
-     - 2.048 V
+     - 2.123 V
      - ss_cold_1v98
-     - missed by 0.068 V, there only
+     - missed by 0.143 V, there only
 
-The worst crossing for the RF rows is ss_hot_rc_low, which loses 0.008 dB more on the TX path and 0.007 dB more on the RX path than the locked ss_hot corner, with the same isolation. The lowest resistor factor is 111.2 at ff_cold_1v62, against 110.7 at the locked ff_cold corner. The longest time constant is 13.9 ns at ff_hot_rc_high, under the 14.4 ns of the locked ss_hot corner.
+The worst crossing for the RF rows is ss_hot_rc_low, which loses 0.009 dB more on the TX path and 0.007 dB more on the RX path than the locked ss_hot corner, with the same isolation. The lowest resistor factor is 104.2 at ff_cold_1v62, against 103.4 at the locked ff_cold, and the slowest settling tail 13.4 ns at ss_cold_1v98, against 14.6 ns at the locked ss_hot, so the locked corners bound both arms rows.
 
 TX mode (sp_tx):
 
@@ -246,41 +202,41 @@ TX mode (sp_tx):
      - Isolation into RX (at least 25 dB)
      - Antenna S11 (at most -9 dB)
    * - ss_cold_1v98
-     - 0.30
-     - 46.3
-     - -21.9
+     - 0.31
+     - 46.9
+     - -21.6
    * - ff_hot_1v62
-     - 0.38
-     - 42.6
-     - -23.0
+     - 0.40
+     - 43.1
+     - -23.3
    * - ff_cold_1v62
-     - 0.28
-     - 47.6
-     - -24.5
+     - 0.30
+     - 48.1
+     - -25.2
    * - ss_hot_rc_low
-     - 0.41
-     - 41.8
-     - -20.7
+     - 0.43
+     - 42.4
+     - -20.1
    * - ss_cold_rc_low
-     - 0.33
-     - 44.8
-     - -21.8
+     - 0.35
+     - 45.4
+     - -21.4
    * - ff_hot_rc_high
-     - 0.38
-     - 42.6
-     - -23.0
+     - 0.39
+     - 43.1
+     - -23.2
    * - ff_cold_rc_high
-     - 0.27
-     - 47.6
-     - -24.5
+     - 0.29
+     - 48.1
+     - -25.2
    * - tt_rc_high
-     - 0.32
-     - 45.0
-     - -22.5
+     - 0.34
+     - 45.5
+     - -22.4
    * - tt_rc_low
-     - 0.33
-     - 45.0
-     - -22.6
+     - 0.35
+     - 45.5
+     - -22.5
 
 RX mode (sp_rx):
 
@@ -292,62 +248,97 @@ RX mode (sp_rx):
      - Isolation into TX (at least 25 dB)
      - Antenna S11 (at most -9 dB)
    * - ss_cold_1v98
-     - 0.40
-     - 42.1
-     - -19.0
+     - 0.42
+     - 42.7
+     - -19.2
    * - ff_hot_1v62
-     - 0.54
-     - 38.4
-     - -19.5
+     - 0.56
+     - 38.9
+     - -19.9
    * - ff_cold_1v62
-     - 0.37
-     - 43.4
-     - -20.9
+     - 0.38
+     - 43.9
+     - -21.7
    * - ss_hot_rc_low
-     - 0.58
-     - 37.5
-     - -17.8
+     - 0.59
+     - 38.2
+     - -17.7
    * - ss_cold_rc_low
-     - 0.46
-     - 40.6
-     - -18.8
+     - 0.47
+     - 41.2
+     - -18.9
    * - ff_hot_rc_high
-     - 0.54
-     - 38.4
-     - -19.5
+     - 0.55
+     - 38.9
+     - -19.9
    * - ff_cold_rc_high
-     - 0.37
-     - 43.4
-     - -20.9
+     - 0.38
+     - 43.9
+     - -21.7
    * - tt_rc_high
-     - 0.44
-     - 40.8
-     - -19.3
+     - 0.46
+     - 41.3
+     - -19.6
    * - tt_rc_low
-     - 0.45
-     - 40.8
-     - -19.4
+     - 0.46
+     - 41.3
+     - -19.7
 
-TX input compression point (p1db), at the fast crossings only:
+TX input compression point (p1db) and the whole circuit with its sequencer (top):
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - P1dB (at least +6 dBm, stretch +10 dBm)
-     - Small-signal gain (dB)
+     - TX loss, top (at most 2.0 dB)
+     - RX loss, top (at most 2.5 dB)
+     - Settling, top (at most 500 ns)
+   * - ss_cold_1v98
+     - +16.0
+     - 0.32
+     - 0.42
+     - 285
    * - ff_hot_1v62
-     - +14.3
-     - -0.38
+     - +14.5
+     - 0.40
+     - 0.55
+     - 285
    * - ff_cold_1v62
-     - +14.2
-     - -0.28
-   * - ff_hot_rc_high
      - +14.3
-     - -0.37
+     - 0.30
+     - 0.38
+     - 285
+   * - ss_hot_rc_low
+     - +16.2
+     - 0.43
+     - 0.58
+     - 285
+   * - ss_cold_rc_low
+     - +16.2
+     - 0.35
+     - 0.47
+     - 285
+   * - ff_hot_rc_high
+     - +14.5
+     - 0.39
+     - 0.54
+     - 285
    * - ff_cold_rc_high
-     - +14.1
-     - -0.27
+     - +14.3
+     - 0.29
+     - 0.38
+     - 285
+   * - tt_rc_high
+     - +15.4
+     - 0.34
+     - 0.45
+     - 285
+   * - tt_rc_low
+     - +15.4
+     - 0.35
+     - 0.46
+     - 285
 
 Arm resistors (arms) and break-before-make (bbm):
 
@@ -356,56 +347,56 @@ Arm resistors (arms) and break-before-make (bbm):
 
    * - Crossing
      - Resistor factor (at least 100)
-     - Time constant (at most 15 ns)
+     - Slowest settling tail (at most 15 ns)
      - Series gate overlap (at most 0 ns)
      - Enable gap (60 to 65 ns)
    * - ss_cold_1v98
-     - 176
-     - 13.1
+     - 133
+     - 13.4
      - 0
-     - 62.5
+     - 62.4
    * - ff_hot_1v62
-     - 123
-     - 10.8
+     - 116
+     - 9.5
      - 0
      - 62.5
    * - ff_cold_1v62
-     - 111
-     - 10.4
+     - 104
+     - 8.8
      - 0
      - 62.5
    * - ss_hot_rc_low
-     - 145
-     - 10.8
+     - 115
+     - 11.0
      - 0
      - 62.5
    * - ss_cold_rc_low
-     - 134
+     - 111
      - 10.1
      - 0
      - 62.4
    * - ff_hot_rc_high
-     - 164
-     - 13.9
+     - 150
+     - 12.6
      - 0
      - 62.5
    * - ff_cold_rc_high
-     - 148
-     - 13.3
+     - 139
+     - 11.7
      - 0
      - 62.5
    * - tt_rc_high
-     - 173
+     - 141
      - 13.1
      - 0
      - 62.5
    * - tt_rc_low
-     - 130
-     - 10.2
+     - 111
+     - 9.8
      - 0
      - 62.5
 
-The high passives set the time constant and the low ones set the resistor factor, as expected, so the two rows pull the resistor lengths in opposite directions. At the worst crossings the factor has 11 % in hand and the time constant 7 %.
+The high passives set the settling tail and the low ones the resistor factor, so the two rows pull the resistor lengths in opposite directions. At the worst crossings the factor has 4 % in hand and the tail 11 %.
 
 Static supply current (idd). Its rows hold at tt only, at most 4 uA, so these figures are for information. TX and RX mode read the same at every crossing.
 
@@ -433,12 +424,10 @@ Static supply current (idd). Its rows hold at tt only, at most 4 uA, so these fi
    * - tt_rc_low
      - 1.07
 
-The whole circuit with its sequencer (top) was run once, at ss_hot_rc_low, because that crossing gave the highest loss on both paths in sp_tx and sp_rx. It read 0.40 dB of TX loss (function_tx, at most 2.0 dB), 0.57 dB of RX loss (function_rx, at most 2.5 dB) and 285 ns of settling (switching, at most 500 ns). The settling is nearly all the sequencer's clock periods, and no crossing has a longer arm time constant than the locked ss_hot corner, so no other crossing was run for it.
-
 Device stress and harmonics
 ---------------------------
 
-The stress bench drives the PA's rated +3 dBm at 2.44 GHz into TX in TX mode, once with ANT into 50 ohm and once with ANT open, and takes the peak voltages of every switch device over the last 40 periods of each. The harmonics are read at a matched ANT. The forward bias limit comes from a third run with ANT matched, which steps the PA from -3 to +9 dBm in 1 dB steps and finds the available PA power where the worst body forward bias passes 0.3 V. The body forward bias is the body above the lower of drain and source. The on gate peak is the largest gate to source, drain or body voltage of the devices that are on, and the off peak the largest drain to source, gate to source or gate to drain voltage of those that are off. The four rows are stretch rows of our own and gate nothing.
+The stress bench drives the PA's rated +3 dBm at 2.44 GHz into TX in TX mode, once with ANT into 50 ohm and once with ANT open, and takes the peak voltages of every switch device over the last 40 periods of each. The harmonics are read at a matched ANT. The forward bias limit comes from a third run that steps the PA in 1 dB steps with ANT matched. Its decks set ngspice's reltol to 1e-5, and the tone runs take 128 steps a period.
 
 .. list-table::
    :header-rows: 1
@@ -447,78 +436,98 @@ The stress bench drives the PA's rated +3 dBm at 2.44 GHz into TX in TX mode, on
      - Second harmonic, h2_dbm (stretch at most -41.2 dBm)
      - Third harmonic, h3_dbm (stretch at most -41.2 dBm)
      - Body forward bias, body_forward_v (stretch at most 0.3 V)
+     - Of it with ANT matched (V)
      - On device gate, on_gate_peak_v (stretch at most 1.98 V)
      - Off device, off_peak_v (V)
      - Available PA power at 0.3 V forward, body_forward_limit_dbm (dBm)
+     - Least reverse bias of any well junction (V)
    * - ss_cold_1v98
-     - -55.3
-     - -80.7
-     - 0.454
-     - 2.048
-     - 0.866
-     - +4.7
-   * - ff_hot_1v62
-     - -56.0
-     - -70.9
-     - 0.425
-     - 1.677
-     - 0.862
-     - +5.0
-   * - ff_cold_1v62
-     - -58.5
-     - -90.3
-     - 0.445
-     - 1.675
-     - 0.868
-     - +4.9
-   * - ss_hot_rc_low
      - -52.9
-     - -71.3
-     - 0.435
-     - 1.687
+     - -90.1
+     - 0.489
+     - 0.265
+     - 2.123
      - 0.862
-     - +4.8
-   * - ss_cold_rc_low
-     - -55.2
-     - -83.0
-     - 0.452
-     - 1.683
-     - 0.864
-     - +4.8
-   * - ff_hot_rc_high
-     - -56.0
-     - -70.8
-     - 0.424
-     - 1.679
-     - 0.863
-     - +5.0
-   * - ff_cold_rc_high
-     - -58.5
-     - -89.3
-     - 0.447
-     - 1.677
-     - 0.869
-     - +4.7
-   * - tt_rc_high
-     - -55.3
-     - -79.3
-     - 0.448
-     - 1.864
-     - 0.866
-     - +4.8
-   * - tt_rc_low
-     - -55.4
-     - -79.8
-     - 0.444
-     - 1.863
+     - +4.1
+     - 1.29
+   * - ff_hot_1v62
+     - -54.4
+     - -77.5
+     - 0.456
+     - 0.259
+     - 1.745
+     - 0.860
+     - +4.3
+     - 0.91
+   * - ff_cold_1v62
+     - -57.3
+     - -83.4
+     - 0.480
+     - 0.260
+     - 1.738
      - 0.865
-     - +4.9
+     - +4.3
+     - 0.90
+   * - ss_hot_rc_low
+     - -50.9
+     - -80.5
+     - 0.468
+     - 0.266
+     - 1.764
+     - 0.857
+     - +4.1
+     - 0.94
+   * - ss_cold_rc_low
+     - -53.5
+     - -84.5
+     - 0.491
+     - 0.267
+     - 1.753
+     - 0.860
+     - +4.0
+     - 0.93
+   * - ff_hot_rc_high
+     - -54.4
+     - -77.7
+     - 0.454
+     - 0.259
+     - 1.748
+     - 0.861
+     - +4.3
+     - 0.91
+   * - ff_cold_rc_high
+     - -57.3
+     - -83.5
+     - 0.481
+     - 0.261
+     - 1.742
+     - 0.867
+     - +4.3
+     - 0.90
+   * - tt_rc_high
+     - -53.2
+     - -84.0
+     - 0.479
+     - 0.263
+     - 1.938
+     - 0.864
+     - +4.2
+     - 1.10
+   * - tt_rc_low
+     - -53.3
+     - -83.8
+     - 0.479
+     - 0.262
+     - 1.935
+     - 0.862
+     - +4.2
+     - 1.10
 
-The forward bias row is missed at every crossing, by 0.12 to 0.15 V. The worst device is M3, the off TX shunt, with ANT open. The bench's figures for each device show that with ANT matched the worst forward bias is 0.245 to 0.252 V, and the sweep puts 0.3 V at +4.7 to +5.0 dBm of PA power. The kit's nfet_01v8 models hold only up to 0.3 V of forward body bias (SkyWater SKY130 PDK documentation, device details, "Operating Voltages where SPICE models are valid"), so the ANT-open figures above 0.3 V are extrapolations, and so are the other figures of that run.
+The forward bias row is missed at every crossing, by 0.15 to 0.19 V, with ANT open. With ANT matched the worst forward bias is 0.259 to 0.267 V, and the sweep puts 0.3 V at +4.0 to +4.3 dBm of PA power. The kit's nfet_01v8 models hold up to 0.3 V of body forward bias, so the open-antenna figures are extrapolations.
 
-The on gate row is missed at ss_cold_1v98 only, at 2.048 V. It is M1's gate to body with ANT open, and it follows the supply, 1.67 to 1.69 V at 1.62 V and 1.86 V at 1.8 V. At 1.98 V M1's gate to source is already past the 1.95 V to which the same models hold, so that figure is an extrapolation too. The off devices see 0.87 V at most, and both harmonics hold with 11.7 dB (H2, ss_hot_rc_low) and 29.6 dB (H3, ff_hot_rc_high) to spare. We did not run the stress bench at the locked corners here.
+The on gate row is missed at ss_cold_1v98 only, at 2.123 V. It is M1's gate to body with ANT open, and it follows the supply, 1.74 to 1.76 V at 1.62 V and 1.94 V at 1.8 V. At 1.98 V M1's gate to source is already past the 1.95 V to which the same models hold, so that figure is an extrapolation too.
 
-The crossings above were run while the stress bench still took 64 steps a period at ngspice's default reltol of 1e-3, and were not run again. Its decks now set reltol to 1e-5 (design failure note "Harmonics moved with the time step"), which at the locked corners lowered H3 by 0.7 to 2.1 dB and the worst forward bias with ANT open by up to 5 mV, and left the same stretch rows missed.
+No well junction goes forward at any crossing. The deep n-wells sit at the supply, and the least reverse bias, 0.90 V, is M1's p-well junction with ANT open at ff_cold_1v62.
 
 Benches not run
 ---------------
@@ -529,12 +538,6 @@ Benches not run
    * - Bench
      - Crossings left out
      - Reason
-   * - p1db
-     - ss_cold_1v98, ss_hot_rc_low, ss_cold_rc_low, tt_rc_high, tt_rc_low
-     - The fast corners compress first (jalousie datasheet, Curves), and the fast crossings above read +14.1 to +14.3 dBm, 8 dB clear of the row. Each run costs about 1.5 minutes of CPU time.
-   * - top
-     - every crossing but ss_hot_rc_low
-     - It is the longest deck bench, and at ss_hot_rc_low its loss figures are within 0.01 dB of sp_tx and sp_rx.
    * - model, merge_check
      - all
      - The model is characterised and compared with the transistors at the five locked corners only, and the merge check compares two netlists of one drawing at tt. Neither bench is in the configuration of the crossings.

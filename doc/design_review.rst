@@ -216,7 +216,7 @@ A later reading of the landed design measured three figures that were held less 
    * - 1
      - The arms bench took each time constant as DC resistance times the capacitance at 2.44 GHz, where the deep n-well floats. Over a mode change the deep n-well (Rw Cw 12.6 ns at tt) forms a second pole with the body through the p-well junction. A 1 uA step into M1's body at tt reached 1 % only in 66 ns, and the bodies' tails read 24.9 ns at ss_hot against the 15 ns bound.
      - medium
-     - The arms bench reads every body from a 1 uA step in both modes and every gate from the driver's edge with its whole line, and takes the tail from 1 % to 0.1 % of the step. Shorter resistors (21.0 ns) and a capacitor from each deep n-well to VSS (17.6 ns) missed, so each deep n-well is a pin that the top level ties to VDD, Rg and Rb were sized again (14.64 ns at ss_hot, w R C 103.3 at ff_cold), and L1 and L2 went to 12 nH. The design failure notes give the three attempts.
+     - The arms bench reads every body from a 1 uA step in both modes and every gate from the driver's edge with its whole line, and takes the tail from 1 % to 0.1 % of the step. Shorter resistors (21.0 ns) and a capacitor from each deep n-well to VSS (17.6 ns) missed, so each deep n-well is a pin that the top level ties to VDD, Rg and Rb were sized again (14.64 ns at ss_hot, w R C 103.3 at ff_cold), and L1 and L2 went to 12 nH. The design failure notes give the three attempts. A tied deep n-well has no time constant of its own left to print, so the bench prints M1's two junction capacitances at bias beside the tails.
      - Our row arm_time_constant at every corner, on the tails, and arm_resistor_factor. ``tests/test_arms.py`` (tails of one and two poles, both edges, factor of 2, refusals, records cut short). The fault finger_pitch_wide, which reads 17.0 ns at ss_hot and must fail arm_time_constant.
    * - 2
      - ``python3 -m jalousie_meas top`` on a top.txt cut at a line boundary at 800 ns printed a TX loss of 40.8 dB and a settling of 25 ns with exit 0, and 25 ns passes its row. Cut at 1145 ns it printed 275 ns. Only a cut inside a line was caught.
