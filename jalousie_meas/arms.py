@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .decks import read_deck
 from .errors import MeasurementError
 from .netlist import subcircuits
 from .ngspice import run as ngspice_run
@@ -322,12 +323,10 @@ def tail(time, values, start, stop, name="signal"):
 
 
 def record(folder, name):
-    """Time and table of one step record, which must reach the deck's stop time."""
+    """Time and table of one step record, which must end at the stop time of the deck that wrote it."""
     table = read_wrdata(Path(folder) / f"{name}.txt")
     time = check_time(table.expect_scale("time"))
-    if time[-1] < step_stop() * (1 - 1e-9):
-        raise MeasurementError(f"{name}.txt ends at {time[-1] * 1e9:.6g} ns, "
-                               f"before its deck's {step_stop() * 1e9:.6g} ns")
+    read_deck(Path(folder) / f"{name}.sp").check_end(time, f"{name}.txt")
     return time, table
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arms
+from .decks import read_deck
 from .errors import MeasurementError
 from .model import emf
 from .netlist import instance, subcircuits
@@ -411,9 +412,7 @@ def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=TONE_STEPS
         ngspice_run(folder, name, deck(name, header, netlist, root, points, step, load, nodes.values()), ngspice)
         table = read_wrdata(folder / f"{name}.txt")
         time, volts = voltages(table, nodes)
-        stop = points[-1][0]
-        if abs(time[-1] - stop) > 1e-6 * stop:
-            raise MeasurementError(f"{name}.txt ends at {time[-1] * 1e9:.6g} ns, not at {stop * 1e9:.6g} ns")
+        read_deck(folder / f"{name}.sp").check_end(time, f"{name}.txt")
         return table, time, volts
 
     # the rated tone, ANT matched and open

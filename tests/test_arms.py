@@ -336,8 +336,14 @@ def test_tail_refusals():
         tail(time, ringing, 5e-9, 405e-9)
 
 
+def step_deck(record):
+    """A stand-in for the deck that wrote a step record, beside it, with the step decks' stop time."""
+    record.with_suffix(".sp").write_text(f"* stand-in step deck\n.control\ntran 0.1n {step_stop():.9g} 0 0.5n\n.endc\n.end\n")
+
+
 def body_record(path, taus):
     """A body step record of one mode: each arm's body steps in its own window with its own pole."""
+    step_deck(path)
     time = np.arange(0, step_stop() + 0.25e-9, 0.5e-9)
     vectors = {}
     for arm, (start, _) in zip(ARMS, windows()):
@@ -364,7 +370,7 @@ def cut(path, stop):
 def test_cut_body_record_fails(tmp_path, stop):
     body_record(tmp_path / "body_rx.txt", {arm: 17e-9 for arm in ARMS})
     cut(tmp_path / "body_rx.txt", stop)
-    with pytest.raises(MeasurementError, match="before its deck's 1605 ns"):
+    with pytest.raises(MeasurementError, match=r"not at the stop time of \S*body_rx.sp \(1605 ns\)"):
         body_tails(tmp_path, "rx")
 
 
@@ -374,6 +380,7 @@ SERIES = ("m1", "m2")
 
 def gate_record(path, taus, swap=None):
     """Gates through EDGES from RX mode, each with its own pole for rise and fall."""
+    step_deck(path)
     time = np.arange(0, step_stop() + 0.25e-9, 0.5e-9)
     level = {"m1": 0.0, "m3": 1.8, "m2": 1.8, "m4": 0.0}
     if swap:

@@ -583,17 +583,17 @@ def test_bench_fails_on_a_missing_vector(tmp_path, fake_ngspice, monkeypatch):
 
 def test_bench_fails_on_a_short_record(tmp_path, fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_NGSPICE_STOPS_AT", "90e-9")
-    with pytest.raises(MeasurementError, match="stress_matched.txt ends at 90 ns, not at 100 ns"):
+    with pytest.raises(MeasurementError, match=r"stress_matched.txt ends at 90 ns, not at the stop time of \S*stress_matched.sp \(100 ns\)"):
         stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
                        1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
 
 
 @pytest.mark.parametrize("record, cut, message", [
-    ("stress_matched", 99e-9, "stress_matched.txt ends at 98.9882 ns, not at 100 ns"),
-    ("stress_open", 60e-9, "stress_open.txt ends at 59.9898 ns, not at 100 ns"),
-    ("stress_sweep", 600e-9, "stress_sweep.txt ends at 599.997 ns, not at 610 ns"),
+    ("stress_matched", 99e-9, r"stress_matched.txt ends at 98.9882 ns, not at the stop time of \S* \(100 ns\)"),
+    ("stress_open", 60e-9, r"stress_open.txt ends at 59.9898 ns, not at the stop time of \S* \(100 ns\)"),
+    ("stress_sweep", 600e-9, r"stress_sweep.txt ends at 599.997 ns, not at the stop time of \S* \(610 ns\)"),
     # before the fourth sweep step ends, at 205 ns
-    ("stress_sweep", 200e-9, "stress_sweep.txt ends at 199.999 ns, not at 610 ns"),
+    ("stress_sweep", 200e-9, r"stress_sweep.txt ends at 199.999 ns, not at the stop time of \S* \(610 ns\)"),
 ])
 def test_bench_fails_on_a_record_cut_at_a_line(tmp_path, fake_ngspice, monkeypatch, record, cut, message):
     monkeypatch.setattr(stress, "SWEEP_STEPS_PER_PERIOD", 32)
