@@ -61,7 +61,7 @@ Most of the 285 ns of settling is the sequencer itself: up to four clock periods
 
 Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run by hand on the merged extraction of the drawing with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 11.3 minutes of wall time and 46.8 minutes of CPU time on the 8 cores of the machine that ran this work (commit 8580dd4, 675 s wall, 2716 s user and 90 s system, both SIGNOFF PASS, 6 of 6 faults caught and 463 tests). On the same machine the landing before it (commit bccfbdd) took 10.7 minutes of wall time and 42 minutes of CPU time, so the step benches, the record checks and the tighter tolerances of the stress, p1db and model decks cost about 5 % of wall time. Times are only comparable on one machine: the landing 59af22e, before the merged netlist, took 11.5 minutes on one design machine and 46.8 minutes on this one.
+The whole of `.ci/run` on a clean clone with an empty HOME took 11.3 minutes of wall time and 46.8 minutes of CPU time on the 8 cores of the machine that ran this work (commit 8580dd4, 675 s wall, 2716 s user and 90 s system, both SIGNOFF PASS, 6 of 6 faults caught and 463 tests). On the same machine and in the same way the landing before it (commit bccfbdd) took 10.3 minutes of wall time and 40.7 minutes of CPU time (618 s wall, 2356 s user and 83 s system), so the step benches, the record checks and the tighter tolerances of the stress, p1db and model decks cost about 9 % of wall time and 15 % of CPU time. Times are only comparable on one machine: the landing 59af22e, before the merged netlist, took 11.5 minutes on one design machine and 46.8 minutes on this one.
 
 ## Ports
 
