@@ -272,9 +272,8 @@ def enable_source(name, level):
     return "PWL(" + " ".join(f"{time:.9g} {{{value}*vdd}}" for time, value in points) + ")"
 
 
-def gate_deck(header, netlist, root):
+def gate_deck(header, netlist, root, gates):
     """The whole switch through its gate driver, the enables stepped through EDGES from RX mode."""
-    gates = gate_nets(Path(netlist).read_text())
     logic = (enable_source("tx", 0), enable_source("rx", 1))
     lines = ["* jalousie gate edges through the driver",
              *switch("rx", header, netlist, root, logic=logic),
@@ -325,9 +324,7 @@ def tail(time, values, start, stop, name="signal"):
 def record(folder, name):
     """Time and table of one step record, which must end at the stop time of the deck that wrote it."""
     table = read_wrdata(Path(folder) / f"{name}.txt")
-    time = check_time(table.expect_scale("time"))
-    read_deck(Path(folder) / f"{name}.sp").check_end(time, f"{name}.txt")
-    return time, table
+    return read_deck(Path(folder) / f"{name}.sp").time_of(table), table
 
 
 def windows():
@@ -372,8 +369,9 @@ def step_tails(folder, header, netlist, root, ngspice="ngspice"):
         ngspice_run(folder, f"body_{mode}", body_deck(mode, header, netlist, root), ngspice)
         for arm, value in body_tails(folder, mode).items():
             found[arm]["body", "on" if arm in ON[mode] else "off"] = value
-    ngspice_run(folder, "gates", gate_deck(header, netlist, root), ngspice)
-    for arm, edges in gate_tails(folder, gate_nets(Path(netlist).read_text())).items():
+    gates = gate_nets(Path(netlist).read_text())
+    ngspice_run(folder, "gates", gate_deck(header, netlist, root, gates), ngspice)
+    for arm, edges in gate_tails(folder, gates).items():
         found[arm]["gate", "on"] = edges["rise"]
         found[arm]["gate", "off"] = edges["fall"]
     return found

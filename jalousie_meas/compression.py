@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .tones import Waveform, check_time, whole_cycles
+from .tones import Waveform, whole_cycles
 
 SETTLED_DB = 0.05
 
@@ -37,6 +37,16 @@ def step_gains(time, source, output, freq, dwell, window, r, steps):
     return power, gains[:, 0], gains[:, 1]
 
 
+def check_settled(gain, earlier_gain):
+    """Refuse steps whose gain moved more than SETTLED_DB between their last two windows."""
+    drift = np.abs(np.asarray(gain) - np.asarray(earlier_gain))
+    if np.any(drift > SETTLED_DB):
+        late = int(np.argmax(drift > SETTLED_DB))
+        raise MeasurementError(
+            f"step {late + 1} not settled (gain moved {drift[late]:.3g} dB "
+            f"between its last two windows)")
+
+
 def p1db(power, gain, earlier_gain):
     small_signal = gain[0]
     target = small_signal - 1.0
@@ -46,13 +56,7 @@ def p1db(power, gain, earlier_gain):
             f"no compression within the sweep (gain fell at most "
             f"{small_signal - gain.min():.3g} dB, last step at {power[-1]:.3g} dBm)")
     step = int(below[0])
-
-    drift = np.abs(gain[:step + 1] - earlier_gain[:step + 1])
-    if np.any(drift > SETTLED_DB):
-        late = int(np.argmax(drift > SETTLED_DB))
-        raise MeasurementError(
-            f"step {late + 1} not settled (gain moved {drift[late]:.3g} dB "
-            f"between its last two windows)")
+    check_settled(gain[:step + 1], earlier_gain[:step + 1])
 
     # linear in dB between the bracketing steps
     fraction = (gain[step - 1] - target) / (gain[step - 1] - gain[step])
@@ -62,8 +66,7 @@ def p1db(power, gain, earlier_gain):
 
 def record_gains(table, deck, emf, load, freq, dwell, window, r, steps):
     """step_gains of a record that must run to the stop time of its deck."""
-    time = check_time(table.expect_scale("time"))
-    deck.check_end(time, table.path)
+    time = deck.time_of(table)
     source = Waveform(time, table.real(emf), emf)
     output = Waveform(time, table.real(load), load)
     return step_gains(time, source, output, freq, dwell, window, r, steps)

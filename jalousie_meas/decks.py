@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .netlist import logical_lines, spice_number
+from .tones import check_time
 from .wrdata import read_text
 
 # signoff runs every deck bench as run.sp in the folder that it writes to
@@ -19,6 +20,12 @@ class Deck:
         self.path = str(path)
         self.lines = lines
         self.stop = stop
+
+    def time_of(self, table):
+        """The time of a record that this deck wrote, checked to run forwards and to reach the stop time."""
+        time = check_time(table.expect_scale("time"))
+        self.check_end(time, table.path)
+        return time
 
     def check_end(self, time, record):
         """Refuse a record that does not end at the stop time, as one ngspice left after stopping early."""

@@ -335,11 +335,7 @@ def limiter(power, gain, earlier_gain):
     rapp = fit_rapp(power, gain)
     if rapp["within_sweep"]:
         return rapp, compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
-    drift = np.abs(np.asarray(gain) - np.asarray(earlier_gain))
-    if np.any(drift > compression.SETTLED_DB):
-        late = int(np.argmax(drift > compression.SETTLED_DB))
-        raise MeasurementError(f"step {late + 1} not settled (gain moved {drift[late]:.3g} dB "
-                               f"between its last two windows)")
+    compression.check_settled(gain, earlier_gain)
     return rapp, float(power[-1])
 
 

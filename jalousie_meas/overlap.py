@@ -60,8 +60,7 @@ def check_edges(time, gates, level, deck):
 
 
 def measure(table, deck, a, b, threshold):
-    time = check_time(table.expect_scale("time"))
-    deck.check_end(time, table.path)
+    time = deck.time_of(table)
     gates = {a: table.real(a), b: table.real(b)}
     check_edges(time, gates, threshold, deck)
     total = overlap(time, gates[a], gates[b], threshold, (a, b))

@@ -3,7 +3,6 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .tones import check_time
 
 
 def mean_over(time, values, start, stop):
@@ -23,8 +22,7 @@ def mean_over(time, values, start, stop):
 
 
 def measure(table, deck, current, windows):
-    time = check_time(table.expect_scale("time"))
-    deck.check_end(time, table.path)
+    time = deck.time_of(table)
     values = table.real(current)
 
     # ngspice counts source current positive into the + terminal, so a supply reads negative

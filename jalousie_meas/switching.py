@@ -4,7 +4,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .overlap import MODE_SOURCE, crossings
-from .tones import Waveform, check_time, whole_cycles
+from .tones import Waveform, whole_cycles
 
 
 def phases(time, mode):
@@ -68,8 +68,7 @@ def window_loss(source, node, freq, start, window, r):
 
 
 def measure(table, deck, tx_freq, rx_freq, window, stride, r, tolerance):
-    time = check_time(table.expect_scale("time"))
-    deck.check_end(time, table.path)
+    time = deck.time_of(table)
     whole_cycles(tx_freq, window)
     whole_cycles(rx_freq, window)
     if stride <= 0:

@@ -467,7 +467,7 @@ def test_step_decks(tmp_path):
     assert "I_m1_step 0 xdut.body_m1 PWL(0 0 5e-09 0 5.1e-09 1e-06)" in body
     assert "I_m4_step 0 xdut.body_m4 PWL(0 0 1.205e-06 0 1.2051e-06 1e-06)" in body
     assert "tran 0.1n 1.605e-06 0 5e-10" in body and "VLOGICTX logic_tx 0 {vdd}" in body
-    gates = gate_deck("/h.spice", netlist, ROOT)
+    gates = gate_deck("/h.spice", netlist, ROOT, GATES)
     assert "VLOGICTX logic_tx 0 PWL(0 {0*vdd} 4.05e-07 {0*vdd} 4.052e-07 {1*vdd} 8.05e-07 {1*vdd} 8.052e-07 {0*vdd})" in gates
     assert "VLOGICRX logic_rx 0 PWL(0 {1*vdd} 5e-09 {1*vdd} 5.2e-09 {0*vdd} 1.205e-06 {0*vdd} 1.2052e-06 {1*vdd})" in gates
     assert "wrdata gates.txt v(xdut.xcore.xm1_gate) v(xdut.xcore.xm2_gate)" in gates
