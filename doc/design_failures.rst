@@ -223,3 +223,8 @@ Compression point moved with the time step
 ------------------------------------------
 
 The p1db bench and the model's compression transient both take a largest time step of 16 ps, about 25 points a period of 2.44 GHz. Halving it did not leave P1dB in place. The p1db bench at ff_cold (commit f7a2c20, on a copy with only the deck changed) read +14.229, +14.279 and +14.316 dBm at 16, 8 and 4 ps, and the model bench's transient at tt read +15.018, +15.064 and +15.122 dBm (commit 5f3248b), while the small-signal gain moved by less than 0.001 dB. As in the stress bench, the cause was ngspice's default reltol of 1e-3, not the step. At reltol 1e-5 the p1db bench read +14.323 dBm at both 16 and 8 ps, but took three times as long. At 1e-4 it read +14.322 dBm at 16 ps and +14.304 dBm at 8 ps in the same time as before, and the model's transient at tt +15.322 and +15.298 dBm. Both decks now set reltol to 1e-4 and keep 16 ps, so their P1dB holds to about 0.02 dB. The top bench's losses moved by 0.0002 dB at tt when its reltol went to 1e-4, so it keeps the default.
+
+Gate tails stopped the model bench under the driver fault
+---------------------------------------------------------
+
+The first clean-clone CI run with the step benches failed one planted fault. Under tx_shunt_gate_polarity the model bench stopped with "m3 gate moved 1.8 V at the edge where it should fall", because the gate step reader refused a gate that moved against the driver's intended polarity, and the model takes its time constants from that reader. A bench that stops is no catch, so the fault did not fail model_tx_insertion_loss. The reader now names each gate's tail by the way the gate moved at the two edges of its enable and refuses only a gate that moves the same way at both, leaving the polarity to the rows that judge the levels. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the next clean-clone run caught all six faults.
