@@ -31,6 +31,10 @@ XBUFTX seq_tx 0 0 vdd_logic vdd_logic en_tx sky130_fd_sc_hd__buf_2
 XBUFRX seq_rx 0 0 vdd_logic vdd_logic en_rx sky130_fd_sc_hd__buf_2
 
 * switch with 50 ohm ports and no RF
+* stack is the number of devices in each of M2 and M3. On a stack the deck
+* takes the gate of the member at the antenna.
+.param stack=1
+.csparam stack={stack}
 VDD vdd 0 {vdd}
 XDUT tx ant rx en_tx en_rx vdd 0 jalousie
 RPA tx 0 50
@@ -45,7 +49,11 @@ meas tran tx_enable when v(en_tx)=0.9 rise=1
 let enable_gap_ns = (tx_enable - rx_release) * 1e9
 print enable_gap_ns
 let gate_tx = v(xdut.xcore.xm1_gate)
-let gate_rx = v(xdut.xcore.xm2_gate)
+if stack = 1
+  let gate_rx = v(xdut.xcore.xm2_gate)
+else
+  let gate_rx = v(xdut.xcore.xm2a_gate)
+end
 set wr_singlescale
 set wr_vecnames
 wrdata bbm.txt gate_tx gate_rx

@@ -1,7 +1,7 @@
 jalousie p1db: TX-mode input compression point from a stepped 2.44 GHz tone
-* The PA tone steps every 100 ns through -10 dBm and then 0 to +18 dBm of
-* available power in 1 dB steps (EMF amplitude 0.6325 V x 10^(P/20)), with
-* a 2 ns ramp between steps. The measurement takes each step's last 25 ns.
+* The PA tone steps every 100 ns through -10 dBm and then from 0 dBm up in
+* 1 dB steps of available power (EMF amplitude 0.6325 V x 10^(P/20)). The
+* measurement takes each step's last 25 ns.
 
 .include ../circuits/jalousie.spice
 
@@ -17,15 +17,13 @@ VDD vdd 0 {vdd}
 XDUT tx ant rx en_tx en_rx vdd 0 jalousie
 
 * PA behind 50 ohm, antenna and LNA as 50 ohm loads
-VAMP amplitude 0 PWL(
-+ 0 0.2 100n 0.2 102n 0.6325 200n 0.6325 202n 0.7096 300n 0.7096 302n 0.7962
-+ 400n 0.7962 402n 0.8934 500n 0.8934 502n 1.0024 600n 1.0024 602n 1.1247
-+ 700n 1.1247 702n 1.2619 800n 1.2619 802n 1.4159 900n 1.4159 902n 1.5887
-+ 1000n 1.5887 1002n 1.7825 1100n 1.7825 1102n 2.0 1200n 2.0 1202n 2.244
-+ 1300n 2.244 1302n 2.5179 1400n 2.5179 1402n 2.8251 1500n 2.8251
-+ 1502n 3.1698 1600n 3.1698 1602n 3.5566 1700n 3.5566 1702n 3.9905
-+ 1800n 3.9905 1802n 4.4774 1900n 4.4774 1902n 5.0238 2000n 5.0238)
-BPA pa_emf 0 V = v(amplitude) * sin(2 * pi * 2.44e9 * time)
+* The first step is -10 dBm and step k after it k - 1 dBm, each ramped in
+* over 2 ns from the level before, so the stop time sets the sweep's top:
+* 2 us ends at +18 dBm.
+.param sweep_stop=2u
+BPA pa_emf 0 V = pa_emf_at(floor(time / 100n)) * sin(2 * pi * 2.44e9 * time)
+.func pa_level(k) {0.6325 * pow(10, ((k < 1) ? -10 : k - 1) / 20)}
+.func pa_emf_at(k) {pa_level(k - 1) + (pa_level(k) - pa_level(k - 1)) * min((time - k * 100n) / 2n, 1)}
 RPA pa_emf tx 50
 RANT ant 0 50
 RLNA rx 0 50
@@ -33,7 +31,7 @@ RLNA rx 0 50
 * At ngspice's default reltol of 1e-3 P1dB rose by 0.04 to 0.06 dB with every
 * halving of the step. At 1e-4 it stays within 0.02 dB.
 .options reltol=1e-4
-.tran 2p 2u 0 16p
+.tran 2p {sweep_stop} 0 16p
 .control
 run
 set wr_singlescale

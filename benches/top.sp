@@ -1,8 +1,9 @@
 jalousie top: whole switch with its sequencer, RX to TX to RX at the default gap
 * Reset is released at 100 ns, so the sequencer selects RX by itself. mode
 * goes to TX at 700.6 ns and back to RX at 1500.6 ns, off the clock edges.
-* The PA tone is +3 dBm at 2.44 GHz and the antenna tone -20 dBm at 2.40 GHz,
-* both as available power behind 50 ohm. 25 ns windows hold 61 and 60 whole
+* The PA tone is the variant's rated power pa_dbm at 2.44 GHz (+3 dBm on
+* jalousie) and the antenna tone -20 dBm at 2.40 GHz, both as available power
+* behind 50 ohm. 25 ns windows hold 61 and 60 whole
 * cycles of the two, which separates them in the measurement.
 
 .include ../circuits/jalousie.spice
@@ -33,7 +34,8 @@ VDD vdd 0 {vdd}
 XDUT tx ant rx en_tx en_rx vdd 0 jalousie
 
 * PA and antenna behind 50 ohm, LNA as a 50 ohm load
-BPA pa_emf 0 V = 0.8934 * sin(2 * pi * 2.44e9 * time)
+.param pa_dbm=3
+BPA pa_emf 0 V = {0.6325 * pow(10, pa_dbm / 20)} * sin(2 * pi * 2.44e9 * time)
 RPA pa_emf tx 50
 BANT ant_emf 0 V = 0.06325 * sin(2 * pi * 2.40e9 * time)
 RANT ant_emf ant 50

@@ -74,6 +74,20 @@ def tran_lines(lines):
     return found
 
 
+def param(lines, field, path):
+    """A field of a card, or the value of the deck's own .param that {name} names."""
+    match = re.fullmatch(r"\{\s*(\w+)\s*\}", field)
+    if not match:
+        return field
+    values = []
+    for line in lines:
+        if line.split()[0].lower() == ".param":
+            values += re.findall(rf"(?i)(?:^|\s){match[1]}\s*=\s*([^\s{{}}]+)(?=\s|$)", line[6:])
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: {len(values)} plain values of .param {match[1]}, expected one")
+    return values[0]
+
+
 def read_deck(path):
     """A deck with its one transient analysis, which sets the stop time."""
     path = Path(path)
@@ -90,7 +104,7 @@ def read_deck(path):
     if len(fields) < 3:
         raise MeasurementError(f"{path}: '{found[0]}' gives no stop time")
     try:
-        stop = spice_number(fields[2])
+        stop = spice_number(param(lines, fields[2], path))
     except MeasurementError:
         raise MeasurementError(f"{path}: the stop time '{fields[2]}' of '{found[0]}' is not a number") from None
     if not stop > 0:

@@ -1,0 +1,10 @@
+* jalousie_hp core wiring, written by layout/jalousie_core.py from the drawn core. Do not edit.
+* Resistance of each RF path from its pin to its arm. Magic extracts capacitance only.
+
+.subckt core_wiring_hp tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss
+RTX tx tx_pin 0.1189
+RANT ant ant_pin 0.2607
+RRX rx rx_pin 0.1557
+RTXRETURN tx_return_pin vss 0.1438
+RRXRETURN rx_return_pin vss 0.1438
+.ends core_wiring_hp

@@ -1,0 +1,65 @@
+* jalousie_hp core: M2 and M3 as stacks of four, for a PA of up to +15 dBm
+
+.include switch_arm.spice
+
+.subckt jalousie_hp_core tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt
++ body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2d dnw_m2d
++ body_m3a dnw_m3a body_m3b dnw_m3b body_m3c dnw_m3c body_m3d dnw_m3d body_m4 dnw_m4 vdd vss
+
+* M1 tx series, as in jalousie. With ANT open at +15 dBm its body swings
+* 3.5 V about 0 V, past VDD, so its deep n-well floats on Rw and follows.
+XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1230
+XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
+
+* M2 rx series, four members of 500 um: Ron 12.4 ohm on, Coff 43 fF off
+XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=100
+XM2B m2_1 m2_2 g_rx_series body_m2b dnw_m2b vss switch_arm nf=100
+XM2C m2_2 m2_3 g_rx_series body_m2c dnw_m2c vss switch_arm nf=100
+XM2D m2_3 rx g_rx_series body_m2d dnw_m2d vss switch_arm nf=100
+
+* M3 tx shunt, four members of 600 um
+XM3A tx m3_1 g_tx_shunt body_m3a dnw_m3a vss switch_arm nf=120
+XM3B m3_1 m3_2 g_tx_shunt body_m3b dnw_m3b vss switch_arm nf=120
+XM3C m3_2 m3_3 g_tx_shunt body_m3c dnw_m3c vss switch_arm nf=120
+XM3D m3_3 tx_return g_tx_shunt body_m3d dnw_m3d vss switch_arm nf=120
+
+* Each member's deep n-well floats on its own Rw. Tied to VDD it would take
+* the member's body to ground at RF, and the inner nodes with it.
+XRW2A dnw_m2a vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW2B dnw_m2b vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW2C dnw_m2c vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW2D dnw_m2d vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW3A dnw_m3a vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+XRW3B dnw_m3b vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+XRW3C dnw_m3c vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+XRW3D dnw_m3d vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+
+* Rds across every member holds the inner nodes at 0 V between modes, far
+* above the 300 ohm of a member's off capacitance at 2.44 GHz
+XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS2B m2_1 m2_2 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS2C m2_2 m2_3 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS2D m2_3 rx vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=34
+XRDS3B m3_1 m3_2 vss sky130_fd_pr__res_high_po_0p35 l=34
+XRDS3C m3_2 m3_3 vss sky130_fd_pr__res_high_po_0p35 l=34
+XRDS3D m3_3 tx_return vss sky130_fd_pr__res_high_po_0p35 l=34
+
+* Each inner node loads to ground through its members' junctions and wells,
+* so the member next to the RF node would take most of the swing. MIM
+* capacitors across the upper members carry that current past them, about
+* 6, 3 and 1 times the ground capacitance of one inner node.
+XC2A ant m2_1 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+XC2B m2_1 m2_2 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+XC2C m2_2 m2_3 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+XC3A tx m3_1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XC3B m3_1 m3_2 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XC3C m3_2 m3_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* M4 rx shunt, as in jalousie
+XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm nf=60
+
+* antenna bleed
+XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
+
+.ends jalousie_hp_core
