@@ -47,14 +47,26 @@ XRDS3D m3_3 tx_return vss sky130_fd_pr__res_high_po_0p35 l=34
 
 * Each inner node loads to ground through its members' junctions and wells,
 * so the member next to the RF node would take most of the swing. MIM
-* capacitors across the upper members carry that current past them, about
-* 6, 3 and 1 times the ground capacitance of one inner node.
-XC2A ant m2_1 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
-XC2B m2_1 m2_2 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XC2C m2_2 m2_3 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
-XC3A tx m3_1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC3B m3_1 m3_2 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC3C m3_2 m3_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* capacitors across the upper members carry that current past them. Sized
+* with the body capacitors below, at +15 dBm into a matched ANT the members
+* then hold 0.40 to 0.47 V each at tt, not 0.30 to 1.12 V.
+XC2A ant m2_1 sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+XC2B m2_1 m2_2 sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC2C m2_2 m2_3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC3A tx m3_1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+XC3B m3_1 m3_2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XC3C m3_2 m3_3 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+
+* An off member's body lags its drain and source, most where the member sits
+* high in the stack, so its junction to the lower of the two went 0.32 V
+* forward at tt. A capacitor from each upper body to its member's drain pulls
+* the body back to the middle. Bottom plates face the drains.
+XCB2A body_m2a ant sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+XCB2B body_m2b m2_1 sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+XCB2C body_m2c m2_2 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+XCB3A body_m3a tx sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XCB3B body_m3b m3_1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCB3C body_m3c m3_2 sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 
 * M4 rx shunt, as in jalousie
 XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm nf=60
