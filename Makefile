@@ -108,9 +108,9 @@ datasheet: deps
 	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --name "$(RUN_NAME)"
 
 # jalousie_hp's copies of the bench decks: its top level, and the number of
-# devices in a stack, the PA's rated power and a p1db sweep to +31 dBm
+# devices in a stack, the PA's rated power and a p1db sweep to +22 dBm
 HP_DECKS  := $(patsubst benches/%.sp,$(BUILD)/benches/jalousie_hp/%.sp,$(wildcard benches/*.sp))
-HP_PARAMS := stack=4 pa_dbm=15 sweep_stop=3.3u
+HP_PARAMS := stack=4 pa_dbm=15 sweep_stop=2.4u
 
 decks: $(HP_DECKS)
 

@@ -11,17 +11,19 @@
 XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1230
 XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
 
-* M2 rx series, four members of 500 um: Ron 12.4 ohm on, Coff 43 fF off
-XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=100
-XM2B m2_1 m2_2 g_rx_series body_m2b dnw_m2b vss switch_arm nf=100
-XM2C m2_2 m2_3 g_rx_series body_m2c dnw_m2c vss switch_arm nf=100
-XM2D m2_3 rx g_rx_series body_m2d dnw_m2d vss switch_arm nf=100
+* M2 rx series, four members of 500 um: Ron 6.2 ohm on, Coff 43 fF off.
+* Each body's Rb is shortened for the capacitor that joins it to its drain
+* (below), so that its tail stays under 15 ns at ss_hot.
+XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=100 rb_l=701
+XM2B m2_1 m2_2 g_rx_series body_m2b dnw_m2b vss switch_arm nf=100 rb_l=720
+XM2C m2_2 m2_3 g_rx_series body_m2c dnw_m2c vss switch_arm nf=100 rb_l=820
+XM2D m2_3 rx g_rx_series body_m2d dnw_m2d vss switch_arm nf=100 rb_l=960
 
 * M3 tx shunt, four members of 600 um
-XM3A tx m3_1 g_tx_shunt body_m3a dnw_m3a vss switch_arm nf=120
-XM3B m3_1 m3_2 g_tx_shunt body_m3b dnw_m3b vss switch_arm nf=120
-XM3C m3_2 m3_3 g_tx_shunt body_m3c dnw_m3c vss switch_arm nf=120
-XM3D m3_3 tx_return g_tx_shunt body_m3d dnw_m3d vss switch_arm nf=120
+XM3A tx m3_1 g_tx_shunt body_m3a dnw_m3a vss switch_arm nf=120 rb_l=701
+XM3B m3_1 m3_2 g_tx_shunt body_m3b dnw_m3b vss switch_arm nf=120 rb_l=720
+XM3C m3_2 m3_3 g_tx_shunt body_m3c dnw_m3c vss switch_arm nf=120 rb_l=820
+XM3D m3_3 tx_return g_tx_shunt body_m3d dnw_m3d vss switch_arm nf=120 rb_l=960
 
 * Each member's deep n-well floats on its own Rw. Tied to VDD it would take
 * the member's body to ground at RF, and the inner nodes with it.
@@ -34,16 +36,18 @@ XRW3B dnw_m3b vdd vss sky130_fd_pr__res_high_po_0p35 l=17
 XRW3C dnw_m3c vdd vss sky130_fd_pr__res_high_po_0p35 l=17
 XRW3D dnw_m3d vdd vss sky130_fd_pr__res_high_po_0p35 l=17
 
-* Rds across every member holds the inner nodes at 0 V between modes, far
-* above the 300 ohm of a member's off capacitance at 2.44 GHz
-XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS2B m2_1 m2_2 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS2C m2_2 m2_3 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS2D m2_3 rx vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=34
-XRDS3B m3_1 m3_2 vss sky130_fd_pr__res_high_po_0p35 l=34
-XRDS3C m3_2 m3_3 vss sky130_fd_pr__res_high_po_0p35 l=34
-XRDS3D m3_3 tx_return vss sky130_fd_pr__res_high_po_0p35 l=34
+* Rds across every member holds the inner nodes at 0 V between modes. It is
+* 3.9 kohm, 24 times a member's off impedance at 2.44 GHz, because the inner
+* nodes carry the compensation and body capacitors, and at 40 kohm a body
+* stepped while its stack was off settled with a 30 ns tail.
+XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS2B m2_1 m2_2 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS2C m2_2 m2_3 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS2D m2_3 rx vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3B m3_1 m3_2 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3C m3_2 m3_3 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3D m3_3 tx_return vss sky130_fd_pr__res_high_po_0p35 l=3
 
 * Each inner node loads to ground through its members' junctions and wells,
 * so the member next to the RF node would take most of the swing. MIM
