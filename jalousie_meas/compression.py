@@ -64,6 +64,17 @@ def p1db(power, gain, earlier_gain):
     return {"p1db_dbm": float(point), "small_signal_gain_db": float(small_signal)}
 
 
+def p1db_or_top(power, gain, earlier_gain):
+    """p1db, or with no step 1 dB down the top of the sweep, a lower bound once every step has settled.
+
+    p1db_within_sweep says which: 1 for a compression point, 0 for the bound.
+    """
+    if np.any(np.asarray(gain) <= gain[0] - 1.0):
+        return {**p1db(power, gain, earlier_gain), "p1db_within_sweep": 1.0}
+    check_settled(gain, earlier_gain)
+    return {"p1db_dbm": float(power[-1]), "small_signal_gain_db": float(gain[0]), "p1db_within_sweep": 0.0}
+
+
 def record_gains(table, deck, emf, load, freq, dwell, window, r, steps):
     """step_gains of a record that must run to the stop time of its deck."""
     time = deck.time_of(table)
@@ -83,4 +94,4 @@ def deck_gains(table, deck, freq, dwell, window, emf, load, r):
 
 
 def measure(table, deck, freq, dwell, window, emf, load, r):
-    return p1db(*deck_gains(table, deck, freq, dwell, window, emf, load, r))
+    return p1db_or_top(*deck_gains(table, deck, freq, dwell, window, emf, load, r))

@@ -332,11 +332,7 @@ def limiter(power, gain, earlier_gain):
     With no compression within the sweep the switch's P1dB reads as the top
     of the sweep, like the limiter's, once every step has settled.
     """
-    rapp = fit_rapp(power, gain)
-    if rapp["within_sweep"]:
-        return rapp, compression.p1db(power, gain, earlier_gain)["p1db_dbm"]
-    compression.check_settled(gain, earlier_gain)
-    return rapp, float(power[-1])
+    return fit_rapp(power, gain), compression.p1db_or_top(power, gain, earlier_gain)["p1db_dbm"]
 
 
 def time_constants(tails):

@@ -36,6 +36,19 @@ def test_known_compression_point(tmp_path):
     figures = run(write(tmp_path / "p1db.txt", *sweep(POWER, GAIN)))
     assert figures["p1db_dbm"] == pytest.approx(7.5, abs=0.01)
     assert figures["small_signal_gain_db"] == pytest.approx(-0.8, abs=0.005)
+    assert figures["p1db_within_sweep"] == 1
+
+
+def test_a_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path):
+    power = POWER[:6]
+    figures = run(write(tmp_path / "flat.txt", *sweep(power, -0.8 - 0.1 * power / power[-1])))
+    assert figures["p1db_dbm"] == pytest.approx(5.0, abs=0.01)
+    assert figures["p1db_within_sweep"] == 0
+    assert figures["small_signal_gain_db"] == pytest.approx(-0.8, abs=0.005)
+
+    # a bound still needs every step settled
+    with pytest.raises(MeasurementError, match="step 3 not settled"):
+        run(write(tmp_path / "drifting.txt", *sweep(power, np.full(6, -0.8), drift={2: 0.08})))
 
 
 def test_unsettled_step(tmp_path):
@@ -58,8 +71,6 @@ def test_interpolation_between_steps():
 
 def test_refusals(tmp_path):
     flat = write(tmp_path / "flat.txt", *sweep(POWER[:4], np.full(4, -0.8)))
-    with pytest.raises(MeasurementError, match="no compression within the sweep"):
-        run(flat)
     with pytest.raises(MeasurementError, match="do not fit"):
         run(flat, window=75e-9)
     with pytest.raises(MeasurementError, match="not a whole number"):
