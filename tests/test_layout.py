@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,43 +8,210 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import jalousie_core  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 ARM = """.subckt switch_arm drain source control body dnw vss nf=40
 + rg_l=1140 rb_l=1360
 .ends switch_arm
 """
-CORE = """.subckt jalousie_core tx ant rx
-XM1 tx ant g body_m1 dnw_m1 vss switch_arm nf=80
-XM2 rx ant g body_m2 dnw_m2 vss switch_arm nf=50 rb_l=1000
-XM3 tx r g body_m3 dnw_m3 vss switch_arm nf=60
-XM4 rx r g body_m4 dnw_m4 vss switch_arm
+CORE = """.subckt jalousie_core tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt
++ body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss
+XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80
+XM2 rx ant g_rx_series body_m2 dnw_m2 vss switch_arm nf=50 rb_l=1000
+XM3 tx tx_return g_tx_shunt body_m3 dnw_m3 vss switch_arm nf=60
+XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm
 XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
 .ends jalousie_core
 """
+# M2 and M3 as stacks of two, each member with Rw and Rds, a MIM across M2A and M3A
+STACKED = """.subckt jalousie_hp_core tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt
++ body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m3a dnw_m3a body_m3b dnw_m3b body_m4 dnw_m4 vdd vss
+XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=40
+XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
+XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=60
+XM2B m2_1 rx g_rx_series body_m2b dnw_m2b vss switch_arm nf=60
+XM3A tx m3_1 g_tx_shunt body_m3a dnw_m3a vss switch_arm nf=60
+XM3B m3_1 tx_return g_tx_shunt body_m3b dnw_m3b vss switch_arm nf=60
+XRW2A dnw_m2a vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW2B dnw_m2b vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+XRW3A dnw_m3a vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+XRW3B dnw_m3b vdd vss sky130_fd_pr__res_high_po_0p35 l=17
+XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS2B m2_1 rx vss sky130_fd_pr__res_high_po_0p35 l=40
+XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=34
+XRDS3B m3_1 tx_return vss sky130_fd_pr__res_high_po_0p35 l=34
+XC2A ant m2_1 sky130_fd_pr__cap_mim_m3_1 w=12 l=9
+XC3A tx m3_1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm nf=60
+XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
+.ends jalousie_hp_core
+"""
 
 
-def schematic(tmp_path, core=CORE):
-    (tmp_path / "circuits").mkdir()
+def schematic(tmp_path, core=CORE, name="jalousie_core"):
+    (tmp_path / "circuits").mkdir(exist_ok=True)
     (tmp_path / "circuits" / "switch_arm.spice").write_text(ARM)
-    (tmp_path / "circuits" / "jalousie_core.spice").write_text(core)
+    (tmp_path / "circuits" / f"{name}.spice").write_text(core)
     return tmp_path
 
 
+def stacked(tmp_path, core=STACKED):
+    return jalousie_core.schematic_sizes(schematic(tmp_path, core, "jalousie_hp_core"), "jalousie_hp_core")
+
+
+# sizes from the schematic
+
 def test_sizes_follow_the_schematic_and_its_overrides(tmp_path):
-    arms, bleed = jalousie_core.schematic_sizes(schematic(tmp_path))
-    assert arms["m1"] == (80, pytest.approx({"rg": 14.25, "rb": 17.0}))
-    assert arms["m2"][1]["rb"] == pytest.approx(20.0)
-    assert arms["m4"] == (40, pytest.approx({"rg": 28.5, "rb": 34.0}))
-    assert bleed == 54.0
+    found = jalousie_core.schematic_sizes(schematic(tmp_path))
+    members = {member.name: member for member in found.members}
+    assert (members["m1"].nf, members["m1"].lengths) == (80, pytest.approx({"rg": 14.25, "rb": 17.0}))
+    assert members["m2"].lengths["rb"] == pytest.approx(20.0)
+    assert (members["m4"].nf, members["m4"].lengths) == (40, pytest.approx({"rg": 28.5, "rb": 34.0}))
+    assert found.bleed == 54.0 and found.variant == "jalousie"
+    assert [len(stack) for stack in found.arms.values()] == [1, 1, 1, 1]
+
+
+def test_stack_members_take_their_rw_rds_and_capacitor(tmp_path):
+    found = stacked(tmp_path)
+    assert [member.name for member in found.arms["m2"]] == ["m2a", "m2b"]
+    members = {member.name: member for member in found.members}
+    assert members["m2a"].lengths == pytest.approx({"rg": 19.0, "rb": 1360 / 60, "rw": 20.0, "rds": 40.0})
+    assert members["m1"].lengths == pytest.approx({"rg": 28.5, "rb": 34.0, "rw": 25.0})
+    assert members["m4"].lengths.keys() == {"rg", "rb"}
+    assert members["m2a"].mim == (12.0, 9.0, "ant", "m2_1")
+    assert members["m3a"].mim == (8.0, 8.0, "tx", "m3_1")
+    assert members["m2b"].mim is None
+    assert found.variant == "jalousie_hp" and found.ports[-2:] == ["vdd", "vss"]
 
 
 @pytest.mark.parametrize("garble, message", [
     (("XM3 ", "XM5 "), r"arms \['m1', 'm2', 'm4', 'm5'\]"),
     (("XRBLEED", "XRLEAK"), "no bleed resistor"),
+    (("jalousie_core tx", "jalousie_kernel tx"), "no .subckt jalousie_core"),
 ])
 def test_schematic_without_an_arm_fails(tmp_path, garble, message):
     with pytest.raises(ValueError, match=message):
         jalousie_core.schematic_sizes(schematic(tmp_path, CORE.replace(*garble)))
 
+
+@pytest.mark.parametrize("garble, message", [
+    (("XRDS2B m2_1 rx", "XRDS2B m3_1 rx"), "resistor xrds2b between m3_1 and rx belongs to no one member"),
+    (("XRW3B dnw_m3b", "XRW3B dnw_m3a"), "resistor xrw3b between dnw_m3a and vdd belongs to no one member"),
+    (("XC3A tx m3_1", "XC3A tx rx"), "capacitor xc3a between tx and rx lies across no one member"),
+    (("XM2B m2_1 rx", "XM2B m2_2 rx"), "m2b does not follow m2a"),
+    (("XM3B m3_1 tx_return g_tx_shunt", "XM3B m3_1 tx_return g_rx_shunt"), "members of m3 have more than one gate"),
+    (("XM2A ", "XM2 "), r"arms \['m1', 'm2', 'm2b'"),
+])
+def test_garbled_stack_fails(tmp_path, garble, message):
+    assert garble[0] in STACKED
+    with pytest.raises(ValueError, match=message):
+        stacked(tmp_path, STACKED.replace(*garble))
+
+
+def test_garbled_stack_fails_the_script(tmp_path, capsys):
+    schematic(tmp_path, STACKED.replace("XC3A tx m3_1", "XC3A tx rx"), "jalousie_hp_core")
+    status = jalousie_core.main(["--core", "jalousie_hp_core", "--gds", str(tmp_path / "core.gds"),
+                                 "--wiring", str(tmp_path / "wiring.spice"), "--wells", str(tmp_path / "wells.spice")],
+                                tmp_path)
+    assert status == 2
+    assert "lies across no one member" in capsys.readouterr().err
+    assert not (tmp_path / "core.gds").exists()
+
+
+# the row of members
+
+def test_row_alternates_with_tx_on_top(tmp_path):
+    members = jalousie_core.row(stacked(tmp_path))
+    assert [placed.name for placed in members] == ["m3b", "m3a", "m1", "m2a", "m2b", "m4"]
+    assert [(placed.node["top"], placed.node["bottom"]) for placed in members] == [
+        ("tx_return", "m3_1"), ("tx", "m3_1"), ("tx", "ant"), ("m2_1", "ant"), ("m2_1", "rx"), ("rx_return", "rx")]
+    # every bank on the side of the node joined at the bottom
+    assert [placed.mirrored for placed in members] == [False, True, False, True, False, True]
+
+
+def test_row_of_jalousie_keeps_its_placement():
+    members = jalousie_core.row(jalousie_core.schematic_sizes(ROOT))
+    assert [(placed.name, placed.node["top"], placed.mirrored) for placed in members] == [
+        ("m3", "tx", True), ("m1", "tx", False), ("m2", "rx", True), ("m4", "rx", False)]
+
+
+# whole drawings
+
+def texts(cell):
+    found = {}
+    for layer, purpose in jalousie_core.LABEL.items():
+        for shape in cell.shapes(cell.layout().layer(*purpose)).each(db.Shapes.STexts):
+            found.setdefault(shape.text.string, set()).add(layer)
+    return found
+
+
+def region(cell, layer):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
+
+
+@pytest.mark.parametrize("core", ["jalousie_core", "jalousie_hp_core"])
+def test_both_cores_label_every_port_on_metal(core):
+    found = jalousie_core.schematic_sizes(ROOT, core)
+    layout, members, arms, _, _ = jalousie_core.draw(found)
+    top = layout.cell(core)
+    assert [cell.name for cell in layout.top_cells()] == [core]
+    labels = texts(top)
+    assert set(found.ports) <= labels.keys()
+    for member in found.members:
+        assert {f"x{member.name}/gate", f"body_{member.name}", f"dnw_{member.name}"} <= labels.keys()
+    assert len(arms) == len(members) == len(found.members)
+
+
+def test_stack_is_drawn_with_its_inner_nodes_and_capacitors(tmp_path):
+    found = stacked(tmp_path)
+    layout, members, arms, columns, _ = jalousie_core.draw(found)
+    top = layout.cell("jalousie_hp_core")
+    labels = texts(top)
+    assert labels["m2_1"] == {jalousie_core.MET3} and labels["m3_1"] == {jalousie_core.MET3}
+    assert labels["vdd"] == {jalousie_core.MET1}
+    assert labels["g_rx_series"] == {jalousie_core.MET3}
+
+    # one capm of the schematic's w by l each, inside the met3 of its bottom-plate node
+    capm = sorted((shape.bbox().width() / 1000, shape.bbox().height() / 1000)
+                  for shape in region(top, jalousie_core.CAPM).each())
+    assert capm == [(8.0, 8.0), (12.0, 9.0)]
+    assert (region(top, jalousie_core.CAPM) - region(top, jalousie_core.MET3).sized(-140)).is_empty()
+    assert (region(top, jalousie_core.CAPM) - region(top, jalousie_core.MET4)).is_empty()
+
+    # M2A's capacitor sits above it, beyond the plate of m2_1, and M3A's below it
+    ends = {name: columns[name].ends for name in ("m2a", "m3a")}
+    assert ends["m2a"]["top"] > jalousie_core.Y_TOP_BUS[1] and ends["m2a"]["bottom"] == jalousie_core.Y_BOTTOM_BUS[0]
+    assert ends["m3a"]["bottom"] < jalousie_core.Y_BOTTOM_BUS[0] and ends["m3a"]["top"] == jalousie_core.Y_TOP_BUS[1]
+    assert (columns["m2a"].highest, columns["m2a"].crossing) == ({"top": jalousie_core.MET3, "bottom": jalousie_core.MET4}, "ant")
+
+    # each member's bank carries its Rw and Rds rows, and M4's only Rg and Rb
+    assert arms["m2a"].rows == {"rg": 3, "rb": 3, "rw": 3, "rds": 3}
+    assert arms["m4"].rows == {"rg": 3, "rb": 3}
+
+
+def test_capacitor_too_wide_for_its_member_fails(tmp_path):
+    found = stacked(tmp_path, STACKED.replace("w=12 l=9", "w=40 l=9"))
+    with pytest.raises(ValueError, match="a 40.0 um MIM capacitor does not fit over m2a"):
+        jalousie_core.draw(found)
+
+
+def test_generated_files_name_their_cells_and_members(tmp_path):
+    found = stacked(tmp_path)
+    layout, members, arms, columns, ant_pin = jalousie_core.draw(found)
+    jalousie_core.write_wells(tmp_path / "wells.spice", found, arms)
+    jalousie_core.write_wiring(tmp_path / "wiring.spice",
+                               jalousie_core.path_resistances(members, arms, columns, ant_pin), found.variant)
+    wells = (tmp_path / "wells.spice").read_text()
+    assert wells.startswith("* jalousie_hp wells, written by layout/jalousie_core.py")
+    assert re.search(r"(?m)^\.subckt wells_hp body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b "
+                     r"body_m3a dnw_m3a body_m3b dnw_m3b body_m4 dnw_m4 vss$", wells)
+    assert len(re.findall(r"(?m)^DPW\d+ body_(\w+) dnw_\1 jalousie_pw2dn ", wells)) == 6
+    assert len(re.findall(r"(?m)^DDN\d+ vss dnw_\w+ jalousie_ps2dn ", wells)) == 6
+    wiring = (tmp_path / "wiring.spice").read_text()
+    assert "\n.subckt core_wiring_hp tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss\n" in wiring
+    assert wiring.rstrip().endswith(".ends core_wiring_hp")
+
+
+# rows and cuts
 
 @pytest.mark.parametrize("length, rows, body", [(16.0, 1, 16.0), (16.5, 3, 5.5), (54.0, 5, 10.8), (96.0, 7, 13.715)])
 def test_rows_are_odd_and_add_up(length, rows, body):
@@ -71,6 +239,14 @@ def test_cut_arrays_are_centred_and_counted():
     assert count(drawing.cell, jalousie_core.LICON) == 14
     boxes = sorted(shape.box for shape in drawing.cell.shapes(layout.layer(*jalousie_core.VIA2)).each())
     assert (boxes[0].left, boxes[-1].right) == (100, 1900)
+
+
+def test_plate_stops_at_its_highest_metal():
+    layout = db.Layout()
+    drawing = jalousie_core.Drawing(layout, "plate")
+    counts = jalousie_core.plate(drawing, 0.0, 0.0, 4.0, 4.0, jalousie_core.MET2, jalousie_core.MET3)
+    assert set(counts) == {jalousie_core.VIA2}
+    assert count(drawing.cell, jalousie_core.MET4) == 0 and count(drawing.cell, jalousie_core.VIA3) == 0
 
 
 def test_grid_is_five_nanometres():
