@@ -63,9 +63,10 @@ models: $(WELL_DIODES)
 $(WELL_DIODES): scripts/well_diodes.py $(KIT_DIODES)
 	$(PYTHON) scripts/well_diodes.py $@
 
-# Drawn core, with the path resistances and well diodes taken from it.
-# circuits/core_wiring.spice and circuits/wells.spice are committed copies of
+# Drawn cores, with the path resistances and well diodes taken from each.
+# circuits/core_wiring*.spice and circuits/wells*.spice are committed copies of
 # the last two; make generated refreshes them, and signoff holds them equal.
+# Both cores come from one script, which reads the core's own schematic.
 CORE_GDS     := $(GDS_DIR)/jalousie_core.gds
 CORE_WIRING  := $(DRAWN_DIR)/core_wiring.spice
 CORE_WELLS   := $(DRAWN_DIR)/wells.spice
@@ -74,17 +75,28 @@ CORE_MAGIC   := $(BUILD)/extracted/jalousie_core.spice
 CORE_MERGED  := $(BUILD)/merged/jalousie_core.spice
 CORE_FINGERS := $(BUILD)/merged/jalousie_core_fingers.spice
 
-layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS)
+HP_GDS     := $(GDS_DIR)/jalousie_hp_core.gds
+HP_WIRING  := $(DRAWN_DIR)/core_wiring_hp.spice
+HP_WELLS   := $(DRAWN_DIR)/wells_hp.spice
+HP_PNG     := doc/jalousie_hp_core.png
+HP_MAGIC   := $(BUILD)/extracted/jalousie_hp_core.spice
+HP_MERGED  := $(BUILD)/merged/jalousie_hp_core.spice
+HP_FINGERS := $(BUILD)/merged/jalousie_hp_core_fingers.spice
+
+layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS)
 
 $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
 
-# Magic's extraction of the drawn core, and from it the netlists that the
+$(HP_GDS) $(HP_WIRING) $(HP_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_hp_core.spice
+	$(PYTHON) layout/jalousie_core.py --core jalousie_hp_core --gds $(HP_GDS) --wiring $(HP_WIRING) --wells $(HP_WELLS)
+
+# Magic's extraction of each drawn core, and from it the netlists that the
 # benches simulate: identical fingers merged with m, and every finger for the
 # merge check. Both take Magic's 0.12 fF/um2 at the drawn well areas out of its
 # capacitors between each body and deep n-well and each deep n-well and VSS,
 # because the well diodes count those junctions, and keep the wiring that is
-# left. While the core's extracted key is set, signoff extract writes that
+# left. While a core's extracted key is set, signoff extract writes that
 # netlist in place of Magic's, so core_netlist is emptied for this call.
 $(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/jalousie_core.spice | $(KIT_MAGIC)
 	$(SIGNOFF) extract signoff/core.toml jalousie_core -D core_netlist= --out $(BUILD)/signoff/extract
@@ -92,11 +104,19 @@ $(CORE_MAGIC): $(CORE_GDS) signoff/core.toml circuits/switch_arm.spice circuits/
 $(CORE_MERGED) $(CORE_FINGERS) &: $(CORE_MAGIC) $(CORE_WELLS) scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $(CORE_MAGIC) --wells $(CORE_WELLS) --merged $(CORE_MERGED) --fingers $(CORE_FINGERS)
 
-generated: $(CORE_WIRING) $(CORE_WELLS)
-	cp $(CORE_WIRING) $(CORE_WELLS) circuits/
+$(HP_MAGIC): $(HP_GDS) signoff/core_hp.toml circuits/switch_arm.spice circuits/jalousie_hp_core.spice | $(KIT_MAGIC)
+	$(SIGNOFF) extract signoff/core_hp.toml jalousie_hp_core -D core_netlist= --out $(BUILD)/signoff/extract_hp
 
-picture: $(CORE_GDS)
+$(HP_MERGED) $(HP_FINGERS) &: $(HP_MAGIC) $(HP_WELLS) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $(HP_MAGIC) --wells $(HP_WELLS) --merged $(HP_MERGED) --fingers $(HP_FINGERS)
+
+generated: $(CORE_WIRING) $(CORE_WELLS) $(HP_WIRING) $(HP_WELLS)
+	cp $(CORE_WIRING) $(CORE_WELLS) $(HP_WIRING) $(HP_WELLS) circuits/
+
+# The hp core is over three times as wide, so its picture is drawn wider.
+picture: $(CORE_GDS) $(HP_GDS)
 	$(PYTHON) layout/plot_core.py $(CORE_GDS) $(CORE_PNG) --width 1200
+	$(PYTHON) layout/plot_core.py $(HP_GDS) $(HP_PNG) --width 1600
 
 # Datasheet curves and tables from a whole run of both configurations.
 # RUN_NAME says which run it was, for example the CI run of a commit.

@@ -6,42 +6,42 @@
 .subckt wells_hp body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2d dnw_m2d body_m3a dnw_m3a body_m3b dnw_m3b body_m3c dnw_m3c body_m3d dnw_m3d body_m4 dnw_m4 vss
 
 * M1, 80 fingers
-DPW1 body_m1 dnw_m1 jalousie_pw2dn area=356.0 pj=97.6
-DDN1 vss dnw_m1 jalousie_ps2dn area=612.0 pj=117.6
+DPW1 body_m1 dnw_m1 jalousie_pw2dn area=353.9 pj=97.9
+DDN1 vss dnw_m1 jalousie_ps2dn area=611.9 pj=117.1
 
 * M2A, 100 fingers
-DPW2 body_m2a dnw_m2a jalousie_pw2dn area=440.0 pj=116.0
-DDN2 vss dnw_m2a jalousie_ps2dn area=750.0 pj=136.0
+DPW2 body_m2a dnw_m2a jalousie_pw2dn area=435.1 pj=116.3
+DDN2 vss dnw_m2a jalousie_ps2dn area=737.3 pj=135.5
 
 * M2B, 100 fingers
-DPW3 body_m2b dnw_m2b jalousie_pw2dn area=440.0 pj=116.0
-DDN3 vss dnw_m2b jalousie_ps2dn area=750.0 pj=136.0
+DPW3 body_m2b dnw_m2b jalousie_pw2dn area=435.1 pj=116.3
+DDN3 vss dnw_m2b jalousie_ps2dn area=737.3 pj=135.5
 
 * M2C, 100 fingers
-DPW4 body_m2c dnw_m2c jalousie_pw2dn area=440.0 pj=116.0
-DDN4 vss dnw_m2c jalousie_ps2dn area=750.0 pj=136.0
+DPW4 body_m2c dnw_m2c jalousie_pw2dn area=435.1 pj=116.3
+DDN4 vss dnw_m2c jalousie_ps2dn area=737.3 pj=135.5
 
 * M2D, 100 fingers
-DPW5 body_m2d dnw_m2d jalousie_pw2dn area=440.0 pj=116.0
-DDN5 vss dnw_m2d jalousie_ps2dn area=750.0 pj=136.0
+DPW5 body_m2d dnw_m2d jalousie_pw2dn area=435.1 pj=116.3
+DDN5 vss dnw_m2d jalousie_ps2dn area=737.3 pj=135.5
 
 * M3A, 120 fingers
-DPW6 body_m3a dnw_m3a jalousie_pw2dn area=524.0 pj=134.4
-DDN6 vss dnw_m3a jalousie_ps2dn area=888.0 pj=154.4
+DPW6 body_m3a dnw_m3a jalousie_pw2dn area=516.2 pj=134.7
+DDN6 vss dnw_m3a jalousie_ps2dn area=862.6 pj=153.9
 
 * M3B, 120 fingers
-DPW7 body_m3b dnw_m3b jalousie_pw2dn area=524.0 pj=134.4
-DDN7 vss dnw_m3b jalousie_ps2dn area=888.0 pj=154.4
+DPW7 body_m3b dnw_m3b jalousie_pw2dn area=516.2 pj=134.7
+DDN7 vss dnw_m3b jalousie_ps2dn area=862.6 pj=153.9
 
 * M3C, 120 fingers
-DPW8 body_m3c dnw_m3c jalousie_pw2dn area=524.0 pj=134.4
-DDN8 vss dnw_m3c jalousie_ps2dn area=888.0 pj=154.4
+DPW8 body_m3c dnw_m3c jalousie_pw2dn area=516.2 pj=134.7
+DDN8 vss dnw_m3c jalousie_ps2dn area=862.6 pj=153.9
 
 * M3D, 120 fingers
-DPW9 body_m3d dnw_m3d jalousie_pw2dn area=524.0 pj=134.4
-DDN9 vss dnw_m3d jalousie_ps2dn area=888.0 pj=154.4
+DPW9 body_m3d dnw_m3d jalousie_pw2dn area=516.2 pj=134.7
+DDN9 vss dnw_m3d jalousie_ps2dn area=862.6 pj=153.9
 
 * M4, 60 fingers
-DPW10 body_m4 dnw_m4 jalousie_pw2dn area=272.0 pj=79.2
-DDN10 vss dnw_m4 jalousie_ps2dn area=474.0 pj=99.2
+DPW10 body_m4 dnw_m4 jalousie_pw2dn area=272.8 pj=79.5
+DDN10 vss dnw_m4 jalousie_ps2dn area=486.6 pj=98.7
 .ends wells_hp
