@@ -426,3 +426,70 @@ def test_wrong_junction_fails_the_build(tmp_path, capsys, monkeypatch, wrong, st
     assert found == status
     assert problem in capsys.readouterr().err
     assert not merged.exists() and not fingers.exists()
+
+
+# a stack with MIM capacitors, Rds and Rw
+
+STACK = Path(__file__).parent / "cases" / "merge_stack.spice"
+STACK_WELLS = Path(__file__).parent / "cases" / "merge_stack_wells.spice"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def stack_outputs():
+    return merge_fingers.generate(STACK.read_text(), STACK_WELLS.read_text())
+
+
+def test_stack_members_merge_apart_and_other_devices_pass(tmp_path):
+    status, merged, fingers = run(tmp_path, STACK, STACK_WELLS)
+    assert status == 0
+    magic = devices(STACK.read_text())
+    others = [line for line in magic if NFET not in line]
+    assert others[0].startswith("X4 ant m2_1 sky130_fd_pr__cap_mim_m3_1") and len(others) == 8
+    assert devices(merged.read_text()) == [
+        f"X0 ant xm2a_gate m2_1 body_m2a {NFET} {FINGER} m=2",
+        f"X1 m2_1 xm2a_gate ant body_m2a {NFET} {FINGER}",
+        f"X3 m2_1 xm2b_gate rx body_m2b {NFET} {FINGER} m=2",
+        others[0],
+        f"X5 rx xm2b_gate m2_1 body_m2b {NFET} {FINGER}",
+        *others[1:],
+    ]
+    assert devices(fingers.read_text()) == magic
+
+
+def test_mim_capacitors_stay_devices_and_out_of_the_wiring():
+    merged, _ = stack_outputs()
+    assert [line for line in merged.splitlines() if MIM in line] == [
+        f"X4 ant m2_1 {MIM} l=16.8 w=16.8", f"X11 m2_1 rx {MIM} l=7.3 w=7.3"]
+    found = capacitors(merged)
+    assert found[frozenset(("ant", "m2_1"))] == pytest.approx(1.431e-13, rel=1e-12)
+    assert found[frozenset(("m2_1", "rx"))] == pytest.approx(1.2385e-13, rel=1e-12)
+
+
+def test_every_member_of_the_stack_loses_its_area_junction():
+    merged, fingers = stack_outputs()
+    for text in (merged, fingers):
+        found = capacitors(text)
+        for member in ("m2a", "m2b"):
+            assert found[frozenset((f"body_{member}", f"dnw_{member}"))] == pytest.approx(
+                5.65602e-14 - 0.12e-15 * 435.1, rel=1e-9)
+        assert found[frozenset(("dnw_m2a", "vss"))] == pytest.approx(9.17571e-14 - 0.12e-15 * 737.3, rel=1e-9)
+        assert found[frozenset(("dnw_m2b", "vss"))] == pytest.approx(9.17546e-14 - 0.12e-15 * 737.3, rel=1e-9)
+    assert "well capacitors of m2a m2b." in merged
+    assert merge_fingers.check(STACK.read_text(), STACK_WELLS.read_text(), merged, fingers) == []
+
+
+@pytest.mark.parametrize("role, old, new, problem", [
+    ("merged", f"X4 ant m2_1 {MIM} l=16.8 w=16.8\n", "", "merged: devices on nets"),
+    ("merged", f"{MIM} l=7.3 w=7.3", f"{MIM} l=7.3 w=7.4", "merged: devices ("),
+    ("fingers", f"X11 m2_1 rx {MIM}", f"X11 m2_1 vss {MIM}", "fingers: devices on nets"),
+    ("merged", "X13 net_474_5_n0_215 m2_1 vss sky130_fd_pr__res_high_po_0p35 l=26.67\n", "", "merged: devices on nets"),
+    ("fingers", "X6 dnw_m2a net_465_835_2_985", "X6 vdd net_465_835_2_985", "fingers: devices on nets"),
+    ("merged", "X3 m2_1 xm2b_gate rx body_m2b", "X3 m2_1 xm2a_gate rx body_m2b", "merged: devices on nets"),
+])
+def test_check_finds_a_stack_device_changed(role, old, new, problem):
+    merged, fingers = stack_outputs()
+    texts = {"merged": merged, "fingers": fingers}
+    assert old in texts[role]
+    texts[role] = texts[role].replace(old, new, 1)
+    problems = merge_fingers.check(STACK.read_text(), STACK_WELLS.read_text(), texts["merged"], texts["fingers"])
+    assert any(problem in found for found in problems)
