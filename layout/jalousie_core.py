@@ -497,15 +497,14 @@ def row(schematic):
 
 
 class Column:
-    """A member's plates: their span, the via counts over each half of the device, the outer
-    end and highest metal of each side, and the node whose met4 crosses to a MIM capacitor."""
+    """A member's plates: their span, the via counts over each half of the device, and the outer
+    end and highest metal of each side."""
 
     def __init__(self, x0, x1):
         self.x0, self.x1 = x0, x1
         self.counts = {}
         self.ends = {"top": Y_TOP_BUS[1], "bottom": Y_BOTTOM_BUS[0]}
         self.highest = {"top": MET4, "bottom": MET4}
-        self.crossing = None
 
 
 def capacitor(top, placed, arm, column):
@@ -542,7 +541,6 @@ def capacitor(top, placed, arm, column):
     top.box(MET4, *capm)
     top.box(MET4, axis - MIM_STRAP / 2, strap[0], axis + MIM_STRAP / 2, strap[1])
     column.highest[side] = MET3
-    column.crossing = upper
 
 
 def draw(schematic):
@@ -593,18 +591,13 @@ def draw(schematic):
                   any("rw" in member.lengths for member in schematic.members))
 
     # RF buses on met3 and met4
-    # Each bus fills the gap between two members' plates, so no via array is drawn
-    # twice. Its met4 stays clear of a column whose met4 is another node.
+    # Each bus fills the gap between two members' plates, so no via array is drawn twice.
     labels = []
     for left, right in zip(members, members[1:]):
         node = left.right
         y0, y1 = Y_TOP_BUS if left.side[node] == "top" else Y_BOTTOM_BUS
         x0, x1 = columns[left.name].x1, columns[right.name].x0
-        inner = (x0 if columns[left.name].crossing in (None, node) else x0 + 0.5,
-                 x1 if columns[right.name].crossing in (None, node) else x1 - 0.5)
-        if inner != (x0, x1):
-            top.box(MET3, x0, y0, x1, y1)
-        plate(top, inner[0], y0, inner[1], y1, MET3)
+        plate(top, x0, y0, x1, y1, MET3)
         if node not in schematic.ports:
             labels.append((MET3, node, (x0 + x1) / 2, (y0 + y1) / 2))
 

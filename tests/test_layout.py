@@ -181,7 +181,7 @@ def test_stack_is_drawn_with_its_inner_nodes_and_capacitors(tmp_path):
     ends = {name: columns[name].ends for name in ("m2a", "m3a")}
     assert ends["m2a"]["top"] > jalousie_core.Y_TOP_BUS[1] and ends["m2a"]["bottom"] == jalousie_core.Y_BOTTOM_BUS[0]
     assert ends["m3a"]["bottom"] < jalousie_core.Y_BOTTOM_BUS[0] and ends["m3a"]["top"] == jalousie_core.Y_TOP_BUS[1]
-    assert (columns["m2a"].highest, columns["m2a"].crossing) == ({"top": jalousie_core.MET3, "bottom": jalousie_core.MET4}, "ant")
+    assert columns["m2a"].highest == {"top": jalousie_core.MET3, "bottom": jalousie_core.MET4}
 
     # each member's bank carries its Rw and Rds rows, and M4's only Rg and Rb
     assert arms["m2a"].rows == {"rg": 3, "rb": 3, "rw": 3, "rds": 3}
