@@ -89,6 +89,8 @@ def build_parser():
                                                     "runs ngspice")
     merge.add_argument("--fingers", default=merge_check.FINGERS, metavar="SPICE",
                        help="the per-finger netlist of the core (default: %(default)s)")
+    merge.add_argument("--top", default=merge_check.TOP, metavar="CELL",
+                       help="the whole switch, circuits/CELL.spice, whose XCORE names the core (default: %(default)s)")
 
     stress_bench = commands.add_parser("stress", help="voltage across every switch device and harmonics "
                                                       "at the antenna under the PA's tone, runs ngspice")
@@ -133,7 +135,7 @@ def run(args):
 
     if args.command == "merge_check":
         folder, header, netlist = command_bench("merge_check", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        return merge_check.measure(folder, header, netlist, Path.cwd(), args.fingers)
+        return merge_check.measure(folder, header, netlist, Path.cwd(), args.fingers, top=args.top)
 
     if args.command == "stress":
         folder, header, netlist, vdd = command_bench(

@@ -1,5 +1,6 @@
 """The whole switch on the merged core against the same switch on every finger of the same extraction."""
 
+import inspect
 import re
 from pathlib import Path
 
@@ -9,26 +10,41 @@ from .model import switch_deck
 from .ngspice import run as ngspice_run
 from .wrdata import read_wrdata
 
+TOP = "jalousie"
 FINGERS = "build/merged/jalousie_core_fingers.spice"
-CORE = re.compile(r"(?ims)^\.subckt\s+jalousie_core\b.*?^\.ends\b[^\n]*")
 NETLISTS = ("merged", "fingers")
 MODES = ("tx", "rx")
 FIGURES = ("il_db", "isolation_db", "ant_s11_db")
 
 
-def core_of(text, name):
-    found = list(CORE.finditer(text))
+def core_name(root, top=TOP):
+    """The cell of the core, from the XCORE line of circuits/<top>.spice."""
+    path = Path(root, "circuits", f"{top}.spice")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {error.filename}: {error.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    found = re.findall(r"(?im)^XCORE\s.*$", text)
     if len(found) != 1:
-        raise MeasurementError(f"{name} holds {len(found)} subcircuits jalousie_core, not one")
+        raise MeasurementError(f"{path} has {len(found)} XCORE lines, not one")
+    words = [word for word in found[0].split() if "=" not in word]
+    return words[-1]
+
+
+def core_of(text, name, core):
+    found = list(re.finditer(rf"(?ims)^\.subckt\s+{re.escape(core)}\b.*?^\.ends\b[^\n]*", text))
+    if len(found) != 1:
+        raise MeasurementError(f"{name} holds {len(found)} subcircuits {core}, not one")
     return found[0]
 
 
-def with_core(netlist, fingers):
-    """The netlist text with its jalousie_core replaced by the one in the per-finger netlist."""
-    merged = core_of(netlist, "the netlist")
-    replacement = core_of(fingers, "the per-finger netlist")[0]
+def with_core(netlist, fingers, core="jalousie_core"):
+    """The netlist text with its core replaced by the one in the per-finger netlist."""
+    merged = core_of(netlist, "the netlist", core)
+    replacement = core_of(fingers, "the per-finger netlist", core)[0]
     if replacement == merged[0]:
-        raise MeasurementError("the netlist's jalousie_core is the per-finger one, so there is nothing to compare")
+        raise MeasurementError(f"the netlist's {core} is the per-finger one, so there is nothing to compare")
     return netlist[:merged.start()] + replacement + netlist[merged.end():]
 
 
@@ -47,18 +63,29 @@ def figures(results):
     return found
 
 
-def measure(folder, header, netlist, root, fingers=FINGERS, ngspice="ngspice"):
+def whole_switch(mode, header, cells, root, top=TOP):
+    """The S-parameter deck of the whole switch at the given top level."""
+    if top == TOP:
+        return switch_deck(mode, header, cells, root)
+    # The shared deck writer places jalousie alone until it is given a top level.
+    if "top" not in inspect.signature(switch_deck).parameters:
+        raise MeasurementError(f"the whole switch's deck writer places only {TOP}, so {top} cannot be checked")
+    return switch_deck(mode, header, cells, root, top=top)
+
+
+def measure(folder, header, netlist, root, fingers=FINGERS, ngspice="ngspice", top=TOP):
     folder = Path(folder).resolve()
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
     fingers = Path(root, fingers)
+    core = core_name(root, top)
     try:
         texts = netlist.read_text(), fingers.read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {error.filename}: {error.strerror}") from None
 
     copy = folder / "fingers_cells.spice"
-    copy.write_text(with_core(*texts))
+    copy.write_text(with_core(*texts, core))
 
     # each netlist in a folder of its own, since the decks name their output files
     results = {}
@@ -67,7 +94,7 @@ def measure(folder, header, netlist, root, fingers=FINGERS, ngspice="ngspice"):
         place.mkdir(exist_ok=True)
         results[name] = {}
         for mode in MODES:
-            ngspice_run(place, f"switch_{mode}", switch_deck(mode, header, cells, root), ngspice)
+            ngspice_run(place, f"switch_{mode}", whole_switch(mode, header, cells, root, top), ngspice)
             network = sparams.network(read_wrdata(place / f"switch_{mode}.txt"))
             results[name][mode] = sparams.measure(network, mode)
     return figures(results)

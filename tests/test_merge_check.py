@@ -46,7 +46,7 @@ from jalousie_meas import write_wrdata
 
 deck = Path(sys.argv[-1]).read_text()
 cells = Path(re.findall(r'(?m)^\\.include "(.*)"$', deck)[1]).read_text()
-core = re.search(r"(?ms)^\\.subckt jalousie_core.*?^\\.ends", cells)[0]
+core = re.search(r"(?ms)^\\.subckt jalousie\\w*_core.*?^\\.ends", cells)[0]
 devices = len(re.findall(r"(?m)^X", core))
 output = re.search(r"wrdata (switch_(tx|rx)\\.txt)", deck)
 through = {{"tx": (2, 1), "rx": (3, 2)}}[output[2]]
@@ -173,3 +173,97 @@ def test_cli_fails_outside_signoff_and_without_the_netlist(tmp_path):
                            str(tmp_path / "absent.spice")], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
     assert "absent.spice" in done.stderr
+
+
+# the stacked variant
+
+HP_TOP = """* stacked top level
+.subckt jalousie_hp tx ant rx en_tx en_rx vdd vss
+XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin g_tx_series g_tx_shunt g_rx_series g_rx_shunt
++ body_m1 dnw_m1 body_m2a dnw_m2a vdd vss jalousie_hp_core
+XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wiring_hp
+.ends jalousie_hp
+"""
+
+
+def hp_root(tmp_path, text=HP_TOP):
+    (tmp_path / "circuits").mkdir(exist_ok=True)
+    (tmp_path / "circuits" / "jalousie_hp.spice").write_text(text)
+    return tmp_path
+
+
+def hp_bench(tmp_path):
+    folder, header, cells = bench(tmp_path)
+    cells.write_text(CELLS.replace("jalousie_core", "jalousie_hp_core"))
+    (tmp_path / "fingers.spice").write_text(FINGERS.replace("jalousie_core", "jalousie_hp_core"))
+    return folder, header, cells
+
+
+def stand_in_deck(calls):
+    """A deck writer that takes the top level, as the whole switch's must for the stacked variant."""
+    def deck(mode, header, cells, root, top="jalousie"):
+        calls.append((mode, top))
+        return "\n".join([f"* stand-in, {mode} mode", f'.include "{header}"', f'.include "{cells}"',
+                          f"wrdata switch_{mode}.txt S_1_1", ".end", ""])
+    return deck
+
+
+@pytest.mark.parametrize("top, core", [("jalousie", "jalousie_core"), ("jalousie_hp", "jalousie_hp_core")])
+def test_core_comes_from_the_top_level(top, core):
+    assert merge_check.core_name(ROOT, top) == core
+
+
+def test_core_line_may_continue(tmp_path):
+    assert merge_check.core_name(hp_root(tmp_path), "jalousie_hp") == "jalousie_hp_core"
+
+
+@pytest.mark.parametrize("text, message", [
+    (HP_TOP.replace("XCORE", "XKERNEL"), "has 0 XCORE lines"),
+    (HP_TOP + HP_TOP, "has 2 XCORE lines"),
+])
+def test_top_level_without_one_core_fails(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        merge_check.core_name(hp_root(tmp_path, text), "jalousie_hp")
+
+
+def test_missing_top_level_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="jalousie_lp.spice"):
+        merge_check.core_name(tmp_path, "jalousie_lp")
+
+
+def test_stacked_core_is_replaced_by_its_per_finger_one():
+    cells = CELLS.replace("jalousie_core", "jalousie_hp_core")
+    text = merge_check.with_core(cells, FINGERS.replace("jalousie_core", "jalousie_hp_core"), "jalousie_hp_core")
+    assert text.count("X") == 5 and "m=2" not in text
+    with pytest.raises(MeasurementError, match="the netlist holds 0 subcircuits jalousie_hp_core"):
+        merge_check.with_core(CELLS, FINGERS, "jalousie_hp_core")
+
+
+def test_measure_runs_the_stacked_variant_at_its_own_top_level(tmp_path, monkeypatch):
+    folder, header, cells = hp_bench(tmp_path)
+    calls = []
+    monkeypatch.setattr(merge_check, "switch_deck", stand_in_deck(calls))
+    found = merge_check.measure(folder, header, cells, hp_root(tmp_path), tmp_path / "fingers.spice",
+                                fake_ngspice(tmp_path), top="jalousie_hp")
+    assert calls == [(mode, "jalousie_hp") for _ in merge_check.NETLISTS for mode in merge_check.MODES]
+    assert "subckt jalousie_hp_core" in (folder / "fingers_cells.spice").read_text()
+    assert found["difference_db"] == pytest.approx(0.004, abs=1e-6)
+
+
+def test_deck_writer_without_a_top_level_fails_the_stacked_variant(tmp_path, monkeypatch):
+    folder, header, cells = hp_bench(tmp_path)
+    monkeypatch.setattr(merge_check, "switch_deck", lambda mode, header, cells, root: "")
+    with pytest.raises(MeasurementError, match="places only jalousie, so jalousie_hp cannot be checked"):
+        merge_check.measure(folder, header, cells, hp_root(tmp_path), tmp_path / "fingers.spice",
+                            fake_ngspice(tmp_path), top="jalousie_hp")
+
+
+def test_cli_takes_the_top_level(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    folder, header, cells = hp_bench(tmp_path)
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
+    done = subprocess.run([sys.executable, "-m", "jalousie_meas", "merge_check", "--top", "jalousie_lp",
+                           "--fingers", str(tmp_path / "fingers.spice")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""
+    assert "circuits/jalousie_lp.spice" in done.stderr
