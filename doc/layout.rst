@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The drawn block is ``jalousie_core``: the four switch arms, their gate and body resistors, a pin on each arm's deep n-well, and the antenna bleed resistor. ``layout/jalousie_core.py`` draws it with klayout.db into ``build/gds/jalousie_core.gds`` (``make layout``). The script reads the finger counts and resistor lengths from the core's schematic, so the two cannot drift apart without a schematic change. It knows this core and nothing else.
+The drawn block is ``jalousie_core``: the four switch arms, their gate and body resistors, a pin on each arm's deep n-well, and the antenna bleed resistor. ``layout/jalousie_core.py`` draws it with klayout.db into ``build/gds/jalousie_core.gds`` (``make layout``). The script reads the finger counts and resistor lengths from the core's schematic, so the two cannot drift apart without a schematic change. The same script draws the stacked variant's core from its own schematic (``--core jalousie_hp_core``, described at the end of this page).
 
 .. image:: jalousie_core.png
 
@@ -42,7 +42,7 @@ The arms sit in one row. From left to right they are M3 (TX shunt), M1 (TX serie
 
 The shunt arms return through pins of their own, not through VSS, so that the top level can put the drawn return resistance in series with them (below). They are joined to VSS outside the core. The deep n-well pins are likewise tied to VDD outside the core, so the core has no supply pin of its own.
 
-Each arm has its resistor bank beside it: M3's on its left, M1's on its right, M2's on its left and M4's on its right. The antenna bleed resistor lies under the ANT bus between the two inner banks.
+Each arm has its resistor bank beside it: M3's on its left, M1's on its right, M2's on its left and M4's on its right. A bank always sits on the side of the node that its arm shares along the bottom, so no top bus passes over its verticals. Two banks that face each other are 8 um apart, and two arms with no bank between them sit at the deep n-well spacing. The antenna bleed resistor lies under the ANT bus between the two inner banks.
 
 The labels ``xm1/gate`` to ``xm4/gate`` (the gate behind Rg) and ``body_m1`` to ``body_m4`` sit on the met1 stubs from each arm to its bank, so that benches can probe them on the extraction and under a layout fault.
 
@@ -163,6 +163,127 @@ Magic writes every finger as a device of its own, 250 transistors for the core, 
 
 signoff holds a project's own netlist only to the schematic and to half of Magic's capacitance, so the script reads back what it wrote and refuses it unless the capacitance between every pair of nets equals Magic's, the sum of ``m`` over each set of nets equals Magic's device count, and every other line is Magic's, in order. On each well pair, Magic's capacitance less the written one must equal 0.12 fF/um2 times the drawn area within a part in 10^9, and what is kept must not be negative, so a wrong area, a wrong pair or the two areas swapped stops ``make layout``. Its tests hold the same on a small netlist in ``tests/cases``. The merged core holds 16 transistors, four to an arm: the two orientations of the inner fingers and the two edge fingers. The bench merge_check simulates sp_tx and sp_rx at tt on both netlists, and our row merge_difference holds the largest difference of any figure to 0.01 dB. With the core's extracted key set, ``signoff extract`` returns the project's netlist, so the Makefile empties the variable ``core_netlist`` of ``signoff/core.toml`` for its own call and gets Magic's.
 
+The stacked core
+----------------
+
+``jalousie_hp_core`` makes M2 and M3 stacks of four members (M2A to M2D, M3A to M3D). Every member is a whole arm as above, with its own device, body ring, n-well ring, deep n-well and bank, and the script draws it with the same functions. The script reads everything from ``circuits/jalousie_hp_core.spice``: each member's finger count, its Rg and Rb, the Rw from its deep n-well to ``vdd``, the Rds across it and the MIM capacitor across it. It assigns a resistor or capacitor to a member by its nets and refuses a schematic where one joins no single member, where a stack does not chain, or where its members have different gate lines.
+
+.. image:: jalousie_hp_core.png
+
+The core is 859.4 um by 57.9 um (49,776 um2), against 257.6 um by 30.9 um for jalousie.
+
+Row and nodes
+~~~~~~~~~~~~~
+
+The members sit in one row, M3D, M3C, M3B, M3A, M1, M2A, M2B, M2C, M2D and M4. Each member has one node on top and the other at the bottom, and the next member takes the same node on the same side, so every node between two neighbours is one bus in the top or bottom band. This works because drain and source of a member are interchangeable. TX stays on top as in jalousie, and with four members to a stack the other nodes land as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn as
+     - Label
+   * - TX
+     - Top bus between M3A and M1
+     - ``tx`` on met4, over M1
+   * - ANT
+     - Bottom bus between M1 and M2A, with the bleed resistor under it
+     - ``ant`` on met4, in the middle
+   * - m3_1, m3_3, m2_2
+     - Bottom buses between neighbouring members
+     - on met3, over the bus
+   * - m3_2, m2_1, m2_3
+     - Top buses between neighbouring members
+     - on met3, over the bus
+   * - RX
+     - Bottom bus between M2D and M4, so M4 has RX below and its return above
+     - ``rx`` on met4, over M2D
+   * - TX and RX shunt returns
+     - Top plates of M3D and M4
+     - ``tx_return``, ``rx_return`` on met4
+   * - Gate lines
+     - met3 along the top edge, joining the Rg of every member of a stack
+     - ``g_tx_shunt``, ``g_rx_series`` on met3
+   * - VDD
+     - met1 rail above the VSS rail, for the Rw
+     - ``vdd`` on met1
+
+The banks follow the rule of the floorplan above, so M3A and M3B face each other across the m3_1 gap, M3C and M3D across m3_3, and so on. Each member keeps its ``x<member>/gate`` and ``body_<member>`` labels on its stubs. VSS is still the only substrate tap.
+
+Rw and Rds
+~~~~~~~~~~
+
+Both are res_high_po_0p35 rows in the member's bank, below Rb, drawn like Rg and Rb in odd numbers of straight rows joined on li1. Rw's first row joins the n-tap ring on a met1 stub, which carries the ``dnw_<member>`` label, and its far end rises on met2 through the VSS rail to the VDD rail. Rds starts below 2.0 um, in the source half of the device, and reaches the lower plate on a met2 strap over the rings. Its far end rises in the bank's channel and comes back to the upper plate on a met3 strap at 3.5 um. M1 also has an Rw. M4 has none, and its deep n-well keeps the met1 pad of jalousie.
+
+MIM capacitors
+~~~~~~~~~~~~~~
+
+Each MIM capacitor is drawn beyond the arm, on the side of its bottom-plate node (the second node in the schematic), centred on its member with w along x and l along y. The capm starts 1.0 um beyond the n-well ring, where the plate holds met3 alone. On that side the plate stops at met3 and grows 1.0 um around the capacitor past the bus band, so the met3 under the capm is the bottom plate. The top-plate node reaches the capacitor through a 4 um met4 strap from its own plate, across the other half of the device, and joins the capm through via3 on a 0.8 um pitch, 0.3 um in from the capm's edge. M3A's and M3C's capacitors and M2B's lie below the row, and M3B's, M2A's and M2C's lie above it. The kit's rules are kept with margin: met3 encloses the capm by 1.0 um (capm.3 asks 0.14 um), no via2 lies under a capm (capm.8), and other metal3 stays more than 1.34 um away (capm.11).
+
+The strap is narrow because a wide met4 over the bottom plate's met3 adds capacitance across the member, in parallel with the MIM. With the whole width of the member covered, Magic found 213 fF across M2A; with the strap it finds 143 fF. The rest of the extra capacitance scales with the capacitor's area, about 0.1 fF/um2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - MIM, um
+     - Across the member, fF
+   * - M3A, M3B, M3C
+     - 18.4, 13, 8
+     - 170.2, 155.2, 145.0
+   * - M3D
+     - none
+     - 137.8
+   * - M2A, M2B, M2C
+     - 16.8, 11.9, 7.3
+     - 143.1, 129.9, 121.9
+   * - M2D
+     - none
+     - 114.9
+
+The inner nodes see 28 to 44 fF of Magic's capacitance to VSS, besides their junctions and wells.
+
+Generated files and checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, and ``make generated`` copies them to ``circuits/``. ``wells_hp`` has one pw2dn and one ps2dn diode for each of the ten members, at its drawn hole and outline. The path resistances are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ohm)
+   * - TX pin to M1
+     - 0.119
+   * - ANT pin to the farther of M1 and M2A
+     - 0.259
+   * - RX pin to M2D
+     - 0.118
+   * - M3D to its return pin
+     - 0.108
+   * - M4 to its return pin
+     - 0.138
+
+``make layout`` extracts the hp core through ``signoff extract`` of ``signoff/core_hp.toml`` and merges its fingers into ``build/merged/jalousie_hp_core.spice`` (1,104 device lines into 124), with every finger in ``build/merged/jalousie_hp_core_fingers.spice``. The MIM capacitors and the extra resistors pass through the merge unchanged, and its checks hold as for jalousie, with the area junction taken out of 20 well capacitors.
+
+``signoff run signoff/core_hp.toml`` judges the stacked core alone, as ``signoff/core.toml`` does jalousie's, with the sp_tx deck that ``make decks`` writes for jalousie_hp. On the drawing of commit b049146 the whole run ends SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - KLayout DRC, the kit's deck
+     - no violation
+   * - Magic DRC, full rules
+     - no violation
+   * - netgen LVS
+     - 54 devices and 31 ports match, the six MIM capacitors at their schematic areas
+   * - ``core_wiring_hp`` and ``wells_hp``
+     - committed copies equal the drawing's
+   * - TX insertion loss at 2.44 GHz, extracted core in the whole jalousie_hp (limit 2.0 dB)
+     - 0.49 dB at tt, 0.58 dB at ss_hot, the worst corner
+
 Hazards met here
 ----------------
 
@@ -172,4 +293,4 @@ Hazards met here
 Working on the layout
 ---------------------
 
-``make layout`` draws the core, writes the two generated files into ``build/layout``, extracts the core with Magic into ``build/extracted`` and writes the merged and per-finger netlists into ``build/merged``. ``signoff run signoff/core.toml --only drc,lvs`` judges the drawing in seconds. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
+``make layout`` draws both cores, writes their generated files into ``build/layout``, extracts them with Magic into ``build/extracted`` and writes the merged and per-finger netlists into ``build/merged``. ``signoff run signoff/core.toml --only drc,lvs`` judges jalousie's drawing in seconds, and ``signoff run signoff/core_hp.toml --only drc,lvs`` the stacked core's in under a minute. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
