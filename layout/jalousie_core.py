@@ -291,7 +291,7 @@ def implants(drawing, x0, y0, x1, y1):
 class Arm:
     def __init__(self, layout, name, nf, lengths):
         if set(lengths) - set(BANK_KEYS) or not {"rg", "rb"} <= set(lengths):
-            raise ValueError(f"{name}: a bank of {sorted(lengths)}")
+            raise ValueError(f"{name}: a bank holds Rg, Rb and at most Rw and Rds, not {sorted(lengths)}")
         self.name, self.nf = name, nf
         self.width = nf * PITCH + SD
         self.drawing = Drawing(layout, f"arm_{name}")
