@@ -74,10 +74,11 @@ def test_pwl_ramps_of_the_benches():
     assert np.array(top.changes("VMODE")) == pytest.approx(np.array([[700.6, 701.1], [1500.6, 1501.1]]) * 1e-9)
     assert np.array(bbm.changes("vmode")) == pytest.approx(np.array([[700.6, 701.1], [1200.6, 1201.1]]) * 1e-9)
 
-    # 20 levels over continuation lines
-    ramps = read_deck(ROOT / "benches/p1db.sp").changes("vamp")
-    assert len(ramps) == 19
-    assert ramps[0] == pytest.approx((100e-9, 102e-9)) and ramps[-1] == pytest.approx((1900e-9, 1902e-9))
+
+
+def test_the_p1db_sweep_stops_at_its_own_parameter():
+    # 20 steps of 100 ns: -10 dBm, then 0 to +18 dBm
+    assert read_deck(ROOT / "benches/p1db.sp").stop == pytest.approx(2e-6)
 
 
 @pytest.mark.parametrize("cards, message", [
