@@ -228,3 +228,48 @@ Gate tails stopped the model bench under the driver fault
 ---------------------------------------------------------
 
 The first clean-clone CI run with the step benches failed one planted fault. Under tx_shunt_gate_polarity the model bench stopped with "m3 gate moved 1.8 V at the edge where it should fall", because the gate step reader refused a gate that moved against the driver's intended polarity, and the model takes its time constants from that reader. A bench that stops is no catch, so the fault did not fail model_tx_insertion_loss. The reader now names each gate's tail by the way the gate moved at the two edges of its enable and refuses only a gate that moves the same way at both, leaving the polarity to the rows that judge the levels. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the next clean-clone run caught all six faults.
+
+The stack's top member took the swing
+-------------------------------------
+
+The first jalousie_hp schematic made M2 and M3 stacks of four equal members, each twice as wide as jalousie's arm, with every deep n-well tied to VDD as on jalousie. A constant +15 dBm tone into a matched antenna at tt (a deck written for this study, on the schematic core, not kept in the project) put 1.12 V across the member at the antenna and 0.30 to 0.51 V across the other three, and the top member's body went 0.62 V forward. Each inner node loads to ground through its members' source and drain junctions, the floating bodies and their p-well junctions, so less current reaches the lower members. The attempts, all at tt with ANT matched:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Arrangement
+     - Largest member Vds
+     - Worst body forward bias
+   * - Equal members, deep n-wells tied to VDD
+     - 1.12 V
+     - 0.62 V
+   * - Each deep n-well floating on its own Rw
+     - 0.88 V
+     - 0.49 V
+   * - MIM capacitors across the upper three members, 6, 3 and 1 times an inner node's ground capacitance
+     - 0.55 V
+     - 0.32 V
+   * - Five members with the same kind of capacitors
+     - 0.47 V
+     - 0.29 V
+   * - Four members, capacitors from each upper body to its drain, smaller capacitors across the members
+     - 0.47 V
+     - 0.24 V
+
+With the members even, the member at the antenna still went 0.32 V forward while it held only 0.34 V. Its body followed its source, the lower of its two nodes, and sat 0.32 V below its drain at the negative peak, so its forward bias was nearly its whole Vds. A fifth member moved that by only 0.03 V. A capacitor from each upper body to its drain pulls the body back toward the middle of its member, and then the capacitors across the members can be smaller. The stacks now have four members with both kinds of MIM capacitor, and the worst body reads 0.243 to 0.258 V over the five corners on the schematic core, with every member between 0.39 and 0.49 V.
+
+The stack's bodies settled behind Rds
+-------------------------------------
+
+The first cut put 40 kohm across each member (Rds) to hold the inner nodes at 0 V between modes. A 1 uA step into a body of the off stack at ss_hot then settled with tails of 28 to 33 ns, against the 15 ns of our row arm_time_constant, because the step also charges the inner nodes, which carry the compensation and body capacitors and discharge only through Rds. At 11 kohm the tails were 17 to 22 ns, and the deep n-well resistors made no difference. Rds is now 3 um of res_high_po (3.9 kohm, 24 times a member's off impedance at 2.44 GHz), and each upper body's Rb is shorter for its body capacitor.
+
+The variant could not be chosen with .if
+----------------------------------------
+
+The first top level chose the core of either variant with ngspice's ``.if`` on a global parameter. On its own that works, but in a deck with the kit's models ngspice stopped with ``Undefined parameter [crdlm5]``, because the kit's capacitor cards name parameters that no file defines and ``.if`` makes ngspice evaluate every global parameter first. A variant file holding the top level, included through the configuration, does not work either: signoff supplies a listed cell only if the deck itself places it. Each variant now has its own top level (circuits/jalousie.spice and circuits/jalousie_hp.spice), which place the same blocks with their own parameters, and ``make decks`` writes jalousie_hp's copy of every bench deck with scripts/variant_decks.py, which changes only the include of the top level, the switch it places and the deck's own ``.param`` values.
+
+The compression point of the stack lies past the simulation
+-----------------------------------------------------------
+
+jalousie_hp's p1db sweep was to run to +31 dBm, two decibels past where a stack of four would compress. At tt it stopped at the start of the +24 dBm step with ``Timestep too small``, and a constant +25 dBm tone stopped within its 2 ns ramp at the same instant, at first with trouble at M1's deep n-well to substrate diode and, at finer steps, in the gate driver. At +23 dBm the deep n-well of M1, which floats so that it can follow its body, is already 0.15 V forward at its trough. Gear integration, gmin of 1e-9 with more iterations, tighter abstol and vntol, and 256 and 1024 time steps a period all stopped at the same instant (a deck written for this study on the schematic core). The gain had fallen only 0.12 dB by +23 dBm. The p1db bench of jalousie_hp now sweeps to +22 dBm, where every corner runs through, and a sweep whose gain never falls 1 dB gives its top as a bound on P1dB with p1db_within_sweep = 0, as the model's limiter already did.
