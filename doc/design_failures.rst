@@ -232,7 +232,7 @@ The first clean-clone CI run with the step benches failed one planted fault. Und
 The stack's top member took the swing
 -------------------------------------
 
-The first jalousie_hp schematic made M2 and M3 stacks of four equal members, each twice as wide as jalousie's arm, with every deep n-well tied to VDD as on jalousie. A constant +15 dBm tone into a matched antenna at tt (a deck written for this study, on the schematic core, not kept in the project) put 1.12 V across the member at the antenna and 0.30 to 0.51 V across the other three, and the top member's body went 0.62 V forward. Each inner node loads to ground through its members' source and drain junctions, the floating bodies and their p-well junctions, so less current reaches the lower members. The attempts, all at tt with ANT matched:
+The first jalousie_hp schematic made M2 and M3 stacks of four equal members, each twice as wide as jalousie's arm, with every deep n-well tied to VDD as on jalousie. A constant +15 dBm tone into a matched antenna at tt (a deck written for this study, on the schematic core, not kept in the project) put 1.17 V across M3's member at the TX node and 0.30 to 0.53 V across the other three, and the top member's body went 0.64 V forward. Each inner node loads to ground through its members' source and drain junctions, the floating bodies and their p-well junctions, so less current reaches the lower members. The attempts, all at tt with ANT matched:
 
 .. list-table::
    :header-rows: 1
@@ -242,13 +242,13 @@ The first jalousie_hp schematic made M2 and M3 stacks of four equal members, eac
      - Largest member Vds
      - Worst body forward bias
    * - Equal members, deep n-wells tied to VDD
-     - 1.12 V
-     - 0.62 V
+     - 1.17 V
+     - 0.64 V
    * - Each deep n-well floating on its own Rw
-     - 0.88 V
-     - 0.49 V
+     - 0.90 V
+     - 0.50 V
    * - MIM capacitors across the upper three members, 6, 3 and 1 times an inner node's ground capacitance
-     - 0.55 V
+     - 0.57 V
      - 0.32 V
    * - Five members with the same kind of capacitors
      - 0.47 V
@@ -272,4 +272,4 @@ The first top level chose the core of either variant with ngspice's ``.if`` on a
 The compression point of the stack lies past the simulation
 -----------------------------------------------------------
 
-jalousie_hp's p1db sweep was to run to +31 dBm, two decibels past where a stack of four would compress. At tt it stopped at the start of the +24 dBm step with ``Timestep too small``, and a constant +25 dBm tone stopped within its 2 ns ramp at the same instant, at first with trouble at M1's deep n-well to substrate diode and, at finer steps, in the gate driver. At +23 dBm the deep n-well of M1, which floats so that it can follow its body, is already 0.15 V forward at its trough. Gear integration, gmin of 1e-9 with more iterations, tighter abstol and vntol, and 256 and 1024 time steps a period all stopped at the same instant (a deck written for this study on the schematic core). The gain had fallen only 0.12 dB by +23 dBm. The p1db bench of jalousie_hp now sweeps to +22 dBm, where every corner runs through, and a sweep whose gain never falls 1 dB gives its top as a bound on P1dB with p1db_within_sweep = 0, as the model's limiter already did.
+jalousie_hp's p1db sweep was to run to +31 dBm, two decibels past where a stack of four would compress. At tt it stopped at the start of the +24 dBm step with ``Timestep too small``, and a constant +25 dBm tone stopped within its 2 ns ramp at the same instant, at first with trouble at M1's deep n-well to substrate diode and, at finer steps, in the gate driver. At +23 dBm a well junction is already 0.15 V forward at its trough, and at the failing instant M1's deep n-well, which floats so that it can follow its body, was 0.17 V below the substrate. Gear integration, gmin of 1e-9 with more iterations, tighter abstol and vntol, and 256 and 1024 time steps a period all stopped at the same instant (a deck written for this study on the schematic core). The gain had fallen only 0.12 dB by +23 dBm. The p1db bench of jalousie_hp now sweeps to +22 dBm, where every corner runs through, and a sweep whose gain never falls 1 dB gives its top as a bound on P1dB with p1db_within_sweep = 0, as the model's limiter already did.
