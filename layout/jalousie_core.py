@@ -43,6 +43,7 @@ BANK_KEYS = ("rg", "rb", "rw", "rds")
 
 # MIM capacitors: capm over met3 beyond the arm's outline, via3 up to met4
 MIM_GAP, MIM_MARGIN, MIM_VIA_INSET, MIM_STRAP = 1.0, 1.0, 0.3, 4.0
+BODY_STRAP = 0.6
 
 # Sheet and via resistances of the kit's Magic technology (extract section),
 # ohm/sq and ohm per cut, for the path resistances
@@ -83,8 +84,8 @@ class Drawing:
         self.box(layer, x0, y0, x0 + width, y1)
         self.box(layer, x1 - width, y0, x1, y1)
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """A centred array of square cuts inside the rectangle."""
+    def cuts(self, layer, x0, y0, x1, y1, size, space, window=None):
+        """A centred array of square cuts inside the rectangle, or only those of it that lie inside the window."""
         pitch = size + space
         if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
             return 0
@@ -92,11 +93,15 @@ class Drawing:
         rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
         left = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
         bottom = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
+        drawn = 0
         for i in range(columns):
             for j in range(rows):
                 x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                if window and not (window[0] <= x and x + size <= window[2] and window[1] <= y and y + size <= window[3]):
+                    continue
                 self.box(layer, x, y, x + size, y + size)
-        return columns * rows
+                drawn += 1
+        return drawn
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, nm(x), nm(y)))
@@ -145,6 +150,7 @@ class Member:
         self.name, self.nf, self.nets, self.control = name, nf, nets, control
         self.lengths = lengths
         self.mim = None
+        self.body_mim = None
 
     @property
     def arm(self):
@@ -177,7 +183,8 @@ def statements(text, cell):
 
 
 def schematic_sizes(root, core="jalousie_core"):
-    """The core's members with their finger counts, drawn resistor lengths in um and MIM sizes, read from its schematic."""
+    """The core's members with their finger counts, drawn resistor lengths in um and the sizes of the MIM capacitors
+    across them and on their bodies, read from its schematic."""
     arm_text = (root / "circuits/switch_arm.spice").read_text()
     header = re.search(r"(?ms)^\.subckt\s+switch_arm\b(.*?)^(?!\+)", arm_text)
     defaults = dict(re.findall(r"(\w+)=([\d.]+)", header[1]))
@@ -226,10 +233,20 @@ def schematic_sizes(root, core="jalousie_core"):
         if len(owners) != 1 or key in owners[0].lengths:
             raise ValueError(f"resistor {name} between {' and '.join(nets)} belongs to no one member")
         owners[0].lengths[key] = length
+    # A body capacitor takes the body on its top plate, because its bottom plate loads the substrate.
     for name, nets, width, length in capacitors:
+        between = " and ".join(nets)
+        if any(net.startswith("body_") for net in nets):
+            owners = [member for member in members.values()
+                      if nets[0] == f"body_{member.name}" and nets[1] in member.nets]
+            if len(owners) != 1 or owners[0].body_mim:
+                raise ValueError(f"capacitor {name} between {between} joins no member's body, on its top plate, "
+                                 "to one of that member's nodes")
+            owners[0].body_mim = (width, length, nets[0], nets[1])
+            continue
         owners = [member for member in members.values() if set(nets) == set(member.nets)]
         if len(owners) != 1 or owners[0].mim:
-            raise ValueError(f"capacitor {name} between {' and '.join(nets)} lies across no one member")
+            raise ValueError(f"capacitor {name} between {between} lies across no one member")
         owners[0].mim = (width, length, nets[0], nets[1])
     return Schematic(core, ports, arms, bleed)
 
@@ -340,6 +357,7 @@ class Arm:
         d.ring(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, TAP_W + 0.25)
         self.ring_contacts(x0, y0, x1, y1)
         self.body_x = x1 - TAP_W / 2
+        self.ring = (x0, y0, x1, y1)
 
         # n-well ring, n-tap and deep n-well
         h0, g0, h1, g1 = -HOLE, -HOLE, w + HOLE, top + HOLE - TAP_IN + 0.2
@@ -354,6 +372,11 @@ class Arm:
         d.ring(NSDM, n0 - 0.125, m0 - 0.125, n1 + 0.125, m1 + 0.125, TAP_W + 0.25)
         self.ring_contacts(n0, m0, n1, m1)
         self.well_x = n1 - TAP_W / 2
+
+    def body_corner(self, side):
+        """Centre of the body ring's corner on the bank's side, at the top or the bottom."""
+        x0, y0, x1, y1 = self.ring
+        return self.body_x, (y1 - TAP_W / 2 if side == "top" else y0 + TAP_W / 2)
 
     def ring_contacts(self, x0, y0, x1, y1):
         d, inset = self.drawing, (TAP_W - 0.17) / 2
@@ -507,40 +530,89 @@ class Column:
         self.highest = {"top": MET4, "bottom": MET4}
 
 
-def capacitor(top, placed, arm, column):
-    """A member's MIM capacitor beyond the plate of its bottom-plate node, which stops at met3 on that side.
-    A narrow met4 strap brings the other node over to the capacitor, so that little met4 faces the
-    bottom plate's met3."""
-    width, length, upper, lower = placed.member.mim
-    side = placed.side[lower]
-    if placed.side[upper] == side:
-        raise ValueError(f"capacitor across {placed.name} does not join its two nodes")
-    if width + 2 * MIM_MARGIN > column.x1 - column.x0:
-        raise ValueError(f"a {width} um MIM capacitor does not fit over {placed.name}")
-    left = snap((column.x0 + column.x1 - width) / 2)
-    axis = left + width / 2
+def mim_plates(top, arm, column, side, left, width, length):
+    """A capm of width by length beyond the arm on one side, starting at x = left, with its met3 bottom plate
+    grown 1 um around it past the bus band and via3 up to a met4 top plate. The plate on that side stops at met3."""
     if side == "top":
         bottom = snap(arm.outline[3] + MIM_GAP)
         capm = (left, bottom, left + width, bottom + length)
-        strap = (SPLIT_LOW - 0.5, capm[1])
-        extension = (left - MIM_MARGIN, column.ends["top"], left + width + MIM_MARGIN, capm[3] + MIM_MARGIN)
+        extension = (left - MIM_MARGIN, Y_TOP_BUS[1], left + width + MIM_MARGIN, capm[3] + MIM_MARGIN)
     else:
         upper_edge = snap(arm.outline[1] - MIM_GAP)
         capm = (left, upper_edge - length, left + width, upper_edge)
-        strap = (capm[3], SPLIT_HIGH + 0.5)
-        extension = (left - MIM_MARGIN, capm[1] - MIM_MARGIN, left + width + MIM_MARGIN, column.ends["bottom"])
+        extension = (left - MIM_MARGIN, capm[1] - MIM_MARGIN, left + width + MIM_MARGIN, Y_BOTTOM_BUS[0])
 
     # met3 beyond the bus band, as far as the capacitor needs
     if extension[3] > extension[1]:
         top.box(MET3, *extension)
-        column.ends[side] = extension[3] if side == "top" else extension[1]
+        if side == "top":
+            column.ends[side] = max(column.ends[side], extension[3])
+        else:
+            column.ends[side] = min(column.ends[side], extension[1])
     top.box(CAPM, *capm)
     size, space, _ = VIA_RULES[VIA3]
     inset = MIM_VIA_INSET
     top.cuts(VIA3, capm[0] + inset, capm[1] + inset, capm[2] - inset, capm[3] - inset, size, space)
     top.box(MET4, *capm)
-    top.box(MET4, axis - MIM_STRAP / 2, strap[0], axis + MIM_STRAP / 2, strap[1])
     column.highest[side] = MET3
+    return capm
+
+
+def capacitor(top, placed, arm, column):
+    """A member's MIM capacitor beyond the plate of its bottom-plate node, which stops at met3 on that side.
+    A narrow met4 strap brings the other node over to the capacitor, so that little met4 faces the
+    bottom plate's met3."""
+    width, length, upper, lower = placed.member.mim
+    side, other = placed.side[lower], placed.side[upper]
+    if other == side:
+        raise ValueError(f"capacitor across {placed.name} does not join its two nodes")
+    if width + 2 * MIM_MARGIN > column.x1 - column.x0:
+        raise ValueError(f"a {width} um MIM capacitor does not fit over {placed.name}")
+    left = snap((column.x0 + column.x1 - width) / 2)
+    axis = left + width / 2
+    capm = mim_plates(top, arm, column, side, left, width, length)
+    strap = (SPLIT_LOW - 0.5, capm[1]) if side == "top" else (capm[3], SPLIT_HIGH + 0.5)
+
+    # Under a body capacitor the other node's plate has no met4 either. The strap then crosses its whole half
+    # and drops onto its met3 through via3 on the grid of that half's via2, so each via3 stacks exactly on a
+    # via2 as it does in a plate.
+    if column.highest[other] == MET3:
+        half = (arm.outline[1], SPLIT_LOW) if other == "bottom" else (SPLIT_HIGH, arm.outline[3])
+        strap = (half[0], capm[1]) if side == "top" else (capm[3], half[1])
+        size, space, inset = VIA_RULES[VIA3]
+        window = (axis - MIM_STRAP / 2 + inset, half[0] + inset, axis + MIM_STRAP / 2 - inset, half[1] - inset)
+        top.cuts(VIA3, column.x0 + inset, half[0] + inset, column.x1 - inset, half[1] - inset, size, space, window)
+    top.box(MET4, axis - MIM_STRAP / 2, strap[0], axis + MIM_STRAP / 2, strap[1])
+
+
+def body_capacitor(top, placed, arm, column, corner):
+    """A member's body capacitor beyond the plate of its node, at the bank's end of the column. The body
+    rises from the tap ring's corner on that side, outside the plates, and a narrow met4 strap brings it
+    over the node's own plate to the capacitor, so the body faces little but that node."""
+    width, length, _, node = placed.member.body_mim
+    side = placed.side[node]
+    if width + 2 * MIM_MARGIN > column.x1 - column.x0:
+        raise ValueError(f"a {width} um MIM capacitor does not fit over {placed.name}")
+    across = placed.member.mim
+    if across and placed.side[across[3]] == side and column.x1 - column.x0 < 2 * width + across[0] + 6 * MIM_MARGIN:
+        raise ValueError(f"the body capacitor of {placed.name} does not fit beside the one across it")
+    if placed.mirrored:
+        left = snap(column.x0 + MIM_MARGIN)
+        strap_x = (left, left + BODY_STRAP)
+    else:
+        left = snap(column.x1 - MIM_MARGIN - width)
+        strap_x = (left + width - BODY_STRAP, left + width)
+    capm = mim_plates(top, arm, column, side, left, width, length)
+
+    # li1 to met4 on the ring's corner, then along the plate and out to the capacitor
+    x, y = corner
+    via_stack(top, x, y)
+    top.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.box(MET4, min(x - 0.3, strap_x[0]), y - BODY_STRAP / 2, max(x + 0.3, strap_x[1]), y + BODY_STRAP / 2)
+    if side == "top":
+        top.box(MET4, strap_x[0], y - BODY_STRAP / 2, strap_x[1], capm[1])
+    else:
+        top.box(MET4, strap_x[0], capm[3], strap_x[1], y + BODY_STRAP / 2)
 
 
 def draw(schematic):
@@ -579,6 +651,9 @@ def draw(schematic):
         arm = arms[placed.name]
         x0, x1 = sorted(place(placed.name, x, 0)[0] for x in arm.plate_x)
         column = Column(x0, x1)
+        if placed.member.body_mim:
+            side = placed.side[placed.member.body_mim[3]]
+            body_capacitor(top, placed, arm, column, place(placed.name, *arm.body_corner(side)))
         if placed.member.mim:
             capacitor(top, placed, arm, column)
         column.counts["top"] = plate(top, x0, SPLIT_HIGH, x1, arm.outline[3], MET2, column.highest["top"])
