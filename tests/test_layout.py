@@ -22,12 +22,13 @@ XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm
 XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
 .ends jalousie_core
 """
-# M2 and M3 as stacks of two, each member with Rw and Rds, a MIM across M2A and M3A
+# M2 and M3 as stacks of two, each member with Rw and Rds, a MIM across M2A and M3A and one from each of
+# their bodies to their drains
 STACKED = """.subckt jalousie_hp_core tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt
 + body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m3a dnw_m3a body_m3b dnw_m3b body_m4 dnw_m4 vdd vss
 XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=40
 XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
-XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=60
+XM2A ant m2_1 g_rx_series body_m2a dnw_m2a vss switch_arm nf=60 rb_l=701
 XM2B m2_1 rx g_rx_series body_m2b dnw_m2b vss switch_arm nf=60
 XM3A tx m3_1 g_tx_shunt body_m3a dnw_m3a vss switch_arm nf=60
 XM3B m3_1 tx_return g_tx_shunt body_m3b dnw_m3b vss switch_arm nf=60
@@ -35,12 +36,14 @@ XRW2A dnw_m2a vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 XRW2B dnw_m2b vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 XRW3A dnw_m3a vdd vss sky130_fd_pr__res_high_po_0p35 l=17
 XRW3B dnw_m3b vdd vss sky130_fd_pr__res_high_po_0p35 l=17
-XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS2B m2_1 rx vss sky130_fd_pr__res_high_po_0p35 l=40
-XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=34
-XRDS3B m3_1 tx_return vss sky130_fd_pr__res_high_po_0p35 l=34
+XRDS2A ant m2_1 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS2B m2_1 rx vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3A tx m3_1 vss sky130_fd_pr__res_high_po_0p35 l=3
+XRDS3B m3_1 tx_return vss sky130_fd_pr__res_high_po_0p35 l=3
 XC2A ant m2_1 sky130_fd_pr__cap_mim_m3_1 w=12 l=9
 XC3A tx m3_1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2A body_m2a ant sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCB3A body_m3a tx sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XM4 rx rx_return g_rx_shunt body_m4 dnw_m4 vss switch_arm nf=60
 XRBLEED ant vss vss sky130_fd_pr__res_high_po_0p35 l=54
 .ends jalousie_hp_core
@@ -74,12 +77,16 @@ def test_stack_members_take_their_rw_rds_and_capacitor(tmp_path):
     found = stacked(tmp_path)
     assert [member.name for member in found.arms["m2"]] == ["m2a", "m2b"]
     members = {member.name: member for member in found.members}
-    assert members["m2a"].lengths == pytest.approx({"rg": 19.0, "rb": 1360 / 60, "rw": 20.0, "rds": 40.0})
+    assert members["m2a"].lengths == pytest.approx({"rg": 19.0, "rb": 701 / 60, "rw": 20.0, "rds": 3.0})
+    assert members["m2b"].lengths["rb"] == pytest.approx(1360 / 60)
     assert members["m1"].lengths == pytest.approx({"rg": 28.5, "rb": 34.0, "rw": 25.0})
     assert members["m4"].lengths.keys() == {"rg", "rb"}
     assert members["m2a"].mim == (12.0, 9.0, "ant", "m2_1")
     assert members["m3a"].mim == (8.0, 8.0, "tx", "m3_1")
     assert members["m2b"].mim is None
+    assert members["m2a"].body_mim == (10.0, 10.0, "body_m2a", "ant")
+    assert members["m3a"].body_mim == (9.0, 9.0, "body_m3a", "tx")
+    assert members["m2b"].body_mim is None and members["m1"].body_mim is None
     assert found.variant == "jalousie_hp" and found.ports[-2:] == ["vdd", "vss"]
 
 
@@ -97,6 +104,11 @@ def test_schematic_without_an_arm_fails(tmp_path, garble, message):
     (("XRDS2B m2_1 rx", "XRDS2B m3_1 rx"), "resistor xrds2b between m3_1 and rx belongs to no one member"),
     (("XRW3B dnw_m3b", "XRW3B dnw_m3a"), "resistor xrw3b between dnw_m3a and vdd belongs to no one member"),
     (("XC3A tx m3_1", "XC3A tx rx"), "capacitor xc3a between tx and rx lies across no one member"),
+    (("XC3A tx m3_1", "XC3A vdd vss"), "capacitor xc3a between vdd and vss lies across no one member"),
+    (("XCB2A body_m2a ant", "XCB2A body_m2a rx"), "capacitor xcb2a between body_m2a and rx joins no member's body"),
+    (("XCB2A body_m2a ant", "XCB2A ant body_m2a"), "capacitor xcb2a between ant and body_m2a joins no member's body"),
+    (("XCB3A body_m3a tx", "XCB3A body_m5 tx"), "capacitor xcb3a between body_m5 and tx joins no member's body"),
+    (("XCB3A body_m3a tx", "XCB3A body_m2a ant"), "capacitor xcb3a between body_m2a and ant joins no member's body"),
     (("XM2B m2_1 rx", "XM2B m2_2 rx"), "m2b does not follow m2a"),
     (("XM3B m3_1 tx_return g_tx_shunt", "XM3B m3_1 tx_return g_rx_shunt"), "members of m3 have more than one gate"),
     (("XM2A ", "XM2 "), r"arms \['m1', 'm2', 'm2b'"),
@@ -173,19 +185,80 @@ def test_stack_is_drawn_with_its_inner_nodes_and_capacitors(tmp_path):
     # one capm of the schematic's w by l each, inside the met3 of its bottom-plate node
     capm = sorted((shape.bbox().width() / 1000, shape.bbox().height() / 1000)
                   for shape in region(top, jalousie_core.CAPM).each())
-    assert capm == [(8.0, 8.0), (12.0, 9.0)]
+    assert capm == [(8.0, 8.0), (9.0, 9.0), (10.0, 10.0), (12.0, 9.0)]
     assert (region(top, jalousie_core.CAPM) - region(top, jalousie_core.MET3).sized(-140)).is_empty()
     assert (region(top, jalousie_core.CAPM) - region(top, jalousie_core.MET4)).is_empty()
 
-    # M2A's capacitor sits above it, beyond the plate of m2_1, and M3A's below it
-    ends = {name: columns[name].ends for name in ("m2a", "m3a")}
-    assert ends["m2a"]["top"] > jalousie_core.Y_TOP_BUS[1] and ends["m2a"]["bottom"] == jalousie_core.Y_BOTTOM_BUS[0]
-    assert ends["m3a"]["bottom"] < jalousie_core.Y_BOTTOM_BUS[0] and ends["m3a"]["top"] == jalousie_core.Y_TOP_BUS[1]
-    assert columns["m2a"].highest == {"top": jalousie_core.MET3, "bottom": jalousie_core.MET4}
+    # M2A's capacitor across it sits above, beyond the plate of m2_1, and its body capacitor below, beyond
+    # ant. M2B has neither.
+    ends = {name: columns[name].ends for name in ("m2a", "m2b")}
+    assert ends["m2a"]["top"] > jalousie_core.Y_TOP_BUS[1] and ends["m2a"]["bottom"] < jalousie_core.Y_BOTTOM_BUS[0]
+    assert ends["m2b"] == {"top": jalousie_core.Y_TOP_BUS[1], "bottom": jalousie_core.Y_BOTTOM_BUS[0]}
+    assert columns["m2a"].highest == {"top": jalousie_core.MET3, "bottom": jalousie_core.MET3}
+    assert columns["m2b"].highest == {"top": jalousie_core.MET4, "bottom": jalousie_core.MET4}
 
     # each member's bank carries its Rw and Rds rows, and M4's only Rg and Rb
-    assert arms["m2a"].rows == {"rg": 3, "rb": 3, "rw": 3, "rds": 3}
+    assert arms["m2a"].rows == {"rg": 3, "rb": 1, "rw": 3, "rds": 1}
     assert arms["m4"].rows == {"rg": 3, "rb": 3}
+
+
+def connectivity(layout, top):
+    """Nets of the drawn li1 to met4, named by their labels. A via3 over a capm lands on the capm, not on met3."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    stack = [jalousie_core.LI1, jalousie_core.MCON, jalousie_core.MET1, jalousie_core.VIA1, jalousie_core.MET2,
+             jalousie_core.VIA2, jalousie_core.MET3]
+    layers = {key: l2n.make_layer(layout.layer(*key), f"{key[0]}_{key[1]}")
+              for key in stack + [jalousie_core.VIA3, jalousie_core.MET4, jalousie_core.CAPM]}
+    landed = layers[jalousie_core.VIA3] - layers[jalousie_core.CAPM]
+    l2n.register(landed, "via3_on_met3")
+    for layer in layers.values():
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers[jalousie_core.MET3], landed)
+    l2n.connect(landed, layers[jalousie_core.VIA3])
+    l2n.connect(layers[jalousie_core.VIA3], layers[jalousie_core.MET4])
+    for metal, purpose in jalousie_core.LABEL.items():
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*purpose), f"{metal[0]}_labels"))
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+@pytest.mark.parametrize("drawn", ["test", "jalousie_hp_core"])
+def test_every_capacitor_joins_its_nodes_and_a_body_only_its_drain(tmp_path, drawn):
+    found = stacked(tmp_path) if drawn == "test" else jalousie_core.schematic_sizes(ROOT, drawn)
+    layout, _, _, _, _ = jalousie_core.draw(found)
+    top = layout.cell("jalousie_hp_core")
+    l2n, layers = connectivity(layout, top)
+    circuit = l2n.netlist().circuit_by_name("jalousie_hp_core")
+    capms = {(round(box.width(), 3), round(box.height(), 3)): box.center()
+             for box in (shape.bbox().to_dtype(layout.dbu) for shape in region(top, jalousie_core.CAPM).each())}
+
+    def net(layer, point):
+        probed = l2n.probe_net(layers[layer], point)
+        return probed.expanded_name() if probed else None
+
+    drawn_capacitors = 0
+    for member in found.members:
+        for capacitor in filter(None, (member.mim, member.body_mim)):
+            width, length, upper, lower = capacitor
+            centre = capms[(width, length)]
+            assert (net(jalousie_core.MET4, centre), net(jalousie_core.MET3, centre)) == (upper, lower)
+            drawn_capacitors += 1
+        if member.body_mim:
+            # the body's metal lies over no part of the member's other node
+            body = l2n.shapes_of_net(circuit.net_by_name(f"body_{member.name}"), layers[jalousie_core.MET4], True)
+            source = next(node for node in member.nets if node != member.body_mim[3])
+            plates = l2n.shapes_of_net(circuit.net_by_name(source), layers[jalousie_core.MET3], True)
+            assert (body & plates).is_empty()
+    assert drawn_capacitors == len(capms) == (4 if drawn == "test" else 12)
+
+
+def test_body_capacitor_beside_the_one_across_must_fit(tmp_path):
+    found = stacked(tmp_path, STACKED.replace("XCB3A body_m3a tx", "XCB3A body_m3a m3_1"))
+    assert found.arms["m3"][0].body_mim == (9.0, 9.0, "body_m3a", "m3_1")
+    with pytest.raises(ValueError, match="the body capacitor of m3a does not fit beside the one across it"):
+        jalousie_core.draw(found)
 
 
 def test_capacitor_too_wide_for_its_member_fails(tmp_path):
