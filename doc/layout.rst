@@ -166,11 +166,11 @@ signoff holds a project's own netlist only to the schematic and to half of Magic
 The stacked core
 ----------------
 
-``jalousie_hp_core`` makes M2 and M3 stacks of four members (M2A to M2D, M3A to M3D). Every member is a whole arm as above, with its own device, body ring, n-well ring, deep n-well and bank, and the script draws it with the same functions. The script reads everything from ``circuits/jalousie_hp_core.spice``: each member's finger count, its Rg and Rb, the Rw from its deep n-well to ``vdd``, the Rds across it and the MIM capacitor across it. It assigns a resistor or capacitor to a member by its nets and refuses a schematic where one joins no single member, where a stack does not chain, or where its members have different gate lines.
+``jalousie_hp_core`` makes M2 and M3 stacks of four members (M2A to M2D, M3A to M3D). Every member is a whole arm as above, with its own device, body ring, n-well ring, deep n-well and bank, and the script draws it with the same functions. The script reads everything from ``circuits/jalousie_hp_core.spice``: each member's finger count, its Rg and Rb, the Rw from its deep n-well to ``vdd``, the Rds across it, the MIM capacitor across it and the MIM capacitor from its body to its drain. It assigns a resistor or capacitor to a member by its nets. It refuses a schematic where one joins no single member, where a body capacitor does not take a member's body on its top plate and one of that member's nodes on its bottom plate, where a stack does not chain, or where its members have different gate lines.
 
 .. image:: jalousie_hp_core.png
 
-The core is 859.4 um by 57.9 um (49,776 um2), against 257.6 um by 30.9 um for jalousie.
+The core is 824.0 um by 51.9 um (42,780 um2), against 257.6 um by 30.9 um for jalousie.
 
 Row and nodes
 ~~~~~~~~~~~~~
@@ -213,35 +213,99 @@ The banks follow the rule of the floorplan above, so M3A and M3B face each other
 Rw and Rds
 ~~~~~~~~~~
 
-Both are res_high_po_0p35 rows in the member's bank, below Rb, drawn like Rg and Rb in odd numbers of straight rows joined on li1. Rw's first row joins the n-tap ring on a met1 stub, which carries the ``dnw_<member>`` label, and its far end rises on met2 through the VSS rail to the VDD rail. Rds starts below 2.0 um, in the source half of the device, and reaches the lower plate on a met2 strap over the rings. Its far end rises in the bank's channel and comes back to the upper plate on a met3 strap at 3.5 um. M1 also has an Rw. M4 has none, and its deep n-well keeps the met1 pad of jalousie.
+Both are res_high_po_0p35 rows in the member's bank, below Rb, drawn like Rg and Rb in odd numbers of straight rows joined on li1. Every Rds is 3 um long and so takes one row. Each member also draws its own Rb from its ``rb_l``, so the upper members' shorter body resistors (7.01 um on M2A against 9.6 um on M2D) come out as the schematic gives them, and LVS compares each length within 1 %. Rw's first row joins the n-tap ring on a met1 stub, which carries the ``dnw_<member>`` label, and its far end rises on met2 through the VSS rail to the VDD rail. Rds starts below 2.0 um, in the source half of the device, and reaches the lower plate on a met2 strap over the rings. Its far end rises in the bank's channel and comes back to the upper plate on a met3 strap at 3.5 um. M1 also has an Rw. M4 has none, and its deep n-well keeps the met1 pad of jalousie.
 
 MIM capacitors
 ~~~~~~~~~~~~~~
 
-Each MIM capacitor is drawn beyond the arm, on the side of its bottom-plate node (the second node in the schematic), centred on its member with w along x and l along y. The capm starts 1.0 um beyond the n-well ring, where the plate holds met3 alone. On that side the plate stops at met3 and grows 1.0 um around the capacitor past the bus band, so the met3 under the capm is the bottom plate. The top-plate node reaches the capacitor through a 4 um met4 strap from its own plate, across the other half of the device, and joins the capm through via3 on a 0.8 um pitch, 0.3 um in from the capm's edge. M3A's and M3C's capacitors and M2B's lie below the row, and M3B's, M2A's and M2C's lie above it. The kit's rules are kept with margin: met3 encloses the capm by 1.0 um (capm.3 asks 0.14 um), no via2 lies under a capm (capm.8), and other metal3 stays more than 1.34 um away (capm.11).
+Every member of a stack except the last (M2D, M3D) carries two MIM capacitors, one across it (XC2A to XC3C) and one from its body to its drain (XCB2A to XCB3C). Each is drawn beyond the arm, on the side of its bottom-plate node (the second node in the schematic), with w along x and l along y. The capm starts 1.0 um beyond the n-well ring, where the plate holds met3 alone. On that side the plate stops at met3 and grows 1.0 um around the capacitor past the bus band, so the met3 under the capm is the bottom plate. The capacitor across a member has its bottom plate on the source and the body capacitor has it on the drain, so the two lie on opposite sides of the member and both of its plates stop at met3. Each capm joins its met4 through via3 on a 0.8 um pitch, 0.3 um in from its edge.
 
-The strap is narrow because a wide met4 over the bottom plate's met3 adds capacitance across the member, in parallel with the MIM. With the whole width of the member covered, Magic found 213 fF across M2A; with the strap it finds 143 fF. The rest of the extra capacitance scales with the capacitor's area, about 0.1 fF/um2:
+The capacitor across the member is centred on it. The drain reaches its top plate through a 4 um met4 strap that runs from the far edge of the drain half of the device, across the source half, to the capm. Where the strap lies over the drain half it drops onto the drain plate through via3, placed exactly on the plate's via2 array. M3A's, M3C's and M2B's capacitors across the member lie below the row, and M3B's, M2A's and M2C's lie above it. The kit's rules are kept with margin: met3 encloses the capm by 1.0 um (capm.3 asks 0.14 um), no via2 lies under a capm (capm.8), and other met3 stays more than 1.34 um away (capm.11).
+
+The strap is narrow because a wide met4 over the bottom plate's met3 adds capacitance across the member, in parallel with the MIM. When M2A's capacitor was 16.8 um, Magic found 213 fF across M2A with the whole width of the member covered and 143 fF with the strap. The rest of the extra capacitance scales with the capacitor's area, about 0.1 fF/um2. On the drawing of commit d411eb4:
 
 .. list-table::
    :header-rows: 1
 
    * - Member
-     - MIM, um
+     - MIM across, um
+     - Body capacitor, um
      - Across the member, fF
    * - M3A, M3B, M3C
-     - 18.4, 13, 8
-     - 170.2, 155.2, 145.0
+     - 12.3, 8.7, 5.4
+     - 15.3, 12.1, 8.4
+     - 151.0, 144.3, 139.3
    * - M3D
+     - none
      - none
      - 137.8
    * - M2A, M2B, M2C
-     - 16.8, 11.9, 7.3
-     - 143.1, 129.9, 121.9
+     - 11.3, 8.0, 4.9
+     - 13.9, 11.0, 7.6
+     - 127.2, 120.8, 117.1
    * - M2D
+     - none
      - none
      - 114.9
 
-The inner nodes see 28 to 44 fF of Magic's capacitance to VSS, besides their junctions and wells.
+The inner nodes see 28 to 38 fF of Magic's capacitance to VSS, besides their junctions and wells.
+
+Body capacitors
+~~~~~~~~~~~~~~~
+
+A body is a high-impedance node, so its capacitor takes the body on the capm and the drain on the met3 bottom plate, whose capacitance to the substrate then falls on the drain. The capacitor sits at the bank's end of the member's column, 1.0 um in from the plate's edge, so its met3 stays inside the column and clear of the bus beside it. The body comes up from the corner of the p-tap ring on the bank's side and the drain's side, which lies just outside the plates. A via stack there rises from the ring's li1 to met4, and a 0.6 um met4 strap turns onto the drain plate and runs straight out to the capm. The stack keeps 0.4 um from the plates, and the strap crosses nothing but the drain's own met3, so the capacitance it adds lies across the body capacitor. The Rb stub with its ``body_<member>`` label stays where it was, on the same ring.
+
+M3A's, M3C's and M2B's body capacitors lie above the row, and M3B's, M2A's and M2C's below it. For M2A, whose drain is ANT, the capacitor sits below the row next to the ANT bus, with the bus's met4 1.0 um from the capm.
+
+The table gives Magic's capacitance from each body in ``build/merged/jalousie_hp_core.spice``, without the body capacitors (the same drawing with the XCB lines taken out of the schematic) and with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Body
+     - Drain
+     - Capacitor, um
+     - To the drain, fF
+     - To VSS, fF
+     - To all other nets, fF
+   * - M3A
+     - TX
+     - 15.3
+     - 6.48 to 30.40
+     - 1.34 to 2.93
+     - 27.60 to 27.81
+   * - M3B
+     - m3_1
+     - 12.1
+     - 6.96 to 23.22
+     - 1.34 to 2.36
+     - 27.10 to 27.23
+   * - M3C
+     - m3_2
+     - 8.4
+     - 6.48 to 15.24
+     - 1.34 to 2.24
+     - 27.60 to 27.76
+   * - M2A
+     - ANT
+     - 13.9
+     - 5.99 to 26.55
+     - 1.19 to 2.39
+     - 23.03 to 23.16
+   * - M2B
+     - m2_1
+     - 11.0
+     - 5.49 to 19.02
+     - 1.19 to 2.35
+     - 23.54 to 23.70
+   * - M2C
+     - m2_2
+     - 7.6
+     - 5.99 to 13.87
+     - 1.19 to 1.75
+     - 23.03 to 23.16
+
+The other nets are the member's gate behind Rg, its source and its deep n-well, and for M3A also VDD. Each body gains 0.13 to 0.21 fF there. Most of what is added lies across the capacitor itself, 0.10 to 0.14 fF/um2 of its area, which is 5 to 7 % on top of the MIM's 2 fF/um2. It is in the extracted netlist, so every bench on the extraction sees it. The 0.6 to 1.6 fF to VSS grows with the size of the capacitor, so we take it to be the edge of the capm's met4, not the strap.
 
 Generated files and checks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -264,9 +328,9 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - M4 to its return pin
      - 0.138
 
-``make layout`` extracts the hp core through ``signoff extract`` of ``signoff/core_hp.toml`` and merges its fingers into ``build/merged/jalousie_hp_core.spice`` (1,104 device lines into 124), with every finger in ``build/merged/jalousie_hp_core_fingers.spice``. The MIM capacitors and the extra resistors pass through the merge unchanged, and its checks hold as for jalousie, with the area junction taken out of 20 well capacitors.
+``make layout`` extracts the hp core through ``signoff extract`` of ``signoff/core_hp.toml`` and merges its fingers into ``build/merged/jalousie_hp_core.spice`` (1,094 device lines into 114), with every finger in ``build/merged/jalousie_hp_core_fingers.spice``. The MIM capacitors and the extra resistors pass through the merge unchanged, and its checks hold as for jalousie, with the area junction taken out of 20 well capacitors.
 
-``signoff run signoff/core_hp.toml`` judges the stacked core alone, as ``signoff/core.toml`` does jalousie's, with the sp_tx deck that ``make decks`` writes for jalousie_hp. On the drawing of commit b049146 the whole run ends SIGNOFF PASS:
+``signoff run signoff/core_hp.toml`` judges the stacked core alone, as ``signoff/core.toml`` does jalousie's, with the sp_tx deck that ``make decks`` writes for jalousie_hp. On the drawing of commit d411eb4 the whole run ends SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -278,11 +342,11 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - Magic DRC, full rules
      - no violation
    * - netgen LVS
-     - 54 devices and 31 ports match, the six MIM capacitors at their schematic areas
+     - 60 devices and 31 ports match, the twelve MIM capacitors at their schematic areas
    * - ``core_wiring_hp`` and ``wells_hp``
      - committed copies equal the drawing's
    * - TX insertion loss at 2.44 GHz, extracted core in the whole jalousie_hp (limit 2.0 dB)
-     - 0.49 dB at tt, 0.58 dB at ss_hot, the worst corner
+     - 0.52 dB at tt, 0.59 dB at ss_hot, the worst corner
 
 Hazards met here
 ----------------
