@@ -21,5 +21,5 @@ XWELLS body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2
 * jalousie arm, so the driver's outputs are eight times as wide.
 XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver series=8 shunt=8
 
-XTANKS tx rx vss tanks l1=12n l2=12n
+XTANKS tx rx vss tanks l1=10n l2=8n
 .ends jalousie_hp
