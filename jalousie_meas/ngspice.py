@@ -1,10 +1,17 @@
-"""Batch ngspice run of a deck that a command bench writes."""
+"""Batch ngspice runs of the decks that a command bench writes, and what their logs say of the operating point."""
 
 import re
 import subprocess
 from pathlib import Path
 
 from .errors import MeasurementError
+
+# When neither gmin nor source stepping finds an operating point, ngspice
+# starts a transient from zero and takes its end as the operating point. The
+# run then goes on as if nothing happened, so these lines are the only sign.
+OP_FAILURES = ("source stepping failed", "transient op", "singular matrix", "could not be simulated",
+               "transient solution failed", "simulation(s) aborted", "timestep too small", "iteration limit")
+TRANSIENT_OP = "initial transient solution"
 
 
 def run(folder, name, text, ngspice="ngspice"):
@@ -20,3 +27,19 @@ def run(folder, name, text, ngspice="ngspice"):
         raise MeasurementError(f"ngspice failed on {path.name} (exit {done.returncode}): "
                                f"{errors[0].strip() if errors else 'see its log'}")
     return log
+
+
+def check_operating_point(log, where, transients=0):
+    """Refuse a log in which an operating point did not converge.
+
+    With transients, the log must also hold that many transient operating
+    points, so a log that stops before one or belongs to another deck fails.
+    """
+    for line in log.splitlines():
+        if any(sign in line.lower() for sign in OP_FAILURES):
+            raise MeasurementError(f"{where}: the operating point did not converge: '{line.strip()}'")
+    if transients:
+        found = sum(1 for line in log.splitlines() if line.strip().lower() == TRANSIENT_OP)
+        if found != transients:
+            raise MeasurementError(f"{where}: {found} transient operating points in the log, "
+                                   f"expected {transients}")
