@@ -100,11 +100,12 @@ def read_deck(path):
     if len(found) != 1:
         listed = "".join(f", '{line}'" for line in found)
         raise MeasurementError(f"{path}: {len(found)} transient analyses, expected one{listed}")
-    fields = found[0].split()
+    fields = re.sub(r"\{\s*(.*?)\s*\}", r"{\1}", found[0]).split()
     if len(fields) < 3:
         raise MeasurementError(f"{path}: '{found[0]}' gives no stop time")
+    value = param(lines, fields[2], path)
     try:
-        stop = spice_number(param(lines, fields[2], path))
+        stop = spice_number(value)
     except MeasurementError:
         raise MeasurementError(f"{path}: the stop time '{fields[2]}' of '{found[0]}' is not a number") from None
     if not stop > 0:
