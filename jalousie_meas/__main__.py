@@ -9,7 +9,12 @@ from pathlib import Path
 from . import arms, compression, flow_report, merge_check, model, overlap, sparams, stress, supply, switching
 from .decks import RUN_DECK, read_deck
 from .errors import MeasurementError
-from .wrdata import read_wrdata
+from .ngspice import check_operating_point
+from .variant import TOP
+from .wrdata import read_text, read_wrdata
+
+# signoff keeps ngspice's output of a deck bench beside its records
+RUN_LOG = "run.log"
 
 
 class Parser(argparse.ArgumentParser):
@@ -82,9 +87,9 @@ def build_parser():
     bbm.add_argument("--b", default="gate_rx")
     bbm.add_argument("--threshold", type=number, default=0.3)
 
-    commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
-    commands.add_parser("model", help="fits the real-number model and compares it with the transistors, "
-                                      "runs ngspice and Icarus")
+    arms_bench = commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
+    model_bench = commands.add_parser("model", help="fits the real-number model and compares it with the "
+                                                    "transistors, runs ngspice and Icarus")
     merge = commands.add_parser("merge_check", help="the whole switch on the merged core against every finger, "
                                                     "runs ngspice")
     merge.add_argument("--fingers", default=merge_check.FINGERS, metavar="SPICE",
@@ -96,6 +101,11 @@ def build_parser():
                               help="rated power of the PA, available from 50 ohm")
     stress_bench.add_argument("--steps-per-period", type=int, default=stress.TONE_STEPS_PER_PERIOD,
                               help="time steps per period in the two runs at the rated power")
+    stress_bench.add_argument("--sweep-steps-per-period", type=int, default=stress.SWEEP_STEPS_PER_PERIOD,
+                              help="time steps per period in the power sweep")
+    for command in (arms_bench, model_bench, stress_bench):
+        command.add_argument("--top", default=TOP, metavar="NAME",
+                             help="the variant's top level, circuits/NAME.spice (default: %(default)s)")
 
     flow = commands.add_parser("flow", help="violations and worst slack of the routed sequencer")
     flow.add_argument("--route", required=True, metavar="JSON", help="metrics of the flow's route step")
@@ -105,9 +115,10 @@ def build_parser():
 
     sp.add_argument("dir", nargs="?", metavar="DIR", help="bench output folder (default: $SIGNOFF_DIR)")
     for command in (p1db, top, idd, bbm):
+        also = f" and ngspice's output as {RUN_LOG}" if command is p1db else ""
         command.add_argument("dir", nargs="?", metavar="DIR",
-                             help=f"bench output folder, which also holds the deck that ran there as {RUN_DECK} "
-                                  "(default: $SIGNOFF_DIR)")
+                             help=f"bench output folder, which also holds the deck that ran there as {RUN_DECK}"
+                                  f"{also} (default: $SIGNOFF_DIR)")
     return parser
 
 
@@ -121,7 +132,7 @@ def command_bench(command, names):
 def run(args):
     if args.command == "arms":
         folder, header, netlist = command_bench("arms", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        return arms.measure(folder, header, netlist, Path.cwd())
+        return arms.measure(folder, header, netlist, Path.cwd(), top=args.top)
     if args.command == "model":
         folder, header, netlist, corner, vdd = command_bench(
             "model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"))
@@ -129,7 +140,7 @@ def run(args):
             vdd = positive(vdd)
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
-        return model.measure(folder, header, netlist, Path.cwd(), corner, vdd)
+        return model.measure(folder, header, netlist, Path.cwd(), corner, vdd, top=args.top)
 
     if args.command == "merge_check":
         folder, header, netlist = command_bench("merge_check", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -142,7 +153,8 @@ def run(args):
             vdd = positive(vdd)
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
-        return stress.measure(folder, header, netlist, Path.cwd(), vdd, args.dbm, args.steps_per_period)
+        return stress.measure(folder, header, netlist, Path.cwd(), vdd, args.dbm, args.steps_per_period,
+                              top=args.top, sweep_steps_per_period=args.sweep_steps_per_period)
 
     if args.command == "flow":
         return flow_report.measure(args.route, args.drc, args.slow, args.fast)
@@ -160,8 +172,10 @@ def run(args):
     table = read_wrdata(folder / f"{args.command}.txt")
     deck = read_deck(folder / RUN_DECK)
     if args.command == "p1db":
-        return compression.measure(table, deck, args.freq, args.dwell, args.window,
-                                   args.emf, args.load, args.r)
+        check_operating_point(read_text(folder / RUN_LOG, "ngspice log"), RUN_LOG, transients=1)
+        figures = compression.measure(table, deck, args.freq, args.dwell, args.window,
+                                      args.emf, args.load, args.r)
+        return {**figures, "op_converged": 1}
     if args.command == "top":
         return switching.measure(table, deck, args.tx_freq, args.rx_freq,
                                  args.window, args.stride, args.r, args.tolerance)

@@ -11,15 +11,17 @@ import numpy as np
 from . import arms, compression, sparams
 from .decks import read_deck
 from .errors import MeasurementError
-from .netlist import spice_number
-from .ngspice import run as ngspice_run
+from .netlist import instance, parameters as line_parameters, spice_number, subcircuit_parameters, subcircuits
+from .ngspice import check_operating_point, run as ngspice_run
+from .variant import TOP, include_files, top_file
 from .wrdata import read_wrdata
 
 FREQ = 2.44e9
 Z0 = 50.0
 PINS = ("tx", "ant", "rx", "tx_return", "rx_return")
-ARMS = arms.ARMS
-# drain and source pin of every arm
+# The model's arms, one on each gate line of the driver, and the pins at
+# their ends. A stack is one arm from end to end, its inner nodes inside.
+ARMS = ("m1", "m2", "m3", "m4")
 ARM_PINS = {"m1": ("tx", "ant"), "m2": ("rx", "ant"), "m3": ("tx", "tx_return"), "m4": ("rx", "rx_return")}
 # the gate driver's outputs on the core's gate pins, and the arm on each
 GATES = ("g_tx_series", "g_tx_shunt", "g_rx_series", "g_rx_shunt")
@@ -30,15 +32,19 @@ DRIVE_POINTS = 11
 # its drives by, 2 en_tx + en_rx
 ENABLES = {"gap": (0, 0), "rx": (0, 1), "tx": (1, 0), "both": (1, 1)}
 
-# What ngspice prints when an operating point did not converge. It falls back
-# to a transient and then reports the end of it as the operating point.
-OP_FAILURES = ("transient op", "source stepping failed", "singular matrix", "simulation(s) aborted",
-               "timestep too small", "iteration limit")
 # A driver output further than this share of the supply beyond a rail is no real operating point
 RAIL_MARGIN = 0.05
 
-# Available power of the compression steps, after a small-signal step
+# Available power of the compression steps, after a small-signal step. While
+# the switch's P1dB is not COMPRESSION_MARGIN_DB below the top, the sweep runs
+# again with COMPRESSION_ROUND more steps COMPRESSION_RISE_DB apart, up to
+# COMPRESSION_CEILING_DBM, 2 dB past the highest P1dB that any variant is
+# designed for.
 COMPRESSION_DBM = (-10, 5, 9, 12, 14, 16, 18, 20)
+COMPRESSION_MARGIN_DB = 2
+COMPRESSION_RISE_DB = 2
+COMPRESSION_ROUND = 3
+COMPRESSION_CEILING_DBM = 32
 COMPRESSION_DWELL = 75e-9
 COMPRESSION_WINDOW = 25e-9
 # At ngspice's default of 1e-3 the compression point rose with every halving of the step
@@ -58,19 +64,50 @@ def drive_states():
     return states
 
 
-def core_deck(header, netlist, vdd, states):
-    """The core and its wells, gates on sources, one five-port S-parameter point at FREQ per state."""
-    pins = " ".join(PINS)
-    gates = " ".join(f"gate_{arm}" for arm in GATE_ORDER)
-    # every deep n-well tied to VDD, as the top level ties them
-    wells = " ".join(f"body_{arm} vdd" for arm in ARMS)
-    lines = ["* jalousie core, five-port admittance in every drive state",
+def arm_members(variant):
+    """{arm: the names of the devices in series between its pins} of the variant's core."""
+    found = {}
+    for ends, chain in variant.chains():
+        names = [device.name for device in chain]
+        placed = [arm for arm, pins in ARM_PINS.items() if set(pins) == set(ends)]
+        if len(placed) != 1:
+            raise MeasurementError(f"{', '.join(names)} run from {ends[0]} to {ends[1]}, "
+                                   f"between the pins of no arm of the model")
+        if placed[0] in found:
+            raise MeasurementError(f"{', '.join(found[placed[0]])} and {', '.join(names)} "
+                                   f"both run between the pins of {placed[0]}")
+        found[placed[0]] = names
+    missing = [arm for arm in ARMS if arm not in found]
+    if missing:
+        raise MeasurementError(f"the core has no devices between the pins of {', '.join(missing)}")
+    return found
+
+
+def core_deck(header, netlist, vdd, states, root, top=TOP):
+    """The core and its wells, gates on sources, one five-port S-parameter point at FREQ per state.
+
+    Both are placed as the top level places them, so a deep n-well tied to
+    VDD there is tied here and one left on the core's own resistor floats.
+    """
+    variant = arms.variant_of(netlist, root, top)
+    gate_arm = dict(zip(GATES, GATE_ORDER))
+    names = {"vss": "0"}
+    for port in (*PINS, *GATES):
+        if port not in variant.joins:
+            raise MeasurementError(f"the {variant.core} has no port {port}")
+        names[variant.joins[port]] = port if port in PINS else f"gate_{gate_arm[port]}"
+    _, wells, cell = variant.wells()
+
+    def nets(nodes):
+        return " ".join(names.get(node, node) for node in nodes)
+
+    lines = [f"* {variant.top} core, five-port admittance in every drive state",
              f'.include "{header}"',
              f'.include "{netlist}"',
              "VDD vdd 0 {vdd}",
              *(f"VGATE_{arm} gate_{arm} 0 dc 0" for arm in ARMS),
-             f"XCORE {pins} {gates} {wells} 0 jalousie_core",
-             f"XWELLS {wells} 0 wells",
+             f"XCORE {nets(variant.core_nodes)} {variant.core}",
+             f"XWELLS {nets(wells)} {cell}",
              *(f"VPORT{index + 1} {pin} 0 dc 0 ac 1 portnum {index + 1} z0 {Z0:g}"
                for index, pin in enumerate(PINS)),
              ".control",
@@ -142,30 +179,59 @@ def equivalent(y):
     return elements
 
 
-def off_core(root):
-    """The parts around the core: drawn path resistances, and L1 and L2 with their Q and its frequency."""
-    root = Path(root)
-    wiring = (root / "circuits/core_wiring.spice").read_text()
+def off_core(root, top=TOP):
+    """The parts around the core: drawn path resistances, and L1 and L2 with their Q and its frequency.
+
+    They are read from the cells that the top level circuits/TOP.spice places
+    from the files it includes: the wiring's RTX to RRXRETURN and the tanks' L1
+    and L2, each at the value that its instance or else its .subckt line sets.
+    """
+    path = top_file(root, top)
+    circuits, defaults = {}, {}
+    for name in include_files(path):
+        text = name.read_text()
+        circuits.update(subcircuits(text))
+        defaults.update(subcircuit_parameters(text))
+    tops = subcircuits(path.read_text())
+    if top not in tops:
+        raise MeasurementError(f"{path.name} has no .subckt {top}")
+    placed = []
+    for line in tops[top][1]:
+        if line[0].lower() == "x":
+            label, _, cell = instance(line)
+            if cell in circuits:
+                given = line_parameters(line.split()[1:])
+                unknown = sorted(set(given) - set(defaults.get(cell, {})))
+                if unknown:
+                    raise MeasurementError(f"{label} sets {', '.join(unknown)}, which {cell} does not take")
+                placed.append((cell, {**defaults.get(cell, {}), **given}))
+
     found = {}
     for name in ("RTX", "RANT", "RRX", "RTXRETURN", "RRXRETURN"):
-        match = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)\s*$", wiring)
-        if len(match) != 1:
-            raise MeasurementError(f"core_wiring.spice holds {len(match)} lines {name}, not one")
-        found[name.lower()] = spice_number(match[0])
+        lines = [line for cell, _ in placed for line in circuits[cell][1]
+                 if re.fullmatch(rf"(?i){name}", line.split()[0])]
+        if len(lines) != 1 or len(lines[0].split()) != 4:
+            raise MeasurementError(f"the cells of {top} hold {len(lines)} lines {name} R1 R2 VALUE, not one")
+        found[name.lower()] = spice_number(lines[0].split()[3])
 
-    top = (root / "circuits/jalousie.spice").read_text()
-    header = re.search(r"(?im)^\.subckt\s+jalousie\s+.*$", top)
-    if not header:
-        raise MeasurementError("jalousie.spice has no .subckt jalousie line")
+    tanks = [(cell, values) for cell, values in placed if any(line[0].lower() == "l" for line in circuits[cell][1])]
+    if len(tanks) != 1:
+        raise MeasurementError(f"{top} places {len(tanks)} cells of inductors, not one")
+    cell, values = tanks[0]
+    lines = circuits[cell][1]
     for name in ("l1", "l2"):
-        value = re.search(rf"\b{name}=(\S+)", header[0])
-        if not value:
-            raise MeasurementError(f"the .subckt jalousie line sets no {name}")
-        found[name] = spice_number(value[1])
-        loss = re.findall(rf"(?im)^RL{name[1]}\s+\S+\s+\S+\s+\{{6\.2832\*(\S+?)\*{name}/(\S+?)\}}\s*$", top)
+        if name not in values:
+            raise MeasurementError(f"{cell} takes no parameter {name}")
+        found[name] = spice_number(values[name])
+        inductor = [line for line in lines if line.split()[0].lower() == name and line.split()[3:] == [f"{{{name}}}"]]
+        if len(inductor) != 1:
+            raise MeasurementError(f"{cell} has no single line {name.upper()} N1 N2 {{{name}}}")
+        loss = [re.fullmatch(rf"(?i)RL{name[1]}\s+\S+\s+\S+\s+\{{6\.2832\*(\S+?)\*{name}/(\S+?)\}}", line)
+                for line in lines]
+        loss = [match for match in loss if match]
         if len(loss) != 1:
-            raise MeasurementError(f"jalousie.spice has no single line RL{name[1]} ... {{6.2832*F*{name}/Q}}")
-        found[f"{name}_q_hz"], found[f"{name}_q"] = (spice_number(part) for part in loss[0])
+            raise MeasurementError(f"{cell} has no single line RL{name[1]} ... {{6.2832*F*{name}/Q}}")
+        found[f"{name}_q_hz"], found[f"{name}_q"] = (spice_number(part) for part in loss[0].groups())
     if (found["l1_q"], found["l1_q_hz"]) != (found["l2_q"], found["l2_q_hz"]):
         raise MeasurementError("L1 and L2 are given different Q")
     for name, value in found.items():
@@ -174,11 +240,12 @@ def off_core(root):
     return found
 
 
-def switch_deck(mode, header, netlist, root):
+def switch_deck(mode, header, netlist, root, top=TOP):
     """The whole switch on transistors, three-port S-parameters across the band."""
+    variant = arms.variant_of(netlist, root, top)
     vectors = " ".join(f"S_{row}_{column}" for row in range(1, 4) for column in range(1, 4))
-    return "\n".join([f"* jalousie whole switch, {mode} mode",
-                      *arms.switch(mode, header, netlist, root),
+    return "\n".join([f"* {variant.top} whole switch, {mode} mode",
+                      *arms.switch(mode, header, netlist, variant),
                       f"VTX tx 0 dc 0 ac 1 portnum 1 z0 {Z0:g}",
                       f"VANT ant 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
                       f"VRX rx 0 dc 0 ac 1 portnum 3 z0 {Z0:g}",
@@ -190,11 +257,12 @@ def switch_deck(mode, header, netlist, root):
                       ".endc", ".end", ""])
 
 
-def operating_deck(state, header, netlist, root, vdd):
+def operating_deck(state, header, netlist, root, vdd, top=TOP):
     """The whole switch through its gate driver, the logic stand-in held in one enable state, at DC."""
+    variant = arms.variant_of(netlist, root, top)
     tx, rx = ENABLES[state]
-    lines = [f"* jalousie whole switch, gate levels with en_tx {tx} and en_rx {rx}",
-             *arms.switch("tx", header, netlist, root),
+    lines = [f"* {variant.top} whole switch, gate levels with en_tx {tx} and en_rx {rx}",
+             *arms.switch("tx", header, netlist, variant),
              f"RPA tx 0 {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
              ".control",
              "set num_threads=1",
@@ -203,17 +271,15 @@ def operating_deck(state, header, netlist, root, vdd):
              "op",
              "let supply = v(vdd)",
              "print supply"]
-    for gate in GATES:
-        lines += [f"let {gate} = v(xdut.{gate})", f"print {gate}"]
+    for gate, node in variant.bench_nodes(GATES).items():
+        lines += [f"let {gate} = v({node})", f"print {gate}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def gate_levels(log):
     """{gate: level over the supply} from the log of one operating point deck."""
-    for line in log.splitlines():
-        if any(sign in line.lower() for sign in OP_FAILURES):
-            raise MeasurementError(f"the operating point did not converge: '{line.strip()}'")
+    check_operating_point(log, "the gate levels")
     values = {}
     for name in ("supply", *GATES):
         found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)\s*$", log)
@@ -248,21 +314,22 @@ def emf(dbm):
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
 
 
-def compression_deck(header, netlist, root):
-    """TX mode through the gate driver, the PA tone stepped through COMPRESSION_DBM with 2 ns ramps.
+def compression_deck(header, netlist, root, levels=COMPRESSION_DBM, top=TOP):
+    """TX mode through the gate driver, the PA tone stepped through levels (dBm) with 2 ns ramps.
 
     The envelope is a pwl() of time inside the B source, not a PWL source:
     ngspice then sets no breakpoint at the steps, where a 16 ps maximum step
     ran into 'timestep too small'.
     """
+    variant = arms.variant_of(netlist, root, top)
     points = []
-    for step, dbm in enumerate(COMPRESSION_DBM):
+    for step, dbm in enumerate(levels):
         start = step * COMPRESSION_DWELL
         points.append(f"{start + 2e-9 if step else 0:.6g}, {emf(dbm):.6g}")
         points.append(f"{start + COMPRESSION_DWELL:.6g}, {emf(dbm):.6g}")
-    stop = len(COMPRESSION_DBM) * COMPRESSION_DWELL
-    return "\n".join(["* jalousie whole switch, TX mode, stepped PA tone",
-                      *arms.switch("tx", header, netlist, root),
+    stop = len(levels) * COMPRESSION_DWELL
+    return "\n".join([f"* {variant.top} whole switch, TX mode, stepped PA tone",
+                      *arms.switch("tx", header, netlist, variant),
                       f"BPA pa_emf 0 V = pwl(time, {', '.join(points)}) * sin(2 * pi * {FREQ:g} * time)",
                       f"RPA pa_emf tx {Z0:g}", f"RANT ant 0 {Z0:g}", f"RLNA rx 0 {Z0:g}",
                       f".options reltol={COMPRESSION_RELTOL:g}",
@@ -339,9 +406,25 @@ def limiter(power, gain, earlier_gain):
     return rapp, float(power[-1])
 
 
-def time_constants(tails):
-    """{arm: (gate on, gate off, body on, body off)} in ns, from the tails of the arms' step responses."""
-    return {arm: tuple(tails[arm][node, state] for node in ("gate", "body") for state in ("on", "off"))
+def compression_levels(levels, power, gain, earlier_gain):
+    """The levels of the next compression sweep, or None where this one reaches COMPRESSION_MARGIN_DB past P1dB."""
+    rapp, p1db = limiter(power, gain, earlier_gain)
+    top = levels[-1]
+    if rapp["within_sweep"] and p1db <= top - COMPRESSION_MARGIN_DB:
+        return None
+    if top >= COMPRESSION_CEILING_DBM:
+        if rapp["within_sweep"]:
+            raise MeasurementError(f"the switch compresses at {p1db:.3g} dBm, less than {COMPRESSION_MARGIN_DB:g} dB "
+                                   f"below the sweep's ceiling of {COMPRESSION_CEILING_DBM:g} dBm")
+        return None
+    added = [min(top + COMPRESSION_RISE_DB * (step + 1), COMPRESSION_CEILING_DBM) for step in range(COMPRESSION_ROUND)]
+    return [*levels, *sorted(set(added))]
+
+
+def time_constants(tails, members):
+    """{arm: (gate on, gate off, body on, body off)} in ns, the slowest of the arm's devices' tails."""
+    return {arm: tuple(max(tails[name][node, state] for name in members[arm])
+                       for node in ("gate", "body") for state in ("on", "off"))
             for arm in ARMS}
 
 
@@ -485,39 +568,45 @@ def run_model(folder, root, iverilog="iverilog", vvp="vvp"):
     return found
 
 
-def compression_steps(folder):
-    """Power and gains of every step of COMPRESSION_DBM, from compression.txt and its deck compression.sp."""
+def compression_steps(folder, levels=COMPRESSION_DBM):
+    """Power and gains of every step of levels, from compression.txt and its deck compression.sp."""
     folder = Path(folder)
     return compression.record_gains(
         read_wrdata(folder / "compression.txt"), read_deck(folder / "compression.sp"), "pa_emf", "ant",
-        FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0, len(COMPRESSION_DBM))
+        FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0, len(levels))
 
 
-def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
+def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice", top=TOP):
     folder = Path(folder)
+    variant = arms.variant_of(netlist, root, top)
 
     # gate levels through the driver in every enable state, one deck each
     levels = {}
     for state in ENABLES:
-        log = ngspice_run(folder, f"op_{state}", operating_deck(state, header, netlist, root, vdd), ngspice)
+        log = ngspice_run(folder, f"op_{state}", operating_deck(state, header, netlist, variant, vdd), ngspice)
         levels[state] = gate_levels(log)
     drives = mode_drives(levels)
 
     # core admittance in every drive state
     states = drive_states()
-    ngspice_run(folder, "core", core_deck(header, netlist, vdd, states), ngspice)
+    ngspice_run(folder, "core", core_deck(header, netlist, vdd, states, variant), ngspice)
     elements = equivalent({state: admittance(read_wrdata(folder / f"core_{state}.txt")) for state in states})
 
-    # gate and body time constants
-    taus = time_constants(arms.step_tails(folder, header, netlist, root, ngspice))
+    # gate and body time constants, the slowest device of each arm
+    on = arms.states(folder, header, netlist, variant, ngspice)
+    taus = time_constants(arms.step_tails(folder, header, netlist, variant, on, ngspice), arm_members(variant))
 
-    # compression of the whole switch
-    ngspice_run(folder, "compression", compression_deck(header, netlist, root), ngspice)
-    power, gain, earlier_gain = compression_steps(folder)
+    # compression of the whole switch, the sweep raised until it runs past P1dB
+    sweep = list(COMPRESSION_DBM)
+    while sweep:
+        log = ngspice_run(folder, "compression", compression_deck(header, netlist, variant, sweep), ngspice)
+        check_operating_point(log, "compression.log", transients=1)
+        power, gain, earlier_gain = compression_steps(folder, sweep)
+        sweep, done = compression_levels(sweep, power, gain, earlier_gain), sweep
     rapp, switch_p1db = limiter(power, gain, earlier_gain)
 
     # the model at this corner
-    parts = off_core(root)
+    parts = off_core(root, top)
     (folder / PARAMS_NAME).write_text(parameters(corner, elements, taus, rapp, parts, drives))
     (folder / "jalousie_model_params.json").write_text(json.dumps(
         {"corner": corner, "elements": elements, "taus": taus, "rapp": rapp, "parts": parts,
@@ -527,7 +616,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
     # the whole switch on transistors, compared last
     transistor = {}
     for mode in ("tx", "rx"):
-        ngspice_run(folder, f"switch_{mode}", switch_deck(mode, header, netlist, root), ngspice)
+        ngspice_run(folder, f"switch_{mode}", switch_deck(mode, header, netlist, variant), ngspice)
         transistor[mode] = sparams.measure(sparams.network(read_wrdata(folder / f"switch_{mode}.txt")), mode)
 
     return {
@@ -539,6 +628,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice"):
         "model_tx_isolation_db": model["model_tx_isolation_db"],
         "switch_p1db_dbm": switch_p1db,
         "model_p1db_dbm": model["model_p1db_dbm"],
+        "compression_top_dbm": float(done[-1]),
         "rapp_p": rapp["p"],
         "rapp_error_db": rapp["rms_error_db"],
     }

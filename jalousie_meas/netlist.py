@@ -73,3 +73,23 @@ def instance(line):
     if len(plain) < 2:
         raise MeasurementError(f"'{line}' has no nodes")
     return fields[0].lower(), plain[:-1], plain[-1]
+
+
+def parameters(fields):
+    """{name: value} of the name=value fields of a line, names in lower case."""
+    found = {}
+    for field in fields:
+        if "=" in field:
+            name, _, value = field.partition("=")
+            found[name.strip().lower()] = value.strip()
+    return found
+
+
+def subcircuit_parameters(text):
+    """{name: {parameter: default}} of every .subckt in a netlist."""
+    found = {}
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1:
+            found[fields[1].lower()] = parameters(fields[2:])
+    return found

@@ -1,7 +1,5 @@
 """Voltage across every switch device and harmonics at the antenna, with the PA tone at its rated power."""
 
-import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,16 +8,13 @@ from . import arms
 from .decks import read_deck
 from .errors import MeasurementError
 from .model import emf
-from .netlist import instance, subcircuits
-from .ngspice import run as ngspice_run
+from .ngspice import check_operating_point, run as ngspice_run
 from .tones import Waveform, whole_cycles
+from .variant import TOP, Device
 from .wrdata import read_wrdata
 
 FREQ = 2.44e9
 Z0 = 50.0
-DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "nfet_01v8")
-CORE = "jalousie_core"
-TOP = "jalousie"
 # VSS is the core's only substrate tap
 SUBSTRATE = "vss"
 
@@ -44,133 +39,17 @@ SWEEP_ABOVE_DB = 6
 SWEEP_FIRST = 70e-9
 SWEEP_DWELL = 45e-9
 
+# The range of the kit's nfet_01v8 models, which sets the rated power: every
+# off device within OFF_LIMIT_V across any two of its terminals and
+# FORWARD_LIMIT_V of body forward bias, every well junction reverse biased.
+OFF_LIMIT_V = 1.95
+JUNCTION_LIMIT_V = 0.0
+
 # Dense points per sample interval where a peak is read off the spline
 PEAK_REFINE = 8
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    well: str
-
-
 # Netlist
-
-def fingers(circuits, name, nets=None, prefix="", depth=0):
-    """(drain, gate, source, body) of every nfet_01v8 under a subcircuit, in its own net names.
-
-    Nets inside a subcircuit instance are named as ngspice names them, x1.net.
-    """
-    if depth > 10:
-        raise MeasurementError(f"subcircuits nest more than ten deep at {prefix}")
-    ports, lines = circuits[name]
-    nets = nets or {port: port for port in ports}
-
-    def outer(net):
-        return net if net == "0" else nets.get(net, prefix + net)
-
-    found = []
-    for line in lines:
-        if line[0].lower() not in "xm":
-            continue
-        label, nodes, model = instance(line)
-        nodes = [outer(node) for node in nodes]
-        if model in DEVICE_MODELS:
-            if len(nodes) != 4:
-                raise MeasurementError(f"'{line}' gives nfet_01v8 {len(nodes)} nodes, not four")
-            found.append(tuple(nodes))
-        elif line[0].lower() == "x" and model in circuits:
-            inner = circuits[model][0]
-            if len(inner) != len(nodes):
-                raise MeasurementError(f"'{line}' joins {len(nodes)} nets to the {len(inner)} ports of {model}")
-            found += fingers(circuits, model, dict(zip(inner, nodes)), f"{prefix}{label}.", depth + 1)
-    return found
-
-
-def devices(netlist_text):
-    """The switch devices of the core: its nfet_01v8 fingers grouped by gate net and body net.
-
-    A device is named after its body net body_NAME, and its deep n-well is dnw_NAME.
-    Drain and source are its two other nets, the one earlier in the core's port list
-    (or else in name order) taken as the drain, whichever way each finger was written.
-    """
-    circuits = subcircuits(netlist_text)
-    if CORE not in circuits:
-        raise MeasurementError(f"the netlist has no .subckt {CORE}")
-    ports, lines = circuits[CORE]
-    order = {port: index for index, port in enumerate(ports)}
-
-    groups = {}
-    for drain, gate, source, body in fingers(circuits, CORE):
-        if drain == source:
-            raise MeasurementError(f"a finger on gate {gate} has drain and source both on {drain}")
-        groups.setdefault((gate, body), set()).update((drain, source))
-    if not groups:
-        raise MeasurementError(f"the {CORE} in the netlist holds no nfet_01v8")
-
-    nets = set(ports)
-    for line in lines:
-        nets.update(field.lower() for field in line.split()[1:])
-
-    found = {}
-    for (gate, body), channel in groups.items():
-        if len(channel) != 2:
-            raise MeasurementError(f"the fingers on gate {gate} and body {body} join "
-                                   f"{len(channel)} channel nets ({', '.join(sorted(channel))}), not two")
-        drain, source = sorted(channel, key=lambda net: (order.get(net, len(order)), net))
-        match = re.fullmatch(r"body_(\w+)", body)
-        if not match:
-            raise MeasurementError(f"body net {body} of gate {gate} is not named body_NAME")
-        name = match[1]
-        if name in found:
-            raise MeasurementError(f"body {body} belongs to gates {found[name].gate} and {gate}")
-        well = f"dnw_{name}"
-        if well not in nets:
-            raise MeasurementError(f"the {CORE} has no deep n-well {well} for body {body}")
-        found[name] = Device(name, drain, gate, source, body, well)
-    return [found[name] for name in sorted(found)]
-
-
-def bench_nodes(nets, core_ports, top_text, dut_line):
-    """{core net: node of the bench}, '0' for ground.
-
-    A port of the core is probed at the net it joins in the top level
-    (xdut.NET), or at the bench's own net where that is a port of the top
-    level too. An inner net of the core is xdut.xcore.NET.
-    """
-    circuits = subcircuits(top_text)
-    if TOP not in circuits:
-        raise MeasurementError(f"the top level has no .subckt {TOP}")
-    top_ports, lines = circuits[TOP]
-    cores = [instance(line) for line in lines if line[0].lower() == "x"]
-    cores = [found for found in cores if found[2] == CORE]
-    if len(cores) != 1:
-        raise MeasurementError(f"the top level places {len(cores)} {CORE}, not one")
-    core_label, core_nodes, _ = cores[0]
-    if len(core_nodes) != len(core_ports):
-        raise MeasurementError(f"the top level joins {len(core_nodes)} nets to the "
-                               f"{len(core_ports)} ports of {CORE}")
-    joined = dict(zip(core_ports, core_nodes))
-
-    dut_label, dut_nodes, dut_model = instance(dut_line)
-    if dut_model != TOP or len(dut_nodes) != len(top_ports):
-        raise MeasurementError(f"'{dut_line}' does not place the {len(top_ports)} ports of {TOP}")
-    outside = dict(zip(top_ports, dut_nodes))
-
-    found = {}
-    for net in nets:
-        if net == "0":
-            found[net] = "0"
-        elif net in joined:
-            found[net] = outside.get(joined[net], f"{dut_label}.{joined[net]}")
-        else:
-            found[net] = f"{dut_label}.{core_label}.{net}"
-    return found
-
 
 def device_nets(devices):
     nets = [SUBSTRATE]
@@ -191,18 +70,19 @@ def envelope(levels, ends):
     return points
 
 
-def deck(name, header, netlist, root, points, step, load, nodes):
+def deck(name, header, netlist, root, points, step, load, nodes, top=TOP):
     """TX mode, the PA's tone under a pwl() envelope, ANT into 50 ohm or open, RX into 50 ohm.
 
     The envelope is a pwl() of time inside the B source rather than a PWL
     source, whose breakpoints ran into 'timestep too small'.
     """
+    variant = arms.variant_of(netlist, root, top)
     stop = points[-1][0]
     shape = ", ".join(f"{time:.9g}, {value:.6g}" for time, value in points)
     nodes = dict.fromkeys(("pa_emf", "ant", *nodes))
     vectors = " ".join(f"v({node})" for node in nodes if node != "0")
-    lines = [f"* jalousie device stress, TX mode, ANT {'into 50 ohm' if load else 'open'}",
-             *arms.switch("tx", header, netlist, root),
+    lines = [f"* {variant.top} device stress, TX mode, ANT {'into 50 ohm' if load else 'open'}",
+             *arms.switch("tx", header, netlist, variant),
              f"BPA pa_emf 0 V = pwl(time, {shape}) * sin(2 * pi * {FREQ:g} * time)",
              f"RPA pa_emf tx {Z0:g}"]
     if load:
@@ -329,11 +209,11 @@ def harmonics(time, ant, window=WINDOW, r=Z0):
     return found
 
 
-def sweep_steps(time, source, volts, devices, ends, window=WINDOW, r=Z0):
-    """Available power and worst body forward bias of every step, each over its own last window."""
+def sweep_steps(time, source, volts, devices, ends, vdd, window=WINDOW, r=Z0):
+    """Available power and (peaks, on) of every step, each over its own last window."""
     whole_cycles(FREQ, window)
     wave = Waveform(time, source, "pa_emf")
-    power, forward = [], []
+    power, steps = [], []
     for index, end in enumerate(ends):
         check_settled(time, volts, devices, end, window, f"sweep step {index + 1}")
         available = abs(wave.tone(FREQ, end - window, end)) ** 2 / (8 * r)
@@ -341,8 +221,14 @@ def sweep_steps(time, source, volts, devices, ends, window=WINDOW, r=Z0):
             raise MeasurementError(f"sweep step {index + 1} carries no tone")
         power.append(10 * np.log10(available / 1e-3))
         peaks = stresses(time, volts, devices, end - window, end)
-        forward.append(max(peak["body_forward_v"] for peak in peaks.values()))
-    return np.array(power), np.array(forward)
+        on = {device.name: mean(time, volts[device.gate], end - window, end) > vdd / 2 for device in devices}
+        steps.append((peaks, on))
+    return np.array(power), steps
+
+
+def forward_bias(steps):
+    """Worst body forward bias of any device, on or off, in every step."""
+    return np.array([max(peak["body_forward_v"] for peak in peaks.values()) for peaks, _ in steps])
 
 
 def crossing(power, forward, limit=FORWARD_LIMIT_V):
@@ -359,8 +245,54 @@ def crossing(power, forward, limit=FORWARD_LIMIT_V):
     return float(power[step - 1] + fraction * (power[step] - power[step - 1]))
 
 
+def off_worst(peaks, on, stresses):
+    """Largest of the given stresses over the devices that are off."""
+    values = [peak[name] for device, peak in peaks.items() if not on[device] for name in stresses]
+    if not values:
+        raise MeasurementError("no device is off")
+    return max(values)
+
+
+def limit_margins(peaks, on):
+    """{limit: how far inside it the worst device stays, V}, negative past it."""
+    return {
+        f"off |Vds|, |Vgs| or |Vgd| at most {OFF_LIMIT_V:g} V":
+            OFF_LIMIT_V - off_worst(peaks, on, ("vds_v", "vgs_v", "vgd_v")),
+        f"off body forward bias at most {FORWARD_LIMIT_V:g} V":
+            FORWARD_LIMIT_V - off_worst(peaks, on, ("body_forward_v",)),
+        f"well junctions at least {JUNCTION_LIMIT_V:g} V reverse":
+            min(peak[junction] for peak in peaks.values() for junction in JUNCTIONS) - JUNCTION_LIMIT_V,
+    }
+
+
+def rated_power(power, steps):
+    """Highest power at which every device stays inside the limits, linear between the steps around it.
+
+    Where no step of the sweep goes past a limit, the sweep's last step is
+    the highest power shown to hold, and that is the figure.
+    """
+    margins = [limit_margins(peaks, on) for peaks, on in steps]
+    first = margins[0]
+    failed = [limit for limit, margin in first.items() if margin < 0]
+    if failed:
+        raise MeasurementError(f"the first step, at {power[0]:.3g} dBm, is already past {failed[0]} "
+                               f"(by {-first[failed[0]]:.3g} V)")
+    rated = float(power[-1])
+    for limit in first:
+        values = np.array([margin[limit] for margin in margins])
+        past = np.nonzero(values < 0)[0]
+        if past.size:
+            step = int(past[0])
+            fraction = values[step - 1] / (values[step - 1] - values[step])
+            rated = min(rated, float(power[step - 1] + fraction * (power[step] - power[step - 1])))
+    return rated
+
+
 def summary(cases):
-    """Worst figures over {case: (peaks, on)}, and every device's own, prefixed with its case."""
+    """Worst figures over {case: (peaks, on)}, each case's worst off device, and every device's own.
+
+    Each device's figures are prefixed with its case.
+    """
     forward, on_gate, off = [], [], []
     junctions = {junction: [] for junction in JUNCTIONS}
     for peaks, on in cases.values():
@@ -377,9 +309,26 @@ def summary(cases):
                                f"and {len(off) // 3} off")
     found = {"body_forward_v": max(forward), "on_gate_peak_v": max(on_gate), "off_peak_v": max(off),
              **{junction: min(values) for junction, values in junctions.items()}}
+    for case, (peaks, on) in cases.items():
+        found[f"off_peak_{case}_v"] = off_worst(peaks, on, ("vds_v", "vgs_v", "vgd_v"))
+        found[f"off_body_forward_{case}_v"] = off_worst(peaks, on, ("body_forward_v",))
     for case, (peaks, _) in cases.items():
         for name, peak in peaks.items():
             found.update({f"{case}_{name}_{stress}": peak[stress] for stress in STRESSES})
+    return found
+
+
+def shares(peaks, stacks, case):
+    """Each member's share of its stack's sum of |Vds| peaks, for every stack of more than one device."""
+    found = {}
+    for _, members in stacks:
+        if len(members) < 2:
+            continue
+        total = sum(peaks[device.name]["vds_v"] for device in members)
+        if not total > 0:
+            raise MeasurementError(f"the stack {', '.join(device.name for device in members)} "
+                                   f"carries no drain to source voltage")
+        found.update({f"{case}_{device.name}_share": peaks[device.name]["vds_v"] / total for device in members})
     return found
 
 
@@ -392,24 +341,25 @@ def check_steps(steps_per_period, where):
         raise MeasurementError(f"{where}: {steps_per_period} steps a period is below {MIN_STEPS_PER_PERIOD}")
 
 
-def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=TONE_STEPS_PER_PERIOD, ngspice="ngspice"):
-    """Figures of the rated tone with ANT matched and open, and the forward bias limit from the sweep.
+def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=TONE_STEPS_PER_PERIOD, ngspice="ngspice",
+            top=TOP, sweep_steps_per_period=None):
+    """Figures of the rated tone with ANT matched and open, and the limits in power from the sweep.
 
-    steps_per_period sets the time step of the two rated-tone runs; the sweep keeps SWEEP_STEPS_PER_PERIOD.
+    steps_per_period sets the time step of the two rated-tone runs, and
+    sweep_steps_per_period that of the sweep (SWEEP_STEPS_PER_PERIOD unless given).
     """
+    sweep_steps_per_period = sweep_steps_per_period or SWEEP_STEPS_PER_PERIOD
     check_steps(steps_per_period, "the rated tone")
-    check_steps(SWEEP_STEPS_PER_PERIOD, "the sweep")
+    check_steps(sweep_steps_per_period, "the sweep")
     folder = Path(folder)
-    text = Path(netlist).read_text()
-    found = devices(text)
-    dut = [line for line in arms.switch("tx", header, netlist, root) if line.lower().startswith("xdut ")]
-    if len(dut) != 1:
-        raise MeasurementError(f"the switch's deck lines place {len(dut)} XDUT, not one")
-    nodes = bench_nodes(device_nets(found), subcircuits(text)[CORE][0],
-                        (Path(root) / "circuits/jalousie.spice").read_text(), dut[0])
+    variant = arms.variant_of(netlist, root, top)
+    found = variant.devices
+    nodes = variant.bench_nodes(device_nets(found))
 
     def simulate(name, points, step, load):
-        ngspice_run(folder, name, deck(name, header, netlist, root, points, step, load, nodes.values()), ngspice)
+        log = ngspice_run(folder, name, deck(name, header, netlist, variant, points, step, load, nodes.values()),
+                          ngspice)
+        check_operating_point(log, f"{name}.log", transients=1)
         table = read_wrdata(folder / f"{name}.txt")
         time, volts = voltages(table, nodes)
         read_deck(folder / f"{name}.sp").check_end(time, f"{name}.txt")
@@ -424,12 +374,15 @@ def measure(folder, header, netlist, root, vdd, dbm, steps_per_period=TONE_STEPS
         if load:
             result = harmonics(time, table.real("ant"))
 
-    # forward bias against PA power, ANT matched
+    # the limits against PA power, ANT matched
     levels, ends = sweep_plan(dbm)
-    table, time, volts = simulate("stress_sweep", envelope(levels, ends), 1 / FREQ / SWEEP_STEPS_PER_PERIOD,
+    table, time, volts = simulate("stress_sweep", envelope(levels, ends), 1 / FREQ / sweep_steps_per_period,
                                   True)
-    power, forward = sweep_steps(time, table.real("pa_emf"), volts, found, ends)
-    result["body_forward_limit_dbm"] = crossing(power, forward)
+    power, steps = sweep_steps(time, table.real("pa_emf"), volts, found, ends, vdd)
+    result["body_forward_limit_dbm"] = crossing(power, forward_bias(steps))
+    result["rated_dbm"] = rated_power(power, steps)
 
     result.update(summary(cases))
+    result.update(shares(cases["matched"][0], variant.chains(), "matched"))
+    result["op_converged"] = 1
     return result

@@ -1,11 +1,20 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.compression import measure, p1db, step_gains
 from jalousie_meas.decks import read_deck
+from jalousie_meas.ngspice import run as ngspice_run
 from jalousie_meas.tones import Waveform
-from signals import bench_deck, cut_copy, stand_in_deck, stepped_tone
+from signals import ROOT, bench_deck, cut_copy, stand_in_deck, stepped_tone
+
+CASES = Path(__file__).parent / "cases"
 
 FREQ = 2.44e9
 DWELL = 100e-9
@@ -107,3 +116,50 @@ def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
     end = cut_copy(bench_folder, tmp_path, "p1db.txt", at)
     with pytest.raises(MeasurementError, match=f"p1db.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
         run((read_wrdata(tmp_path / "p1db.txt"), read_deck(tmp_path / "run.sp")))
+
+
+# The p1db post command, which also reads ngspice's log of the run
+
+def p1db_cli(folder):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "-m", "jalousie_meas", "p1db", str(folder)], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def bench_with_log(bench_folder, folder, case):
+    """The bench's record and deck, and as run.log the log of ngspice on a case deck."""
+    for name in ("p1db.txt", "run.sp"):
+        shutil.copy(bench_folder / name, folder / name)
+    if case:
+        (folder / "run.log").write_text(ngspice_run(folder, case, (CASES / f"{case}.cir").read_text()))
+    return folder
+
+
+def test_cli_prints_the_converged_operating_point(bench_folder, tmp_path):
+    result = p1db_cli(bench_with_log(bench_folder, tmp_path, "op_converges"))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["p1db_dbm", "small_signal_gain_db", "op_converged"]
+    assert float(figures["p1db_dbm"]) == pytest.approx(14.0, abs=0.01)
+    assert figures["op_converged"] == "1"
+
+
+def test_cli_refuses_a_run_whose_operating_point_failed(bench_folder, tmp_path):
+    result = p1db_cli(bench_with_log(bench_folder, tmp_path, "op_fails"))
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.startswith("error: run.log: the operating point did not converge: 'Warning: singular matrix")
+
+
+def test_cli_refuses_a_run_without_its_log(bench_folder, tmp_path):
+    result = p1db_cli(bench_with_log(bench_folder, tmp_path, None))
+    assert result.returncode == 2 and result.stdout == ""
+    assert "run.log: ngspice log not found" in result.stderr
+
+
+def test_cli_refuses_a_log_cut_before_the_transient(bench_folder, tmp_path):
+    folder = bench_with_log(bench_folder, tmp_path, "op_converges")
+    log = folder / "run.log"
+    log.write_text(log.read_text().split("Initial Transient Solution")[0])
+    result = p1db_cli(folder)
+    assert result.returncode == 2
+    assert "run.log: 0 transient operating points in the log, expected 1" in result.stderr

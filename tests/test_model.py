@@ -222,8 +222,9 @@ def test_spice_number_garbled_fails(text):
         spice_number(text)
 
 
-def test_off_core_reads_the_project():
-    parts = off_core(ROOT)
+@pytest.mark.parametrize("top", ["jalousie", "jalousie_hp"])
+def test_off_core_reads_the_project(top):
+    parts = off_core(ROOT, top)
     assert parts["l1"] == pytest.approx(12e-9)
     assert parts["l2"] == pytest.approx(12e-9)
     assert parts["l1_q"] == pytest.approx(15)
@@ -232,27 +233,50 @@ def test_off_core_reads_the_project():
     assert parts["rtxreturn"] == pytest.approx(0.1438)
 
 
-def project_copy(tmp_path, edit=None):
-    for name in ("core_wiring.spice", "jalousie.spice"):
+CIRCUITS = ("core_wiring.spice", "core_wiring_hp.spice", "tanks.spice", "jalousie.spice", "jalousie_hp.spice",
+            "jalousie_core.spice", "jalousie_hp_core.spice", "switch_arm.spice", "wells.spice", "wells_hp.spice",
+            "gate_driver.spice")
+
+
+def project_copy(tmp_path, *edits):
+    (tmp_path / "circuits").mkdir(exist_ok=True)
+    for name in CIRCUITS:
         text = (ROOT / "circuits" / name).read_text()
-        if edit and edit[0] == name:
-            assert edit[1] in text
-            text = text.replace(edit[1], edit[2])
-        (tmp_path / "circuits").mkdir(exist_ok=True)
+        for edit in edits:
+            if edit[0] == name:
+                assert edit[1] in text
+                text = text.replace(edit[1], edit[2])
         (tmp_path / "circuits" / name).write_text(text)
     return tmp_path
 
 
+def test_off_core_takes_the_instance_value_over_the_default(tmp_path):
+    root = project_copy(tmp_path, ("jalousie_hp.spice", "tanks l1=12n l2=12n", "tanks l2=9.5n"),
+                        ("tanks.spice", "l1=12n l2=12n", "l1=14n l2=12n"))
+    parts = off_core(root, "jalousie_hp")
+    assert (parts["l1"], parts["l2"]) == pytest.approx((14e-9, 9.5e-9))
+    # the other variant sets both on its instance
+    assert (off_core(root)["l1"], off_core(root)["l2"]) == pytest.approx((12e-9, 12e-9))
+
+
 @pytest.mark.parametrize("edit, message", [
-    (("core_wiring.spice", "RANT ant ant_pin 0.2607", ""), "RANT"),
+    (("core_wiring.spice", "RANT ant ant_pin 0.2607", ""), "0 lines RANT"),
     (("core_wiring.spice", "RRX rx rx_pin 0.1557", "RRX rx rx_pin zero"), "SPICE number"),
-    (("jalousie.spice", "l2=12n", "l3=12n"), "l2"),
-    (("jalousie.spice", "l2/15}", "l2/14}"), "different Q"),
-    (("jalousie.spice", "RL1 l1_loss", "RX1 l1_loss"), "RL1"),
+    (("jalousie.spice", "l2=12n", "l3=12n"), "xtanks sets l3, which tanks does not take"),
+    (("tanks.spice", "l2/15}", "l2/14}"), "different Q"),
+    (("tanks.spice", "RL1 l1_loss", "RX1 l1_loss"), "no single line RL1"),
+    (("tanks.spice", "L2 rx l2_loss {l2}", "L2 rx l2_loss 12n"), "no single line L2 N1 N2 {l2}"),
+    (("jalousie.spice", "XTANKS tx rx vss tanks l1=12n l2=12n", ""), "places 0 cells of inductors"),
+    (("jalousie.spice", ".include tanks.spice", ""), "places 0 cells of inductors"),
 ])
 def test_off_core_garbled_fails(tmp_path, edit, message):
-    with pytest.raises(MeasurementError, match=message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
         off_core(project_copy(tmp_path, edit))
+
+
+def test_off_core_of_a_missing_top_level_fails(tmp_path):
+    with pytest.raises(OSError):
+        off_core(project_copy(tmp_path), "jalousie_xl")
 
 
 # Drives of m1..m4 in each enable state, all unlike
@@ -363,15 +387,120 @@ def test_gate_levels_after_gmin_stepping_are_taken():
     assert gate_levels(op_log(TX_LEVELS, notes=notes))["g_rx_shunt"] == pytest.approx(0.9)
 
 
+def schematic(tmp_path, top="jalousie"):
+    """The netlist of the variant's core as signoff gives its schematic: the core and the switch arm."""
+    core = "jalousie_hp_core" if top == "jalousie_hp" else "jalousie_core"
+    path = tmp_path / f"{top}_cells.spice"
+    path.write_text((ROOT / "circuits" / f"{core}.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
+                    + (ROOT / "circuits" / ("wells_hp.spice" if top == "jalousie_hp" else "wells.spice")).read_text())
+    return path
+
+
+@pytest.mark.parametrize("top", ["jalousie", "jalousie_hp"])
 @pytest.mark.parametrize("state, tx, rx", [("gap", "0", "0"), ("rx", "0", "1.62"), ("tx", "1.62", "0"),
                                            ("both", "1.62", "1.62")])
-def test_operating_deck_holds_the_enables(state, tx, rx):
-    deck = operating_deck(state, "header.spice", "cells.spice", ROOT, 1.62)
+def test_operating_deck_holds_the_enables(tmp_path, top, state, tx, rx):
+    deck = operating_deck(state, "header.spice", schematic(tmp_path, top), ROOT, 1.62, top=top)
     assert f"alter vlogictx dc = {tx}\nalter vlogicrx dc = {rx}\nop\n" in deck
     assert "set num_threads=1" in deck
-    assert "XDUT tx ant rx en_tx en_rx vdd 0 jalousie" in deck
+    assert f"XDUT tx ant rx en_tx en_rx vdd 0 {top}" in deck
     for gate in GATES:
         assert f"let {gate} = v(xdut.{gate})" in deck
+
+
+# Arms of the model and the devices in them
+
+@pytest.mark.parametrize("top, members", [
+    ("jalousie", {"m1": ["m1"], "m2": ["m2"], "m3": ["m3"], "m4": ["m4"]}),
+    ("jalousie_hp", {"m1": ["m1"], "m2": ["m2a", "m2b", "m2c", "m2d"], "m3": ["m3a", "m3b", "m3c", "m3d"],
+                     "m4": ["m4"]}),
+])
+def test_arm_members_run_between_the_arms_pins(tmp_path, top, members):
+    from jalousie_meas.arms import variant_of
+    assert model.arm_members(variant_of(schematic(tmp_path, top), ROOT, top)) == members
+
+
+def test_a_stack_between_the_wrong_pins_fails(tmp_path):
+    from jalousie_meas.arms import variant_of
+    path = schematic(tmp_path, "jalousie_hp")
+    path.write_text(path.read_text().replace("XM3D m3_3 tx_return", "XM3D m3_3 rx_return"))
+    with pytest.raises(MeasurementError, match="m3a, m3b, m3c, m3d run from tx to rx_return, between the pins of no arm"):
+        model.arm_members(variant_of(path, ROOT, "jalousie_hp"))
+
+
+MEMBERS = {"m1": ["m1"], "m2": ["m2a", "m2b"], "m3": ["m3"], "m4": ["m4"]}
+
+
+@pytest.mark.parametrize("slow", ["m2a", "m2b"])
+def test_time_constants_take_the_slowest_member(slow):
+    tails = {name: {(node, state): 10.0 + index for index, (node, state) in
+                    enumerate((("gate", "on"), ("gate", "off"), ("body", "on"), ("body", "off")))}
+             for name in ("m1", "m2a", "m2b", "m3", "m4")}
+    tails[slow]["body", "off"] = 61.0
+    tails["m2b" if slow == "m2a" else "m2a"]["gate", "on"] = 17.0
+    taus = model.time_constants(tails, MEMBERS)
+    assert taus["m2"] == (17.0, 11.0, 12.0, 61.0)
+    assert taus["m1"] == taus["m3"] == (10.0, 11.0, 12.0, 13.0)
+
+
+def test_core_deck_places_the_core_as_the_top_level_does(tmp_path):
+    states = drive_states()
+    deck = model.core_deck("h.spice", schematic(tmp_path), 1.8, states, ROOT)
+    assert ("XCORE tx ant rx tx_return rx_return gate_m1 gate_m3 gate_m2 gate_m4 "
+            "body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd 0 jalousie_core") in deck
+    assert "XWELLS body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd 0 wells" in deck
+
+    # jalousie_hp floats every deep n-well on the core's own resistor but M4's
+    deck = model.core_deck("h.spice", schematic(tmp_path, "jalousie_hp"), 1.8, states, ROOT, top="jalousie_hp")
+    core = re.findall(r"(?m)^XCORE .*$", deck)
+    assert core == ["XCORE tx ant rx tx_return rx_return gate_m1 gate_m3 gate_m2 gate_m4 body_m1 dnw_m1 "
+                    "body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2d dnw_m2d body_m3a dnw_m3a "
+                    "body_m3b dnw_m3b body_m3c dnw_m3c body_m3d dnw_m3d body_m4 vdd vdd 0 jalousie_hp_core"]
+    assert re.findall(r"(?m)^XWELLS .*$", deck)[0].endswith("body_m4 vdd 0 wells_hp")
+    assert "alter vgate_m3 dc = 1.8" in deck
+
+
+# Compression sweep past the switch's P1dB
+
+def compressing(p1db, levels):
+    """Gains of a switch whose gain falls 1 dB at p1db, linear in dB from 2 dB below it."""
+    power = np.asarray(levels, dtype=float)
+    gain = -0.3 - 0.5 * np.clip(power - (p1db - 2), 0, None)
+    return power, gain, gain
+
+
+def test_compression_sweep_that_runs_past_p1db_is_kept():
+    levels = list(model.COMPRESSION_DBM)
+    assert model.compression_levels(levels, *compressing(15.4, levels)) is None
+
+
+@pytest.mark.parametrize("p1db, top", [(18.5, 26), (30.0, 32)])
+def test_compression_sweep_is_raised_past_p1db(p1db, top):
+    levels = list(model.COMPRESSION_DBM)
+    while True:
+        more = model.compression_levels(levels, *compressing(p1db, levels))
+        if more is None:
+            break
+        assert more[:len(levels)] == levels and np.all(np.diff(more) > 0)
+        levels = more
+    assert levels[-1] == top
+    assert levels[-1] >= p1db + model.COMPRESSION_MARGIN_DB
+
+
+def test_compression_sweep_without_compression_stops_at_the_ceiling():
+    levels = list(model.COMPRESSION_DBM)
+    tops = []
+    while levels:
+        tops.append(levels[-1])
+        power = np.asarray(levels, dtype=float)
+        levels = model.compression_levels(levels, power, np.full(power.size, -20.7), np.full(power.size, -20.7))
+    assert tops == [20, 26, 32]
+
+
+def test_compression_too_near_the_ceiling_fails():
+    levels = [*model.COMPRESSION_DBM, 22, 24, 26, 28, 30, 32]
+    with pytest.raises(MeasurementError, match="compresses at 31 dBm, less than 2 dB below the sweep's ceiling"):
+        model.compression_levels(levels, *compressing(31.0, levels))
 
 
 def test_model_figures_parsed():
@@ -422,9 +551,8 @@ def test_network_tank_resonates_a_shunt_capacitance():
     assert abs(s["s_ant_tx"]) == pytest.approx(2 * load / (Z0 + load), rel=1e-4)
 
 
-def test_compression_deck_runs_through_the_gate_driver_in_tx_mode():
-    root = Path(__file__).resolve().parents[1]
-    text = model.compression_deck("h.spice", "n.spice", root)
+def test_compression_deck_runs_through_the_gate_driver_in_tx_mode(tmp_path):
+    text = model.compression_deck("h.spice", schematic(tmp_path), ROOT)
     assert "VDRIVE_" not in text
     assert re.findall(r"(?m)^XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver$",
                       text)
@@ -445,8 +573,16 @@ def compression_record(folder, steps=len(model.COMPRESSION_DBM)):
     write_wrdata(folder / "compression.txt", "time", time, {"v(pa_emf)": emf, "v(ant)": load})
 
 
+def test_compression_deck_of_a_raised_sweep(tmp_path):
+    levels = [*model.COMPRESSION_DBM, 22, 24]
+    text = model.compression_deck("h.spice", schematic(tmp_path, "jalousie_hp"), ROOT, levels, top="jalousie_hp")
+    assert "tran 2p 750n 0 16p" in text and "XDUT tx ant rx en_tx en_rx vdd 0 jalousie_hp" in text
+    # +24 dBm is 10 V of EMF from 50 ohm
+    assert "6.77e-07, 10.0237, 7.5e-07, 10.0237)" in text
+
+
 def test_compression_steps_of_a_whole_record(tmp_path):
-    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", "n.spice", ROOT))
+    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", schematic(tmp_path), ROOT))
     compression_record(tmp_path)
     power, gain, earlier_gain = model.compression_steps(tmp_path)
     assert power == pytest.approx(np.array(model.COMPRESSION_DBM, dtype=float), abs=0.01)
@@ -457,7 +593,7 @@ def test_compression_steps_of_a_whole_record(tmp_path):
 # in the small-signal step, early in the last step, in the last window
 @pytest.mark.parametrize("at", [40e-9, 530e-9, 590e-9])
 def test_compression_record_cut_on_a_line_fails(tmp_path, at):
-    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", "n.spice", ROOT))
+    (tmp_path / "compression.sp").write_text(model.compression_deck("h.spice", schematic(tmp_path), ROOT))
     compression_record(tmp_path)
     end = cut_record(tmp_path / "compression.txt", at)
     with pytest.raises(MeasurementError, match=f"compression.txt ends at {end * 1e9:.6g} ns, not at the stop"):

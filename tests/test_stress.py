@@ -246,7 +246,124 @@ def test_every_device_printed_with_its_case():
     found = stress.summary(two_cases(peaks(vgd_v=1.23), peaks(dnw_sub_reverse_min_v=1.9)))
     assert found["matched_m1_vgd_v"] == pytest.approx(1.23)
     assert found["open_m3_dnw_sub_reverse_min_v"] == pytest.approx(1.9)
-    assert len(found) == 5 + 2 * 2 * len(stress.STRESSES)
+    assert len(found) == 5 + 2 * 2 + 2 * 2 * len(stress.STRESSES)
+
+
+@pytest.mark.parametrize("stress_name", ["vds_v", "vgs_v", "vgd_v"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_off_peak_of_each_case(stress_name, order):
+    values = [1.31, 0.72]
+    if order:
+        values.reverse()
+    cases = two_cases(peaks(), peaks())
+    cases["matched"][0]["m3"][stress_name] = values[0]
+    cases["open"][0]["m3"][stress_name] = values[1]
+    # an on device's larger swing and an off device's gate to body do not count
+    cases["matched"][0]["m1"]["vds_v"] = 2.5
+    cases["open"][0]["m3"]["vgb_v"] = 2.6
+    found = stress.summary(cases)
+    assert found["off_peak_matched_v"] == pytest.approx(values[0])
+    assert found["off_peak_open_v"] == pytest.approx(values[1])
+    assert found["off_peak_v"] == pytest.approx(1.31)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_off_body_forward_of_each_case(order):
+    values = [0.27, 0.46]
+    if order:
+        values.reverse()
+    cases = two_cases(peaks(body_forward_v=0.9), peaks())
+    cases["matched"][0]["m3"]["body_forward_v"] = values[0]
+    cases["open"][0]["m3"]["body_forward_v"] = values[1]
+    found = stress.summary(cases)
+    # M1 is on, so its 0.9 V counts only in the worst of all devices
+    assert found["off_body_forward_matched_v"] == pytest.approx(values[0])
+    assert found["off_body_forward_open_v"] == pytest.approx(values[1])
+    assert found["body_forward_v"] == pytest.approx(0.9)
+
+
+# Shares of a stack
+
+STACK = [(("tx", "tx_return"), [Device(name, "d", "g", "s", "b", "w") for name in ("m3a", "m3b", "m3c")]),
+         (("tx", "ant"), [Device("m1", "d", "g", "s", "b", "w")])]
+
+
+def test_stack_shares_of_the_vds_sum():
+    found = stress.shares({"m3a": peaks(vds_v=0.5), "m3b": peaks(vds_v=0.3), "m3c": peaks(vds_v=0.2),
+                           "m1": peaks(vds_v=0.01)}, STACK, "matched")
+    assert found == pytest.approx({"matched_m3a_share": 0.5, "matched_m3b_share": 0.3, "matched_m3c_share": 0.2})
+
+
+def test_stack_without_vds_fails():
+    with pytest.raises(MeasurementError, match="the stack m3a, m3b, m3c carries no drain to source voltage"):
+        stress.shares({name: peaks(vds_v=0.0) for name in ("m3a", "m3b", "m3c", "m1")}, STACK, "matched")
+
+
+# Rated power from the sweep: every device inside the models' range
+
+def sweep_cases(off_peak, forward, junction, on_peak=None):
+    """One step per value: M3 off with its peak, forward bias and junction, M1 on at on_peak."""
+    steps = []
+    for index, (peak, bias, well) in enumerate(zip(off_peak, forward, junction)):
+        on = on_peak[index] if on_peak else 0.1
+        steps.append(({"m1": peaks(vds_v=on, vgs_v=on, body_forward_v=on, pw_dnw_reverse_min_v=1.0,
+                             dnw_sub_reverse_min_v=1.0),
+                       "m3": peaks(vds_v=peak, body_forward_v=bias, pw_dnw_reverse_min_v=1.0,
+                                   dnw_sub_reverse_min_v=well)},
+                      {"m1": True, "m3": False}))
+    return steps
+
+
+POWER = np.arange(9.0, 14.0)
+PEAKS = [1.55, 1.75, 1.85, 2.05, 2.25]
+FORWARD = [0.1, 0.15, 0.2, 0.25, 0.35]
+WELLS = [0.8, 0.6, 0.4, 0.2, 0.0]
+
+
+def test_rated_power_at_the_off_peak_limit():
+    # 1.95 V lies halfway from 11 to 12 dBm
+    assert stress.rated_power(POWER, sweep_cases(PEAKS, FORWARD, WELLS)) == pytest.approx(11.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rated_power_takes_the_first_limit_passed(order):
+    # body forward bias passes 0.3 V at 11.25 dBm, before the peak at 11.5 dBm
+    forward = [0.1, 0.2, 0.26, 0.42, 0.5]
+    peaks_first = stress.rated_power(POWER, sweep_cases(PEAKS, forward if order else FORWARD, WELLS))
+    assert peaks_first == pytest.approx(11.25 if order else 11.5)
+
+
+def test_rated_power_at_a_junction_driven_forward():
+    # the deep n-well junction reaches 0 V halfway from 10 to 11 dBm
+    assert stress.rated_power(POWER, sweep_cases([1.0] * 5, [0.1] * 5, [0.4, 0.2, -0.2, -0.4, -0.6])) == \
+        pytest.approx(10.5)
+
+
+def test_rated_power_ignores_the_devices_that_are_on():
+    steps = sweep_cases([1.0] * 5, [0.1] * 5, [0.5] * 5, on_peak=[1.0, 2.0, 3.0, 4.0, 5.0])
+    assert stress.rated_power(POWER, steps) == pytest.approx(13.0)
+
+
+def test_rated_power_inside_the_whole_sweep_is_its_top():
+    assert stress.rated_power(POWER, sweep_cases([1.0] * 5, [0.1] * 5, [0.5] * 5)) == pytest.approx(13.0)
+
+
+@pytest.mark.parametrize("off_peak, forward, junction, message", [
+    ([2.0, 2.1, 2.2, 2.3, 2.4], FORWARD, WELLS, r"at 9 dBm, is already past off \|Vds\|, \|Vgs\| or \|Vgd\| at most 1.95 V"),
+    (PEAKS, [0.31] * 5, WELLS, "at 9 dBm, is already past off body forward bias at most 0.3 V"),
+    (PEAKS, FORWARD, [-0.01] * 5, "at 9 dBm, is already past well junctions at least 0 V reverse"),
+])
+def test_rated_power_past_a_limit_at_the_first_step_fails(off_peak, forward, junction, message):
+    with pytest.raises(MeasurementError, match=message):
+        stress.rated_power(POWER, sweep_cases(off_peak, forward, junction))
+
+
+def test_rated_power_with_no_device_off_fails():
+    steps = sweep_cases(PEAKS, FORWARD, WELLS)
+    for _, on in steps:
+        on["m3"] = True
+    with pytest.raises(MeasurementError, match="no device is off"):
+        stress.rated_power(POWER, steps)
 
 
 def test_need_devices_on_and_off():
@@ -255,97 +372,6 @@ def test_need_devices_on_and_off():
         on.update(m1=False)
     with pytest.raises(MeasurementError, match="found 0 on and 4 off"):
         stress.summary(cases)
-
-
-# Devices from the netlist
-
-def test_devices_grouped_by_gate_and_body():
-    found = stress.devices((CASES / "stacked_switch.spice").read_text())
-    assert found == [
-        Device("m1a", drain="tx", gate="xm1a_gate", source="mid", body="body_m1a", well="dnw_m1a"),
-        Device("m1b", drain="ant", gate="xm1b_gate", source="mid", body="body_m1b", well="dnw_m1b"),
-        Device("m2", drain="ant", gate="xm2.gate", source="rx", body="body_m2", well="dnw_m2"),
-        Device("m3", drain="tx", gate="xm3_gate", source="tx_return", body="body_m3", well="dnw_m3"),
-    ]
-
-
-def test_devices_of_the_extraction_form():
-    fingers = "\n".join(f"X{index} {pair} body_m{arm} sky130_fd_pr__nfet_01v8 w=5 l=0.15"
-                        for index, (arm, pair) in enumerate([
-                            (1, "ant xm1_gate tx"), (1, "tx xm1_gate ant"), (2, "ant xm2_gate rx"),
-                            (3, "tx_return xm3_gate tx"), (4, "rx xm4_gate rx_return")]))
-    text = (f".subckt jalousie_core {CORE_PORTS}\n{fingers}\n.ends jalousie_core\n")
-    found = {device.name: device for device in stress.devices(text)}
-    assert [found[name].drain + " " + found[name].source for name in ("m1", "m2", "m3", "m4")] == [
-        "tx ant", "ant rx", "tx tx_return", "rx rx_return"]
-
-
-@pytest.mark.parametrize("change, message", [
-    (("X3 ant xm1b_gate mid", "X3 ant xm1b_gate tx"), "gate xm1b_gate and body body_m1b join 3 channel nets"),
-    (("mid body_m1a", "mid bulk_m1a"), "body net bulk_m1a of gate xm1a_gate is not named body_NAME"),
-    (("body_m3 sky130_fd_pr__nfet", "body_m5 sky130_fd_pr__nfet"), "no deep n-well dnw_m5 for body body_m5"),
-    (("X8 tx xm3_gate tx_return body_m3", "X8 tx xm9_gate tx_return body_m3"),
-     "body body_m3 belongs to gates"),
-    (("X7 tx_return xm3_gate tx", "X7 tx xm3_gate tx"), "drain and source both on tx"),
-    (("XF1 drain gate source body", "XF1 drain gate source"), "gives nfet_01v8 3 nodes"),
-    ((".subckt jalousie_core", ".subckt other_core"), "no .subckt jalousie_core"),
-    ((".ends arm", ""), ".subckt arm has no .ends"),
-])
-def test_bad_netlists_fail(change, message):
-    text = (CASES / "stacked_switch.spice").read_text()
-    assert change[0] in text
-    with pytest.raises(MeasurementError, match=message):
-        stress.devices(text.replace(change[0], change[1]))
-
-
-def test_core_without_devices_fails():
-    with pytest.raises(MeasurementError, match="holds no nfet_01v8"):
-        stress.devices(f".subckt jalousie_core {CORE_PORTS}\nR1 tx ant 1\n.ends\n")
-
-
-DUT = "XDUT tx ant rx en_tx en_rx vdd 0 jalousie"
-
-
-def test_bench_nodes_of_ports_and_inner_nets():
-    text = (CASES / "stacked_switch.spice").read_text()
-    found = stress.devices(text)
-    nodes = stress.bench_nodes(stress.device_nets(found), stress.subcircuits(text)["jalousie_core"][0], text, DUT)
-    assert nodes["tx"] == "xdut.tx_pin"
-    assert nodes["tx_return"] == "xdut.tx_return_pin"
-    assert nodes["body_m1b"] == "xdut.body_m1b"
-    assert nodes["xm1a_gate"] == "xdut.xcore.xm1a_gate"
-    assert nodes["mid"] == "xdut.xcore.mid"
-    assert nodes["xm2.gate"] == "xdut.xcore.xm2.gate"
-    # rx and vss are ports of the top level too, so the bench's own nets
-    assert nodes["rx"] == "rx"
-    assert nodes["vss"] == "0"
-
-
-def test_bench_nodes_of_the_real_top_level():
-    text = (ROOT / "circuits" / "jalousie.spice").read_text()
-    ports = CORE_PORTS.split()
-    nets = ["tx", "ant", "rx_return", "xm1_gate", "body_m4", "dnw_m2", "vss"]
-    # the top level ties every deep n-well pin of the core to VDD
-    assert stress.bench_nodes(nets, ports, text, DUT) == {
-        "tx": "xdut.tx_pin", "ant": "xdut.ant_pin", "rx_return": "xdut.rx_return_pin",
-        "xm1_gate": "xdut.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "vdd", "vss": "0"}
-
-
-@pytest.mark.parametrize("top, dut, message", [
-    ("XCORE ", DUT, "places 0 jalousie_core"),
-    ("", "XDUT tx ant rx en_tx en_rx vdd jalousie", "does not place the 7 ports"),
-    ("", "XDUT tx ant rx en_tx en_rx vdd 0 other", "does not place the 7 ports"),
-    ("", DUT, "joins 18 nets to the 19 ports"),
-])
-def test_bad_top_level_fails(top, dut, message):
-    text = (ROOT / "circuits" / "jalousie.spice").read_text()
-    if top:
-        text = text.replace("jalousie_core\n", "other_core\n")
-    ports = CORE_PORTS.split()
-    if message.startswith("joins"):
-        ports.append("extra")
-    with pytest.raises(MeasurementError, match=message):
-        stress.bench_nodes(["tx"], ports, text, dut)
 
 
 # Forward bias sweep
@@ -392,10 +418,22 @@ def test_sweep_steps_power_and_forward():
     levels = [-3.0, -2.0, -1.0]
     ends = [60e-9, 100e-9, 140e-9]
     time, source, volts = stepped_record(levels, ends)
-    power, forward = stress.sweep_steps(time, source, volts, [SHUNT], ends)
+    power, steps = stress.sweep_steps(time, source, volts, [SHUNT], ends, 1.8)
     assert power == pytest.approx(levels, abs=1e-4)
     # the body 50 mV below ground, the TX node swinging half the EMF
-    assert forward == pytest.approx([0.5 * emf(level) - 0.05 for level in levels], abs=1e-4)
+    assert stress.forward_bias(steps) == pytest.approx([0.5 * emf(level) - 0.05 for level in levels], abs=1e-4)
+    assert [step[1] for step in steps] == [{"m3": False}] * 3
+    assert [step[0]["m3"]["vds_v"] for step in steps] == pytest.approx([0.5 * emf(level) for level in levels],
+                                                                       abs=1e-4)
+
+
+def test_sweep_steps_read_the_gate_of_each_step():
+    levels = [-3.0, -2.0]
+    ends = [60e-9, 100e-9]
+    time, source, volts = stepped_record(levels, ends)
+    volts["g"] = np.where(time > 60e-9, 1.8, 0.0)
+    _, steps = stress.sweep_steps(time, source, volts, [SHUNT], ends, 1.8)
+    assert [step[1]["m3"] for step in steps] == [False, True]
 
 
 def test_sweep_step_unsettled_fails():
@@ -404,13 +442,13 @@ def test_sweep_step_unsettled_fails():
     drift = lambda time: np.where(time > 70e-9, -0.05 - 0.3 * (time - 70e-9) / 1e-6, -0.05)
     time, source, volts = stepped_record(levels, ends, drift)
     with pytest.raises(MeasurementError, match="sweep step 2: b moved"):
-        stress.sweep_steps(time, source, volts, [SHUNT], ends)
+        stress.sweep_steps(time, source, volts, [SHUNT], ends, 1.8)
 
 
 def test_sweep_beyond_the_record_fails():
     time, source, volts = stepped_record([-3.0, -2.0], [60e-9, 100e-9])
     with pytest.raises(MeasurementError, match="outside the record"):
-        stress.sweep_steps(time, source, volts, [SHUNT], [60e-9, 101e-9])
+        stress.sweep_steps(time, source, volts, [SHUNT], [60e-9, 101e-9], 1.8)
 
 
 def test_sweep_plan_brackets_the_rated_power():
@@ -448,9 +486,10 @@ def test_envelope_ramps_each_level():
 
 
 @pytest.mark.parametrize("load", [True, False])
-def test_deck(load):
+def test_deck(tmp_path, load):
+    (tmp_path / "cells.spice").write_text(FLAT_CORE)
     nodes = {"tx": "xdut.tx_pin", "vss": "0", "ant": "xdut.ant_pin"}
-    text = stress.deck("stress_x", "header.spice", "cells.spice", ROOT,
+    text = stress.deck("stress_x", "header.spice", tmp_path / "cells.spice", ROOT,
                        stress.envelope([3.0], [100e-9]), PERIOD / 64, load, nodes.values())
     lines = text.splitlines()
     assert lines[0].startswith("* ")
@@ -464,7 +503,21 @@ def test_deck(load):
     assert lines.index(".options reltol=1e-05") < lines.index(".control")
     assert f"tran {PERIOD / 64:.9g} 1e-07 0 {PERIOD / 64:.9g}" in lines
     assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.tx_pin) v(xdut.ant_pin)" in lines
-    assert any(line.startswith("XDUT ") for line in lines)
+    assert "XDUT tx ant rx en_tx en_rx vdd 0 jalousie" in lines
+    assert "XTANKS tx rx vss tanks l1=12n l2=12n" in lines and ".subckt tanks tx rx vss l1=12n l2=12n" in lines
+
+
+def test_deck_of_the_stacked_variant(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits/jalousie_hp_core.spice").read_text()
+                       + (ROOT / "circuits/switch_arm.spice").read_text())
+    text = stress.deck("stress_x", "header.spice", netlist, ROOT, stress.envelope([15.0], [100e-9]),
+                       PERIOD / 64, True, ["xdut.xcore.m3_2"], top="jalousie_hp")
+    lines = text.splitlines()
+    assert lines[0] == "* jalousie_hp device stress, TX mode, ANT into 50 ohm"
+    assert "XDUT tx ant rx en_tx en_rx vdd 0 jalousie_hp" in lines
+    assert ".subckt core_wiring_hp tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss" in lines
+    assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.xcore.m3_2)" in lines
 
 
 # The bench, with a stand-in for ngspice
@@ -506,9 +559,14 @@ if matched:
 levels = {{"vdd": np.full_like(time, 1.8), "pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
           "xdut.rx_pin": 0.01 * ant, "xdut.body_m1": np.full_like(time, -0.5),
           "xdut.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xcore.xm4_gate": np.full_like(time, 1.8)}}
+# FAKE_NGSPICE_INNER=NODE puts a quarter of ANT there
+inner = os.environ.get("FAKE_NGSPICE_INNER")
+if inner:
+    levels[inner] = 0.25 * ant
 # FAKE_NGSPICE_WELL=NODE swings that deep n-well 0.5 V about 0.2 V, 0.3 V below VSS at the trough
+# and FAKE_NGSPICE_WELL_IN=RECORD,... only in those records
 well = os.environ.get("FAKE_NGSPICE_WELL")
-if well:
+if well and Path(name).stem in os.environ.get("FAKE_NGSPICE_WELL_IN", Path(name).stem).split(","):
     levels[well] = 0.2 + 0.5 * np.sin(theta)
 names, columns = ["time"], [time]
 for vector in vectors.split():
@@ -523,7 +581,12 @@ record, _, cut = os.environ.get("FAKE_NGSPICE_CUT", "").partition(":")
 if record == Path(name).stem:
     lines = Path(name).read_text().splitlines(keepends=True)
     Path(name).write_text("".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= float(cut)]))
+# FAKE_NGSPICE_OP_FAILS=1 reports the operating point as ngspice does when it falls back to a transient
+if os.environ.get("FAKE_NGSPICE_OP_FAILS"):
+    print("Warning: source stepping failed\\nNote: Transient op started\\nNote: Transient op finished successfully",
+          file=sys.stderr)
 print("fake ngspice ran", sys.argv[-1])
+print("Initial Transient Solution")
 """
 
 
@@ -570,8 +633,65 @@ def test_bench_with_a_stand_in_simulator(tmp_path, fake_ngspice, monkeypatch):
     assert found["dnw_sub_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
     # the other bodies sit at 0 V
     assert found["pw_dnw_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
+    # M3 is off with its drain at ANT's swing: 0.3 V forward sets the rated power too
+    assert found["rated_dbm"] == pytest.approx(expected_crossing(3.0), abs=1e-3)
+    assert found["off_peak_matched_v"] == pytest.approx(half, abs=1e-3)
+    assert found["off_peak_open_v"] == pytest.approx(2 * half, abs=1e-3)
+    assert found["off_body_forward_matched_v"] == pytest.approx(half, abs=1e-3)
+    assert found["off_body_forward_open_v"] == pytest.approx(2 * half, abs=1e-3)
+    assert found["op_converged"] == 1
+    assert not [name for name in found if name.endswith("_share")]
     for name in ("stress_matched", "stress_open", "stress_sweep"):
         assert (tmp_path / "run" / f"{name}.log").exists()
+
+
+def test_bench_refuses_an_operating_point_that_did_not_converge(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_OP_FAILS", "1")
+    with pytest.raises(MeasurementError, match="stress_matched.log: the operating point did not converge: "
+                                               "'Warning: source stepping failed'"):
+        stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
+                       1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice))
+
+
+# A stacked TX shunt of two members, joined at m3_1, where the stand-in puts a
+# quarter of ANT's swing, so M3A takes three quarters of the stack's swing
+STACKED_PORTS = ("tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt "
+                 "body_m1 dnw_m1 body_m2 dnw_m2 body_m3a dnw_m3a body_m3b dnw_m3b body_m4 dnw_m4 vdd vss")
+STACKED_CORE = f""".subckt stacked_core {STACKED_PORTS}
+X1 ant xm1_gate tx body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 rx xm2_gate ant body_m2 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X4 m3_1 xm3a_gate tx body_m3a sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X6 tx_return xm3b_gate m3_1 body_m3b sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X5 rx xm4_gate rx_return body_m4 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends stacked_core
+"""
+STACKED_TOP = """.subckt stacked tx ant rx en_tx en_rx vdd vss
+XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin g_tx_series g_tx_shunt g_rx_series g_rx_shunt
++ body_m1 dnw_m1 body_m2 dnw_m2 body_m3a dnw_m3a body_m3b dnw_m3b body_m4 vdd vdd vss stacked_core
+.ends stacked
+"""
+
+
+def test_stacked_bench_reports_every_member(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setattr(stress, "SWEEP_STEPS_PER_PERIOD", 32)
+    monkeypatch.setenv("FAKE_NGSPICE_INNER", "xdut.xcore.m3_1")
+    (tmp_path / "root" / "circuits").mkdir(parents=True)
+    (tmp_path / "root" / "circuits" / "stacked.spice").write_text(STACKED_TOP)
+    (tmp_path / "cells.spice").write_text(STACKED_CORE)
+    found = stress.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "root",
+                           1.8, 3.0, steps_per_period=32, ngspice=str(fake_ngspice), top="stacked")
+    half = 0.5 * emf(3.0)
+    assert found["matched_m3a_vds_v"] == pytest.approx(0.75 * half, abs=1e-3)
+    assert found["matched_m3b_vds_v"] == pytest.approx(0.25 * half, abs=1e-3)
+    assert found["matched_m3a_share"] == pytest.approx(0.75, abs=1e-4)
+    assert found["matched_m3b_share"] == pytest.approx(0.25, abs=1e-4)
+    assert sorted(name for name in found if name.endswith("_share")) == ["matched_m3a_share", "matched_m3b_share"]
+    for case in ("matched", "open"):
+        for name in ("m1", "m2", "m3a", "m3b", "m4"):
+            assert f"{case}_{name}_body_forward_v" in found
+    # M4's deep n-well is tied to VDD in the top level, the others float at the stand-in's 1.8 V
+    assert found["open_m4_pw_dnw_reverse_min_v"] == pytest.approx(1.8, abs=1e-6)
+    assert "xdut.xcore.m3_1" in (tmp_path / "run" / "stress_open.sp").read_text()
 
 
 def test_bench_fails_on_a_missing_vector(tmp_path, fake_ngspice, monkeypatch):
@@ -637,16 +757,20 @@ def test_cli_prints_every_figure(tmp_path, fake_ngspice):
     result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names[:9] == ["ant_dbm", "h2_dbm", "h3_dbm", "body_forward_limit_dbm",
-                         "body_forward_v", "on_gate_peak_v", "off_peak_v",
-                         "pw_dnw_reverse_min_v", "dnw_sub_reverse_min_v"]
-    assert len(names) == 9 + 2 * 4 * len(stress.STRESSES)
+    assert names[:14] == ["ant_dbm", "h2_dbm", "h3_dbm", "body_forward_limit_dbm", "rated_dbm",
+                          "body_forward_v", "on_gate_peak_v", "off_peak_v",
+                          "pw_dnw_reverse_min_v", "dnw_sub_reverse_min_v",
+                          "off_peak_matched_v", "off_body_forward_matched_v",
+                          "off_peak_open_v", "off_body_forward_open_v"]
+    assert names[-1] == "op_converged" and "op_converged = 1" in result.stdout.splitlines()
+    assert len(names) == 15 + 2 * 4 * len(stress.STRESSES)
     assert "open_m3_vds_v" in names and "matched_m4_dnw_sub_reverse_min_v" in names
 
 
 def test_cli_prints_a_junction_forward_at_the_trough(tmp_path, fake_ngspice):
     # The top level ties every deep n-well to VDD, so the stand-in swings the bench's VDD node.
-    result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32", extra={"FAKE_NGSPICE_WELL": "vdd"})
+    result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32",
+                 extra={"FAKE_NGSPICE_WELL": "vdd", "FAKE_NGSPICE_WELL_IN": "stress_matched,stress_open"})
     assert result.returncode == 0, result.stderr
     found = {name: float(value) for name, value in
              (line.split(" = ") for line in result.stdout.splitlines())}
@@ -658,6 +782,13 @@ def test_cli_prints_a_junction_forward_at_the_trough(tmp_path, fake_ngspice):
         assert found[f"{case}_m1_pw_dnw_reverse_min_v"] == pytest.approx(0.2, abs=1e-3)
     assert found["pw_dnw_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
     assert found["dnw_sub_reverse_min_v"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_cli_fails_on_a_junction_forward_at_the_sweep_start(tmp_path, fake_ngspice):
+    # the junction that the sweep's first step already drives forward leaves no rated power
+    result = cli(tmp_path, "--dbm", "3", "--steps-per-period", "32", extra={"FAKE_NGSPICE_WELL": "vdd"})
+    assert result.returncode == 2 and result.stdout == ""
+    assert "the first step, at -3 dBm, is already past well junctions at least 0 V reverse (by 0.3 V)" in result.stderr
 
 
 @pytest.mark.parametrize("args, signoff, message", [
