@@ -22,7 +22,9 @@ def run(folder, name, text, ngspice="ngspice"):
     done = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    # A transient that stops early is reported before ngspice's closing errors, which only say it ran nothing
+    errors = [line for line in log.split("\n")
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small", line, re.I)]
     if done.returncode != 0 or errors:
         raise MeasurementError(f"ngspice failed on {path.name} (exit {done.returncode}): "
                                f"{errors[0].strip() if errors else 'see its log'}")

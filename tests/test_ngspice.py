@@ -69,3 +69,9 @@ def test_log_with_another_count_of_transients_fails(logs, transients):
     with pytest.raises(MeasurementError, match=f"log: {transients} transient operating points in the log, "
                                                "expected 1"):
         check_operating_point(text, "log", transients=1)
+
+
+def test_a_transient_that_stops_early_names_its_cause(tmp_path):
+    with pytest.raises(MeasurementError, match=r"ngspice failed on timestep_too_small.sp \(exit \d+\): "
+                                               r"doAnalyses: TRAN:  Timestep too small; time = 1.0\d*e-09"):
+        ngspice_log(tmp_path, "timestep_too_small")
