@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from jalousie_meas import write_wrdata
 from signals import cut_record
@@ -98,3 +99,28 @@ def test_command_benches_need_signoff(tmp_path):
     for command in ("arms", "model"):
         message = failure(cli(command, folder=tmp_path))
         assert "SIGNOFF_HEADER" in message and f"{command} runs as a signoff command bench" in message
+
+
+def bench_env(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(".subckt gate_driver a b\n.ends gate_driver\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
+@pytest.mark.parametrize("command", [["arms"], ["model"], ["stress", "--dbm", "3"]])
+@pytest.mark.parametrize("top, core", [(None, "jalousie_core"), ("jalousie_hp", "jalousie_hp_core")])
+def test_command_benches_take_the_core_of_their_top_level(tmp_path, command, top, core):
+    args = [*command, *(["--top", top] if top else [])]
+    env = {**os.environ, **bench_env(tmp_path), "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "jalousie_meas", *args], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and result.stdout == ""
+    assert f"the netlist has no .subckt {core}" in result.stderr
+
+
+def test_command_bench_of_an_unknown_top_level_fails(tmp_path):
+    env = {**os.environ, **bench_env(tmp_path), "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "jalousie_meas", "arms", "--top", "jalousie_xl"], cwd=ROOT,
+                            env=env, capture_output=True, text=True)
+    assert result.returncode == 2 and "circuits/jalousie_xl.spice" in result.stderr

@@ -796,6 +796,7 @@ def test_cli_fails_on_a_junction_forward_at_the_sweep_start(tmp_path, fake_ngspi
     (("--dbm", "three"), True, "'three' is not a number"),
     ((), True, "required: --dbm"),
     (("--dbm", "3", "--steps-per-period", "8"), True, "the rated tone: 8 steps a period is below 16"),
+    (("--dbm", "3", "--sweep-steps-per-period", "12"), True, "the sweep: 12 steps a period is below 16"),
 ])
 def test_cli_refuses(tmp_path, fake_ngspice, args, signoff, message):
     result = cli(tmp_path, *args, signoff=signoff)
