@@ -39,9 +39,10 @@ SWEEP_ABOVE_DB = 6
 SWEEP_FIRST = 70e-9
 SWEEP_DWELL = 45e-9
 
-# The range of the kit's nfet_01v8 models, which sets the rated power: every
-# off device within OFF_LIMIT_V across any two of its terminals and
-# FORWARD_LIMIT_V of body forward bias, every well junction reverse biased.
+# The rated power keeps every device in the range of the kit's nfet_01v8
+# models. An off device stays within OFF_LIMIT_V across any two of its
+# terminals and FORWARD_LIMIT_V of body forward bias, and every well junction
+# stays reverse biased.
 OFF_LIMIT_V = 1.95
 JUNCTION_LIMIT_V = 0.0
 

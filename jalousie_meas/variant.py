@@ -1,9 +1,4 @@
-"""A variant of the switch as the benches see it: its top level, its core and the devices in the core.
-
-The top level comes from circuits/TOP.spice and the core from the netlist
-that signoff gives, schematic or extraction, so a bench reads the same
-devices, gate nets and inner nodes that it simulates.
-"""
+"""The variant that a bench measures, read from its top level and the netlist that signoff gives."""
 
 import re
 from dataclasses import dataclass
@@ -163,8 +158,7 @@ class Variant:
 
     def __init__(self, path, netlist_text, top=None):
         self.path = Path(path)
-        self.top = top or self.path.stem
-        top = self.top
+        self.top = top = top or self.path.stem
         self.text = self.path.read_text()
         self.cells = subcircuits(netlist_text)
 
