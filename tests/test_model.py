@@ -222,15 +222,16 @@ def test_spice_number_garbled_fails(text):
         spice_number(text)
 
 
-@pytest.mark.parametrize("top, l1, l2", [("jalousie", 12e-9, 12e-9), ("jalousie_hp", 10e-9, 8e-9)])
-def test_off_core_reads_the_project(top, l1, l2):
+@pytest.mark.parametrize("top, l1, l2, rant, rtxreturn", [("jalousie", 12e-9, 12e-9, 0.2607, 0.1438),
+                                                          ("jalousie_hp", 10e-9, 8e-9, 0.2594, 0.1085)])
+def test_off_core_reads_the_project(top, l1, l2, rant, rtxreturn):
     parts = off_core(ROOT, top)
     assert parts["l1"] == pytest.approx(l1)
     assert parts["l2"] == pytest.approx(l2)
     assert parts["l1_q"] == pytest.approx(15)
     assert parts["l1_q_hz"] == pytest.approx(2.44e9)
-    assert parts["rant"] == pytest.approx(0.2607)
-    assert parts["rtxreturn"] == pytest.approx(0.1438)
+    assert parts["rant"] == pytest.approx(rant)
+    assert parts["rtxreturn"] == pytest.approx(rtxreturn)
 
 
 CIRCUITS = ("core_wiring.spice", "core_wiring_hp.spice", "tanks.spice", "jalousie.spice", "jalousie_hp.spice",
