@@ -90,6 +90,8 @@ def build_parser():
     arms_bench = commands.add_parser("arms", help="resistor factors and time constants of the arms, runs ngspice")
     model_bench = commands.add_parser("model", help="fits the real-number model and compares it with the "
                                                     "transistors, runs ngspice and Icarus")
+    model_bench.add_argument("--ceiling", type=number, default=model.COMPRESSION_CEILING_DBM, metavar="DBM",
+                             help="highest power of the compression sweep (default: %(default)s)")
     merge = commands.add_parser("merge_check", help="the whole switch on the merged core against every finger, "
                                                     "runs ngspice")
     merge.add_argument("--fingers", default=merge_check.FINGERS, metavar="SPICE",
@@ -142,7 +144,7 @@ def run(args):
             vdd = positive(vdd)
         except argparse.ArgumentTypeError as error:
             raise MeasurementError(f"SIGNOFF_VDD: {error}") from None
-        return model.measure(folder, header, netlist, Path.cwd(), corner, vdd, top=args.top)
+        return model.measure(folder, header, netlist, Path.cwd(), corner, vdd, top=args.top, ceiling=args.ceiling)
 
     if args.command == "merge_check":
         folder, header, netlist = command_bench("merge_check", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))

@@ -38,8 +38,9 @@ RAIL_MARGIN = 0.05
 # Available power of the compression steps, after a small-signal step. While
 # the switch's P1dB is not COMPRESSION_MARGIN_DB below the top, the sweep runs
 # again with COMPRESSION_ROUND more steps COMPRESSION_RISE_DB apart, up to
-# COMPRESSION_CEILING_DBM, 2 dB past the highest P1dB that any variant is
-# designed for.
+# a ceiling, by default COMPRESSION_CEILING_DBM, 2 dB past the highest P1dB
+# that any variant is designed for. A variant whose simulation stops below that
+# gives its own ceiling.
 COMPRESSION_DBM = (-10, 5, 9, 12, 14, 16, 18, 20)
 COMPRESSION_MARGIN_DB = 2
 COMPRESSION_RISE_DB = 2
@@ -402,18 +403,18 @@ def limiter(power, gain, earlier_gain):
     return fit_rapp(power, gain), compression.p1db_or_top(power, gain, earlier_gain)["p1db_dbm"]
 
 
-def compression_levels(levels, power, gain, earlier_gain):
+def compression_levels(levels, power, gain, earlier_gain, ceiling=COMPRESSION_CEILING_DBM):
     """The levels of the next compression sweep, or None where this one reaches COMPRESSION_MARGIN_DB past P1dB."""
     rapp, p1db = limiter(power, gain, earlier_gain)
     top = levels[-1]
     if rapp["within_sweep"] and p1db <= top - COMPRESSION_MARGIN_DB:
         return None
-    if top >= COMPRESSION_CEILING_DBM:
+    if top >= ceiling:
         if rapp["within_sweep"]:
             raise MeasurementError(f"the switch compresses at {p1db:.3g} dBm, less than {COMPRESSION_MARGIN_DB:g} dB "
-                                   f"below the sweep's ceiling of {COMPRESSION_CEILING_DBM:g} dBm")
+                                   f"below the sweep's ceiling of {ceiling:g} dBm")
         return None
-    added = [min(top + COMPRESSION_RISE_DB * (step + 1), COMPRESSION_CEILING_DBM) for step in range(COMPRESSION_ROUND)]
+    added = [min(top + COMPRESSION_RISE_DB * (step + 1), ceiling) for step in range(COMPRESSION_ROUND)]
     return [*levels, *sorted(set(added))]
 
 
@@ -572,7 +573,8 @@ def compression_steps(folder, levels=COMPRESSION_DBM):
         FREQ, COMPRESSION_DWELL, COMPRESSION_WINDOW, Z0, len(levels))
 
 
-def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice", top=TOP):
+def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice", top=TOP,
+            ceiling=COMPRESSION_CEILING_DBM):
     folder = Path(folder)
     variant = arms.variant_of(netlist, root, top)
 
@@ -598,7 +600,7 @@ def measure(folder, header, netlist, root, corner, vdd, ngspice="ngspice", top=T
         log = ngspice_run(folder, "compression", compression_deck(header, netlist, variant, sweep), ngspice)
         check_operating_point(log, "compression.log", transients=1)
         power, gain, earlier_gain = compression_steps(folder, sweep)
-        sweep, done = compression_levels(sweep, power, gain, earlier_gain), sweep
+        sweep, done = compression_levels(sweep, power, gain, earlier_gain, ceiling), sweep
     rapp, switch_p1db = limiter(power, gain, earlier_gain)
 
     # the model at this corner

@@ -498,6 +498,22 @@ def test_compression_sweep_without_compression_stops_at_the_ceiling():
     assert tops == [20, 26, 32]
 
 
+@pytest.mark.parametrize("p1db, tops", [(40.0, [20, 22]), (21.5, None)])
+def test_compression_sweep_stops_at_a_lower_ceiling(p1db, tops):
+    levels = list(model.COMPRESSION_DBM)
+    seen = [levels[-1]]
+    if tops is None:
+        levels = model.compression_levels(levels, *compressing(p1db, levels), ceiling=22)
+        with pytest.raises(MeasurementError, match="ceiling of 22 dBm"):
+            model.compression_levels(levels, *compressing(p1db, levels), ceiling=22)
+        return
+    while levels:
+        levels = model.compression_levels(levels, *compressing(p1db, levels), ceiling=22)
+        if levels:
+            seen.append(levels[-1])
+    assert seen == tops
+
+
 def test_compression_too_near_the_ceiling_fails():
     levels = [*model.COMPRESSION_DBM, 22, 24, 26, 28, 30, 32]
     with pytest.raises(MeasurementError, match="compresses at 31 dBm, less than 2 dB below the sweep's ceiling"):
