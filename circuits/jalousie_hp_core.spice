@@ -8,7 +8,7 @@
 
 * M1 tx series, as in jalousie. With ANT open at +15 dBm its body swings
 * 3.5 V about 0 V, past VDD, so its deep n-well floats on Rw and follows.
-XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1230
+XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1050
 XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
 
 * M2 rx series, four members of 500 um: Ron 6.2 ohm on, Coff 43 fF off.
