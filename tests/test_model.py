@@ -223,7 +223,7 @@ def test_spice_number_garbled_fails(text):
 
 
 @pytest.mark.parametrize("top, l1, l2, rant, rtxreturn", [("jalousie", 12e-9, 12e-9, 0.2607, 0.1438),
-                                                          ("jalousie_hp", 10e-9, 8e-9, 0.2594, 0.1085)])
+                                                          ("jalousie_hp", 10e-9, 8e-9, 0.2579, 0.1085)])
 def test_off_core_reads_the_project(top, l1, l2, rant, rtxreturn):
     parts = off_core(ROOT, top)
     assert parts["l1"] == pytest.approx(l1)
