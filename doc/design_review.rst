@@ -248,3 +248,48 @@ A later reading of the landed design measured three figures that were held less 
      - low
      - The Makefile says which PDK file is missing, ``make top`` says what it runs and for how long, requirements.txt pins the versions that CI installs, and pd and ps include the gate edge, as Magic's do.
      - Run by hand: ``make models`` with PDK_ROOT empty and wrong, and ``signoff run signoff/core.toml --only drc,lvs`` after the perimeter change (LVS matches). CI installs the pinned packages.
+
+The stacked variant
+-------------------
+
+jalousie_hp was planned against the reviews of power handling and of its own plan. These are the findings that bore on it, each with what covers it now on the variant's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stress row on the off arms could never fail at a matched antenna: at +15 dBm a matched node holds 1.78 V, under 1.95 V even if a stack collapsed onto one member.
+     - high
+     - jalousie_hp's stress bench also drives the open antenna (the PA's whole EMF), reports every stack member on its own, and rows hold the off members to 1.95 V with ANT matched and with ANT open, and their bodies to 0.3 V forward with ANT matched.
+     - The stress bench of ``signoff/jalousie_hp.toml`` at every corner, with its rows hp_off_peak_matched, hp_off_peak_open and hp_body_forward_matched.
+   * - 2
+     - The p1db bench stepped only to +18 dBm and the model's fit to +20 dBm, a sweep that never compressed was an error, and the probes named the single arms' gates and pins, so an hp P1dB row could never pass.
+     - high
+     - The p1db deck's top follows its stop time, a parameter that the variant's deck sets, and the model's sweep rises until it runs 2 dB past P1dB, up to a ceiling that the variant gives. Probes follow the variant's top level and netlist. jalousie_hp does not compress before ngspice stops near +24 dBm, so its sweeps end at +22 dBm and a sweep that never falls 1 dB gives its top as a bound with p1db_within_sweep = 0 (design failure note "The compression point of the stack lies past the simulation"). The 2 dB past P1dB is not shown on jalousie_hp and stands in signoff/pending.
+     - p1db and model benches of ``signoff/jalousie_hp.toml`` at every corner, our row hp_p1db, ``tests/test_compression.py``, ``tests/test_model.py`` and ``tests/test_variant.py``.
+   * - 3
+     - With N = 2 at +15 dBm each member holds about 0.92 V and its body goes about 0.52 V forward, past the 0.3 V where the kit's models hold, so the part would be rated near +10.5 dBm.
+     - high
+     - jalousie_hp is rated by the models' range at +15 dBm, and N follows: four members each twice as wide as jalousie's arm, each deep n-well floating on its own Rw, MIM capacitors across the upper members and from each upper body to its drain to even the stack (design failure note "The stack's top member took the swing").
+     - Our rows hp_body_forward_matched, hp_off_peak_matched and hp_off_peak_open at every corner, and rated_dbm, the highest PA power within every limit, which the datasheet gives for both variants.
+   * - 4
+     - A stack puts many times one arm's gate capacitance on one driver output, and the shared driver's outputs add 1.4 to 2.7 kohm to the gate line, so the stack's gates would settle late.
+     - medium
+     - The driver's output stages take multipliers (series and shunt), eight on jalousie_hp, and every gate's settling is measured from the driver's edge with the whole line.
+     - The arms bench of ``signoff/jalousie_hp.toml`` at every corner (the gate tails are printed member by member), and our row arm_time_constant, which jalousie_hp misses on its off inner bodies, not on its gates (signoff/pending).
+   * - 5
+     - At +15 dBm with ANT open the on arm M1's body swings about 3.5 V, so with its deep n-well tied to VDD the p-well junction goes forward at each peak, and a floating well's junction to the substrate can go forward at each trough.
+     - medium
+     - M1's deep n-well floats on its own Rw in jalousie_hp, so it follows the body, and rows hold every p-well and deep n-well junction of every device to at least 0 V of reverse bias. The on gate, which sits at the supply, stays a printed stretch row.
+     - Our rows hp_pwell_junction and hp_dnwell_junction at every corner, both cases, and the stretch row stress_on_gate_peak.
+   * - 6
+     - With two variants and merged fingers CI might pass its 30 minutes.
+     - medium
+     - The p1db sweep of jalousie_hp ends at +22 dBm, the stress decks keep 128 steps a period for the tones and 64 for the sweep, and the README gives the wall and CPU times of the whole run.
+     - The README's CI times, measured on a clean clone.
