@@ -1,7 +1,7 @@
 Corners
 =======
 
-Every row of the specification must hold from 1.62 to 1.98 V and from -40 to 85 C. CI judges the rows at the five locked corners, which are tt at 1.8 V and 27 C, ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low resistors and capacitors, the last two each at 85 C and -40 C. These pair slow transistors with slow passives and the low supply, and fast ones with fast passives and the high supply, so CI never sees the crossings between them. We ran the shortest bench of each block and the stress bench once, by hand, at the crossings below.
+Every row of the specification must hold from 1.62 to 1.98 V and from -40 to 85 C. CI judges the rows at the five locked corners, which are tt at 1.8 V and 27 C, ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low resistors and capacitors, the last two each at 85 C and -40 C. These pair slow transistors with slow passives and the low supply, and fast ones with fast passives and the high supply, so CI never sees the crossings between them. We ran the shortest bench of each block and the stress bench once, by hand, at the crossings below, on jalousie. jalousie_hp has not been run at the crossings. Its stress rows hold at the five locked corners with the margins that its datasheet gives, and its crossings are listed as open in signoff/pending.
 
 Crossings
 ---------
