@@ -273,3 +273,31 @@ The compression point of the stack lies past the simulation
 -----------------------------------------------------------
 
 jalousie_hp's p1db sweep was to run to +31 dBm, two decibels past where a stack of four would compress. At tt it stopped at the start of the +24 dBm step with ``Timestep too small``, and a constant +25 dBm tone stopped within its 2 ns ramp at the same instant, at first with trouble at M1's deep n-well to substrate diode and, at finer steps, in the gate driver. At +23 dBm a well junction is already 0.15 V forward at its trough, and at the failing instant M1's deep n-well, which floats so that it can follow its body, was 0.17 V below the substrate. Gear integration, gmin of 1e-9 with more iterations, tighter abstol and vntol, and 256 and 1024 time steps a period all stopped at the same instant (a deck written for this study on the schematic core). The gain had fallen only 0.12 dB by +23 dBm. The p1db bench of jalousie_hp now sweeps to +22 dBm, where every corner runs through, and a sweep whose gain never falls 1 dB gives its top as a bound on P1dB with p1db_within_sweep = 0, as the model's limiter already did.
+
+The stack's inner bodies could not meet both arm rows
+-----------------------------------------------------
+
+Our rows arm_resistor_factor (w R C of every Rb and on Rg at least 100) and arm_time_constant (every tail at most 15 ns) judge jalousie_hp as they judge jalousie. On jalousie the window between them is about 7 % wide. On jalousie_hp it closed for the bodies of the off inner members (M2B, M2C, M3B, M3C). Their susceptance at 2.44 GHz is small, because the inner nodes on both sides float with them, so Rb loads them more for its length, while a 1 uA step into one of them also charges the inner nodes, which discharge only through Rds, so its tail is slow. The attempts, each with the arms bench on the merged extraction (``signoff sim signoff/jalousie_hp.toml arms``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Rds and Rb (rb_l of members A, B, C, D)
+     - Slowest tail, ss_hot
+     - Worst factor, ss_hot
+     - Worst factor, ff_cold
+   * - 40 kohm, jalousie's Rb (on the first schematic)
+     - 63 ns
+     - 61
+     -
+   * - 3.9 kohm, 701, 720, 820, 960
+     - 16.9 ns (M3B off)
+     - 74 (M2C off)
+     - 43
+   * - 1.95 kohm, 701, 1080, 1320, 1100
+     - 19.8 ns (M3C off)
+     - 114
+     - 67
+
+Lengthening an inner Rb raises its factor and slows its tail, and shortening Rds did not speed the tails enough to pay for it. The second set is kept, because its tails are the shortest and the settling row of the specification (500 ns) holds with a wide margin. Both rows stand unmet on jalousie_hp in signoff/pending with their figures from the whole run. The gates meet both rows' bounds at ss_hot, and jalousie is not affected.
