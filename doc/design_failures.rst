@@ -300,4 +300,4 @@ Our rows arm_resistor_factor (w R C of every Rb and on Rg at least 100) and arm_
      - 114
      - 67
 
-Lengthening an inner Rb raises its factor and slows its tail, and shortening Rds did not speed the tails enough to pay for it. The second set is kept, because its tails are the shortest and the settling row of the specification (500 ns) holds with a wide margin. Both rows stand unmet on jalousie_hp in signoff/pending with their figures from the whole run. The gates meet both rows' bounds at ss_hot, and jalousie is not affected.
+Lengthening an inner Rb raises its factor and slows its tail, and shortening Rds did not speed the tails enough to pay for it. The second set is kept, because its tails are the shortest and the settling row of the specification (500 ns) holds with a wide margin. Both rows stand unmet on jalousie_hp in signoff/pending with their figures from the whole run. Every gate tail stays under 11 ns at ss_hot, but the on gates' factor reads 90 at ff_cold with the kept set, also under the row's 100. jalousie is not affected.
