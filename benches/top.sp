@@ -3,8 +3,10 @@ jalousie top: whole switch with its sequencer, RX to TX to RX at the default gap
 * goes to TX at 700.6 ns and back to RX at 1500.6 ns, off the clock edges.
 * The PA tone is the variant's rated power pa_dbm at 2.44 GHz (+3 dBm on
 * jalousie) and the antenna tone -20 dBm at 2.40 GHz, both as available power
-* behind 50 ohm. 25 ns windows hold 61 and 60 whole
-* cycles of the two, which separates them in the measurement.
+* behind 50 ohm. 25 ns windows hold 61 and 60 whole cycles of the two, which
+* separates them in the measurement. The record also keeps TX and M1's pins
+* and body, whose peaks through the mode changes show whether the PA may keep
+* transmitting while the switch changes mode.
 
 .include ../circuits/jalousie.spice
 
@@ -46,6 +48,6 @@ RLNA rx 0 50
 run
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt v(pa_emf) v(ant_emf) v(ant) v(rx) v(mode)
+wrdata top.txt v(pa_emf) v(ant_emf) v(ant) v(rx) v(mode) v(tx) v(xdut.tx_pin) v(xdut.ant_pin) v(xdut.body_m1)
 .endc
 .end

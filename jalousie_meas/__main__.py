@@ -77,6 +77,9 @@ def build_parser():
     top.add_argument("--r", type=positive, default=50.0)
     top.add_argument("--tolerance", type=positive, default=0.1)
 
+    mode_stress = commands.add_parser("mode_stress", help="peaks across M1 and the off paths through the top "
+                                                           "bench's mode changes")
+
     idd = commands.add_parser("idd", help="static supply current in each mode")
     idd.add_argument("--current", default="i(vdd)")
     idd.add_argument("--tx", type=span, required=True, metavar="T0:T1")
@@ -118,7 +121,7 @@ def build_parser():
     flow.add_argument("--fast", required=True, metavar="RPT", help="report_checks at the fast corner")
 
     sp.add_argument("dir", nargs="?", metavar="DIR", help="bench output folder (default: $SIGNOFF_DIR)")
-    for command in (p1db, top, idd, bbm):
+    for command in (p1db, top, mode_stress, idd, bbm):
         also = f" and ngspice's output as {RUN_LOG}" if command is p1db else ""
         command.add_argument("dir", nargs="?", metavar="DIR",
                              help=f"bench output folder, which also holds the deck that ran there as {RUN_DECK}"
@@ -173,7 +176,7 @@ def run(args):
         return sparams.measure(net, args.mode)
 
     # the transient benches, each checked against the deck that wrote its record
-    table = read_wrdata(folder / f"{args.command}.txt")
+    table = read_wrdata(folder / f"{'top' if args.command == 'mode_stress' else args.command}.txt")
     deck = read_deck(folder / RUN_DECK)
     if args.command == "p1db":
         check_operating_point(read_text(folder / RUN_LOG, "ngspice log"), RUN_LOG, transients=1)
@@ -183,6 +186,8 @@ def run(args):
     if args.command == "top":
         return switching.measure(table, deck, args.tx_freq, args.rx_freq,
                                  args.window, args.stride, args.r, args.tolerance)
+    if args.command == "mode_stress":
+        return switching.mode_change_stress(table, deck)
     if args.command == "idd":
         return supply.measure(table, deck, args.current, {"tx": args.tx, "rx": args.rx})
     return overlap.measure(table, deck, args.a, args.b, args.threshold)

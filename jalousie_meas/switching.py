@@ -108,3 +108,30 @@ def measure(table, deck, tx_freq, rx_freq, window, stride, r, tolerance):
         "rx_loss_db": float(max(finals[False])),
         "settle_ns": float(max(settles)) * 1e9,
     }
+
+
+# Nets of the top bench that both variants share: the TX and RX ports, M1's
+# two pins behind the path resistances, and its body
+M1_NETS = {"tx": "tx", "ant": "ant", "rx": "rx", "drain": "xdut.tx_pin", "source": "xdut.ant_pin",
+           "body": "xdut.body_m1"}
+
+
+def mode_change_stress(table, deck):
+    """Peaks across M1 and across each off path from the first mode edge on, with the PA on throughout.
+
+    M1 is a single device in both variants, and it is the one that turns off
+    while the PA drives TX. The stacks are read as a whole, TX to VSS for M3
+    and ANT to RX for M2.
+    """
+    time = deck.time_of(table)
+    volts = {name: table.real(net) for name, net in M1_NETS.items()}
+    edges = [edge for _, _, _, edge in phases(time, table.real("mode"))[1:]]
+    check_edges(edges, deck.changes(MODE_SOURCE), deck)
+    after = time >= edges[0]
+    drain, source, body = (volts[name][after] for name in ("drain", "source", "body"))
+    return {
+        "m1_vds_peak_v": float(np.max(np.abs(drain - source))),
+        "m1_body_forward_v": float(np.max(body - np.minimum(drain, source))),
+        "tx_shunt_peak_v": float(np.max(np.abs(volts["tx"][after]))),
+        "rx_series_peak_v": float(np.max(np.abs(volts["ant"][after] - volts["rx"][after]))),
+    }

@@ -1,10 +1,12 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.decks import read_deck
-from jalousie_meas.switching import measure
-from signals import bench_deck, cut_copy, jittered_time, stand_in_deck
+from jalousie_meas.switching import measure, mode_change_stress
+from signals import bench_deck, cut_copy, cut_record, jittered_time, stand_in_deck
 
 TX_FREQ = 2.44e9
 RX_FREQ = 2.40e9
@@ -174,3 +176,57 @@ def test_bench_record_cut_on_a_line_fails(bench_folder, tmp_path, at):
     end = cut_copy(bench_folder, tmp_path, "top.txt", at)
     with pytest.raises(MeasurementError, match=f"top.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
         run((read_wrdata(tmp_path / "top.txt"), read_deck(tmp_path / "run.sp")))
+
+
+# Peaks through the mode changes
+
+def stress_record(path, edges, stop=1000e-9, before=3.0, seed=7):
+    """A record whose M1 carries 1.2 V across its channel before the first edge and 0.25 V after it.
+
+    The body sits 0.1 V above the source's trough after the first edge, so its
+    forward bias peaks 0.1 V above the channel's. TX swings 1.2 V and ANT 0.9 V
+    against RX at 0.2 V, and before the first edge everything is louder by
+    before, which the figures must not see.
+    """
+    time = jittered_time(stop, seed)
+    phase = 2 * np.pi * TX_FREQ * time
+    loud = np.where(time < edges[0], before, 1.0)
+    drain = 1.2 * loud * np.cos(phase)
+    source = drain - 0.25 * loud * np.cos(phase) * np.where(time < edges[0], 1.6, 1.0)
+    at, value = mode_corners(edges, False, 1e-9)
+    vectors = {
+        "v(mode)": np.interp(time, at, value),
+        "v(tx)": drain,
+        "v(xdut.tx_pin)": drain,
+        "v(xdut.ant_pin)": source,
+        "v(xdut.body_m1)": np.minimum(drain, source) + 0.1 * loud * (1 - np.cos(phase)) / 2,
+        "v(ant)": 0.9 * loud * np.cos(phase),
+        "v(rx)": 0.2 * loud * np.cos(phase + np.pi),
+    }
+    write_wrdata(path, "time", time, vectors)
+    return read_wrdata(path), mode_deck(path.parent, edges, False, stop)
+
+
+def test_mode_change_stress_reads_each_peak_after_the_first_edge(tmp_path):
+    table, deck = stress_record(tmp_path / "top.txt", EDGES)
+    figures = mode_change_stress(table, deck)
+    assert figures["m1_vds_peak_v"] == pytest.approx(0.25, abs=0.002)
+    assert figures["m1_body_forward_v"] == pytest.approx(0.1, abs=0.002)
+    assert figures["tx_shunt_peak_v"] == pytest.approx(1.2, abs=0.005)
+    assert figures["rx_series_peak_v"] == pytest.approx(1.1, abs=0.005)
+
+
+def test_mode_change_stress_refusals(tmp_path):
+    table, deck = stress_record(tmp_path / "top.txt", EDGES)
+    with pytest.raises(MeasurementError, match="mode crosses"):
+        mode_change_stress(table, mode_deck(tmp_path, EDGES[:2], False, 1000e-9))
+
+    write_wrdata(tmp_path / "bare.txt", "time", table.expect_scale("time"), {"v(mode)": table.real("mode")})
+    with pytest.raises(MeasurementError):
+        mode_change_stress(read_wrdata(tmp_path / "bare.txt"), deck)
+
+    (tmp_path / "cut").mkdir()
+    shutil.copy(tmp_path / "top.txt", tmp_path / "cut" / "top.txt")
+    cut_record(tmp_path / "cut" / "top.txt", 800e-9)
+    with pytest.raises(MeasurementError, match="not at the stop time"):
+        mode_change_stress(read_wrdata(tmp_path / "cut" / "top.txt"), deck)

@@ -2,6 +2,8 @@
 
 jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE radio, built in sky130. It lets the power amplifier (up to +3 dBm) and the LNA share one antenna. Four nfet_01v8 arms do the switching. Each device sits in its own isolated p-well inside its own deep n-well, with its gate and body tied off through res_high_po resistors, so that gate and body float at RF (body floating), and its deep n-well tied to VDD. A CMOS gate driver sets the four gates, two off-chip inductors with Q 15 (L1 and L2) resonate the off shunt arms, and a SystemVerilog sequencer changes mode break-before-make at 32 MHz. The main figure is TX insertion loss at 2.44 GHz.
 
+A second variant, jalousie_hp, serves a PA of up to +15 dBm. Its TX shunt arm M3 and RX series arm M2 are stacks of four devices, each in its own isolated p-well and deep n-well, with MIM capacitors that even out the swing across the members, and the deep n-wells of the stacks and of M1 float on their own resistors. It shares the gate driver (with wider output stages), the sequencer, the benches, the measurement and the layout functions with jalousie, and differs only in its own core and top level (circuits/jalousie_hp.spice) and the parameters of its decks.
+
 ```
   TX ---+---[ M1 tx series ]---+--- ANT ---+---[ M2 rx series ]---+--- RX
         |                          |                              |
@@ -84,17 +86,17 @@ After every write of mode the radio ignores ready for five clock periods and the
 
 | Folder | Contents |
 |---|---|
-| circuits | Hand-written SPICE, one block a file: switch_arm, jalousie_core, gate_driver and the top level jalousie, and core_wiring and wells, which the layout script writes from the drawing |
-| layout | jalousie_core.py, the klayout.db script that draws the core (make layout), and plot_core.py, which draws doc/jalousie_core.png from the built GDS (make picture) |
+| circuits | Hand-written SPICE, one block a file: switch_arm, the cores jalousie_core and jalousie_hp_core, gate_driver, the tank inductors, the top levels jalousie and jalousie_hp, and the wiring and wells of each core, which the layout script writes from the drawing |
+| layout | jalousie_core.py, the klayout.db script that draws either core from its schematic (make layout), and plot_core.py, which draws doc/jalousie_core.png and doc/jalousie_hp_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
-| model | jalousie_model.sv, the real-number model, whose carrier is an input that the radio sets, and typical/, its parameters at tt (make model-params) |
+| model | jalousie_model.sv, the real-number model, whose carrier is an input that the radio sets, and its parameters at tt, typical/ for jalousie and typical_hp/ for jalousie_hp (make model-params, with VARIANT=jalousie_hp for the second) |
 | tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws), and jalousie_switch_paths, two copies of the model that read the PA's and the antenna's paths apart |
 | flow | The sequencer's OpenROAD flow settings, constraints and timing scripts, run by flow/run.sh (make flow) |
-| benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm |
+| benches | ngspice decks: sp_tx, sp_rx, p1db, idd, top, bbm. `make decks` writes jalousie_hp's copies into build/benches/jalousie_hp with its top level and its own .param values |
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures, and the command benches arms, model, stress (device voltages and harmonics at a rated PA power) and merge_check (the merged against the per-finger core) |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
-| signoff | The sign-off configurations (jalousie for the whole switch, core for the drawn core), their locked limits and the pending list |
-| scripts | well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and takes the area junction out of its well capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| signoff | The sign-off configurations (jalousie and jalousie_hp for the whole switch, core and core_hp for the drawn cores), their locked limits and the pending list |
+| scripts | variant_decks.py, which writes a variant's copy of a bench deck (make decks), well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and takes the area junction out of its well capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
 | doc | The datasheet with its generated tables and curves in doc/datasheet, the design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
@@ -110,4 +112,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards, the drawn core and its merged extraction. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
