@@ -22,46 +22,60 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Both configurations end `SIGNOFF PASS`: `signoff/core.toml` (the drawn core, kind analog) and `signoff/jalousie.toml` (the whole switch, kind models). The core is drawn (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the four arms, their resistors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
+Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), and `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog). CI_VERDICTS
 
-The extracted columns come from the whole runs `signoff run signoff/core.toml` and `signoff run signoff/jalousie.toml` as `.ci/run` made them on a clean clone (the run that the datasheet names). The schematic column is the CI run of an earlier landing, before the core was drawn, with 0.5 ohm and 20 fF estimated per RF node, the kit's well diodes with their area capacitance, Rg and Rb 1.25 times as long as now, and L1 and L2 at 24 nH. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure.
+Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
-| Figure | Limit | tt, schematic | tt, extracted | Worst corner, extracted | Bench |
-|---|---|---|---|---|---|
-| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.35 dB | 0.34 dB | 0.42 dB (ss_hot) | sp_tx |
-| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 51.1 dB | 45.5 dB | 42.4 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -26.0 dB | -22.5 dB | -20.1 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.59 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 46.8 dB | 41.3 dB | 38.1 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -23.2 dB | -19.7 dB | -17.7 dB (ss_hot) | sp_rx |
-| TX input 1 dB compression point | at least +6 dBm | +15.0 dBm | +15.4 dBm | +14.3 dBm (ff_cold) | p1db |
-| Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | 1.1 nA | tt only | idd |
-| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.35 dB | 0.34 dB | 0.42 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.46 dB | 0.58 dB (ss_hot) | top |
-| Settling to 0.1 dB after a mode edge | at most 500 ns | 290 ns | 285 ns | 285 ns (every corner) | top |
-| Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns | 0 ns | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | | 127 | 103 (ff_cold) | arms |
-| Slowest settling tail of any gate or body | at most 15 ns | | 11.5 ns | 14.6 ns (ss_hot) | arms |
-| TX insertion loss, drawn core alone (core configuration) | at most 2.0 dB | | 0.34 dB | 0.42 dB (ss_hot) | sp_tx |
-| Model minus transistor TX loss, magnitude | at most 0.25 dB | | 0.0030 dB | 0.0043 dB (ff_cold) | model |
-| Model TX loss at the driver's gate levels | at most 2.0 dB | | 0.34 dB | 0.42 dB (ss_hot) | model |
-| Merged against per-finger core, largest difference | at most 0.01 dB | | 1e-11 dB | tt only | merge_check |
-| H2 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -53.3 dBm | -50.9 dBm (ss_hot) | stress |
-| H3 at ANT, +3 dBm, ANT matched (stretch) | at most -41.2 dBm | | -83.9 dBm | -76.3 dBm (ff_hot) | stress |
-| Body forward bias, +3 dBm, ANT matched or open (stretch) | at most 0.3 V | | 0.48 V | 0.49 V (ss_cold), missed | stress |
-| On arm gate to drain, source or body, +3 dBm (stretch) | at most 1.98 V | | 1.94 V | 2.10 V (ff_hot), missed | stress |
+The columns come from the whole runs `signoff run` of all four configurations on commit d524e47 in its working tree, the runs that the datasheet names. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure. The stress figures are at each variant's rated power, +3 dBm for jalousie and +15 dBm for jalousie_hp, and the limits marked jalousie_hp are rows of that variant only.
 
-The model, the merge check, the stress bench and the sequencer's rows have no schematic column. The model's TX loss agrees with the whole switch on transistors within 0.005 dB at every corner, its RX loss within 0.003 dB and its compression point within 0.24 dB (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+| Figure | Limit | jalousie, tt | jalousie, worst corner | jalousie_hp, tt | jalousie_hp, worst corner | Bench |
+|---|---|---|---|---|---|---|
+| TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | sp_tx |
+| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 45.5 dB | 42.4 dB (ss_hot) | 52.3 dB | 49.1 dB (ss_hot) | sp_tx |
+| Antenna return loss, TX mode | at most -9 dB | -22.5 dB | -20.1 dB (ss_hot) | -21.4 dB | -18.9 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.59 dB (ss_hot) | 0.99 dB | 1.24 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 41.3 dB | 38.1 dB (ss_hot) | 35.5 dB | 32.3 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -19.7 dB | -17.7 dB (ss_hot) | -16.2 dB | -14.1 dB (ss_hot) | sp_rx |
+| TX input 1 dB compression point | at least +6 dBm | +15.4 dBm | +14.3 dBm (ff_cold) | above +22.0 dBm | above +22.0 dBm (every corner) | p1db |
+| Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | tt only | 6.0 nA | tt only | idd |
+| TX loss, whole circuit with sequencer | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.53 dB | 0.59 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | 0.98 dB | 1.22 dB (ss_hot) | top |
+| Settling to 0.1 dB after a mode edge | at most 500 ns | 285 ns | 285 ns (every corner) | 285 ns | 290 ns (ss_hot) | top |
+| Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns (every corner) | 0 ns | 0 ns (every corner) | bbm |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 127 | 103 (ff_cold) | 58 | 43 (ff_cold) | arms |
+| Slowest settling tail of any gate or body | at most 15 ns | 11.5 ns | 14.6 ns (ss_hot) | 13.0 ns | 16.9 ns (ss_hot) | arms |
+| TX insertion loss, drawn core alone (core configurations) | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | sp_tx |
+| Model minus transistor TX loss, magnitude | at most 0.25 dB | 0.0030 dB | 0.0043 dB (ff_cold) | 0.0038 dB | 0.0044 dB (ff_hot) | model |
+| Model TX loss at the driver's gate levels | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.53 dB | 0.59 dB (ss_hot) | model |
+| Merged against per-finger core, largest difference | at most 0.01 dB | 1e-11 dB | tt only | 4e-10 dB | tt only | merge_check |
+| Off device or member, largest Vds, Vgs or Vgd, ANT matched | at most 1.95 V (jalousie_hp) | 0.45 V | 0.45 V (every corner) | 0.52 V | 0.53 V (ss_hot) | stress |
+| Off device or member, largest Vds, Vgs or Vgd, ANT open | at most 1.95 V (jalousie_hp) | 0.86 V | 0.87 V (ff_cold) | 1.00 V | 1.00 V (ff_hot) | stress |
+| Off body forward bias, ANT matched | at most 0.3 V (jalousie_hp; stretch on jalousie) | 0.26 V | 0.27 V (ss_cold) | 0.27 V | 0.27 V (ff_cold) | stress |
+| Least reverse bias of any p-well junction | at least 0 V (jalousie_hp) | 1.10 V | 0.93 V (ss_cold) | 0.55 V | 0.37 V (ss_cold) | stress |
+| Least reverse bias of any deep n-well junction | at least 0 V (jalousie_hp) | 1.80 V | 1.62 V (ss_hot) | 0.21 V | 0.06 V (ss_cold) | stress |
+| Highest PA power inside the models' range, every device |  | +4.2 dBm | +4.0 dBm (ss_cold) | +16.1 dBm | +15.8 dBm (ff_cold) | stress |
+| H2 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -53.3 dBm | -50.9 dBm (ss_hot) | -49.3 dBm | -45.3 dBm (ss_hot) | stress |
+| H3 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -83.9 dBm | -76.3 dBm (ff_hot) | -59.4 dBm | -56.2 dBm (ss_hot) | stress |
+| Body forward bias, ANT matched or open (stretch on jalousie) | at most 0.3 V | 0.48 V | 0.49 V (ss_cold) | 0.48 V | 0.49 V (ff_cold) | stress |
+| On arm gate to drain, source or body (stretch) | at most 1.98 V | 1.94 V | 2.10 V (ff_hot) | 2.07 V | 2.22 V (ff_hot) | stress |
 
-The stress bench drives a constant +3 dBm tone into TX with ANT matched and with ANT open, and prints every device's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT. Its decks set ngspice's reltol to 1e-5, because at the default the forward bias and H3 moved with every halving of the time step (design failure note "Harmonics moved with the time step"). With ANT matched the bodies of the off arms swing 0.26 to 0.27 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.0 to +4.4 dBm. With ANT open they reach 0.45 to 0.49 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.04 V to its body with ANT matched and 2.10 V with ANT open. Both stretch rows are missed and stand in signoff/pending. The deep n-wells sit at VDD, so no well junction goes forward at any corner, and the least reverse bias is 0.93 V, across M1's p-well junction with ANT open at ss_cold.
+jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 against 0.52 dB to the antenna and 0.46 against 0.99 dB to the LNA at tt) on a core of 7,961 um2. jalousie_hp is the part for a PA of up to +15 dBm, on a core of 42,663 um2 (824 by 52 um): every device stays inside the range of the kit's models up to +15.8 dBm of PA power at its worst corner, where jalousie's leave it at +4.0 dBm. The highest PA power in the table counts the off devices' peaks and body forward bias and every well junction of every device, the on arm included. The on arm's gate sits at the supply, which at ff is already the models' 1.95 V, so it is a stretch row of its own.
 
-Every floating gate and body is held to settle with a tail under 15 ns (our row arm_time_constant). The arms bench reads each body from a 1 uA step in both modes and each gate from the driver's edge, with its whole line, and takes the time constant of the tail from 1 % to 0.1 % of the step. The deep n-wells used to float behind resistors, and each then formed a second pole with its body through the p-well junction, so the bodies settled with tails of up to 24.9 ns at ss_hot. Shorter resistors and a capacitor from each deep n-well to VSS did not close the gap, so the deep n-wells are now pins of the core that the top level ties to VDD, Rg and Rb sit in the window between the 15 ns tail at ss_hot and w R C of 100 at ff_cold, and L1 and L2 moved to 12 nH. The tie costs about 0.02 dB of TX loss and some of the off bodies' swing: the body forward bias at +3 dBm rose by about 0.02 V with ANT matched (doc/design_failures.rst, "Bodies settled on two poles").
+In jalousie_hp, M2 and M3 are stacks of four members, each twice as wide as jalousie's arm and in its own p-well and deep n-well. Each inner node of a stack loads to ground through its members' junctions and wells, so the member at the RF node would take most of the swing (1.17 V of 1.78 V with ANT matched at +15 dBm) and its body would go 0.64 V forward. MIM capacitors across the upper members and from each upper body to its drain even the stacks out, and the deep n-wells of the members and of M1 float on their own resistors, so at +15 dBm each member holds 22 to 30 % of its stack's swing and no body goes more than 0.27 V forward with ANT matched at any corner (doc/design_failures.rst, "The stack's top member took the swing"). Rds of 3.9 kohm across every member holds the inner nodes at 0 V between modes. Two rows of our own are missed on jalousie_hp after three recorded attempts: the bodies of the off inner members settle with a 16.9 ns tail at ss_hot and their w R C reads 43 at ff_cold, because the inner nodes float with them (signoff/pending). jalousie_hp does not compress before ngspice stops near +24 dBm, where M1's floating deep n-well goes forward, so its p1db sweep and its model's compression sweep end at +22 dBm, where its gain has fallen less than 0.04 dB, and its P1dB is given as a bound.
+
+The top bench keeps the PA on at the variant's rated power through both mode changes, and its record holds M1's pins and body, TX and RX, so it also reads the peaks that the mode changes bring. On jalousie_hp at +15 dBm and tt (``signoff sim signoff/jalousie_hp.toml top --corner tt``) M1 held at most 0.50 V from drain to source and its body went at most 0.29 V forward, and the TX node (across the M3 stack) and the M2 stack peaked at 1.79 and 1.71 V, 6 % above their steady TX-mode swing, which each stack shares among four members. Every figure stays inside the models' range, so the PA may keep transmitting through a mode change. MODE_CHANGE_CORNERS
+
+On both variants the model's TX loss agrees with the whole switch on transistors within 0.005 dB at every corner (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
+
+The stress bench drives a constant tone at the variant's rated power into TX with ANT matched and with ANT open, and prints every device's and every stack member's peak voltages, the least reverse bias of its two well junctions and the harmonics at ANT, and a sweep around the rated power gives the highest power inside the models' range. Its decks set ngspice's reltol to 1e-5, because at the default the forward bias and H3 moved with every halving of the time step (design failure note "Harmonics moved with the time step"). On jalousie at +3 dBm with ANT matched the bodies of the off arms swing 0.26 to 0.27 V forward, and a body first reaches 0.3 V, the edge of the range where the kit's nfet_01v8 models hold, at +4.0 to +4.4 dBm. With ANT open they reach 0.45 to 0.49 V, so the open-antenna figures are extrapolations, and at the ff corners the on arm's gate, which sits at the 1.98 V supply, peaks at 2.04 V to its body with ANT matched and 2.10 V with ANT open. Both stretch rows are missed and stand in signoff/pending. The deep n-wells sit at VDD, so no well junction goes forward at any corner, and the least reverse bias is 0.93 V, across M1's p-well junction with ANT open at ss_cold.
+
+On jalousie every floating gate and body settles with a tail under 15 ns (our row arm_time_constant). The arms bench reads each body from a 1 uA step in both modes and each gate from the driver's edge, with its whole line, and takes the time constant of the tail from 1 % to 0.1 % of the step. The deep n-wells used to float behind resistors, and each then formed a second pole with its body through the p-well junction, so the bodies settled with tails of up to 24.9 ns at ss_hot. Shorter resistors and a capacitor from each deep n-well to VSS did not close the gap, so the deep n-wells are now pins of the core that the top level ties to VDD, Rg and Rb sit in the window between the 15 ns tail at ss_hot and w R C of 100 at ff_cold, and L1 and L2 moved to 12 nH. The tie costs about 0.02 dB of TX loss and some of the off bodies' swing: the body forward bias at +3 dBm rose by about 0.02 V with ANT matched (doc/design_failures.rst, "Bodies settled on two poles").
 
 The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors were shortened to keep the floating nodes settling in time, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes, and later to 12 nH with the deep n-wells tied.
 
 Most of the 285 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
-Four planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), and the sequencer without its gap clamp (sequencer_handshake and logic_bench). The crossings between the locked corners were run by hand on the merged extraction of the drawing with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98.
+Five planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), the sequencer without its gap clamp (sequencer_handshake and logic_bench), and on jalousie_hp a stack member's body and deep n-well pins swapped in the top level's port list (idd_tx, 46.8 uA on the schematic core at tt). The crossings between the locked corners were run by hand on jalousie's merged extraction with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98. jalousie_hp has not been run at the crossings, which stands in signoff/pending.
 
 The whole of `.ci/run` on a clean clone with an empty HOME took 11.3 minutes of wall time and 46.8 minutes of CPU time on the 8 cores of the machine that ran this work (commit 8580dd4, 675 s wall, 2716 s user and 90 s system, both SIGNOFF PASS, 6 of 6 faults caught and 463 tests). On the same machine and in the same way the landing before it (commit bccfbdd) took 10.3 minutes of wall time and 40.7 minutes of CPU time (618 s wall, 2356 s user and 83 s system), so the step benches, the record checks and the tighter tolerances of the stress, p1db and model decks cost about 9 % of wall time and 15 % of CPU time. Times are only comparable on one machine: the landing 59af22e, before the merged netlist, took 11.5 minutes on one design machine and 46.8 minutes on this one.
 
