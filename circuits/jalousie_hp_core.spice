@@ -7,7 +7,8 @@
 + body_m3a dnw_m3a body_m3b dnw_m3b body_m3c dnw_m3c body_m3d dnw_m3d body_m4 dnw_m4 vdd vss
 
 * M1 tx series, as in jalousie. With ANT open at +15 dBm its body swings
-* 3.5 V about 0 V, past VDD, so its deep n-well floats on Rw and follows.
+* 3.5 V about 0 V, past VDD, so its deep n-well floats on Rw and follows. The
+* floating well slows its body's settling, so its Rb is shorter than jalousie's.
 XM1 tx ant g_tx_series body_m1 dnw_m1 vss switch_arm nf=80 rb_l=1050
 XRW1 dnw_m1 vdd vss sky130_fd_pr__res_high_po_0p35 l=25
 
