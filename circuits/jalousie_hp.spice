@@ -21,7 +21,7 @@ XWELLS body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2
 * jalousie arm, so the driver's outputs are eight times as wide.
 XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver series=8 shunt=8
 
-* Tuned on the extraction at tt: 10 nH gives the lowest TX loss, and 8 nH
-* the lowest RX loss and the best antenna match in RX mode.
+* Tuned on the extraction at tt, from 8 to 16 nH: 10 nH gave the lowest TX
+* loss, and 8 nH the lowest RX loss and the best antenna match in RX mode.
 XTANKS tx rx vss tanks l1=10n l2=8n
 .ends jalousie_hp
