@@ -80,10 +80,10 @@ def deck(mode, header, netlist, root, top=TOP):
     return "\n".join(lines)
 
 
-def number(text, name, pattern):
+def number(text, name, pattern, kind="values"):
     values = re.findall(pattern, text)
     if len(values) != 1:
-        raise MeasurementError(f"the log gives {len(values)} values of {name}, not one")
+        raise MeasurementError(f"the log gives {len(values)} {kind} of {name}, not one")
     try:
         value = float(values[0])
     except ValueError:
@@ -231,14 +231,8 @@ def junction_capacitance(log, diodes):
     """{junction: capacitance in fF} from the log of the junction deck."""
     found = {}
     for junction, name in diodes.items():
-        values = re.findall(rf"(?im)^@d\.xwells\.{re.escape(name)}\[cd\]\s*=\s*(\S+)\s*$", log)
-        if len(values) != 1:
-            raise MeasurementError(f"the log gives {len(values)} capacitances of {name}, not one")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise MeasurementError(f"{name}: '{values[0]}' is not a number") from None
-        if not (math.isfinite(value) and value > 0):
+        value = number(log, name, rf"(?im)^@d\.xwells\.{re.escape(name)}\[cd\]\s*=\s*(\S+)\s*$", "capacitances")
+        if not value > 0:
             raise MeasurementError(f"{name}: capacitance {value:.6g} F must be positive")
         found[junction] = value * 1e15
     return found
