@@ -1,4 +1,4 @@
-"""Time grids, stepped tones, deck stand-ins and early stops for the synthetic test records."""
+"""Time grids, stepped tones, deck stand-ins, early stops and a stand-in core for the synthetic test records."""
 
 import shutil
 from pathlib import Path
@@ -79,3 +79,16 @@ def cut_record(path, at):
     assert last is not None and kept[-1].endswith("\n")
     path.write_text("".join(kept))
     return last
+
+
+# A core as Magic extracts it, with a finger or two for each arm
+CORE_PORTS = ("tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt "
+              "body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss")
+FLAT_CORE = f""".subckt jalousie_core {CORE_PORTS}
+X1 ant xm1_gate tx body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 tx xm1_gate ant body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 rx xm2_gate ant body_m2 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X4 tx_return xm3_gate tx body_m3 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X5 rx xm4_gate rx_return body_m4 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends jalousie_core
+"""

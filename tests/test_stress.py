@@ -12,7 +12,7 @@ from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas import stress
 from jalousie_meas.model import emf
 from jalousie_meas.stress import Device
-from signals import jittered_time
+from signals import CORE_PORTS, FLAT_CORE, jittered_time
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -522,16 +522,6 @@ def test_deck_of_the_stacked_variant(tmp_path):
 
 # The bench, with a stand-in for ngspice
 
-CORE_PORTS = ("tx ant rx tx_return rx_return g_tx_series g_tx_shunt g_rx_series g_rx_shunt "
-              "body_m1 dnw_m1 body_m2 dnw_m2 body_m3 dnw_m3 body_m4 dnw_m4 vss")
-FLAT_CORE = f""".subckt jalousie_core {CORE_PORTS}
-X1 ant xm1_gate tx body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X2 tx xm1_gate ant body_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X3 rx xm2_gate ant body_m2 sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X4 tx_return xm3_gate tx body_m3 sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X5 rx xm4_gate rx_return body_m4 sky130_fd_pr__nfet_01v8 w=5 l=0.15
-.ends jalousie_core
-"""
 
 # Writes the record a deck asks for from its tran line, its envelope and its
 # load: the PA's EMF, ANT at half of it with known harmonics when matched and
