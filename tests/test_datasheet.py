@@ -57,7 +57,8 @@ def sweep(bad_below=None, bad_above=None, corner="ss_hot"):
 
 
 def test_inductor_range_stops_at_the_first_miss_on_each_side():
-    low, high, low_edge, high_edge = datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=10e-9, bad_above=25e-9)))
+    low, high, low_edge, high_edge = datasheet.inductor_range(
+        datasheet.rows_hold(sweep(bad_below=10e-9, bad_above=25e-9)), 12e-9)
     henry = datasheet.INDUCTANCES
     assert low == henry[henry >= 10e-9][0]
     assert high == henry[henry <= 25e-9][-1]
@@ -65,20 +66,20 @@ def test_inductor_range_stops_at_the_first_miss_on_each_side():
 
 
 def test_inductor_range_open_at_the_sweep_ends():
-    low, high, low_edge, high_edge = datasheet.inductor_range(datasheet.rows_hold(sweep()))
+    low, high, low_edge, high_edge = datasheet.inductor_range(datasheet.rows_hold(sweep()), 12e-9)
     assert (low, high, low_edge, high_edge) == (datasheet.INDUCTANCES[0], datasheet.INDUCTANCES[-1], True, True)
 
 
 def test_inductor_range_fails_when_the_design_value_misses():
     with pytest.raises(MeasurementError, match="12 nH"):
-        datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=20e-9, corner="ff_cold")))
+        datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=20e-9, corner="ff_cold")), 12e-9)
 
 
 def test_loss_margin_is_taken_from_each_corner_at_the_design_value():
     figures = sweep()
     henry = datasheet.INDUCTANCES
     figures["ff_hot"]["rx_loss"] = 0.5 + 0.1 * np.abs(np.log(henry / 12e-9))
-    good = datasheet.loss_holds(figures, margin=0.05)
+    good = datasheet.loss_holds(figures, 12e-9, margin=0.05)
     # 0.1 |ln(L / 12 nH)| stays under 0.05 dB from 12 / e^0.5 to 12 e^0.5 nH
     inside = good[(henry > 7.4e-9) & (henry < 19.5e-9)]
     assert inside.all()
@@ -204,3 +205,121 @@ def test_compression_curves_read_the_p1db_record_through_its_deck(tmp_path):
     (folder / "p1db.txt").write_text("".join((folder / "p1db.txt").read_text().splitlines(keepends=True)[:-500]))
     with pytest.raises(MeasurementError, match="p1db.txt ends at"):
         datasheet.compression_curves(run, "tt")
+
+
+def test_outline_is_the_boundary_not_the_drawing(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    top.shapes(layout.layer(235, 4)).insert(db.DBox(-1.0, -10.9, 256.645, 20.0))
+    # a shape that reaches past the boundary must not widen the outline
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(-3.0, 0.0, 300.0, 5.0))
+    path = tmp_path / "core.gds"
+    layout.write(str(path))
+    width, height = datasheet.gds_outline(path)
+    assert width == pytest.approx(257.645, abs=1e-6)
+    assert height == pytest.approx(30.9, abs=1e-6)
+    assert width * height == pytest.approx(7961.2305, abs=1e-3)
+
+
+def test_outline_needs_a_boundary(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell("core")
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 10, 10))
+    path = tmp_path / "core.gds"
+    layout.write(str(path))
+    with pytest.raises(MeasurementError, match="no boundary on layer 235/4"):
+        datasheet.gds_outline(path)
+
+
+def test_p1db_bound_is_marked_with_its_sign():
+    assert datasheet.bound_text(22.0006, True) == "> +22.0"
+    assert datasheet.bound_text(15.43, False) == "15.4"
+    assert datasheet.bound_text(-3.0, True) == "> -3.0"
+
+
+def test_spread_marks_a_bound_at_its_own_corner_and_in_the_maximum():
+    values = {"tt": 22.0, "ss_hot": 22.0, "ss_cold": 21.3, "ff_hot": 22.0, "ff_cold": 20.8}
+    bounds = {"tt": True, "ss_hot": True, "ss_cold": False, "ff_hot": True, "ff_cold": False}
+    assert datasheet.spread_text(values, 1, bounds) == ["20.8", "> +22.0", "> +22.0"]
+    assert datasheet.spread_text(values, 1, {corner: False for corner in values}, corner=True) == \
+        ["20.8 (ff_cold)", "22.0", "22.0"]
+
+
+@pytest.mark.parametrize("order", [datasheet.CORNERS, tuple(reversed(datasheet.CORNERS))])
+def test_worst_is_the_same_in_either_order_of_the_corners(order):
+    given = {"tt": 16.1, "ss_hot": 15.2, "ss_cold": 14.9, "ff_hot": 17.0, "ff_cold": 14.9}
+    values = {corner: given[corner] for corner in order}
+    # ss_cold and ff_cold tie at the lowest, and the earlier locked corner wins
+    assert datasheet.worst(values, lowest=True) == ("ss_cold", 14.9)
+    assert datasheet.worst(values, lowest=False) == ("ff_hot", 17.0)
+
+
+def test_scaled_parts_keep_the_ratio_of_unequal_tanks():
+    parts = {"l1": 10e-9, "l2": 8e-9, "l1_q": 15.0, "l1_q_hz": 2.44e9, "rtx": 0.12}
+    scaled = datasheet.scaled_parts(parts, 25e-9)
+    assert scaled["l1"] == pytest.approx(25e-9)
+    assert scaled["l2"] == pytest.approx(20e-9)
+    assert {key: scaled[key] for key in ("l1_q", "l1_q_hz", "rtx")} == {"l1_q": 15.0, "l1_q_hz": 2.44e9, "rtx": 0.12}
+    assert parts["l2"] == 8e-9
+    assert datasheet.scaled_parts(parts, 10e-9) == pytest.approx(parts)
+
+
+def test_inductor_range_around_a_nominal_of_10_nh_reports_l2_at_its_ratio():
+    span = datasheet.inductor_range(datasheet.rows_hold(sweep(bad_below=4e-9)), 10e-9)
+    henry = datasheet.INDUCTANCES
+    assert span[0] == henry[henry >= 4e-9][0]
+    text = datasheet.span_text(span, 0.8)
+    assert text.startswith(f"L1 {span[0] * 1e9:.1f} to 100.0 nH, L2 {span[0] * 0.8e9:.1f} to 80.0 nH")
+    assert text.endswith("(the sweep ends there)")
+    assert datasheet.span_text(span, 1.0).startswith(f"{span[0] * 1e9:.1f} to 100.0 nH")
+
+
+def test_option_reads_the_command_that_signoff_kept():
+    kept = "cd /work && bash -e -o pipefail -c 'python3 -m jalousie_meas stress --top jalousie_hp --dbm 15'"
+    assert datasheet.option(kept, "--dbm") == "15"
+    assert datasheet.option(kept, "--top", "jalousie") == "jalousie_hp"
+    assert datasheet.option("cd /work && bash -c 'python3 -m jalousie_meas model'", "--top", "jalousie") == "jalousie"
+    with pytest.raises(MeasurementError, match="no --dbm"):
+        datasheet.option("cd /work && bash -c 'python3 -m jalousie_meas stress'", "--dbm")
+
+
+def test_devices_follow_their_arm_and_stack_order():
+    printed = {f"matched_{name}_vds_v": 0.1 for name in ("m1", "m2a", "m2b", "m3b", "m3a", "m4")}
+    # shares come from the member at the stack's RF node onwards
+    printed.update({"matched_m3b_share": 0.5, "matched_m3a_share": 0.5, "matched_m2a_share": 0.5,
+                    "matched_m2b_share": 0.5})
+    assert datasheet.device_order(printed) == ["m1", "m2a", "m2b", "m3b", "m3a", "m4"]
+
+
+def test_limits_merge_to_the_strictest_and_name_the_variant_where_they_differ():
+    class Variant:
+        def __init__(self, name, limits):
+            self.variant, self.limits, self.core_limits = name, limits, {}
+
+    low = {"name": "tx_p1db", "min": 6}
+    stretch = {"name": "tx_p1db_stretch", "min": 10, "stretch": True}
+    high = {"name": "hp_p1db", "min": 18}
+    line = datasheet.Line("P1dB", "dBm", "", "p1db", None, rows=("tx_p1db", "tx_p1db_stretch", "hp_p1db"))
+    runs = [Variant("jalousie", {"tx_p1db": low, "tx_p1db_stretch": stretch}),
+            Variant("jalousie_hp", {"tx_p1db": low, "tx_p1db_stretch": stretch, "hp_p1db": high})]
+    assert datasheet.line_limit(line, runs) == \
+        "jalousie >= 6, >= 10 (stretch); jalousie_hp >= 18, >= 10 (stretch)"
+    runs[1].limits.pop("hp_p1db")
+    assert datasheet.line_limit(line, runs) == ">= 6, >= 10 (stretch)"
+    idd = datasheet.Line("Idd", "nA", "", "idd", None, rows=("idd_tx",), scale=1000)
+    only = [Variant("jalousie", {"idd_tx": {"max": 4, "corners": ["tt"]}})]
+    assert datasheet.line_limit(idd, only) == "<= 4000 (tt)"
+
+
+def test_table_groups_span_their_columns():
+    table = datasheet.rst_table(("Parameter", "Min", "Typ", "Max", "Unit"), [("TX loss", "0.27", "0.34", "0.42", "dB")],
+                                [("Variant", 1), ("jalousie_hp", 3), ("", 1)])
+    lines = table.splitlines()
+    assert lines[1].split() == ["Variant", "jalousie_hp"]
+    assert lines[2].split() == ["-" * len("Parameter"), "-" * len(lines[2].split()[1]), "-" * len("Unit")]
+    assert len(lines[2].split()[1]) == len("  ".join(lines[0].split()[1:4]))
