@@ -118,14 +118,19 @@ picture: $(CORE_GDS) $(HP_GDS)
 	$(PYTHON) layout/plot_core.py $(CORE_GDS) $(CORE_PNG) --width 1200
 	$(PYTHON) layout/plot_core.py $(HP_GDS) $(HP_PNG) --width 1600
 
-# Datasheet curves and tables from a whole run of both configurations.
-# RUN_NAME says which run it was, for example the CI run of a commit.
-SIGNOFF_RUN := $(BUILD)/signoff/jalousie
-CORE_RUN    := $(BUILD)/signoff/core
+# Datasheet curves and tables from whole runs of both variants, each of its
+# whole switch and of its core. RUN_NAME says which runs jalousie's were, for
+# example the CI run of a commit, and HP_RUN_NAME which runs jalousie_hp's were.
+SIGNOFF_RUN    := $(BUILD)/signoff/jalousie
+CORE_RUN       := $(BUILD)/signoff/core
+HP_SIGNOFF_RUN := $(BUILD)/signoff/jalousie-hp
+HP_CORE_RUN    := $(BUILD)/signoff/core-hp
+HP_RUN_NAME    ?= $(RUN_NAME)
 
 datasheet: deps
-	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the name of the run" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --name "$(RUN_NAME)"
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the name of the runs" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --name "$(RUN_NAME)" \
+	  --hp-run $(HP_SIGNOFF_RUN) --hp-core-run $(HP_CORE_RUN) --hp-name "$(HP_RUN_NAME)"
 
 # jalousie_hp's copies of the bench decks: its top level, and the number of
 # devices in a stack, the PA's rated power and a p1db sweep to +22 dBm
