@@ -110,4 +110,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards, the drawn core and its merged extraction. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt`, after `make cosim models layout` has built the sequencer's d_cosim library, the well junction cards, the drawn core and its merged extraction. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `signoff run signoff/core.toml --only drc,lvs` judges the drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
