@@ -16,6 +16,13 @@ jalousie is a single-pole double-throw transmit/receive switch for a 2.4 GHz BLE
 
 M1 to M4 and Rbleed are the drawn core. L1 and L2 are off-chip.
 
+Variants
+--------
+
+jalousie_hp is the same switch for a PA of up to +15 dBm. The two arms that are off in TX mode, M2 (RX series) and M3 (TX shunt), are each a stack of four devices, M2A to M2D from ANT and M3A to M3D from TX, so the PA's swing divides over four devices. The deep n-wells of M1 and of every stack member float behind resistors of their own from VDD, and the tanks are L1 10 nH and L2 8 nH. Ports, modes and the sequencer are those of jalousie. The table gives the figures that decide between the two. A figure that moves with the corner is the worst of the five, with the corner that gave it.
+
+.. include:: datasheet/variants.rst
+
 Ports
 -----
 
@@ -68,9 +75,11 @@ The radio ignores ready for five clock periods after it writes mode and then wai
 Electrical characteristics
 --------------------------
 
-Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances and the kit's well junctions at the drawn areas, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the run below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
+Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances and the kit's well junctions at the drawn areas, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, "drawn layout" is the core's boundary in the GDS that the core run checked, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the runs below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
 
-The figures come from this run:
+Each variant's columns come from its own runs, the whole switch and the drawn core, and a blank cell is a figure that the variant does not have. The lines marked "rated PA power" are at +3 dBm on jalousie and +15 dBm on jalousie_hp, and so is the top bench's PA tone. A figure written "> +22.0" is a lower bound. jalousie_hp's gain has not fallen 1 dB at +22 dBm, where its p1db sweep stops because ngspice stops near +24 dBm once the stacked core's wells go forward, so its P1dB is only known to lie above the top of the sweep.
+
+The figures come from these runs:
 
 .. include:: datasheet/run.rst
 
@@ -79,7 +88,7 @@ The figures come from this run:
 Curves
 ------
 
-The curves are drawn by ``make datasheet`` (``scripts/datasheet.py``) from the same run.
+The curves are drawn by ``make datasheet`` (``scripts/datasheet.py``) from the same runs, and each names its runs at the bottom.
 
 .. image:: datasheet/sparams.png
 
@@ -87,33 +96,47 @@ Loss, isolation and antenna match across the band in each mode, at every corner.
 
 .. image:: datasheet/compression.png
 
-Gain of the TX path against the available PA power, stepped in a transient (p1db bench), with the model's limiter at the same corner. Compression sets in well above the PA's +3 dBm. The fast corners compress first, at +14.1 dBm (ff_cold) and +14.3 dBm (ff_hot), 8 dB above the +6 dBm limit.
+Gain of the TX path against the available PA power, stepped in a transient (p1db bench), with the model's limiter at the same corner. Compression sets in well above the PA's +3 dBm. The fast corners compress first, at +14.3 dBm (ff_cold) and +14.5 dBm (ff_hot), 8 dB above the +6 dBm limit. The right panel is jalousie_hp, whose gain stays within 1 dB of its small-signal value up to +22 dBm, the top of its sweep.
+
+.. image:: datasheet/sparams_hp.png
+
+The same for jalousie_hp.
 
 .. image:: datasheet/switching.png
 
 The whole circuit with its sequencer in d_cosim on transistors (top bench at tt, extracted core) against the sequencer RTL driving the model, through the same mode changes. During the gap both series arms are off, and the loss of both paths rises above 35 dB.
 
+.. image:: datasheet/switching_hp.png
+
+The same for jalousie_hp, whose top bench drives TX at its rated +15 dBm.
+
 .. image:: jalousie_core.png
 
-The drawn core, 260 um by 32.4 um (``make picture``). doc/layout.rst describes it.
+The drawn core of jalousie (``make picture``). The electrical table gives its outline, and doc/layout.rst describes it.
+
+.. image:: jalousie_hp_core.png
+
+The drawn core of jalousie_hp, described at the end of doc/layout.rst.
 
 Harmonics and device stress
 ---------------------------
 
-The stress bench drives TX with a constant 2.44 GHz tone at the rated +3 dBm of available power, in TX mode, for 100 ns, long enough for every floating gate and body to settle, once with ANT matched and once with ANT open. An open antenna puts the PA's whole EMF (0.89 V peak) on the TX node, the worst standing wave that the switch can see. The bench reads the harmonics at ANT from the matched run, and the peak voltages of every device from the last 40 periods of both runs. A third run steps the tone in 1 dB steps from -3 to +9 dBm with ANT matched and finds the PA power at which the first body reaches 0.3 V of forward bias. The two tone runs take 128 time steps a period and the sweep 64, and all three set ngspice's reltol to 1e-5 in place of its default 1e-3, at which the forward bias and H3 drifted with the time step (design failure note "Harmonics moved with the time step").
+The stress bench drives TX with a constant 2.44 GHz tone at the rated +3 dBm of available power, in TX mode, for 100 ns, long enough for every floating gate and body to settle, once with ANT matched and once with ANT open. An open antenna puts the PA's whole EMF (0.89 V peak) on the TX node, the worst standing wave that the switch can see. The bench reads the harmonics at ANT from the matched run, and the peak voltages of every device from the last 40 periods of both runs. A third run steps the tone in 1 dB steps from -3 to +9 dBm with ANT matched and finds the PA power at which the first body reaches 0.3 V of forward bias. The same sweep gives the highest PA power at which every off device keeps its Vds, Vgs and Vgd within 1.95 V and its body within 0.3 V of forward bias, with no well junction forward, which the electrical table gives as the highest PA power inside the models' range. The two tone runs take 128 time steps a period and the sweep 64, and all three set ngspice's reltol to 1e-5 in place of its default 1e-3, at which the forward bias and H3 drifted with the time step (design failure note "Harmonics moved with the time step").
 
 The kit's nfet_01v8 models hold for Vds and Vgs from 0 to 1.95 V and Vbs from +0.3 to -1.95 V (SkyWater SKY130 PDK documentation, device details, "Operating Voltages where SPICE models are valid"). A figure beyond that range is an extrapolation of the models, not a prediction. Our stretch rows hold the body forward bias to 0.3 V, the on arm's gate to drain, source or body to 1.98 V and H2 and H3 at ANT to -41.2 dBm, the radiated limit in the restricted bands around 4.9 and 7.3 GHz taken at ANT with a 0 dBi antenna and no board filter. They are printed and gate nothing.
 
-The table gives each device's worst figure over the five corners, in volts, with the corner that gave it. It comes from the stress bench of the run that the electrical table names, and so do the figures in the text of this section. The peaks are the largest voltage between two terminals. The two junction columns give the least reverse bias over the last 40 periods, of the deep n-well above the body for the p-well junction, and of the deep n-well above VSS for the deep n-well junction. A junction driven forward at the trough of the swing reads negative.
+Each variant's table gives each device's worst figure over the five corners, in volts, with the corner that gave it. It comes from the stress bench of the run that the electrical table names, and so do the figures in the text of this section. The peaks are the largest voltage between two terminals. The two junction columns give the least reverse bias over the last 40 periods, of the deep n-well above the body for the p-well junction, and of the deep n-well above VSS for the deep n-well junction. A junction driven forward at the trough of the swing reads negative.
 
 .. include:: datasheet/stress.rst
+
+jalousie_hp's stress bench runs in the same way at its rated +15 dBm, and its sweep steps from +9 to +21 dBm. Its table lists the members of each stack from the one at the RF node to the one at the far end. The last table gives each member's share of the sum of its stack's Vds peaks with ANT matched, 25 % for an even division.
 
 With ANT matched the off arms M2 and M3 carry about 0.45 V from drain to source and their bodies swing up to about 0.27 V forward. With ANT open the off arms see the whole EMF and their bodies pass 0.3 V, so the open-antenna figures of M2 and M3 lie outside the models' range. The gate of the on arm M1 sits at the supply, so at the ff corners (1.98 V) its gate to body voltage passes the 1.98 V of the stretch row, by 0.06 V with ANT matched and by 0.12 V with ANT open. With ANT matched a body first passes 0.3 V at +4.0 dBm (ss_cold) to +4.4 dBm (ff_hot) of PA power. Above that the compression point and the harmonics are extrapolations too. The deep n-wells sit at VDD, so no well junction of any device goes forward at any corner. The least reverse bias is M1's p-well junction with ANT open, 0.93 V at ss_cold.
 
 External parts
 --------------
 
-L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 12 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when the deep n-wells were tied to VDD (doc/design_failures.rst, section "Bodies settled on two poles"), gave a TX loss of 0.3405 dB at 12 nH and 0.3421 dB at 15 nH, against which the last row below can be checked.
+L1 and L2 are lumped inductors outside the core, from TX and from RX to VSS. They hold the TX and RX nodes at 0 V and resonate the off shunt arm of their side. Every bench and the model take them as 12 nH with a Q of 15 at 2.44 GHz, a series resistance of w L / 15. We swept both together from 1 to 100 nH in the model's equations at each corner's parameters, because the model's L1 and L2 are the same lumped parts with the same loss as in the benches. A sweep of the extracted sp_tx and sp_rx decks at tt, made when the deep n-wells were tied to VDD (doc/design_failures.rst, section "Bodies settled on two poles"), gave a TX loss of 0.3405 dB at 12 nH and 0.3421 dB at 15 nH, against which the last row below can be checked. jalousie_hp takes L1 10 nH and L2 8 nH. Its sweep scales both together, so L2 stays at 0.8 L1, and the table gives the ranges of both parts. The rest of this section is about jalousie.
 
 .. include:: datasheet/inductors.rst
 
@@ -170,7 +193,7 @@ The parameters of one corner are a task ``load_parameters`` in ``jalousie_model_
 * The core's five-port admittance at 2.44 GHz from an .sp analysis of the extracted core with its well diodes, its gates on sources, in 15 states: all off, each arm alone on, and all gates together at 0.1 to 0.9 of VDD. An arm alone on changes almost only its own 2x2 block of the admittance, so the states give each arm's branch, its pin changes and its conduction share. The couplings between pins with no arm between them are well under 0.01 fF at tt and go into the pin shunts.
 * The gate and body time constants of each arm, on and off, from the step decks of the arms bench: the tail of each body's response to a 1 uA step in each mode, and of each gate's response to the driver's edge as its arm turns on and off.
 * The four gate levels that the gate driver makes in each state of the enables (TX, RX, both low and both high), from an operating point of the whole switch through its driver, over VDD, as the arms' targets.
-* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. This run goes through the gate driver with the enables in TX mode. When no step is 1 dB below the small-signal gain, the sweep shows no compression, and the limiter gets p = 20 and its 1 dB point at the top of the sweep (+20 dBm), so the model stays linear through the sweep. The switch itself compresses 1 dB between +14.1 and +15.9 dBm over the five corners (electrical table), well inside the sweep.
+* a_sat and p from a transient of the whole switch in TX mode with the PA stepped through -10, +5, +9, +12, +14, +16, +18 and +20 dBm, fitted in dB. This run goes through the gate driver with the enables in TX mode. When no step is 1 dB below the small-signal gain, the sweep shows no compression, and the limiter gets p = 20 and its 1 dB point at the top of the sweep (+20 dBm), so the model stays linear through the sweep. The switch itself compresses 1 dB between +14.3 and +16.2 dBm over the five corners (electrical table), well inside the sweep.
 * L1, L2, their Q and the drawn path resistances from the netlists (circuits/jalousie.spice and circuits/core_wiring.spice).
 
 The same bench then runs the model on a small 2.44 GHz wave in TX mode and compares its loss with an .sp analysis of the whole switch on transistors, with the gate driver, at the same corner. None of the parameters comes from that comparison. Our row model_tx_insertion_loss holds the model's own TX loss to the specification's 2.0 dB at every corner, so a driver that turns the wrong arm on fails the model as it fails the transistors. ``model/typical/jalousie_model_params.svh`` is the file of the tt corner, made by ``make model-params``, and the logic bench uses it.
@@ -178,6 +201,8 @@ The same bench then runs the model on a small 2.44 GHz wave in TX mode and compa
 .. include:: datasheet/model.rst
 
 The model's P1dB differs from the transistors' by a few tenths of a dB, because a Rapp limiter has one shape parameter and the fit weighs the whole sweep. It compresses a little early, by 0.005 to 0.02 dB more than the transistors at +3 dBm over the five corners.
+
+jalousie_hp's model bench raises its sweep to +22 dBm, the ceiling that its configuration sets, without the gain falling 1 dB. Its limiter therefore gets p = 20 with its 1 dB point at +22 dBm, and the table marks the bench's sweep as a bound.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -211,6 +236,6 @@ Not simulated
 * No pads, ESD protection, bond wires, package or board. The 50 ohm ports sit on the core's RF pins through the drawn wiring.
 * No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
-* No intermodulation. The harmonics come from the stress bench at +3 dBm only, and the compression rows measure the fundamental.
+* No intermodulation. The harmonics come from the stress bench at each variant's rated power only, and the compression rows measure the fundamental.
 * No layout of the gate driver or of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
 * No mismatch, which does not bear on these figures. The antenna is a 50 ohm port in every bench but the stress bench, which also leaves it open.
