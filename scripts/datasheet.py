@@ -732,8 +732,9 @@ def electrical_lines():
             found = [value for name, value in run.figures("stress", corner).items() if name.endswith("_share")]
             if found:
                 values[corner] = max(found) * 100
-        if values and len(values) != len(CORNERS):
-            raise MeasurementError(f"{run.folder}: the stress bench printed stack shares at some corners only")
+        stacked = [name for name in device_order(run.figures("stress", "tt")) if re.fullmatch(r"m\d+[a-z]", name)]
+        if stacked and len(values) != len(CORNERS):
+            raise MeasurementError(f"{run.folder}: the stress bench printed no stack shares at some corners")
         return values or None
 
     def area(run):
