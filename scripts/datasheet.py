@@ -908,7 +908,7 @@ def variants_table(runs):
         bound = value >= run.pa_dbm + stress.SWEEP_ABOVE_DB - SWEEP_TOP_DB
         return f"{bound_text(value, bound)} dBm ({corner})"
 
-    lines = [("PA power rated", lambda run: f"{run.pa_dbm:+g} dBm"),
+    lines = [("Rated PA power", lambda run: f"{run.pa_dbm:+g} dBm"),
              ("Input P1dB, lowest corner", p1db),
              ("TX insertion loss, worst corner", loss("tx_insertion_loss")),
              ("RX insertion loss, worst corner", loss("rx_insertion_loss")),
