@@ -59,7 +59,7 @@ The columns come from the whole runs `signoff run` of all four configurations on
 | Body forward bias, ANT matched or open (stretch on jalousie) | at most 0.3 V | 0.48 V | 0.49 V (ss_cold) | 0.48 V | 0.49 V (ff_cold) | stress |
 | On arm gate to drain, source or body (stretch) | at most 1.98 V | 1.94 V | 2.10 V (ff_hot) | 2.07 V | 2.22 V (ff_hot) | stress |
 
-jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 against 0.52 dB to the antenna and 0.46 against 0.99 dB to the LNA at tt) on a core of 7,961 um2. jalousie_hp is the part for a PA of up to +15 dBm, on a core of 42,663 um2 (824 by 52 um): every device stays inside the range of the kit's models up to +15.8 dBm of PA power at its worst corner, where jalousie's leave it at +4.0 dBm. The highest PA power in the table counts the off devices' peaks and body forward bias and every well junction of every device, the on arm included. The on arm's gate sits at the supply, which at ff is already the models' 1.95 V, so it is a stretch row of its own.
+jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 against 0.52 dB to the antenna and 0.46 against 0.99 dB to the LNA at tt) on a core of 7,961 um2. jalousie_hp is the part for a PA of up to +15 dBm, on a core of 42,663 um2 (822 by 52 um): every device stays inside the range of the kit's models up to +15.8 dBm of PA power at its worst corner, where jalousie's leave it at +4.0 dBm. The highest PA power in the table counts the off devices' peaks and body forward bias and every well junction of every device, the on arm included. The on arm's gate sits at the supply, which at ff is already the models' 1.95 V, so it is a stretch row of its own.
 
 In jalousie_hp, M2 and M3 are stacks of four members, each twice as wide as jalousie's arm and in its own p-well and deep n-well. Each inner node of a stack loads to ground through its members' junctions and wells, so the member at the RF node would take most of the swing (1.17 V of 1.78 V with ANT matched at +15 dBm) and its body would go 0.64 V forward. MIM capacitors across the upper members and from each upper body to its drain even the stacks out, and the deep n-wells of the members and of M1 float on their own resistors, so at +15 dBm each member holds 22 to 30 % of its stack's swing and no body goes more than 0.27 V forward with ANT matched at any corner (doc/design_failures.rst, "The stack's top member took the swing"). Rds of 3.9 kohm across every member holds the inner nodes at 0 V between modes. Two rows of our own are missed on jalousie_hp after three recorded attempts: the bodies of the off inner members settle with a 16.9 ns tail at ss_hot and their w R C reads 43 at ff_cold, because the inner nodes float with them (signoff/pending). jalousie_hp does not compress before ngspice stops near +24 dBm, where M1's floating deep n-well goes forward, so its p1db sweep and its model's compression sweep end at +22 dBm, where its gain has fallen less than 0.04 dB, and its P1dB is given as a bound.
 
@@ -126,4 +126,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` makes the model's typical parameters again from the model bench at tt, and after a whole run of both configurations `make datasheet RUN_NAME="..."` draws the datasheet's curves and tables from it. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
