@@ -301,3 +301,8 @@ Our rows arm_resistor_factor (w R C of every Rb and on Rg at least 100) and arm_
      - 67
 
 Lengthening an inner Rb raises its factor and slows its tail, and shortening Rds did not speed the tails enough to pay for it. The second set is kept, because its tails are the shortest and the settling row of the specification (500 ns) holds with a wide margin. Both rows stand unmet on jalousie_hp in signoff/pending with their figures from the whole run. Every gate tail stays under 11 ns at ss_hot, but the on gates' factor reads 90 at ff_cold with the kept set, also under the row's 100. jalousie is not affected.
+
+Planted faults broke on the second variant
+------------------------------------------
+
+The first whole run of jalousie's configuration after jalousie_hp was added caught three of its six planted faults and stopped on the other three (``signoff run signoff/jalousie.toml`` at commit d524e47). The driver fault no longer applied, because the driver's output stages had taken their multipliers, and the fault gate_resistor_tenth stopped in its build, because ``make layout`` now draws both cores and the layout script refused a gate resistor of 0.83 um on a stack member of 100 fingers. A fault whose patch or build fails is no catch. The driver patch is cut again against the driver as it is, and the two layout faults of jalousie rebuild jalousie's core alone (``make -s build/merged/jalousie_core.spice``).
