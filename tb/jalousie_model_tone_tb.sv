@@ -41,7 +41,8 @@ module jalousie_model_tone_tb;
     #1;
     $display("model_rx_il_db = %.6g", -db(rx_i, rx_q, Small));
 
-    // TX compression, available power in 0.01 dB steps up to +30 dBm
+    // TX compression, available power in 0.01 dB steps up to +40 dBm, past the
+    // highest top of the model bench's compression sweep
     ant_in_i = 0.0;
     en_rx = 1'b0;
     #100;
@@ -53,7 +54,7 @@ module jalousie_model_tone_tb;
     found = 1'b0;
     previous_gain = small_gain;
     previous_dbm = -20.0;
-    for (int step = 0; step <= 5000 && !found; step++) begin
+    for (int step = 0; step <= 6000 && !found; step++) begin
       dbm = -20.0 + 0.01 * step;
       amplitude = $sqrt(2.0 * PortR * 1.0e-3 * 10.0 ** (dbm / 10.0));
       tx_i = amplitude;
@@ -67,7 +68,7 @@ module jalousie_model_tone_tb;
       previous_gain = gain;
       previous_dbm = dbm;
     end
-    if (!found) $display("error: the model does not compress 1 dB below +30 dBm");
+    if (!found) $display("error: the model does not compress 1 dB below +40 dBm");
     $finish;
   end
 
