@@ -110,6 +110,19 @@ The whole circuit with its sequencer in d_cosim on transistors (top bench at tt,
 
 The same for jalousie_hp, whose top bench drives TX at its rated +15 dBm.
 
+The PA stays on through both mode changes of the top bench, whose record also holds M1's pins and body, TX and RX. M1 is the device that turns off while the PA drives TX, and the stacks see the swing of TX and ANT. The table gives the peaks from the first mode edge to the end of the run, worst over the five corners, from the top bench of the clean-clone CI run of commit e3e8568 (extracted core; ``python3 -m jalousie_meas mode_stress``, printed after the top bench's figures).
+
+================================================  ==================  ==================
+Peak through the mode changes, PA on              jalousie, +3 dBm    jalousie_hp, +15 dBm
+================================================  ==================  ==================
+M1 drain to source                                0.15 V (ss_hot)     0.69 V (ss_hot)
+M1 body forward bias                              0.17 V (ss_cold)    0.33 V (ss_hot)
+TX to VSS, across M3                              0.49 V (ss_hot)     1.80 V (ss_hot)
+ANT to RX, across M2                              0.46 V (ff_cold)    1.71 V (ff_cold)
+================================================  ==================  ==================
+
+jalousie's PA may keep transmitting through a mode change: every device stays well inside the range of the kit's models. On jalousie_hp M1's body goes 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt) while M1 turns off, past the 0.3 V where the models hold, so its PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated. The stacks peak about 6 % above their steady TX-mode swing, which each shares among four members.
+
 .. image:: jalousie_core.png
 
 The drawn core of jalousie (``make picture``). The electrical table gives its outline, and doc/layout.rst describes it.
