@@ -121,7 +121,7 @@ TX to VSS, across M3                              0.49 V (ss_hot)     1.80 V (ss
 ANT to RX, across M2                              0.46 V (ff_cold)    1.71 V (ff_cold)
 ================================================  ==================  ==================
 
-jalousie's PA may keep transmitting through a mode change: every device stays well inside the range of the kit's models. On jalousie_hp M1's body goes 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt) while M1 turns off, past the 0.3 V where the models hold, so its PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated. The stacks peak about 6 % above their steady TX-mode swing, which each shares among four members.
+jalousie's PA may keep transmitting through a mode change: every device stays well inside the range of the kit's models. On jalousie_hp M1's body goes 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt) while M1 turns off, past the 0.3 V where the models hold, so its PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated. The stacks peak about 2 % above their steady TX-mode swing with ANT matched (1.77 V across M3 and 1.68 V across M2 in the stress bench, worst corner), which each shares among four members.
 
 .. image:: jalousie_core.png
 

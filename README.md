@@ -63,7 +63,7 @@ jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 again
 
 In jalousie_hp, M2 and M3 are stacks of four members, each twice as wide as jalousie's arm and in its own p-well and deep n-well. Each inner node of a stack loads to ground through its members' junctions and wells, so the member at the RF node would take most of the swing (1.17 V of 1.78 V with ANT matched at +15 dBm) and its body would go 0.64 V forward. MIM capacitors across the upper members and from each upper body to its drain even the stacks out, and the deep n-wells of the members and of M1 float on their own resistors, so at +15 dBm each member holds 22 to 30 % of its stack's swing and no body goes more than 0.27 V forward with ANT matched at any corner (doc/design_failures.rst, "The stack's top member took the swing"). Rds of 3.9 kohm across every member holds the inner nodes at 0 V between modes. Two rows of our own are missed on jalousie_hp after three recorded attempts: the bodies of the off inner members settle with a 16.9 ns tail at ss_hot and their w R C reads 43 at ff_cold, because the inner nodes float with them (signoff/pending). jalousie_hp does not compress before ngspice stops near +24 dBm, where M1's floating deep n-well goes forward, so its p1db sweep and its model's compression sweep end at +22 dBm, where its gain has fallen less than 0.04 dB, and its P1dB is given as a bound.
 
-The top bench keeps the PA on at the variant's rated power through both mode changes, and its record holds M1's pins and body, TX and RX, so it also reads the peaks that the mode changes bring (the clean-clone CI run of commit e3e8568 below). M1 is the device that turns off while the PA drives TX. On jalousie at +3 dBm M1 held at most 0.15 V from drain to source and its body went at most 0.17 V forward at any corner, so its PA may keep transmitting through a mode change. On jalousie_hp at +15 dBm M1 held at most 0.69 V, but its body went 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt), past the 0.3 V where the kit's models hold, while the stacks peaked 6 % above their steady TX-mode swing (1.80 V across M3 and 1.71 V across M2, each shared among four members). So jalousie_hp's PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated.
+The top bench keeps the PA on at the variant's rated power through both mode changes, and its record holds M1's pins and body, TX and RX, so it also reads the peaks that the mode changes bring (the clean-clone CI run of commit e3e8568 below). M1 is the device that turns off while the PA drives TX. On jalousie at +3 dBm M1 held at most 0.15 V from drain to source and its body went at most 0.17 V forward at any corner, so its PA may keep transmitting through a mode change. On jalousie_hp at +15 dBm M1 held at most 0.69 V, but its body went 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt), past the 0.3 V where the kit's models hold, while the stacks peaked about 2 % above their steady TX-mode swing with ANT matched (1.80 V across M3 and 1.71 V across M2 against 1.77 and 1.68 V, each shared among four members). So jalousie_hp's PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated.
 
 On both variants the model's TX loss agrees with the whole switch on transistors within 0.005 dB at every corner (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
 
