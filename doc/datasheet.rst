@@ -110,7 +110,7 @@ The whole circuit with its sequencer in d_cosim on transistors (top bench at tt,
 
 The same for jalousie_hp, whose top bench drives TX at its rated +15 dBm.
 
-The PA stays on through both mode changes of the top bench, whose record also holds M1's pins and body, TX and RX. M1 is the device that turns off while the PA drives TX, and the stacks see the swing of TX and ANT. The table gives the peaks from the first mode edge to the end of the run, worst over the five corners, from the top bench of the clean-clone CI run of commit e3e8568 (extracted core; ``python3 -m jalousie_meas mode_stress``, printed after the top bench's figures).
+The PA stays on through both mode changes of the top bench, whose record also holds M1's pins and body, TX and RX. M1 is the device that turns off while the PA drives TX, and the stacks see the swing of TX and ANT. The table gives the peaks from the first mode edge to the end of the run, worst over the five corners, from the top bench of the clean-clone CI runs of commits e3e8568 and 89029cc, which read the same (extracted core; ``python3 -m jalousie_meas mode_stress``, printed after the top bench's figures).
 
 ================================================  ==================  ==================
 Peak through the mode changes, PA on              jalousie, +3 dBm    jalousie_hp, +15 dBm

@@ -306,3 +306,5 @@ Planted faults broke on the second variant
 ------------------------------------------
 
 The first whole run of jalousie's configuration after jalousie_hp was added caught three of its six planted faults and stopped on the other three (``signoff run signoff/jalousie.toml`` at commit d524e47). The driver fault no longer applied, because the driver's output stages had taken their multipliers, and the fault gate_resistor_tenth stopped in its build, because ``make layout`` now draws both cores and the layout script refused a gate resistor of 0.83 um on a stack member of 100 fingers. A fault whose patch or build fails is no catch. The driver patch is cut again against the driver as it is, and the two layout faults of jalousie rebuild jalousie's core alone (``make -s build/merged/jalousie_core.spice``).
+
+The next clean-clone CI run (commit e3e8568) still missed tx_shunt_gate_polarity_model. Under the fault the switch never compresses, and the model's compression sweep now rises to +32 dBm before it places the limiter at its top, but the model's tone testbench swept only to +30 dBm, so it found no model P1dB and the bench stopped. The tone testbench now sweeps to +40 dBm. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the clean-clone CI run of commit 89029cc caught all six of jalousie's faults.

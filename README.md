@@ -22,7 +22,7 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), and `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog). In the clean-clone CI run of commit e3e8568, core, core_hp and jalousie's rows all passed, and jalousie_hp ended `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not. That run also missed one of jalousie's six planted faults, because the model's tone testbench swept only to +30 dBm and stopped under the driver fault, and the next commit sweeps it to +40 dBm (doc/design_failures.rst, "Planted faults broke on the second variant").
+Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), and `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog). In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
 
 Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
 
@@ -63,7 +63,7 @@ jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 again
 
 In jalousie_hp, M2 and M3 are stacks of four members, each twice as wide as jalousie's arm and in its own p-well and deep n-well. Each inner node of a stack loads to ground through its members' junctions and wells, so the member at the RF node would take most of the swing (1.17 V of 1.78 V with ANT matched at +15 dBm) and its body would go 0.64 V forward. MIM capacitors across the upper members and from each upper body to its drain even the stacks out, and the deep n-wells of the members and of M1 float on their own resistors, so at +15 dBm each member holds 22 to 30 % of its stack's swing and no body goes more than 0.27 V forward with ANT matched at any corner (doc/design_failures.rst, "The stack's top member took the swing"). Rds of 3.9 kohm across every member holds the inner nodes at 0 V between modes. Two rows of our own are missed on jalousie_hp after three recorded attempts: the bodies of the off inner members settle with a 16.9 ns tail at ss_hot and their w R C reads 43 at ff_cold, because the inner nodes float with them (signoff/pending). jalousie_hp does not compress before ngspice stops near +24 dBm, where M1's floating deep n-well goes forward, so its p1db sweep and its model's compression sweep end at +22 dBm, where its gain has fallen less than 0.04 dB, and its P1dB is given as a bound.
 
-The top bench keeps the PA on at the variant's rated power through both mode changes, and its record holds M1's pins and body, TX and RX, so it also reads the peaks that the mode changes bring (the clean-clone CI run of commit e3e8568 below). M1 is the device that turns off while the PA drives TX. On jalousie at +3 dBm M1 held at most 0.15 V from drain to source and its body went at most 0.17 V forward at any corner, so its PA may keep transmitting through a mode change. On jalousie_hp at +15 dBm M1 held at most 0.69 V, but its body went 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt), past the 0.3 V where the kit's models hold, while the stacks peaked about 2 % above their steady TX-mode swing with ANT matched (1.80 V across M3 and 1.71 V across M2 against 1.77 and 1.68 V, each shared among four members). So jalousie_hp's PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated.
+The top bench keeps the PA on at the variant's rated power through both mode changes, and its record holds M1's pins and body, TX and RX, so it also reads the peaks that the mode changes bring (the clean-clone CI run of commit 89029cc below). M1 is the device that turns off while the PA drives TX. On jalousie at +3 dBm M1 held at most 0.15 V from drain to source and its body went at most 0.17 V forward at any corner, so its PA may keep transmitting through a mode change. On jalousie_hp at +15 dBm M1 held at most 0.69 V, but its body went 0.33 V forward at ss_hot and 0.31 V at ss_cold (0.29 V at tt), past the 0.3 V where the kit's models hold, while the stacks peaked about 2 % above their steady TX-mode swing with ANT matched (1.80 V across M3 and 1.71 V across M2 against 1.77 and 1.68 V, each shared among four members). So jalousie_hp's PA must not transmit at its full +15 dBm through a mode change. It should be idle or backed off while ready is low. How far it must back off was not simulated.
 
 On both variants the model's TX loss agrees with the whole switch on transistors within 0.005 dB at every corner (model bench). The logic bench (the sequencer RTL around two copies of the model, with a seeded radio stand-in through every gap from 0 to 15) reports no failed check, and the Icarus reset test no unknown output. The sequencer goes through the stock OpenROAD flow for sky130hd at 32 MHz (`make flow`, described in doc/flow.rst). The routed block has no routing or DRC violation, and its worst slack with a 5% derate is 0.52 ns at ss_n40C_1v60 and 0.13 ns at ff_n40C_1v95, both on hold.
 
@@ -77,7 +77,7 @@ Most of the 285 ns of settling is the sequencer itself: up to four clock periods
 
 Five planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), the sequencer without its gap clamp (sequencer_handshake and logic_bench), and on jalousie_hp a stack member's body and deep n-well pins swapped in the top level's port list (idd_tx, 46.8 uA on the schematic core at tt). The crossings between the locked corners were run by hand on jalousie's merged extraction with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98. jalousie_hp has not been run at the crossings, which stands in signoff/pending.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 24.0 minutes of wall time and 136 minutes of CPU time on the 8 cores of the machine that ran this work, with both variants (commit e3e8568, 1442 s wall, 7964 s user and 200 s system, 645 tests), inside the 30 minutes that CI may take. `.ci/run` runs the four configurations side by side, because each whole-switch run keeps only part of the machine busy. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone, one configuration after the other) took 13.3 minutes of wall time and 52 minutes of CPU time (797 s wall, 3134 s of user and system time), so the second variant costs about 1.8 times the wall time and 2.6 times the CPU time. Times are only comparable on one machine.
+The whole of `.ci/run` on a clean clone with an empty HOME took 27.2 minutes of wall time and 150 minutes of CPU time on the 8 cores of the machine that ran this work, with both variants (commit 89029cc, 1632 s wall, 8789 s user and 216 s system, 645 tests), inside the 30 minutes that CI may take but close to them. An earlier run of the same work (commit e3e8568) took 24.0 minutes and 136 CPU minutes. `.ci/run` runs the four configurations side by side, because each whole-switch run keeps only part of the machine busy. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone, one configuration after the other) took 13.3 minutes of wall time and 52 minutes of CPU time (797 s wall, 3134 s of user and system time), so the second variant costs about 2 times the wall time and 2.9 times the CPU time. Times are only comparable on one machine.
 
 ## Ports
 
