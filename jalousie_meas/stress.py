@@ -242,7 +242,12 @@ def crossing(power, forward, limit=FORWARD_LIMIT_V):
     if step == 0:
         raise MeasurementError(f"the first step, at {power[0]:.3g} dBm, is already "
                                f"{forward[0]:.3g} V forward, past {limit:g} V")
-    fraction = (limit - forward[step - 1]) / (forward[step] - forward[step - 1])
+    return interpolated(power, limit - np.asarray(forward), step)
+
+
+def interpolated(power, margin, step):
+    """Power where margin, positive at step - 1 and negative at step, passes zero, linear between the two."""
+    fraction = margin[step - 1] / (margin[step - 1] - margin[step])
     return float(power[step - 1] + fraction * (power[step] - power[step - 1]))
 
 
@@ -283,9 +288,7 @@ def rated_power(power, steps):
         values = np.array([margin[limit] for margin in margins])
         past = np.nonzero(values < 0)[0]
         if past.size:
-            step = int(past[0])
-            fraction = values[step - 1] / (values[step - 1] - values[step])
-            rated = min(rated, float(power[step - 1] + fraction * (power[step] - power[step - 1])))
+            rated = min(rated, interpolated(power, values, int(past[0])))
     return rated
 
 
