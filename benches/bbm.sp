@@ -2,9 +2,9 @@ jalousie bbm: series gate overlap at the minimum gap, both mode edges
 * The gap register is loaded with 1 on the clock edge at 218.75 ns, which the
 * sequencer takes as its minimum of 2 cycles. enable_gap_ns shows that it did. mode goes to TX at 700.6 ns and back to RX at
 * 1200.6 ns. The measurement takes the gates of M1 and M2 behind their
-* resistors, where the switch sees them. signoff renames xcore.xm1.gate to the
-* extracted xcore.xm1_gate only in a cell placed by the deck itself, and the
-* core sits inside jalousie, so the deck names the extracted net.
+* resistors, where the switch sees them. signoff renames xmacro.xcore.xm1.gate to
+* the extracted xmacro.xcore.xm1_gate only in a cell placed by the deck itself,
+* and the core sits inside jalousie, so the deck names the extracted net.
 
 .include ../circuits/jalousie.spice
 
@@ -48,11 +48,11 @@ meas tran rx_release when v(en_rx)=0.9 fall=1
 meas tran tx_enable when v(en_tx)=0.9 rise=1
 let enable_gap_ns = (tx_enable - rx_release) * 1e9
 print enable_gap_ns
-let gate_tx = v(xdut.xcore.xm1_gate)
+let gate_tx = v(xdut.xmacro.xcore.xm1_gate)
 if stack = 1
-  let gate_rx = v(xdut.xcore.xm2_gate)
+  let gate_rx = v(xdut.xmacro.xcore.xm2_gate)
 else
-  let gate_rx = v(xdut.xcore.xm2a_gate)
+  let gate_rx = v(xdut.xmacro.xcore.xm2a_gate)
 end
 set wr_singlescale
 set wr_vecnames

@@ -1,9 +1,8 @@
-* jalousie top level: core, wells, gate driver and the two tank inductors
+* jalousie top level: the macro of core and gate driver, wells and the two tank inductors
 
-.include jalousie_core.spice
+.include jalousie_macro.spice
 .include core_wiring.spice
 .include wells.spice
-.include gate_driver.spice
 .include tanks.spice
 
 .subckt jalousie tx ant rx en_tx en_rx vdd vss
@@ -11,11 +10,10 @@
 * Magic extracts no resistance, so core_wiring puts the drawn resistance of
 * each RF path in series with the core's pins.
 * Every deep n-well pin of the core is tied to VDD here.
-XCORE tx_pin ant_pin rx_pin tx_return_pin rx_return_pin g_tx_series g_tx_shunt g_rx_series g_rx_shunt
-+ body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd vss jalousie_core
+XMACRO tx_pin ant_pin rx_pin tx_return_pin rx_return_pin en_tx en_rx
++ body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd vdd vss jalousie_macro
 XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wiring
 XWELLS body_m1 vdd body_m2 vdd body_m3 vdd body_m4 vdd vss wells
-XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver
 
 * The extracted core adds about 90 fF of wiring to the TX and RX nodes, and
 * each off body loads its shunt arm through its p-well junction, so the tanks

@@ -8,6 +8,7 @@ from . import sparams
 from .errors import MeasurementError
 from .model import switch_deck
 from .ngspice import run as ngspice_run
+from .variant import include_files
 from .wrdata import read_wrdata
 
 TOP = "jalousie"
@@ -18,16 +19,16 @@ FIGURES = ("il_db", "isolation_db", "ant_s11_db")
 
 
 def core_name(root, top=TOP):
-    """The cell of the core, from the XCORE line of circuits/<top>.spice."""
+    """The cell of the core, from the one XCORE line of circuits/<top>.spice and the files it includes."""
     path = Path(root, "circuits", f"{top}.spice")
     try:
-        text = path.read_text()
+        text = "\n".join(source.read_text() for source in [path, *include_files(path)])
     except OSError as error:
         raise MeasurementError(f"cannot read {error.filename}: {error.strerror}") from None
     text = re.sub(r"\n\+", " ", text)
     found = re.findall(r"(?im)^XCORE\s.*$", text)
     if len(found) != 1:
-        raise MeasurementError(f"{path} has {len(found)} XCORE lines, not one")
+        raise MeasurementError(f"{path} and the files it includes have {len(found)} XCORE lines, not one")
     words = [word for word in found[0].split() if "=" not in word]
     return words[-1]
 

@@ -173,12 +173,42 @@ class Variant:
         self.instances = [instance(line) for line in self.lines if line[0].lower() == "x"]
         self.netlist_text = netlist_text
 
+    @cached_property
+    def schematic_cells(self):
+        """Subcircuits of the files that the top level includes, such as a macro around the core."""
+        found = {}
+        for path in include_files(self.path):
+            found.update(subcircuits(path.read_text()))
+        return found
+
     # The core is read only where a bench needs it, so a deck of the whole
     # switch can be written around any netlist that holds its cells.
     @cached_property
     def placed_core(self):
-        """(nets, cell) of the top level's XCORE line, checked against the core in the netlist."""
+        """(nets, cell, path) of the core: the top level's nets on its ports, and the labels down to it.
+
+        The core is placed by the top level's XCORE line, or by the XCORE line
+        of a cell that the top level places, such as the macro of core and
+        driver. A net inside that cell is named label.NET from the top level.
+        """
         placed = [found for found in self.instances if found[0] == CORE_LABEL]
+        outer, path = {}, CORE_LABEL
+        if not placed:
+            levels = []
+            for label, nodes, cell in self.instances:
+                ports, lines = self.cells.get(cell) or self.schematic_cells.get(cell) or ((), [])
+                inner = [instance(line) for line in lines if line[0].lower() == "x"]
+                cores = [found for found in inner if found[0] == CORE_LABEL]
+                if len(cores) == 1:
+                    if len(nodes) != len(ports):
+                        raise MeasurementError(f"the top level joins {len(nodes)} nets to the "
+                                               f"{len(ports)} ports of {cell}")
+                    levels.append((label, dict(zip(ports, nodes)), cores[0]))
+            if len(levels) == 1:
+                label, outer, core_line = levels[0]
+                outer["0"] = "0"
+                placed, path = [core_line], f"{label}.{CORE_LABEL}"
+                outer = {net: outer.get(net, f"{label}.{net}") for net in core_line[1]}
         if len(placed) != 1:
             raise MeasurementError(f".subckt {self.top} has {len(placed)} lines {CORE_LABEL.upper()}, not one")
         _, nodes, core = placed[0]
@@ -187,7 +217,7 @@ class Variant:
         if len(nodes) != len(self.cells[core][0]):
             raise MeasurementError(f"the top level joins {len(nodes)} nets to the "
                                    f"{len(self.cells[core][0])} ports of {core}")
-        return nodes, core
+        return [outer.get(node, node) for node in nodes], core, path
 
     @property
     def core(self):
@@ -196,6 +226,10 @@ class Variant:
     @property
     def core_nodes(self):
         return self.placed_core[0]
+
+    @property
+    def core_path(self):
+        return self.placed_core[2]
 
     @property
     def core_ports(self):
@@ -240,7 +274,8 @@ class Variant:
 
         A port of the core is probed at the net it joins in the top level
         (xdut.NET), or at the bench's own net where that is a port of the top
-        level too. An inner net of the core is xdut.xcore.NET.
+        level too. An inner net of the core is xdut.xcore.NET, or
+        xdut.xmacro.xcore.NET where a macro places the core.
         """
         found = {}
         for net in nets:
@@ -250,7 +285,7 @@ class Variant:
                 joined = self.joins[net]
                 found[net] = BENCH_PORTS[joined] if joined in self.ports else f"{dut_label}.{joined}"
             else:
-                found[net] = f"{dut_label}.{CORE_LABEL}.{net}"
+                found[net] = f"{dut_label}.{self.core_path}.{net}"
         return found
 
     def chains(self):

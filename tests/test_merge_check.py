@@ -218,8 +218,8 @@ def test_core_line_may_continue(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (HP_TOP.replace("XCORE", "XKERNEL"), "has 0 XCORE lines"),
-    (HP_TOP + HP_TOP, "has 2 XCORE lines"),
+    (HP_TOP.replace("XCORE", "XKERNEL"), "have 0 XCORE lines"),
+    (HP_TOP + HP_TOP, "have 2 XCORE lines"),
 ])
 def test_top_level_without_one_core_fails(tmp_path, text, message):
     with pytest.raises(MeasurementError, match=message):

@@ -236,7 +236,7 @@ def test_off_core_reads_the_project(top, l1, l2, rant, rtxreturn):
 
 CIRCUITS = ("core_wiring.spice", "core_wiring_hp.spice", "tanks.spice", "jalousie.spice", "jalousie_hp.spice",
             "jalousie_core.spice", "jalousie_hp_core.spice", "switch_arm.spice", "wells.spice", "wells_hp.spice",
-            "gate_driver.spice")
+            "gate_driver.spice", "jalousie_macro.spice", "jalousie_hp_macro.spice")
 
 
 def project_copy(tmp_path, *edits):
@@ -406,7 +406,7 @@ def test_operating_deck_holds_the_enables(tmp_path, top, state, tx, rx):
     assert "set num_threads=1" in deck
     assert f"XDUT tx ant rx en_tx en_rx vdd 0 {top}" in deck
     for gate in GATES:
-        assert f"let {gate} = v(xdut.{gate})" in deck
+        assert f"let {gate} = v(xdut.xmacro.{gate})" in deck
 
 
 # Arms of the model and the devices in them

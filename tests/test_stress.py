@@ -512,12 +512,12 @@ def test_deck_of_the_stacked_variant(tmp_path):
     netlist.write_text((ROOT / "circuits/jalousie_hp_core.spice").read_text()
                        + (ROOT / "circuits/switch_arm.spice").read_text())
     text = stress.deck("stress_x", "header.spice", netlist, ROOT, stress.envelope([15.0], [100e-9]),
-                       PERIOD / 64, True, ["xdut.xcore.m3_2"], top="jalousie_hp")
+                       PERIOD / 64, True, ["xdut.xmacro.xcore.m3_2"], top="jalousie_hp")
     lines = text.splitlines()
     assert lines[0] == "* jalousie_hp device stress, TX mode, ANT into 50 ohm"
     assert "XDUT tx ant rx en_tx en_rx vdd 0 jalousie_hp" in lines
     assert ".subckt core_wiring_hp tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss" in lines
-    assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.xcore.m3_2)" in lines
+    assert "wrdata stress_x.txt v(pa_emf) v(ant) v(xdut.xmacro.xcore.m3_2)" in lines
 
 
 # The bench, with a stand-in for ngspice
@@ -548,6 +548,7 @@ if matched:
     ant = 0.5 * ant + 1e-3 * (0.5 * amplitude) ** 2 * np.sin(2 * theta) + 1e-4 * (0.5 * amplitude) ** 3 * np.sin(3 * theta)
 levels = {{"vdd": np.full_like(time, 1.8), "pa_emf": amplitude * np.sin(theta), "ant": ant, "xdut.ant_pin": ant, "xdut.tx_pin": ant,
           "xdut.rx_pin": 0.01 * ant, "xdut.body_m1": np.full_like(time, -0.5),
+          "xdut.xmacro.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xmacro.xcore.xm4_gate": np.full_like(time, 1.8),
           "xdut.xcore.xm1_gate": np.full_like(time, 1.8), "xdut.xcore.xm4_gate": np.full_like(time, 1.8)}}
 # FAKE_NGSPICE_INNER=NODE puts a quarter of ANT there
 inner = os.environ.get("FAKE_NGSPICE_INNER")

@@ -114,14 +114,14 @@ def test_bench_nodes_of_the_real_top_levels():
     # jalousie ties every deep n-well pin of the core to VDD
     assert variant.bench_nodes(nets) == {
         "tx": "xdut.tx_pin", "ant": "xdut.ant_pin", "rx_return": "xdut.rx_return_pin",
-        "xm1_gate": "xdut.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "vdd", "vss": "0"}
+        "xm1_gate": "xdut.xmacro.xcore.xm1_gate", "body_m4": "xdut.body_m4", "dnw_m2": "vdd", "vss": "0"}
 
     # jalousie_hp floats the stack members' deep n-wells and ties M4's
     hp = Variant(top_file(ROOT, "jalousie_hp"), (ROOT / "circuits/jalousie_hp_core.spice").read_text()
                  + (ROOT / "circuits/switch_arm.spice").read_text())
     assert hp.bench_nodes(["dnw_m2c", "dnw_m4", "m3_2", "xm3b.gate", "body_m3b"]) == {
-        "dnw_m2c": "xdut.dnw_m2c", "dnw_m4": "vdd", "m3_2": "xdut.xcore.m3_2",
-        "xm3b.gate": "xdut.xcore.xm3b.gate", "body_m3b": "xdut.body_m3b"}
+        "dnw_m2c": "xdut.dnw_m2c", "dnw_m4": "vdd", "m3_2": "xdut.xmacro.xcore.m3_2",
+        "xm3b.gate": "xdut.xmacro.xcore.xm3b.gate", "body_m3b": "xdut.body_m3b"}
     assert hp.dut() == f"XDUT {DUT_NETS} jalousie_hp"
     assert [device.name for device in hp.devices] == ["m1", "m2a", "m2b", "m2c", "m2d",
                                                       "m3a", "m3b", "m3c", "m3d", "m4"]
