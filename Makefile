@@ -83,7 +83,15 @@ HP_MAGIC   := $(BUILD)/extracted/jalousie_hp_core.spice
 HP_MERGED  := $(BUILD)/merged/jalousie_hp_core.spice
 HP_FINGERS := $(BUILD)/merged/jalousie_hp_core_fingers.spice
 
-layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS)
+# LEF abstracts of the drawn blocks, written from each GDS. The ports come
+# from the block's schematic, and the listed ones are digital inputs.
+LEF_DIR   := $(BUILD)/lef
+LEF_CELLS := jalousie_core jalousie_hp_core
+LEFS      := $(patsubst %,$(LEF_DIR)/%.lef,$(LEF_CELLS))
+INPUTS_jalousie_core    := g_tx_series,g_tx_shunt,g_rx_series,g_rx_shunt
+INPUTS_jalousie_hp_core := $(INPUTS_jalousie_core)
+
+layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS) $(LEFS)
 
 $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
@@ -109,6 +117,9 @@ $(HP_MAGIC): $(HP_GDS) signoff/core_hp.toml circuits/switch_arm.spice circuits/j
 
 $(HP_MERGED) $(HP_FINGERS) &: $(HP_MAGIC) $(HP_WELLS) scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $(HP_MAGIC) --wells $(HP_WELLS) --merged $(HP_MERGED) --fingers $(HP_FINGERS)
+
+$(LEF_DIR)/%.lef: $(GDS_DIR)/%.gds circuits/%.spice layout/lef.py
+	$(PYTHON) layout/lef.py $< $@ --schematic circuits/$*.spice --inputs "$(INPUTS_$*)"
 
 generated: $(CORE_WIRING) $(CORE_WELLS) $(HP_WIRING) $(HP_WELLS)
 	cp $(CORE_WIRING) $(CORE_WELLS) $(HP_WIRING) $(HP_WELLS) circuits/
