@@ -348,10 +348,40 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - TX insertion loss at 2.44 GHz, extracted core in the whole jalousie_hp (limit 2.0 dB)
      - 0.52 dB at tt, 0.59 dB at ss_hot, the worst corner
 
+The analog macro
+----------------
+
+The macro is the block that an SoC team places: each variant's core with its gate driver above it, the four gate lines and the supplies joined on metal. ``layout/macro.py`` reads both GDS files, places the core where its script drew it and centres the driver over the outermost gate pins, 12 um above the core's top edge. Each gate line drops from the core's met3 pin and from the driver's met2 pin on met3 to a met4 track of its own in that channel, so the lines cross only on different metals. The driver's rails run out past its left edge on met1, and a met2 drop with via1 at both ends takes each to the core's rail of the same name. jalousie's core has no VDD rail, so its macro's VDD is the driver's rail alone.
+
+Every port of the macro's schematic (``circuits/jalousie_macro.spice``, ``circuits/jalousie_hp_macro.spice``) is labelled again in the macro's own top cell, on the metal that the child labelled. The gate lines are inner nets. The body and deep n-well pins of the core stay ports, because the top level hangs the well diodes on them and ties the deep n-wells that do not float to VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Macro
+     - Core
+     - Driver
+     - Outline
+   * - ``jalousie_macro``
+     - ``jalousie_core``
+     - ``gate_driver``
+     - 257.6 x 49.1 um, 12,650 um2
+   * - ``jalousie_hp_macro``
+     - ``jalousie_hp_core``
+     - ``gate_driver_hp``
+     - 821.7 x 70.1 um, 57,618 um2
+
+``make layout`` draws both macros, extracts each with ``signoff extract`` of its own configuration and merges its fingers as for the cores, into ``build/merged/jalousie_macro.spice`` and ``build/merged/jalousie_hp_macro.spice``. ``signoff/macro.toml`` and ``signoff/macro_hp.toml`` judge the drawing (DRC in KLayout and Magic, netgen LVS, the LEF abstract) and the TX insertion loss through the whole extracted macro at every corner, which the core's row limits to 2.0 dB. The sp_tx deck runs unchanged, because each top level places its macro. The whole-switch configurations keep listing the core and the driver as leaf cells.
+
+Abstracts
+---------
+
+``layout/lef.py`` writes the LEF abstract of a drawn block from its GDS into ``build/lef``: the outline from the boundary layer, each port of the block's schematic as the metal under its label in the top cell, and every other shape on li1 to met5 as obstruction. Shapes keep the cell's own coordinates and ORIGIN moves the outline's lower left corner to the placement point. The enables and, on a core, its gate inputs are INPUT SIGNAL, VDD and VSS are POWER and GROUND, and the RF, body and deep n-well pins are INOUT ANALOG. ``make layout`` writes the abstracts of both cores, both drivers and both macros, and each block's configuration lists its abstract for signoff's lef check.
+
 Hazards met here
 ----------------
 
-- signoff renames an inner net such as ``xdut.x1.n`` to its extracted name only where the deck places the extracted cell itself. The core sits inside ``jalousie``, so the bbm deck names the extracted gate nets (``xcore.xm1_gate``) directly.
+- signoff renames an inner net such as ``xdut.x1.n`` to its extracted name only where the deck places the extracted cell itself. The core sits inside the macro inside ``jalousie``, so the bbm deck names the extracted gate nets (``xmacro.xcore.xm1_gate``) directly.
 - LVS compares the merged length of each resistor, but not the source and drain junction areas. A finger pitch drawn wider than the schematic's passes DRC and LVS and adds capacitance to every floating body. The planted layout fault ``tests/faults/finger_pitch_wide.patch`` is this slip, and our row arm_time_constant catches it on the extraction.
 
 Working on the layout
