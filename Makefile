@@ -83,13 +83,24 @@ HP_MAGIC   := $(BUILD)/extracted/jalousie_hp_core.spice
 HP_MERGED  := $(BUILD)/merged/jalousie_hp_core.spice
 HP_FINGERS := $(BUILD)/merged/jalousie_hp_core_fingers.spice
 
-layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS)
+# The gate driver of each variant, drawn from circuits/gate_driver.spice. The
+# hp cell is a wrapper that sets the driver's multipliers.
+DRIVER_GDS    := $(GDS_DIR)/gate_driver.gds
+DRIVER_HP_GDS := $(GDS_DIR)/gate_driver_hp.gds
+
+layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS) $(DRIVER_GDS) $(DRIVER_HP_GDS)
 
 $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
 
 $(HP_GDS) $(HP_WIRING) $(HP_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_hp_core.spice
 	$(PYTHON) layout/jalousie_core.py --core jalousie_hp_core --gds $(HP_GDS) --wiring $(HP_WIRING) --wells $(HP_WELLS)
+
+$(DRIVER_GDS): layout/gate_driver.py layout/jalousie_core.py circuits/gate_driver.spice
+	$(PYTHON) layout/gate_driver.py --gds $@
+
+$(DRIVER_HP_GDS): layout/gate_driver.py layout/jalousie_core.py circuits/gate_driver.spice circuits/gate_driver_hp.spice
+	$(PYTHON) layout/gate_driver.py --cell gate_driver_hp --gds $@
 
 # Magic's extraction of each drawn core, and from it the netlists that the
 # benches simulate: identical fingers merged with m, and every finger for the

@@ -3,7 +3,7 @@
 .include jalousie_hp_core.spice
 .include core_wiring_hp.spice
 .include wells_hp.spice
-.include gate_driver.spice
+.include gate_driver_hp.spice
 .include tanks.spice
 
 .subckt jalousie_hp tx ant rx en_tx en_rx vdd vss
@@ -17,9 +17,7 @@ XWIRING tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss core_wir
 XWELLS body_m1 dnw_m1 body_m2a dnw_m2a body_m2b dnw_m2b body_m2c dnw_m2c body_m2d dnw_m2d
 + body_m3a dnw_m3a body_m3b dnw_m3b body_m3c dnw_m3c body_m3d dnw_m3d body_m4 vdd vss wells_hp
 
-* A stack's gate line carries eight times the gate capacitance of one
-* jalousie arm, so the driver's outputs are eight times as wide.
-XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver series=8 shunt=8
+XDRIVER en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss gate_driver_hp
 
 * Tuned on the extraction at tt, from 8 to 16 nH: 10 nH gave the lowest TX
 * loss, and 8 nH the lowest RX loss and the best antenna match in RX mode.

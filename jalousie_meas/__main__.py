@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, flow_report, merge_check, model, overlap, sparams, stress, supply, switching
+from . import arms, compression, edges, flow_report, merge_check, model, overlap, sparams, stress, supply, switching
 from .decks import RUN_DECK, read_deck
 from .errors import MeasurementError
 from .ngspice import check_operating_point
@@ -85,6 +85,8 @@ def build_parser():
     idd.add_argument("--tx", type=span, required=True, metavar="T0:T1")
     idd.add_argument("--rx", type=span, required=True, metavar="T0:T1")
 
+    driver_edge = commands.add_parser("driver_edge", help="10 to 90 % edges of the gate driver's outputs")
+
     bbm = commands.add_parser("bbm", help="time both switch gates are on")
     bbm.add_argument("--a", default="gate_tx")
     bbm.add_argument("--b", default="gate_rx")
@@ -121,7 +123,7 @@ def build_parser():
     flow.add_argument("--fast", required=True, metavar="RPT", help="report_checks at the fast corner")
 
     sp.add_argument("dir", nargs="?", metavar="DIR", help="bench output folder (default: $SIGNOFF_DIR)")
-    for command in (p1db, top, mode_stress, idd, bbm):
+    for command in (p1db, top, mode_stress, idd, bbm, driver_edge):
         also = f" and ngspice's output as {RUN_LOG}" if command is p1db else ""
         command.add_argument("dir", nargs="?", metavar="DIR",
                              help=f"bench output folder, which also holds the deck that ran there as {RUN_DECK}"
@@ -190,6 +192,8 @@ def run(args):
         return switching.mode_change_stress(table, deck)
     if args.command == "idd":
         return supply.measure(table, deck, args.current, {"tx": args.tx, "rx": args.rx})
+    if args.command == "driver_edge":
+        return edges.measure(table, deck)
     return overlap.measure(table, deck, args.a, args.b, args.threshold)
 
 

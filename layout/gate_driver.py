@@ -10,7 +10,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from jalousie_core import (  # noqa: E402
-    BOUNDARY, DIFF, LI1, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
+    BOUNDARY, DIFF, LABEL, LI1, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
     Drawing, snap, statements)
 
 ROOT = Path(__file__).resolve().parent.parent

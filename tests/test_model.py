@@ -236,7 +236,7 @@ def test_off_core_reads_the_project(top, l1, l2, rant, rtxreturn):
 
 CIRCUITS = ("core_wiring.spice", "core_wiring_hp.spice", "tanks.spice", "jalousie.spice", "jalousie_hp.spice",
             "jalousie_core.spice", "jalousie_hp_core.spice", "switch_arm.spice", "wells.spice", "wells_hp.spice",
-            "gate_driver.spice")
+            "gate_driver.spice", "gate_driver_hp.spice")
 
 
 def project_copy(tmp_path, *edits):

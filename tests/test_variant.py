@@ -148,19 +148,35 @@ def test_top_level_whose_core_is_not_in_the_netlist_fails(tmp_path):
         variant.bench_nodes(["tx"])
 
 
+# jalousie_hp's driver as signoff gives it, a cell of its own without parameters
+HP_DRIVER = """.subckt gate_driver_hp en_tx en_rx g_tx_series g_tx_shunt g_rx_series g_rx_shunt vdd vss
+X0 g_tx_series tx_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+.ends gate_driver_hp
+"""
+
+
 def test_circuit_lines_inline_what_the_netlist_does_not_hold():
     netlist = ((ROOT / "circuits/jalousie_hp_core.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
-               + (ROOT / "circuits/wells_hp.spice").read_text() + (ROOT / "circuits/gate_driver.spice").read_text())
+               + (ROOT / "circuits/wells_hp.spice").read_text() + HP_DRIVER)
     text = "\n".join(Variant(top_file(ROOT, "jalousie_hp"), netlist).circuit_lines())
     assert ".subckt core_wiring_hp " in text and ".subckt tanks " in text and ".subckt jalousie_hp " in text
-    for cell in ("jalousie_hp_core", "wells_hp", "gate_driver"):
+    for cell in ("jalousie_hp_core", "wells_hp", "gate_driver_hp"):
         assert f".subckt {cell} " not in text
     assert ".include" not in text.lower()
 
 
+def test_circuit_lines_follow_the_includes_of_a_file_they_take():
+    netlist = ((ROOT / "circuits/jalousie_hp_core.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
+               + (ROOT / "circuits/wells_hp.spice").read_text())
+    text = "\n".join(Variant(top_file(ROOT, "jalousie_hp"), netlist).circuit_lines())
+    assert ".subckt gate_driver_hp " in text and ".subckt gate_driver " in text
+    assert text.index(".subckt gate_driver ") < text.index(".subckt gate_driver_hp ")
+    assert ".subckt switch_arm " not in text and ".include" not in text.lower()
+
+
 def test_wells_cell_is_the_one_of_diodes():
     netlist = ((ROOT / "circuits/jalousie_hp_core.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
-               + (ROOT / "circuits/wells_hp.spice").read_text() + (ROOT / "circuits/gate_driver.spice").read_text())
+               + (ROOT / "circuits/wells_hp.spice").read_text() + HP_DRIVER)
     label, nodes, cell = Variant(top_file(ROOT, "jalousie_hp"), netlist).wells()
     assert (label, cell, nodes[:2], nodes[-3:]) == ("xwells", "wells_hp", ["body_m1", "dnw_m1"],
                                                     ["body_m4", "vdd", "vss"])
