@@ -308,3 +308,13 @@ Planted faults broke on the second variant
 The first whole run of jalousie's configuration after jalousie_hp was added caught three of its six planted faults and stopped on the other three (``signoff run signoff/jalousie.toml`` at commit d524e47). The driver fault no longer applied, because the driver's output stages had taken their multipliers, and the fault gate_resistor_tenth stopped in its build, because ``make layout`` now draws both cores and the layout script refused a gate resistor of 0.83 um on a stack member of 100 fingers. A fault whose patch or build fails is no catch. The driver patch is cut again against the driver as it is, and the two layout faults of jalousie rebuild jalousie's core alone (``make -s build/merged/jalousie_core.spice``).
 
 The next clean-clone CI run (commit e3e8568) still missed tx_shunt_gate_polarity_model. Under the fault the switch never compresses, and the model's compression sweep now rises to +32 dBm before it places the limiter at its top, but the model's tone testbench swept only to +30 dBm, so it found no model P1dB and the bench stopped. The tone testbench now sweeps to +40 dBm. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the clean-clone CI run of commit 89029cc caught all six of jalousie's faults.
+
+First DRC of the gate driver
+----------------------------
+
+The first drawing of the driver failed li.5 in both decks, at 12 places in ``gate_driver`` and 40 in ``gate_driver_hp``. The licon window of each source and drain stripe stopped 0.06 um inside the diffusion, which fits two cuts in a 0.65 um nfet, and the drain's li1 stopped 0.05 um inside, so the outer cuts had 0.02 um of li1 beyond them. The window now stops 0.1 um inside, which leaves one cut in the nfet and three in the pfet, and the drain's li1 covers the whole stripe. Both decks are clean and LVS matches.
+
+Driver edges moved with the time step
+-------------------------------------
+
+The first driver_edge deck took a 10 ps maximum step. Halving it at ss_hot moved the worst edge from 6.27 to 6.21 ns, 1 %, because the 90 % crossing of a rising output lies on the slow RC tail of its line, where a small error in voltage is a large one in time. From 5 to 2.5 ps the same edge moved by 0.02 % (6.2101 to 6.2114 ns), so the deck now takes 5 ps.

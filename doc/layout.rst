@@ -348,6 +348,108 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - TX insertion loss at 2.44 GHz, extracted core in the whole jalousie_hp (limit 2.0 dB)
      - 0.52 dB at tt, 0.59 dB at ss_hot, the worst corner
 
+Gate driver
+-----------
+
+The gate driver is drawn as a block of its own, to sit above the core with its four outputs facing the core's gate pins. ``layout/gate_driver.py`` draws it with klayout.db and the core script's layer table, and reads every stage from ``circuits/gate_driver.spice``: a stage is the pfet and nfet that share a gate net and a drain net, and its input and output are those two nets. A schematic change therefore moves the drawing. For example, the planted fault ``tx_shunt_gate_polarity`` feeds the TX shunt stage from ``tx_b``, and the redrawn driver then joins that stage's gate to the ``tx_b`` track. The script refuses a device whose source and body are not on its own supply, or a gate and drain net that do not hold exactly one pfet and one nfet of the same l and m.
+
+jalousie_hp's driver is the same function with other multipliers. An extracted cell has no parameters, so ``circuits/gate_driver_hp.spice`` is a wrapper cell ``gate_driver_hp`` that places ``gate_driver series=8 shunt=8`` and nothing else, and ``jalousie_hp.spice`` places the wrapper. ``python3 layout/gate_driver.py --cell gate_driver_hp`` reads the multipliers from that instance. signoff's LVS in Magic and netgen takes the parameterised ``m`` as it is, so it compares the drawing with the wrapper directly: an hp drawing with one finger to each stage fails it, with ``XDRIVER/XPT2`` at W 10.4 um in the schematic against 1.3 um in the layout.
+
+Floor plan
+~~~~~~~~~~
+
+The stages sit in one row in the schematic's order, TX input, series and shunt stages, then the same for RX. Each stage is a column like a standard cell, with the nfet above a VSS rail along the bottom edge, the pfet in an n-well strip above it, and an n-tap with the VDD rail above that. The fingers run vertically through both devices and are joined by a poly strap in the gap between them, contacted on the left of the diffusion. Sources run to their rail on li1, and the drains cross the gap on li1, where a met1 bar joins them over the strap. A stage of m fingers shares its diffusion, with the sources on the even stripes, so the hp output stages are eight fingers on a 0.46 um pitch.
+
+Above the VDD rail a channel of met3 tracks carries every net that joins more than one stage (``tx_b``, ``rx_b``, ``g_tx_series`` and ``g_rx_series``). Each gate and each output rises to its track on a met2 vertical. A track takes the lowest row where it clears the others by 0.8 um, so both drivers need a single row. The enables leave on their verticals at the top edge, and every output falls on a 0.5 um met2 vertical to the bottom edge, across the VSS rail. The only substrate tap is the p-tap under the VSS rail, which is the same net as the core's VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outline, um
+     - Area, um2
+     - Devices
+   * - ``gate_driver``
+     - 12.82 by 6.20
+     - 79.5
+     - 12 transistors, one finger each (pfet 1.3 um, nfet 0.65 um, L 0.15 um)
+   * - ``gate_driver_hp``
+     - 25.70 by 6.20
+     - 159.3
+     - input stages of one finger, output stages of eight
+
+Pins
+~~~~
+
+Coordinates are the label's, in um from the lower left corner of the boundary (235/4). Every output pin reaches the bottom edge, and the enables reach the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and shape
+     - ``gate_driver``
+     - ``gate_driver_hp``
+   * - ``en_tx``
+     - met2, 0.5 um wide
+     - (0.90, 5.95)
+     - (0.90, 5.95)
+   * - ``en_rx``
+     - met2, 0.5 um wide
+     - (6.81, 5.95)
+     - (13.25, 5.95)
+   * - ``g_tx_series``
+     - met2, 0.5 um wide
+     - (3.935, 0.25)
+     - (5.775, 0.25)
+   * - ``g_tx_shunt``
+     - met2, 0.5 um wide
+     - (5.905, 0.25)
+     - (10.965, 0.25)
+   * - ``g_rx_series``
+     - met2, 0.5 um wide
+     - (9.845, 0.25)
+     - (18.125, 0.25)
+   * - ``g_rx_shunt``
+     - met2, 0.5 um wide
+     - (11.815, 0.25)
+     - (23.315, 0.25)
+   * - ``vdd``
+     - met1 rail, 0.6 um high, full width
+     - (0.50, 3.95)
+     - (0.50, 3.95)
+   * - ``vss``
+     - met1 rail, 0.6 um high, full width, bottom edge
+     - (0.50, 0.30)
+     - (0.50, 0.30)
+
+Edge row
+~~~~~~~~
+
+``signoff/gate_driver.toml`` and ``signoff/gate_driver_hp.toml`` (named gate-driver-hp) judge each cell alone: DRC in KLayout and Magic, LVS in netgen and one row, driver_edge, from our own ``signoff/gate_driver.limits.toml`` at the five corners of the core. The row holds the slowest 10 to 90 % edge of the four outputs, both ways, to 12.5 ns. A 12.5 ns edge is a single pole of 5.7 ns, which settles within 1 % in 26 ns, well inside the sequencer's minimum break-before-make gap of two 32 MHz periods (62.5 ns).
+
+The bench ``benches/driver_edge.sp`` places the whole top level with its RF ports grounded, so each output drives exactly its arms' Rg and gates, and the wells are tied as the top level ties them. The configuration lists only the driver, so the driver is its extraction and the core is its schematic. The enables come through the kit's buf_2, as in the other benches, and ``make decks`` writes jalousie_hp's copy. Note that an output's edge is mostly the RC charge of its line through Rg, because the near-minimum inverters are only a few times stronger than Rg, and where an output steps past its 10 % or 90 % level at once its edge reads well under 1 ns. The maximum time step is 5 ps, and halving it to 2.5 ps at ss_hot moved the worst edge by 0.02 %.
+
+Whole runs ``signoff run signoff/gate_driver.toml -j 2`` and ``signoff run signoff/gate_driver_hp.toml -j 2`` on the drawing of commit COMMIT both end SIGNOFF PASS, with the driver extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst edge (corner)
+     - At tt
+     - Slowest output at tt
+   * - ``gate_driver``
+     - 6.68 ns (ss_cold)
+     - 4.85 ns
+     - ``g_tx_series`` rising
+   * - ``gate_driver_hp``
+     - 4.58 ns (ss_cold)
+     - 2.92 ns
+     - ``g_tx_shunt`` rising
+
+The whole switch simulates the extracted driver of each variant as well: ``signoff/jalousie.toml`` lists ``gate_driver`` and ``signoff/jalousie_hp.toml`` lists ``gate_driver_hp`` as cells with their layouts, and the planted driver faults redraw the driver from the patched schematic (``make -s build/gds/gate_driver.gds``) before they run.
+
 Hazards met here
 ----------------
 
@@ -357,4 +459,4 @@ Hazards met here
 Working on the layout
 ---------------------
 
-``make layout`` draws both cores, writes their generated files into ``build/layout``, extracts them with Magic into ``build/extracted`` and writes the merged and per-finger netlists into ``build/merged``. ``signoff run signoff/core.toml --only drc,lvs`` judges jalousie's drawing in seconds, and ``signoff run signoff/core_hp.toml --only drc,lvs`` the stacked core's in under a minute. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
+``make layout`` draws both cores and both gate drivers into ``build/gds``, writes the cores' generated files into ``build/layout``, extracts the cores with Magic into ``build/extracted`` and writes the merged and per-finger netlists into ``build/merged``. ``signoff run signoff/core.toml --only drc,lvs`` judges jalousie's drawing in seconds, and ``signoff run signoff/core_hp.toml --only drc,lvs`` the stacked core's in under a minute. After a change that moves the path resistances or the wells, ``make generated`` refreshes the committed copies.
