@@ -22,9 +22,9 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), and `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog). In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
+Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), and `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges). In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
 
-Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, because they are not part of the drawn block, so signoff's own row lines read "on the schematic".
+Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver of each variant is drawn as a block of its own (layout/gate_driver.py, from circuits/gate_driver.spice, with jalousie_hp's wider output stages in the wrapper cell circuits/gate_driver_hp.spice), and the whole switch simulates Magic's extraction of it. The well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, so signoff's own row lines read "on the schematic".
 
 The columns come from the whole runs `signoff run` of all four configurations on commit d524e47 in its working tree, the runs that the datasheet names. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure. The stress figures are at each variant's rated power, +3 dBm for jalousie and +15 dBm for jalousie_hp, and the limits marked jalousie_hp are rows of that variant only.
 
@@ -100,8 +100,8 @@ After every write of mode the radio ignores ready for five clock periods and the
 
 | Folder | Contents |
 |---|---|
-| circuits | Hand-written SPICE, one block a file: switch_arm, the cores jalousie_core and jalousie_hp_core, gate_driver, the tank inductors, the top levels jalousie and jalousie_hp, and the wiring and wells of each core, which the layout script writes from the drawing |
-| layout | jalousie_core.py, the klayout.db script that draws either core from its schematic (make layout), and plot_core.py, which draws doc/jalousie_core.png and doc/jalousie_hp_core.png from the built GDS (make picture) |
+| circuits | Hand-written SPICE, one block a file: switch_arm, the cores jalousie_core and jalousie_hp_core, gate_driver and its jalousie_hp wrapper gate_driver_hp, the tank inductors, the top levels jalousie and jalousie_hp, and the wiring and wells of each core, which the layout script writes from the drawing |
+| layout | jalousie_core.py, the klayout.db script that draws either core from its schematic (make layout), gate_driver.py, which draws either variant's gate driver from the driver's schematic (make layout), and plot_core.py, which draws doc/jalousie_core.png and doc/jalousie_hp_core.png from the built GDS (make picture) |
 | rtl | The sequencer jalousie_seq, its one-vector wrapper for ngspice's d_cosim, and cosim_stop.h, which makes a fired assertion end the d_cosim run |
 | model | jalousie_model.sv, the real-number model, whose carrier is an input that the radio sets, and its parameters at tt, typical/ for jalousie and typical_hp/ for jalousie_hp (make model-params, with VARIANT=jalousie_hp for the second) |
 | tb | Testbenches of the sequencer (RTL bench, reset test and the logic bench around the model) and of the model (its tone bench for the model bench, and the switching bench that the datasheet draws), and jalousie_switch_paths, two copies of the model that read the PA's and the antenna's paths apart |
@@ -126,4 +126,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, both drawn gate drivers, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
