@@ -152,9 +152,11 @@ class Floor:
         wp = max(stage.wp for stage in stages)
         self.vss = (0.0, RAIL_H)
         self.ndiff_top = snap(NDIFF_FROM_RAIL + wn)
+        self.ndiff_bottom = self.ndiff_top - wn
         self.strap = (self.ndiff_top + STRAP[0], self.ndiff_top + STRAP[1])
         self.contact_y = snap(sum(self.strap) / 2)
         self.pdiff_bottom = snap(self.ndiff_top + PDIFF_GAP)
+        self.pdiff_top = self.pdiff_bottom + wp
         ntap = snap(self.pdiff_bottom + wp + NTAP_GAP)
         self.ntap = (ntap, ntap + TAP_H)
         middle = sum(self.ntap) / 2
@@ -239,7 +241,7 @@ def draw(schematic):
     floor = Floor(schematic.stages)
 
     # stages left to right in schematic order
-    verticals = {}  # net: [(x, lowest y, width)]
+    verticals = {}  # net: [(x, lowest y, "gate" or "output")]
     x = 0.5
     for stage in schematic.stages:
         gate_x, output_x = inverter(top, stage, x, floor)
@@ -249,18 +251,20 @@ def draw(schematic):
     right = snap(x + 0.5)
 
     # wells, implants and the rails
-    top.box(NSDM, 0.175, floor.ndiff_top - max(s.wn for s in schematic.stages) - 0.125, right - 0.175,
-            floor.ndiff_top + 0.125)
-    top.box(PSDM, 0.175, floor.pdiff_bottom - 0.125, right - 0.175,
-            floor.pdiff_bottom + max(s.wp for s in schematic.stages) + 0.125)
+    top.box(NSDM, 0.175, floor.ndiff_bottom - 0.125, right - 0.175, floor.ndiff_top + 0.125)
+    top.box(PSDM, 0.175, floor.pdiff_bottom - 0.125, right - 0.175, floor.pdiff_top + 0.125)
     top.box(NWELL, 0.0, floor.nwell[0], right, floor.nwell[1])
     vdd, vss = schematic.supplies
     rail(top, 0.0, right, floor.vss, (0.15, 0.15 + TAP_H), PSDM)
     rail(top, 0.0, right, floor.vdd, floor.ntap, NSDM)
 
-    # Tracks for every net that joins more than one vertical
     inputs = {stage.net_in for stage in schematic.stages}
     outputs = {stage.net_out for stage in schematic.stages}
+    missing = [net for net in inputs - outputs if net not in schematic.ports]
+    if missing:
+        raise ValueError(f"gates on {', '.join(sorted(missing))} are driven by no stage and no port")
+
+    # Tracks for every net that joins more than one vertical
     shared = {net: (min(x for x, _, _ in found), max(x for x, _, _ in found))
               for net, found in verticals.items() if len(found) > 1}
     rows = tracks(shared)
@@ -286,10 +290,8 @@ def draw(schematic):
                 top.box(VIA2, vx - 0.1, y - 0.1, vx + 0.1, y + 0.1)
         if net in track_y:
             x0, x1 = shared[net]
-            top.box(MET3, x0 - max(width, 0.4) / 2, track_y[net], x1 + max(width, 0.4) / 2, track_y[net] + TRACK_W)
-    missing = [net for net in inputs - outputs if net not in schematic.ports]
-    if missing:
-        raise ValueError(f"gates on {', '.join(sorted(missing))} are driven by no stage and no port")
+            end = max(width, TRACK_W) / 2
+            top.box(MET3, x0 - end, track_y[net], x1 + end, track_y[net] + TRACK_W)
 
     pins[vdd] = (MET1, 0.5, sum(floor.vdd) / 2, RAIL_H)
     pins[vss] = (MET1, 0.5, sum(floor.vss) / 2, RAIL_H)
