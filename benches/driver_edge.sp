@@ -25,6 +25,10 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata driver_edge.txt v(vdd) v(xdut.g_tx_series) v(xdut.g_tx_shunt) v(xdut.g_rx_series) v(xdut.g_rx_shunt)
+let g_tx_series = v(xdut.g_tx_series)
+let g_tx_shunt = v(xdut.g_tx_shunt)
+let g_rx_series = v(xdut.g_rx_series)
+let g_rx_shunt = v(xdut.g_rx_shunt)
+wrdata driver_edge.txt v(vdd) g_tx_series g_tx_shunt g_rx_series g_rx_shunt
 .endc
 .end

@@ -47,7 +47,7 @@ def measure(table, deck, gates=GATES):
     supply = supply_level(table)
     figures = {}
     for gate in gates:
-        rise, fall = edge_times(time, table.real(f"xdut.{gate}"), supply, gate)
+        rise, fall = edge_times(time, table.real(gate), supply, gate)
         figures[f"{gate}_rise_ns"] = rise * 1e9
         figures[f"{gate}_fall_ns"] = fall * 1e9
     figures["edge_ns"] = max(figures.values())

@@ -41,7 +41,7 @@ def record(folder, taus, step=10e-12, drop=None):
     vectors = {"v(vdd)": np.full(time.size, SUPPLY)}
     for gate in GATES:
         if gate != drop:
-            vectors[f"v(xdut.{gate})"] = output(time, gate, *taus[gate])
+            vectors[gate] = output(time, gate, *taus[gate])
     write_wrdata(folder / "driver_edge.txt", "time", time, vectors)
     bench_deck(folder, "driver_edge")
     return folder
@@ -83,7 +83,7 @@ def test_edges_hold_when_the_step_is_halved(tmp_path):
 
 
 def test_missing_output_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no column 'xdut.g_rx_series'"):
+    with pytest.raises(MeasurementError, match="no column 'g_rx_series'"):
         figures(record(tmp_path, TAUS, drop="g_rx_series"))
 
 
@@ -105,7 +105,7 @@ def rewrite(folder, change):
 
 def test_output_that_never_rises_fails(tmp_path):
     record(tmp_path, TAUS)
-    rewrite(tmp_path, lambda time, vectors: vectors.update({"v(xdut.g_tx_shunt)": np.zeros(time.size)}))
+    rewrite(tmp_path, lambda time, vectors: vectors.update({"g_tx_shunt": np.zeros(time.size)}))
     with pytest.raises(MeasurementError, match="g_tx_shunt rises through 1.62 V 0 times, not once"):
         figures(tmp_path)
 
@@ -113,7 +113,7 @@ def test_output_that_never_rises_fails(tmp_path):
 def test_glitch_fails(tmp_path):
     def glitch(time, vectors):
         inside = (time > 200e-9) & (time < 201e-9)
-        vectors["v(xdut.g_rx_series)"][inside] = 0.0
+        vectors["g_rx_series"][inside] = 0.0
     record(tmp_path, TAUS)
     rewrite(tmp_path, glitch)
     with pytest.raises(MeasurementError, match="g_rx_series rises through 1.62 V 2 times"):
@@ -122,7 +122,7 @@ def test_glitch_fails(tmp_path):
 
 def test_output_left_between_its_levels_fails(tmp_path):
     record(tmp_path, TAUS)
-    rewrite(tmp_path, lambda time, vectors: vectors["v(xdut.g_tx_series)"].__imul__(np.where(time > 440e-9, 0.5, 1)))
+    rewrite(tmp_path, lambda time, vectors: vectors["g_tx_series"].__imul__(np.where(time > 440e-9, 0.5, 1)))
     with pytest.raises(MeasurementError, match="g_tx_series ends at 0.9 V, between its 10 and 90 % levels"):
         figures(tmp_path)
 
