@@ -217,25 +217,13 @@ class Variant:
     def circuit_lines(self):
         """The top level and every file it includes that holds no cell of the netlist, includes stripped.
 
-        The cells themselves (core, wells, driver) come from the netlist. A file
-        that is taken follows what it includes in turn, as jalousie_hp's driver
-        wrapper includes the driver.
+        The cells themselves (core, wells, driver) come from the netlist.
         """
-        texts, seen = [], set()
-
-        def take(path, depth=0):
-            if depth > 10:
-                raise MeasurementError(f"{path} is included more than ten deep")
-            for child in include_files(path):
-                if child.resolve() in seen:
-                    continue
-                seen.add(child.resolve())
-                names = set(subcircuits(child.read_text()))
-                if not names <= set(self.cells):
-                    take(child, depth + 1)
-                    texts.append(child.read_text())
-
-        take(self.path)
+        texts = []
+        for path in include_files(self.path):
+            names = set(subcircuits(path.read_text()))
+            if not names <= set(self.cells):
+                texts.append(path.read_text())
         texts.append(self.text)
         return [re.sub(r"(?im)^\s*\.include\b.*$", "", text) for text in texts]
 

@@ -165,15 +165,6 @@ def test_circuit_lines_inline_what_the_netlist_does_not_hold():
     assert ".include" not in text.lower()
 
 
-def test_circuit_lines_follow_the_includes_of_a_file_they_take():
-    netlist = ((ROOT / "circuits/jalousie_hp_core.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
-               + (ROOT / "circuits/wells_hp.spice").read_text())
-    text = "\n".join(Variant(top_file(ROOT, "jalousie_hp"), netlist).circuit_lines())
-    assert ".subckt gate_driver_hp " in text and ".subckt gate_driver " in text
-    assert text.index(".subckt gate_driver ") < text.index(".subckt gate_driver_hp ")
-    assert ".subckt switch_arm " not in text and ".include" not in text.lower()
-
-
 def test_wells_cell_is_the_one_of_diodes():
     netlist = ((ROOT / "circuits/jalousie_hp_core.spice").read_text() + (ROOT / "circuits/switch_arm.spice").read_text()
                + (ROOT / "circuits/wells_hp.spice").read_text() + HP_DRIVER)
