@@ -430,7 +430,7 @@ Edge row
 
 The bench ``benches/driver_edge.sp`` places the whole top level with its RF ports grounded, so each output drives exactly its arms' Rg and gates, and the wells are tied as the top level ties them. The configuration lists only the driver, so the driver is its extraction and the core is its schematic. The enables come through the kit's buf_2, as in the other benches, and ``make decks`` writes jalousie_hp's copy. Note that an output's edge is mostly the RC charge of its line through Rg, because the near-minimum inverters are only a few times stronger than Rg, and where an output steps past its 10 % or 90 % level at once its edge reads well under 1 ns. The maximum time step is 5 ps, and halving it to 2.5 ps at ss_hot moved the worst edge by 0.02 %.
 
-Whole runs ``signoff run signoff/gate_driver.toml -j 2`` and ``signoff run signoff/gate_driver_hp.toml -j 2`` on the drawing of commit COMMIT both end SIGNOFF PASS, with the driver extracted:
+Whole runs ``signoff run signoff/gate_driver.toml -j 2`` and ``signoff run signoff/gate_driver_hp.toml -j 2`` on the drawing of commit 45702c1 both end SIGNOFF PASS, with the driver extracted:
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,58 @@ Whole runs ``signoff run signoff/gate_driver.toml -j 2`` and ``signoff run signo
      - 2.92 ns
      - ``g_tx_shunt`` rising
 
-The whole switch simulates the extracted driver of each variant as well: ``signoff/jalousie.toml`` lists ``gate_driver`` and ``signoff/jalousie_hp.toml`` lists ``gate_driver_hp`` as cells with their layouts, and the planted driver faults redraw the driver from the patched schematic (``make -s build/gds/gate_driver.gds``) before they run.
+Whole switch
+~~~~~~~~~~~~
+
+The whole switch simulates the extracted driver of each variant as well. ``signoff/jalousie.toml`` lists ``gate_driver`` and ``signoff/jalousie_hp.toml`` lists ``gate_driver_hp`` as cells with their layouts, so every deck and command bench of both configurations runs Magic's extraction of the driver beside the merged extraction of the core. The extraction adds 0.1 to 0.8 fF of wiring to each net of the driver. We ran ``signoff sim CONFIG BENCH --corner tt`` for sp_tx, sp_rx, idd, bbm, arms, top and model on the tree of commit 8c91161 and compared the figures with the last whole runs of both configurations with the schematic driver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - jalousie, schematic driver
+     - jalousie, extracted
+     - jalousie_hp, schematic driver
+     - jalousie_hp, extracted
+   * - TX insertion loss (sp_tx), dB
+     - 0.34050
+     - 0.34064
+     - 0.52137
+     - 0.52138
+   * - RX insertion loss (sp_rx), dB
+     - 0.45902
+     - 0.45909
+     - 0.99053
+     - 0.99062
+   * - Settling after a mode edge (top), ns
+     - 285
+     - 285
+     - 285
+     - 285
+   * - Series gate overlap (bbm), ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slowest gate tail (arms), ns
+     - 9.53
+     - 9.48
+     - 9.162
+     - 9.161
+   * - Slowest tail of any node (arms), ns
+     - 11.513
+     - 11.513
+     - 12.976
+     - 12.976
+   * - Switch P1dB (model), dBm
+     - 15.32
+     - 15.32
+     - 22 (top of the sweep)
+     - 22 (top of the sweep)
+
+The largest change is in a single gate tail, M4's as it turns off on jalousie, which moves from 9.29 to 9.38 ns, and no row changes its verdict. The static current, the model's own losses and jalousie_hp's missed row arm_resistor_factor (57.7 at tt) read the same as before.
+
+The planted fault ``tx_shunt_gate_polarity`` patches the driver's schematic, so both of its fault entries in ``signoff/jalousie.toml`` now redraw the driver (``make -s build/gds/gate_driver.gds``) before they run. On a patched copy at tt the extracted driver feeds M3's stage from ``tx_b``, sp_tx reads a TX loss of 20.69 dB and the model bench a model TX loss of 20.69 dB. ``signoff run signoff/jalousie.toml --only faults -j 2`` at commit 9788753 caught all six of jalousie's faults, the two driver faults with a TX loss of 18.3 to 24.0 dB over the five corners.
 
 Hazards met here
 ----------------
