@@ -451,7 +451,7 @@ Whole runs ``signoff run signoff/gate_driver.toml -j 2`` and ``signoff run signo
 Whole switch
 ~~~~~~~~~~~~
 
-The whole switch simulates the extracted driver of each variant as well. ``signoff/jalousie.toml`` lists ``gate_driver`` and ``signoff/jalousie_hp.toml`` lists ``gate_driver_hp`` as cells with their layouts, so every deck and command bench of both configurations runs Magic's extraction of the driver beside the merged extraction of the core. The extraction adds 0.1 to 0.8 fF of wiring to each net of the driver. We ran ``signoff sim CONFIG BENCH --corner tt`` for sp_tx, sp_rx, idd, bbm, arms, top and model on the tree of commit 8c91161 and compared the figures with the last whole runs of both configurations with the schematic driver:
+The whole switch simulates the extracted driver of each variant as well. ``signoff/jalousie.toml`` lists ``gate_driver`` and ``signoff/jalousie_hp.toml`` lists ``gate_driver_hp`` as cells with their layouts, so every deck and command bench of both configurations runs Magic's extraction of the driver beside the merged extraction of the core. Magic finds 0.8 to 2.1 fF of wiring on each signal net of ``gate_driver`` and 1.2 to 5.3 fF on those of ``gate_driver_hp``, the most on the series outputs, whose verticals run the full height of the cell. We ran ``signoff sim CONFIG BENCH --corner tt`` for sp_tx, sp_rx, idd, bbm, arms, top and model on the tree of commit 8c91161 and compared the figures with the last whole runs of both configurations with the schematic driver:
 
 .. list-table::
    :header-rows: 1
