@@ -360,7 +360,7 @@ Floor plan
 
 The stages sit in one row in the schematic's order, TX input, series and shunt stages, then the same for RX. Each stage is a column like a standard cell, with the nfet above a VSS rail along the bottom edge, the pfet in an n-well strip above it, and an n-tap with the VDD rail above that. The fingers run vertically through both devices and are joined by a poly strap in the gap between them, contacted on the left of the diffusion. Sources run to their rail on li1, and the drains cross the gap on li1, where a met1 bar joins them over the strap. A stage of m fingers shares its diffusion, with the sources on the even stripes, so the hp output stages are eight fingers on a 0.46 um pitch.
 
-Above the VDD rail a channel of met3 tracks carries every net that joins more than one stage (``tx_b``, ``rx_b``, ``g_tx_series`` and ``g_rx_series``). Each gate and each output rises to its track on a met2 vertical. A track takes the lowest row where its centre line keeps 0.8 um from the others' ends, and in both drivers the four tracks fit in one row. The enables leave on their verticals at the top edge, and every output falls on a 0.5 um met2 vertical to the bottom edge, across the VSS rail. The only substrate tap is the p-tap under the VSS rail, which is the same net as the core's VSS.
+Above the VDD rail a channel of met3 tracks carries every net that joins more than one stage (``tx_b``, ``rx_b``, ``g_tx_series`` and ``g_rx_series``). Each gate and each output rises to its track on a met2 vertical. A track takes the lowest row where its first vertical lies at least 0.8 um past the last vertical of the track before it, and in both drivers the four tracks fit in one row. The enables leave on their verticals at the top edge, and every output falls on a 0.5 um met2 vertical to the bottom edge, across the VSS rail. The only substrate tap is the p-tap under the VSS rail, which is the same net as the core's VSS.
 
 .. list-table::
    :header-rows: 1
