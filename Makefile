@@ -83,21 +83,43 @@ HP_MAGIC   := $(BUILD)/extracted/jalousie_hp_core.spice
 HP_MERGED  := $(BUILD)/merged/jalousie_hp_core.spice
 HP_FINGERS := $(BUILD)/merged/jalousie_hp_core_fingers.spice
 
+# The gate driver of each variant, drawn from circuits/gate_driver.spice. The
+# hp cell is a wrapper that sets the driver's multipliers.
+DRIVER_GDS    := $(GDS_DIR)/gate_driver.gds
+DRIVER_HP_GDS := $(GDS_DIR)/gate_driver_hp.gds
+
+# The analog macro of each variant, its core with the driver above it
+MACRO_GDS       := $(GDS_DIR)/jalousie_macro.gds
+MACRO_MERGED    := $(BUILD)/merged/jalousie_macro.spice
+MACRO_HP_GDS    := $(GDS_DIR)/jalousie_hp_macro.gds
+MACRO_HP_MERGED := $(BUILD)/merged/jalousie_hp_macro.spice
+
 # LEF abstracts of the drawn blocks, written from each GDS. The ports come
 # from the block's schematic, and the listed ones are digital inputs.
 LEF_DIR   := $(BUILD)/lef
-LEF_CELLS := jalousie_core jalousie_hp_core
+LEF_CELLS := jalousie_core jalousie_hp_core gate_driver gate_driver_hp jalousie_macro jalousie_hp_macro
 LEFS      := $(patsubst %,$(LEF_DIR)/%.lef,$(LEF_CELLS))
-INPUTS_jalousie_core    := g_tx_series,g_tx_shunt,g_rx_series,g_rx_shunt
-INPUTS_jalousie_hp_core := $(INPUTS_jalousie_core)
+INPUTS_jalousie_core      := g_tx_series,g_tx_shunt,g_rx_series,g_rx_shunt
+INPUTS_jalousie_hp_core   := $(INPUTS_jalousie_core)
+INPUTS_gate_driver        := en_tx,en_rx
+INPUTS_gate_driver_hp     := en_tx,en_rx
+INPUTS_jalousie_macro     := en_tx,en_rx
+INPUTS_jalousie_hp_macro  := en_tx,en_rx
 
-layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS) $(LEFS)
+layout: $(CORE_GDS) $(CORE_MERGED) $(CORE_FINGERS) $(HP_GDS) $(HP_MERGED) $(HP_FINGERS) $(DRIVER_GDS) $(DRIVER_HP_GDS) \
+        $(MACRO_MERGED) $(MACRO_HP_MERGED) $(LEFS)
 
 $(CORE_GDS) $(CORE_WIRING) $(CORE_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_core.spice
 	$(PYTHON) layout/jalousie_core.py --gds $(CORE_GDS) --wiring $(CORE_WIRING) --wells $(CORE_WELLS)
 
 $(HP_GDS) $(HP_WIRING) $(HP_WELLS) &: layout/jalousie_core.py circuits/switch_arm.spice circuits/jalousie_hp_core.spice
 	$(PYTHON) layout/jalousie_core.py --core jalousie_hp_core --gds $(HP_GDS) --wiring $(HP_WIRING) --wells $(HP_WELLS)
+
+$(DRIVER_GDS): layout/gate_driver.py layout/jalousie_core.py circuits/gate_driver.spice
+	$(PYTHON) layout/gate_driver.py --gds $@
+
+$(DRIVER_HP_GDS): layout/gate_driver.py layout/jalousie_core.py circuits/gate_driver.spice circuits/gate_driver_hp.spice
+	$(PYTHON) layout/gate_driver.py --cell gate_driver_hp --gds $@
 
 # Magic's extraction of each drawn core, and from it the netlists that the
 # benches simulate: identical fingers merged with m, and every finger for the
@@ -117,6 +139,23 @@ $(HP_MAGIC): $(HP_GDS) signoff/core_hp.toml circuits/switch_arm.spice circuits/j
 
 $(HP_MERGED) $(HP_FINGERS) &: $(HP_MAGIC) $(HP_WELLS) scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $(HP_MAGIC) --wells $(HP_WELLS) --merged $(HP_MERGED) --fingers $(HP_FINGERS)
+
+# Each macro is drawn from its core's and driver's GDS, extracted by its own
+# configuration and merged as its core is. Arguments: macro, core, driver,
+# core GDS, driver GDS, the core's wells and the configuration.
+define MACRO_RULES
+$(GDS_DIR)/$(1).gds: layout/macro.py layout/lef.py layout/jalousie_core.py circuits/$(1).spice $(4) $(5)
+	$(PYTHON) layout/macro.py --cell $(1) --schematic circuits/$(1).spice --core $(4) $(2) --driver $(5) $(3) --gds $$@
+
+$(BUILD)/extracted/$(1).spice: $(GDS_DIR)/$(1).gds $(7) circuits/$(1).spice | $(KIT_MAGIC)
+	$(SIGNOFF) extract $(7) $(1) -D macro_netlist= --out $(BUILD)/signoff/extract_$(1)
+
+$(BUILD)/merged/$(1).spice $(BUILD)/merged/$(1)_fingers.spice &: $(BUILD)/extracted/$(1).spice $(6) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $$< --wells $(6) --merged $(BUILD)/merged/$(1).spice --fingers $(BUILD)/merged/$(1)_fingers.spice
+endef
+
+$(eval $(call MACRO_RULES,jalousie_macro,jalousie_core,gate_driver,$(CORE_GDS),$(DRIVER_GDS),$(CORE_WELLS),signoff/macro.toml))
+$(eval $(call MACRO_RULES,jalousie_hp_macro,jalousie_hp_core,gate_driver_hp,$(HP_GDS),$(DRIVER_HP_GDS),$(HP_WELLS),signoff/macro_hp.toml))
 
 $(LEF_DIR)/%.lef: $(GDS_DIR)/%.gds circuits/%.spice layout/lef.py
 	$(PYTHON) layout/lef.py $< $@ --schematic circuits/$*.spice --inputs "$(INPUTS_$*)"
