@@ -2,9 +2,9 @@
 * Resistance of each RF path from its pin to its arm. Magic extracts capacitance only.
 
 .subckt core_wiring_hp tx tx_pin ant ant_pin rx rx_pin tx_return_pin rx_return_pin vss
-RTX tx tx_pin 0.1189
-RANT ant ant_pin 0.2579
-RRX rx rx_pin 0.1182
-RTXRETURN tx_return_pin vss 0.1085
-RRXRETURN rx_return_pin vss 0.1379
+RTX tx tx_pin 0.1250
+RANT ant ant_pin 0.2652
+RRX rx rx_pin 0.1243
+RTXRETURN tx_return_pin vss 0.1087
+RRXRETURN rx_return_pin vss 0.1383
 .ends core_wiring_hp

@@ -24,7 +24,14 @@ LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5
 # Switch device: 5 um fingers at L 0.15 on a 0.46 um pitch
 FINGER_W, GATE_L, PITCH = 5.0, 0.15, 0.46
 SD = PITCH - GATE_L  # source or drain stripe
-SPLIT_LOW, SPLIT_HIGH = 2.3, 2.7  # sources take via1 below, drains above
+SPLIT = (2.3, 2.7)  # sources take via1 below, drains above
+LI1_STRIPE = 0.25
+
+# A series arm's off capacitance sets the isolation, so its drain and source metal face each other no more
+# than the current needs. Its plates stop at the via1 enclosure, its li1 stripes are only as wide as the
+# licon, and each met1 stripe ends STRIPE_CUT short of the far end of its finger, where li1 alone
+# carries the little current that is left.
+SERIES_SPLIT, SERIES_LI1_STRIPE, STRIPE_CUT = (2.1, 2.8), 0.17, 0.3
 
 # Rings around the device, as offsets from the diffusion
 TAP_IN, TAP_W = 0.6, 0.41
@@ -37,8 +44,8 @@ NTAP_IN, NWELL_W, DNW_IN = 0.995, 2.4, 1.5
 RES_W, HEAD, ROW_PITCH = 0.35, 2.08, 0.8
 MAX_BODY = 16.0
 # Rds starts in the source half, so its near end reaches the lower plate on met2.
-# Its far end returns to the upper plate on a met3 strap.
-RDS_TOP, RDS_STRAP = SPLIT_LOW - 0.3, SPLIT_HIGH + 0.8
+# Its far end returns to the upper plate on a met3 strap. Both are offsets from the split.
+RDS_TOP, RDS_STRAP = -0.3, 0.8
 BANK_KEYS = ("rg", "rb", "rw", "rds")
 
 # MIM capacitors: capm over met3 beyond the arm's outline, via3 up to met4
@@ -306,10 +313,11 @@ def implants(drawing, x0, y0, x1, y1):
 # One arm: device, body tap ring, n-well ring and deep n-well, its resistor bank
 
 class Arm:
-    def __init__(self, layout, name, nf, lengths):
+    def __init__(self, layout, name, nf, lengths, series=False):
         if set(lengths) - set(BANK_KEYS) or not {"rg", "rb"} <= set(lengths):
             raise ValueError(f"{name}: a bank holds Rg, Rb and at most Rw and Rds, not {sorted(lengths)}")
         self.name, self.nf = name, nf
+        self.split, self.li1, self.cut = (SERIES_SPLIT, SERIES_LI1_STRIPE, STRIPE_CUT) if series else (SPLIT, LI1_STRIPE, 0.0)
         self.width = nf * PITCH + SD
         self.drawing = Drawing(layout, f"arm_{name}")
         self.device()
@@ -337,11 +345,17 @@ class Arm:
         for i in range(self.nf + 1):
             x = i * PITCH
             self.vias["licon"] += d.cuts(LICON, x + 0.07, 0.2, x + 0.24, 4.8, 0.17, 0.17) / 2
-            d.box(LI1, x - 0.01, 0.1, x + 0.24, 4.9)
-            self.vias["mcon"] += d.cuts(MCON, x + 0.07, 0.25, x + 0.24, 4.82, 0.17, 0.19) / 2
-            d.box(MET1, x + 0.025, 0.15, x + 0.285, 4.85)
+            d.box(LI1, x + 0.24 - self.li1, 0.1, x + 0.24, 4.9)
+            if i % 2 == 0:
+                bottom, top = 0.15, FINGER_W - 0.15 - self.cut
+            else:
+                bottom, top = 0.15 + self.cut, FINGER_W - 0.15
+            self.vias["mcon"] += d.cuts(MCON, x + 0.07, bottom + 0.1, x + 0.24, top - 0.1, 0.17, 0.19) / 2
+            d.box(MET1, x + 0.025, bottom, x + 0.285, top)
             low, high = (0.25, 2.05) if i % 2 == 0 else (2.85, 4.65)
             self.vias["via1"] += d.cuts(VIA1, x + 0.08, low, x + 0.23, high, 0.15, 0.17) / 2
+        # li1 alone from the end of the finger to the first mcon
+        self.bare = self.cut + 0.25
 
         # terminal plates, drain up and source down, over this span
         self.plate_x = (-0.1, w + 0.1)
@@ -396,7 +410,7 @@ class Arm:
         rows = {"rg": [self.gate_y + k * ROW_PITCH for k in range(self.rows["rg"])]}
         y = self.gate_y
         for key in keys[1:]:
-            first = y - ROW_PITCH if key != "rds" else min(y - ROW_PITCH, RDS_TOP)
+            first = y - ROW_PITCH if key != "rds" else min(y - ROW_PITCH, self.split[0] + RDS_TOP)
             rows[key] = [first - k * ROW_PITCH for k in range(self.rows[key])]
             y = rows[key][-1]
         well_y = y - ROW_PITCH
@@ -447,9 +461,10 @@ class Arm:
             d.box(VIA1, near_x - 0.075, y - 0.075, near_x + 0.075, y + 0.075)
             d.box(MET2, self.width - 0.4, y - 0.2, near_x + 0.3, y + 0.2)
             column, y = self.verticals.pop("rds")
-            d.box(MET2, column - 0.25, y - 0.3, column + 0.25, RDS_STRAP + 0.3)
-            d.box(VIA2, column - 0.1, RDS_STRAP - 0.1, column + 0.1, RDS_STRAP + 0.1)
-            d.box(MET3, self.width - 0.4, RDS_STRAP - 0.3, column + 0.3, RDS_STRAP + 0.3)
+            strap = self.split[1] + RDS_STRAP
+            d.box(MET2, column - 0.25, y - 0.3, column + 0.25, strap + 0.3)
+            d.box(VIA2, column - 0.1, strap - 0.1, column + 0.1, strap + 0.1)
+            d.box(MET3, self.width - 0.4, strap - 0.3, column + 0.3, strap + 0.3)
         self.columns = [channel + 0.5 + index * 1.2 for index in range(len(keys))]
 
 
@@ -520,11 +535,12 @@ def row(schematic):
 
 
 class Column:
-    """A member's plates: their span, the via counts over each half of the device, and the outer
-    end and highest metal of each side."""
+    """A member's plates: their span, the via counts over each half of the device, the outer end and
+    highest metal of each side, and the inner edge of each half at its member's split."""
 
-    def __init__(self, x0, x1):
+    def __init__(self, x0, x1, split=SPLIT):
         self.x0, self.x1 = x0, x1
+        self.inner = {"bottom": split[0], "top": split[1]}
         self.counts = {}
         self.ends = {"top": Y_TOP_BUS[1], "bottom": Y_BOTTOM_BUS[0]}
         self.highest = {"top": MET4, "bottom": MET4}
@@ -571,13 +587,13 @@ def capacitor(top, placed, arm, column):
     left = snap((column.x0 + column.x1 - width) / 2)
     axis = left + width / 2
     capm = mim_plates(top, arm, column, side, left, width, length)
-    strap = (SPLIT_LOW - 0.5, capm[1]) if side == "top" else (capm[3], SPLIT_HIGH + 0.5)
+    strap = (column.inner["bottom"] - 0.5, capm[1]) if side == "top" else (capm[3], column.inner["top"] + 0.5)
 
     # Under a body capacitor the other node's plate has no met4 either. The strap then crosses its whole half
     # and drops onto its met3 through via3 on the grid of that half's via2, so each via3 stacks exactly on a
     # via2 as it does in a plate.
     if column.highest[other] == MET3:
-        half = (arm.outline[1], SPLIT_LOW) if other == "bottom" else (SPLIT_HIGH, arm.outline[3])
+        half = (arm.outline[1], column.inner["bottom"]) if other == "bottom" else (column.inner["top"], arm.outline[3])
         strap = (half[0], capm[1]) if side == "top" else (capm[3], half[1])
         size, space, inset = VIA_RULES[VIA3]
         window = (axis - MIM_STRAP / 2 + inset, half[0] + inset, axis + MIM_STRAP / 2 - inset, half[1] - inset)
@@ -620,7 +636,8 @@ def draw(schematic):
     layout = db.Layout()
     layout.dbu = 0.001
     top = Drawing(layout, schematic.name)
-    arms = {member.name: Arm(layout, member.name, member.nf, member.lengths) for member in schematic.members}
+    arms = {member.name: Arm(layout, member.name, member.nf, member.lengths, member.arm in SERIES)
+            for member in schematic.members}
     members = row(schematic)
 
     # Placement left to right: two banks face each other across a wider gap
@@ -650,15 +667,15 @@ def draw(schematic):
     for placed in members:
         arm = arms[placed.name]
         x0, x1 = sorted(place(placed.name, x, 0)[0] for x in arm.plate_x)
-        column = Column(x0, x1)
+        column = Column(x0, x1, arm.split)
         if placed.member.body_mim:
             side = placed.side[placed.member.body_mim[3]]
             body_capacitor(top, placed, arm, column, place(placed.name, *arm.body_corner(side)))
         if placed.member.mim:
             capacitor(top, placed, arm, column)
-        column.counts["top"] = plate(top, x0, SPLIT_HIGH, x1, arm.outline[3], MET2, column.highest["top"])
+        column.counts["top"] = plate(top, x0, column.inner["top"], x1, arm.outline[3], MET2, column.highest["top"])
         plate(top, x0, arm.outline[3], x1, Y_TOP_BUS[1], MET3, column.highest["top"])
-        column.counts["bottom"] = plate(top, x0, arm.outline[1], x1, SPLIT_LOW, MET2, column.highest["bottom"])
+        column.counts["bottom"] = plate(top, x0, arm.outline[1], x1, column.inner["bottom"], MET2, column.highest["bottom"])
         plate(top, x0, Y_BOTTOM_BUS[0], x1, arm.outline[1], MET3, column.highest["bottom"])
         columns[placed.name] = column
     floor = Floor(max(column.ends["top"] for column in columns.values()),
@@ -775,13 +792,14 @@ def path_resistances(members, arms, columns, ant_pin):
         arm, column = arms[placed.name], columns[placed.name]
         side = placed.side[node]
         counts = column.counts[side]
-        height = (arm.outline[3] - SPLIT_HIGH) if side == "top" else (SPLIT_LOW - arm.outline[1])
+        height = (arm.outline[3] - column.inner["top"]) if side == "top" else (column.inner["bottom"] - arm.outline[1])
         stripes = arm.nf // 2 if side == "top" else arm.nf // 2 + 1
         metals = [MET2, MET3, MET4][:[MET2, MET3, MET4].index(column.highest[side]) + 1]
         resistance = parallel(*(SHEET[metal] for metal in metals)) * (column.x1 - column.x0) / height / 3
         resistance += sum(CUT[name] / counts[via] for name, via in (("via2", VIA2), ("via3", VIA3)) if via in counts)
         resistance += CUT["via1"] / arm.vias["via1"] + CUT["mcon"] / arm.vias["mcon"] + CUT["licon"] / arm.vias["licon"]
         resistance += SHEET[MET1] * (FINGER_W / 2 / 0.26) / 6 / stripes
+        resistance += SHEET[LI1] / arm.li1 * arm.bare ** 3 / (3 * FINGER_W ** 2) / stripes
         return resistance
 
     # The antenna pin sits between the series arms, so its path adds the bus to the farther one.

@@ -254,6 +254,68 @@ def test_every_capacitor_joins_its_nodes_and_a_body_only_its_drain(tmp_path, dra
     assert drawn_capacitors == len(capms) == (4 if drawn == "test" else 12)
 
 
+# series arms: drain and source metal kept apart
+
+def stripes(cell, layer, width):
+    """Boxes of one layer in an arm's cell that run along a finger, left to right."""
+    boxes = [shape.box for shape in cell.shapes(cell.layout().layer(*layer)).each()
+             if shape.box.width() == round(width * 1000) and shape.box.height() > 2000]
+    return sorted(boxes, key=lambda box: box.left)
+
+
+@pytest.mark.parametrize("core", ["jalousie_core", "jalousie_hp_core"])
+def test_series_arms_keep_drain_and_source_metal_apart(core):
+    found = jalousie_core.schematic_sizes(ROOT, core)
+    layout, members, arms, columns, _ = jalousie_core.draw(found)
+    top = layout.cell(core)
+    l2n, layers = connectivity(layout, top)
+    circuit = l2n.netlist().circuit_by_name(core)
+    gap = jalousie_core.SERIES_SPLIT[1] - jalousie_core.SERIES_SPLIT[0]
+    overlap = jalousie_core.FINGER_W - 0.3 - 2 * jalousie_core.STRIPE_CUT
+    series = [placed for placed in members if placed.member.arm in jalousie_core.SERIES]
+    assert len(series) == (2 if core == "jalousie_core" else 5)
+
+    for placed in members:
+        arm, column = arms[placed.name], columns[placed.name]
+        metal1 = stripes(arm.drawing.cell, jalousie_core.MET1, 0.26)
+        li1 = stripes(arm.drawing.cell, jalousie_core.LI1, arm.li1)
+        assert len(metal1) == len(li1) == placed.member.nf + 1
+        facing = [min(left.top, right.top) - max(left.bottom, right.bottom) for left, right in zip(metal1, metal1[1:])]
+        if placed not in series:
+            # shunt arms keep their full stripes, so the tanks stay tuned
+            assert set(facing) == {4700} and arm.li1 == jalousie_core.LI1_STRIPE
+            continue
+        assert max(facing) <= round(overlap * 1000)
+        assert min(right.left - left.right for left, right in zip(li1, li1[1:])) >= 290
+
+        # the plates of the two nodes, over the arm, keep the split apart on every metal
+        window = db.Region(db.Box(*(jalousie_core.nm(value) for value in
+                                    (column.x0, arm.outline[1], column.x1, arm.outline[3]))))
+        for metal in (jalousie_core.MET2, jalousie_core.MET3, jalousie_core.MET4):
+            first, second = (l2n.shapes_of_net(circuit.net_by_name(node), layers[metal], True) & window
+                             for node in placed.member.nets)
+            assert not first.is_empty() or metal != jalousie_core.MET2
+            assert first.separation_check(second, jalousie_core.nm(gap)).is_empty()
+
+
+def test_bare_li1_adds_its_loss_to_the_series_paths(monkeypatch):
+    found = jalousie_core.schematic_sizes(ROOT)
+    monkeypatch.setattr(jalousie_core, "SERIES_SPLIT", jalousie_core.SPLIT)
+    monkeypatch.setattr(jalousie_core, "SERIES_LI1_STRIPE", jalousie_core.LI1_STRIPE)
+    paths = {}
+    for cut in (0.0, 0.45):
+        monkeypatch.setattr(jalousie_core, "STRIPE_CUT", cut)
+        layout, members, arms, columns, ant_pin = jalousie_core.draw(found)
+        paths[cut] = jalousie_core.path_resistances(members, arms, columns, ant_pin)
+    # M1's 81 stripes lose two of their 13 mcons each, and li1 of 0.25 um carries the current from 0.7 um
+    # instead of 0.25 um, over 40 drain stripes
+    mcons = 9.3 / (81 * 11 / 2) - 9.3 / (81 * 13 / 2)
+    li1 = 12.8 / 0.25 * (0.7 ** 3 - 0.25 ** 3) / (3 * 5.0 ** 2) / 40
+    assert paths[0.45]["tx"] - paths[0.0]["tx"] == pytest.approx(mcons + li1, rel=1e-6)
+    assert paths[0.45]["tx_return"] == paths[0.0]["tx_return"]
+    assert paths[0.45]["rx_return"] == paths[0.0]["rx_return"]
+
+
 def test_body_capacitor_beside_the_one_across_must_fit(tmp_path):
     found = stacked(tmp_path, STACKED.replace("XCB3A body_m3a tx", "XCB3A body_m3a m3_1"))
     assert found.arms["m3"][0].body_mim == (9.0, 9.0, "body_m3a", "m3_1")

@@ -222,8 +222,8 @@ def test_spice_number_garbled_fails(text):
         spice_number(text)
 
 
-@pytest.mark.parametrize("top, l1, l2, rant, rtxreturn", [("jalousie", 12e-9, 12e-9, 0.2607, 0.1438),
-                                                          ("jalousie_hp", 10e-9, 8e-9, 0.2579, 0.1085)])
+@pytest.mark.parametrize("top, l1, l2, rant, rtxreturn", [("jalousie", 12e-9, 12e-9, 0.2703, 0.1442),
+                                                          ("jalousie_hp", 10e-9, 8e-9, 0.2652, 0.1087)])
 def test_off_core_reads_the_project(top, l1, l2, rant, rtxreturn):
     parts = off_core(ROOT, top)
     assert parts["l1"] == pytest.approx(l1)
@@ -261,8 +261,8 @@ def test_off_core_takes_the_instance_value_over_the_default(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("core_wiring.spice", "RANT ant ant_pin 0.2607", ""), "0 lines RANT"),
-    (("core_wiring.spice", "RRX rx rx_pin 0.1557", "RRX rx rx_pin zero"), "SPICE number"),
+    (("core_wiring.spice", "RANT ant ant_pin 0.2703", ""), "0 lines RANT"),
+    (("core_wiring.spice", "RRX rx rx_pin 0.1651", "RRX rx rx_pin zero"), "SPICE number"),
     (("jalousie.spice", "l2=12n", "l3=12n"), "xtanks sets l3, which tanks does not take"),
     (("tanks.spice", "l2/15}", "l2/14}"), "different Q"),
     (("tanks.spice", "RL1 l1_loss", "RX1 l1_loss"), "no single line RL1"),
