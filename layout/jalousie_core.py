@@ -317,7 +317,10 @@ class Arm:
         if set(lengths) - set(BANK_KEYS) or not {"rg", "rb"} <= set(lengths):
             raise ValueError(f"{name}: a bank holds Rg, Rb and at most Rw and Rds, not {sorted(lengths)}")
         self.name, self.nf = name, nf
-        self.split, self.li1, self.cut = (SERIES_SPLIT, SERIES_LI1_STRIPE, STRIPE_CUT) if series else (SPLIT, LI1_STRIPE, 0.0)
+        if series:
+            self.split, self.li1, self.cut = SERIES_SPLIT, SERIES_LI1_STRIPE, STRIPE_CUT
+        else:
+            self.split, self.li1, self.cut = SPLIT, LI1_STRIPE, 0.0
         self.width = nf * PITCH + SD
         self.drawing = Drawing(layout, f"arm_{name}")
         self.device()
@@ -673,9 +676,10 @@ def draw(schematic):
             body_capacitor(top, placed, arm, column, place(placed.name, *arm.body_corner(side)))
         if placed.member.mim:
             capacitor(top, placed, arm, column)
-        column.counts["top"] = plate(top, x0, column.inner["top"], x1, arm.outline[3], MET2, column.highest["top"])
+        low, high = column.inner["bottom"], column.inner["top"]
+        column.counts["top"] = plate(top, x0, high, x1, arm.outline[3], MET2, column.highest["top"])
         plate(top, x0, arm.outline[3], x1, Y_TOP_BUS[1], MET3, column.highest["top"])
-        column.counts["bottom"] = plate(top, x0, arm.outline[1], x1, column.inner["bottom"], MET2, column.highest["bottom"])
+        column.counts["bottom"] = plate(top, x0, arm.outline[1], x1, low, MET2, column.highest["bottom"])
         plate(top, x0, Y_BOTTOM_BUS[0], x1, arm.outline[1], MET3, column.highest["bottom"])
         columns[placed.name] = column
     floor = Floor(max(column.ends["top"] for column in columns.values()),
@@ -785,14 +789,16 @@ def parallel(*sheets):
 def path_resistances(members, arms, columns, ant_pin):
     """Resistance from each RF pin to its arm, from the drawn squares and cuts.
     Current enters a plate along its length, so a plate counts a third of its end-to-end squares,
-    and the met1 stripes carry it half a finger, also spread, so a sixth of a finger."""
+    and the met1 stripes carry it half a finger, also spread, so a sixth of a finger. Between the end
+    of a finger and its first mcon li1 carries it alone, a third of that bare stripe's resistance
+    weighted by the square of the share of the finger's current that it carries."""
     upper = parallel(SHEET[MET3], SHEET[MET4])
 
     def arm_side(placed, node):
         arm, column = arms[placed.name], columns[placed.name]
         side = placed.side[node]
         counts = column.counts[side]
-        height = (arm.outline[3] - column.inner["top"]) if side == "top" else (column.inner["bottom"] - arm.outline[1])
+        height = arm.outline[3] - column.inner["top"] if side == "top" else column.inner["bottom"] - arm.outline[1]
         stripes = arm.nf // 2 if side == "top" else arm.nf // 2 + 1
         metals = [MET2, MET3, MET4][:[MET2, MET3, MET4].index(column.highest[side]) + 1]
         resistance = parallel(*(SHEET[metal] for metal in metals)) * (column.x1 - column.x0) / height / 3
