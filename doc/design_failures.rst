@@ -308,3 +308,66 @@ Planted faults broke on the second variant
 The first whole run of jalousie's configuration after jalousie_hp was added caught three of its six planted faults and stopped on the other three (``signoff run signoff/jalousie.toml`` at commit d524e47). The driver fault no longer applied, because the driver's output stages had taken their multipliers, and the fault gate_resistor_tenth stopped in its build, because ``make layout`` now draws both cores and the layout script refused a gate resistor of 0.83 um on a stack member of 100 fingers. A fault whose patch or build fails is no catch. The driver patch is cut again against the driver as it is, and the two layout faults of jalousie rebuild jalousie's core alone (``make -s build/merged/jalousie_core.spice``).
 
 The next clean-clone CI run (commit e3e8568) still missed tx_shunt_gate_polarity_model. Under the fault the switch never compresses, and the model's compression sweep now rises to +32 dBm before it places the limiter at its top, but the model's tone testbench swept only to +30 dBm, so it found no model P1dB and the bench stopped. The tone testbench now sweeps to +40 dBm. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the clean-clone CI run of commit 89029cc caught all six of jalousie's faults.
+
+RX isolation short of 40 dB at ss_hot on the extraction
+--------------------------------------------------------
+
+On the schematic RX-mode isolation was 43.1 dB at ss_hot, and on the extraction of commit 2658af3 it fell to 38.1 dB, because Magic finds 91.9 fF between the drain and source wiring of M1 on top of the device's own off capacitance. We aimed at 40 dB at every corner with no more TX loss. Zeroing that one capacitor in the merged netlist gives 42.6 dB at ss_hot, and from the slope of the attempts below 40 dB needs no more than about 48 fF across M1.
+
+Almost all of the 91.9 fF lies over the fingers. The met1 stripes of each drain and its neighbouring sources face each other 0.2 um apart over the whole 4.7 um finger (about 9 fF for each um of facing length on M1's 80 fingers), the li1 stripes do the same, and each plate lies over the other terminal's stripes in its half. Cutting the facing length means leaving li1 alone to carry the end of each finger, and that loss grows with the cube of the bare length. The series arms now have plates 0.7 um apart, li1 of 0.17 um and met1 cut by 0.3 um (doc/layout.rst, "Series arms"), which gives 38.6 dB at ss_hot and 40.4 to 46.0 dB at the other corners, with the TX loss a little lower than before at every corner.
+
+Each attempt was drawn with the layout script, with its constants changed or its GDS edited in a scratch script, extracted through ``signoff extract`` and ``scripts/merge_fingers.py`` as ``make layout`` does, and simulated with ``signoff sim signoff/jalousie.toml sp_rx --corner ss_hot`` and the same for sp_tx, with the path resistances of the drawing in core_wiring. The capacitance is Magic's between TX and ANT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing of the series arms
+     - Across M1, fF
+     - RX isolation at ss_hot, dB
+     - TX loss at ss_hot, dB
+   * - Commit 2658af3, plates 0.4 um apart
+     - 91.9
+     - 38.15
+     - 0.4201
+   * - Plates 0.7 um apart, met3 and met4 1 um further back
+     - 86.3
+     - 38.36
+     - 0.4200
+   * - The same with li1 of 0.17 um
+     - 81.7
+     - 38.52
+     - 0.4190
+   * - Plates 0.7 um apart, li1 of 0.17 um, met1 cut by 0.3 um (this drawing)
+     - 78.9
+     - 38.63
+     - 0.4183
+   * - The same with met1 cut by 0.6 um
+     - 73.3
+     - 38.86
+     - 0.4200
+   * - met1 cut by 1.0 um, met3 and met4 1 um back, li1 of 0.17 um
+     - 63.2
+     - 39.29
+     - 0.4272
+   * - met1 cut by 1.6 um, met3 and met4 1 um back, li1 of 0.25 um
+     - 57.6
+     - 39.56
+     - 0.4407
+   * - met1 cut by 0.8 um, with li1 widened to 0.41 um where it is bare
+     - 74.6
+     - 38.81
+     - 0.4201
+   * - met1 of M1 cut by 0.5 um and of M2 by 1.6 um, met3 and met4 1 um back, li1 of 0.17 um
+     - 72.4
+     - 38.90
+     - 0.4365
+   * - met2 as a strip over each stripe of its own terminal, met3 and met4 only beyond the fingers, li1 of 0.17 um
+     - 74.7
+     - 38.77
+     - not estimated
+   * - No met1 side by side at all, met3 and met4 2 um back, li1 of 0.17 um
+     - 38.6
+     - 40.40
+     - not estimated
+
+The cut met1 was the strongest measure, but at 0.6 um the TX loss at tt was already 0.001 dB above that of commit 2658af3, and at 1.0 um, with met3 and met4 set back, the loss at ss_hot was 0.007 dB above it for 39.3 dB of isolation. Widening the bare li1 to 0.41 um lowered its resistance but brought it within 0.17 um of the neighbouring li1, which gave back more capacitance than it saved. A longer cut on M2 alone should have unloaded ANT in TX mode, but the ANT path is counted to the farther series arm, so M2's bare li1 added to the TX loss. The plates as met2 strips removed 7 fF at no cut, but their stacked part would be 2 um shorter, and by our path estimate that costs 0.03 to 0.04 ohm on each side, more than a small cut costs for the same capacitance. The last row shows the limit of this kind of drawing. With no facing met1 at all, M1 holds 38.6 fF and the capacitance alone would give 40.4 dB, but li1 would then carry nearly half of every finger, about 0.6 ohm more on each side of M1 by the li1 estimate, or some 0.1 dB of TX loss. A further 1.4 dB at ss_hot without loss needs another finger arrangement, for example drains and sources collected in more than two bands along the finger, which the present plates cannot route.

@@ -49,7 +49,7 @@ The labels ``xm1/gate`` to ``xm4/gate`` (the gate behind Rg) and ``body_m1`` to 
 Arms
 ----
 
-Each device is one row of 5 um fingers at L 0.15 um on a 0.46 um pitch, with 0.31 um source and drain stripes. The sources are the even stripes, the two ends included, and the drains are the odd ones. Every stripe carries li1 and met1 over its full length. The drains take via1 in the upper half of the finger and the sources in the lower half, so a met2, met3 and met4 plate over each half, joined by via arrays, collects one terminal and runs straight to its bus. The gates join a poly bus above the fingers, strapped in li1, which leaves on met1 to Rg.
+Each device is one row of 5 um fingers at L 0.15 um on a 0.46 um pitch, with 0.31 um source and drain stripes. The sources are the even stripes, the two ends included, and the drains are the odd ones. In the shunt arms every stripe carries 0.25 um of li1 and 0.26 um of met1 over its full length. The drains take via1 in the upper half of the finger and the sources in the lower half, so a met2, met3 and met4 plate over each half, joined by via arrays, collects one terminal and runs straight to its bus. The plates of a shunt arm meet 0.4 um apart, at 2.3 and 2.7 um. The series arms are drawn tighter on capacitance, as described in the next section. The gates join a poly bus above the fingers, strapped in li1, which leaves on met1 to Rg.
 
 Going outwards from the device:
 
@@ -69,6 +69,125 @@ Going outwards from the device:
 
 The body ring leaves on one met1 stub to Rb, and the n-tap ring carries the met1 pad of the deep n-well's pin below it. Neighbouring deep n-wells are 6.8 um apart, against the 6.3 um rule, and no two arms share a well.
 
+Series arms
+-----------
+
+The off capacitance of M1 sets the isolation in RX mode and that of M2 the isolation in TX mode, so the drain and source metal of the series arms should face each other no more than the current needs. Almost all of the wiring that Magic finds across a series arm lies over its fingers. Neighbouring drain and source stripes run side by side for the whole finger, 0.20 um apart on met1 and 0.21 um apart on li1, and each plate covers the other terminal's stripes in its half of the device. The buses and pins add little. The series arms (M1 and M2, and M2A to M2D of the stacked core) therefore differ from the shunt arms in three ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - Shunt arms
+     - Series arms
+   * - Plate edges at the split, met2 to met4
+     - 2.3 and 2.7 um
+     - 2.1 and 2.8 um, 0.075 um beyond the via1 arrays
+   * - li1 stripe width
+     - 0.25 um
+     - 0.17 um, the width of the licons
+   * - met1 over a stripe
+     - 0.15 to 4.85 um
+     - from the via1 end to 0.3 um short of the far end (drains from 0.45 um, sources up to 4.55 um)
+
+The narrow li1 encloses each licon by 0.1 um at the ends of the stripe only, on two opposite sides, which both the KLayout deck and Magic accept for li.5. Where met1 stops short, li1 alone carries the current of the end of the finger to the first mcon, 0.55 um from the end, and the path resistance counts it (below). That is what keeps the cut short. Each um of cut takes about 18 fF off M1, but the loss in the bare li1 grows with the cube of its length, and at a cut of 0.6 um the TX loss at tt was already 0.001 dB above that of commit 2658af3.
+
+Magic's capacitance between the two nodes of each series arm, in ``build/merged/jalousie_core.spice`` after ``make layout``, with each change added in turn (the middle rows come from the same script with the later changes left out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - M1, TX to ANT, fF
+     - M2, RX to ANT, fF
+   * - As the shunt arms (commit 2658af3)
+     - 91.9
+     - 57.6
+   * - Plates 0.7 um apart
+     - 88.9
+     - 55.7
+   * - and li1 of 0.17 um
+     - 84.5
+     - 52.9
+   * - and met1 cut by 0.3 um (this drawing)
+     - 78.9
+     - 49.4
+
+In the stacked core M1 changes the same way, and the capacitance across M2A, M2B, M2C and M2D falls from 127.2, 120.8, 117.1 and 114.9 fF to 111.8, 105.4, 101.7 and 98.6 fF, with the MIM capacitors across the first three included. The shunt arms are unchanged (69.0 fF across M3 and M4, 151.0 fF across M3A). Both cores pass ``signoff run signoff/core.toml`` and ``signoff run signoff/core_hp.toml`` on commit 57cd34a, with DRC clean in both decks and LVS matched.
+
+The S-parameters of the whole switch on the merged extraction of the core, from ``signoff sim signoff/jalousie.toml sp_rx --corner CORNER`` and the same for sp_tx, on the drawing of commit 2658af3 and on this one (commit 57cd34a). The gate driver, the wells and the kit's buffer are on their schematics in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RX isolation, dB
+     - RX-mode antenna match, dB
+     - RX loss, dB
+     - TX loss, dB
+     - TX isolation, dB
+   * - tt
+     - 41.30 to 41.82
+     - -19.65 to -20.09
+     - 0.459 to 0.456
+     - 0.3405 to 0.3396
+     - 45.51 to 46.03
+   * - ss_hot
+     - 38.15 to 38.63
+     - -17.68 to -18.02
+     - 0.587 to 0.583
+     - 0.4201 to 0.4183
+     - 42.39 to 42.89
+   * - ss_cold
+     - 41.19 to 41.70
+     - -18.91 to -19.31
+     - 0.464 to 0.461
+     - 0.3438 to 0.3426
+     - 45.40 to 45.91
+   * - ff_hot
+     - 39.88 to 40.40
+     - -20.24 to -20.70
+     - 0.513 to 0.510
+     - 0.3744 to 0.3737
+     - 44.11 to 44.64
+   * - ff_cold
+     - 45.42 to 45.96
+     - -22.03 to -22.61
+     - 0.347 to 0.345
+     - 0.2731 to 0.2729
+     - 49.60 to 50.15
+
+Every figure improves at every corner, the TX loss included (by 0.0001 to 0.0018 dB), because the lighter M2 loads ANT less in TX mode. RX isolation reaches 40 dB at four corners but stays at 38.6 dB at ss_hot. The design failure notes give the other drawings that we tried and why 40 dB at ss_hot was not reached without TX loss.
+
+jalousie_hp gains as much, from ``signoff sim signoff/jalousie_hp.toml`` at tt on the same two commits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Commit 2658af3
+     - Commit 57cd34a
+   * - RX isolation, dB
+     - 35.52
+     - 36.00
+   * - RX-mode antenna match, dB
+     - -16.20
+     - -16.57
+   * - RX loss, dB
+     - 0.991
+     - 0.982
+   * - TX loss, dB
+     - 0.5214
+     - 0.5211
+   * - TX isolation, dB
+     - 52.35
+     - 52.80
+   * - TX-mode antenna match, dB
+     - -21.40
+     - -21.63
+
+At the other corners its RX isolation rises by 0.44 to 0.51 dB, and its TX loss moves by -0.0009 to +0.0003 dB (it rises at ff_hot and ff_cold only).
+
 Resistors
 ---------
 
@@ -82,6 +201,7 @@ Magic extracts capacitance only, so the script computes the resistance of each R
 - A plate on met2, met3 and met4 in parallel, whose current enters spread along its length, counts a third of its end-to-end squares.
 - Each via level counts its drawn cuts in parallel, and so do the mcon and licon cuts of the stripes.
 - A met1 stripe carries its current over half a finger, also spread, so counts a sixth of a finger's squares, with all stripes of the terminal in parallel.
+- From the end of a finger to its first mcon the current is carried by li1 alone. Over that bare length b it enters evenly, so a stripe adds r b^3 / (3 W^2), where r is the stripe's li1 resistance per um (12.8 ohm/sq over its width) and W the 5 um finger. With the series arms' cut, b is 0.55 um on 0.17 um of li1, and about 4 mohm on each side of M1.
 - The bus counts its squares from the pin to the arm on met3 and met4 in parallel.
 
 The TX, RX and return pins sit over their arm's plate, so their paths are the plate and the stripes. The ANT pin sits between the two series arms, so its path adds the bus to the farther one. TX and RX are taken to their series arm, because the shunt arm of the same node carries little current when it is off.
@@ -92,17 +212,17 @@ The TX, RX and return pins sit over their arm's plate, so their paths are the pl
    * - Path
      - Resistance (ohm)
    * - TX pin to M1
-     - 0.119
+     - 0.125
    * - ANT pin to the farther series arm
-     - 0.261
+     - 0.270
    * - RX pin to M2
-     - 0.156
+     - 0.165
    * - M3 to its return pin
      - 0.144
    * - M4 to its return pin
      - 0.144
 
-These are estimates from the drawing, not an extraction. In series with the 100 ohm of the two ports, the TX and ANT paths together cost 20 log10(1 + 0.38/100), about 0.03 dB of TX loss.
+These are estimates from the drawing, not an extraction. In series with the 100 ohm of the two ports, the TX and ANT paths together cost 20 log10(1 + 0.40/100), about 0.03 dB of TX loss. Against the drawing of commit 2658af3 the TX path gained 6 mohm and the ANT path 10 mohm, from the narrower plates at the split, the bare li1 and the mcons that the cut met1 no longer covers.
 
 Well junctions
 --------------
@@ -213,7 +333,7 @@ The banks follow the rule of the floorplan above, so M3A and M3B face each other
 Rw and Rds
 ~~~~~~~~~~
 
-Both are res_high_po_0p35 rows in the member's bank, below Rb, drawn like Rg and Rb in odd numbers of straight rows joined on li1. Every Rds is 3 um long and so takes one row. Each member also draws its own Rb from its ``rb_l``, so the upper members' shorter body resistors (7.01 um on M2A against 9.6 um on M2D) come out as the schematic gives them, and LVS compares each length within 1 %. Rw's first row joins the n-tap ring on a met1 stub, which carries the ``dnw_<member>`` label, and its far end rises on met2 through the VSS rail to the VDD rail. Rds starts below 2.0 um, in the source half of the device, and reaches the lower plate on a met2 strap over the rings. Its far end rises in the bank's channel and comes back to the upper plate on a met3 strap at 3.5 um. M1 also has an Rw. M4 has none, and its deep n-well keeps the met1 pad of jalousie.
+Both are res_high_po_0p35 rows in the member's bank, below Rb, drawn like Rg and Rb in odd numbers of straight rows joined on li1. Every Rds is 3 um long and so takes one row. Each member also draws its own Rb from its ``rb_l``, so the upper members' shorter body resistors (7.01 um on M2A against 9.6 um on M2D) come out as the schematic gives them, and LVS compares each length within 1 %. Rw's first row joins the n-tap ring on a met1 stub, which carries the ``dnw_<member>`` label, and its far end rises on met2 through the VSS rail to the VDD rail. Rds starts 0.3 um below the split, in the source half of the device, and reaches the lower plate on a met2 strap over the rings. Its far end rises in the bank's channel and comes back to the upper plate on a met3 strap 0.8 um above the split (at 3.5 um on M3A to M3D and 3.6 um on the series members M2A to M2D). M1 also has an Rw. M4 has none, and its deep n-well keeps the met1 pad of jalousie.
 
 MIM capacitors
 ~~~~~~~~~~~~~~
@@ -318,19 +438,19 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - Path
      - Resistance (ohm)
    * - TX pin to M1
-     - 0.119
+     - 0.125
    * - ANT pin to the farther of M1 and M2A
-     - 0.259
+     - 0.265
    * - RX pin to M2D
-     - 0.118
+     - 0.124
    * - M3D to its return pin
-     - 0.108
+     - 0.109
    * - M4 to its return pin
      - 0.138
 
 ``make layout`` extracts the hp core through ``signoff extract`` of ``signoff/core_hp.toml`` and merges its fingers into ``build/merged/jalousie_hp_core.spice`` (1,094 device lines into 114), with every finger in ``build/merged/jalousie_hp_core_fingers.spice``. The MIM capacitors and the extra resistors pass through the merge unchanged, and its checks hold as for jalousie, with the area junction taken out of 20 well capacitors.
 
-``signoff run signoff/core_hp.toml`` judges the stacked core alone, as ``signoff/core.toml`` does jalousie's, with the sp_tx deck that ``make decks`` writes for jalousie_hp. On the drawing of commit d411eb4 the whole run ends SIGNOFF PASS:
+``signoff run signoff/core_hp.toml`` judges the stacked core alone, as ``signoff/core.toml`` does jalousie's, with the sp_tx deck that ``make decks`` writes for jalousie_hp. On the drawing of commit 57cd34a the whole run ends SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +466,7 @@ The script writes ``core_wiring_hp`` and ``wells_hp`` as it does for jalousie, a
    * - ``core_wiring_hp`` and ``wells_hp``
      - committed copies equal the drawing's
    * - TX insertion loss at 2.44 GHz, extracted core in the whole jalousie_hp (limit 2.0 dB)
-     - 0.52 dB at tt, 0.59 dB at ss_hot, the worst corner
+     - 0.521 dB at tt, 0.586 dB at ss_hot, the worst corner
 
 Hazards met here
 ----------------
