@@ -90,7 +90,7 @@ The off capacitance of M1 sets the isolation in RX mode and that of M2 the isola
      - 0.15 to 4.85 um
      - from the via1 end to 0.3 um short of the far end (drains from 0.45 um, sources up to 4.55 um)
 
-The narrow li1 encloses each licon by 0.1 um at the ends of the stripe only, on two opposite sides, which both the KLayout deck and Magic accept for li.5. Where met1 stops short, li1 alone carries the current of the end of the finger to the first mcon, 0.55 um from the end, and the path resistance counts it (below). That is what keeps the cut short. Each um of cut takes about 18 fF off M1, but the loss in the bare li1 grows with the cube of its length, and at a cut of 0.6 um the TX loss at tt was already 0.001 dB above that of commit 2658af3.
+The narrow li1 is flush with the licons across the stripe and encloses them only along it, on two opposite sides, which both the KLayout deck and Magic accept for li.5. Where met1 stops short, li1 alone carries the current of the end of the finger to the first mcon, 0.55 um from the end, and the path resistance counts it (below). That is what keeps the cut short. Each um of cut takes about 18 fF off M1, but the loss in the bare li1 grows with the cube of its length, and at a cut of 0.6 um the TX loss at tt was already 0.001 dB above that of commit 2658af3.
 
 Magic's capacitance between the two nodes of each series arm, in ``build/merged/jalousie_core.spice`` after ``make layout``, with each change added in turn (the middle rows come from the same script with the later changes left out):
 
