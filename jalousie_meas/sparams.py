@@ -71,4 +71,9 @@ def measure(net, mode):
     leak = max(np.max(over_band(net, *path)) for path in paths["off"])
     match = np.max(over_band(net, ANT, ANT))
 
-    return {"il_db": loss, "isolation_db": -float(leak), "ant_s11_db": float(match)}
+    figures = {"il_db": loss, "isolation_db": -float(leak), "ant_s11_db": float(match)}
+
+    # The bench names the mode, so the radio ports' match is named by port alone
+    for port, name in ((TX, "tx_s11_db"), (RX, "rx_s33_db")):
+        figures[name] = float(np.max(over_band(net, port, port)))
+    return figures

@@ -54,13 +54,16 @@ def write_sparams(folder, levels_db):
 
 
 def test_sp_end_to_end(tmp_path):
-    write_sparams(tmp_path, {(2, 1): -1.25, (3, 1): -31.0, (3, 2): -33.0, (2, 2): -14.0})
+    write_sparams(tmp_path, {(2, 1): -1.25, (3, 1): -31.0, (3, 2): -33.0, (2, 2): -14.0, (1, 1): -17.0,
+                             (3, 3): -2.5})
     result = cli("sp", "--mode", "tx", tmp_path)
-    assert result.stdout == "il_db = 1.25\nisolation_db = 31\nant_s11_db = -14\n"
+    assert result.stdout == ("il_db = 1.25\nisolation_db = 31\nant_s11_db = -14\n"
+                             "tx_s11_db = -17\nrx_s33_db = -2.5\n")
 
-    write_sparams(tmp_path, {(3, 2): -2.0, (1, 2): -28.0, (1, 3): -26.0, (2, 2): -12.5})
+    write_sparams(tmp_path, {(3, 2): -2.0, (1, 2): -28.0, (1, 3): -26.0, (2, 2): -12.5, (1, 1): -3.0,
+                             (3, 3): -15.5})
     rx = figures(cli("sp", "--mode", "rx", folder=tmp_path))
-    assert rx == {"il_db": 2.0, "isolation_db": 26.0, "ant_s11_db": -12.5}
+    assert rx == {"il_db": 2.0, "isolation_db": 26.0, "ant_s11_db": -12.5, "tx_s11_db": -3.0, "rx_s33_db": -15.5}
 
 
 def test_idd_on_real_output(tmp_path):

@@ -106,3 +106,35 @@ def test_missing_and_unordered_columns(tmp_path):
 
     with pytest.raises(MeasurementError, match="mode 'both'"):
         measure(read(path), "both")
+
+
+# Each radio port worst at the other band edge from its neighbour, under strong
+# out-of-band reflections that must be ignored
+@pytest.mark.parametrize("tx_match, rx_match, expected", [
+    (ramp(GRID, -12.0, BAND_LOW, -50.0), ramp(GRID, -18.0, BAND_HIGH, 50.0), (-12.0, -18.0)),
+    (ramp(GRID, -18.0, BAND_HIGH, 50.0), ramp(GRID, -12.0, BAND_LOW, -50.0), (-18.0, -12.0)),
+])
+def test_radio_port_match_worst_edge(tmp_path, tx_match, rx_match, expected):
+    levels = {(1, 1): tx_match, (3, 3): rx_match, (2, 2): np.full(GRID.size, -25.0)}
+    net = read(write_network(tmp_path / "sparams.txt", GRID, levels))
+    for mode in ("tx", "rx"):
+        figures = measure(net, mode)
+        assert (figures["tx_s11_db"], figures["rx_s33_db"]) == pytest.approx(expected, abs=1e-6)
+        assert figures["ant_s11_db"] == pytest.approx(-25.0, abs=1e-6)
+
+
+def test_radio_port_match_of_a_known_network(tmp_path):
+    """A 2 dB pad between TX and ANT, TX seeing 60 ohm and RX a 75 ohm load."""
+    frequency = np.linspace(2.38e9, 2.50e9, 13)
+    s = np.full((frequency.size, 3, 3), 1e-4, dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 10 ** (-2 / 20)
+    s[:, 0, 0] = (60.0 - 50.0) / (60.0 + 50.0)
+    s[:, 2, 2] = (75.0 - 50.0) / (75.0 + 50.0)
+    net = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
+    columns = {f"S_{to}_{source}": net.s[:, to - 1, source - 1]
+               for to in range(1, 4) for source in range(1, 4)}
+    write_wrdata(tmp_path / "sparams.txt", "frequency", frequency, columns)
+    figures = measure(read(tmp_path / "sparams.txt"), "tx")
+    assert figures["rx_s33_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
+    assert figures["tx_s11_db"] == pytest.approx(20 * np.log10(1 / 11), abs=1e-4)
+    assert figures["il_db"] == pytest.approx(2.0, abs=1e-4)
