@@ -47,21 +47,33 @@ def check_settled(gain, earlier_gain):
             f"between its last two windows)")
 
 
-def p1db(power, gain, earlier_gain):
+def compression_point(power, gain, earlier_gain, drop):
+    """Input power where the gain has first fallen drop dB below the first step's, linear in dB between steps."""
     small_signal = gain[0]
-    target = small_signal - 1.0
+    target = small_signal - drop
     below = np.nonzero(gain <= target)[0]
     if below.size == 0:
         raise MeasurementError(
-            f"no compression within the sweep (gain fell at most "
+            f"no {drop:g} dB compression within the sweep (gain fell at most "
             f"{small_signal - gain.min():.3g} dB, last step at {power[-1]:.3g} dBm)")
     step = int(below[0])
     check_settled(gain[:step + 1], earlier_gain[:step + 1])
 
-    # linear in dB between the bracketing steps
     fraction = (gain[step - 1] - target) / (gain[step - 1] - gain[step])
-    point = power[step - 1] + fraction * (power[step] - power[step - 1])
-    return {"p1db_dbm": float(point), "small_signal_gain_db": float(small_signal)}
+    return float(power[step - 1] + fraction * (power[step] - power[step - 1]))
+
+
+def p1db(power, gain, earlier_gain):
+    return {"p1db_dbm": compression_point(power, gain, earlier_gain, 1.0),
+            "small_signal_gain_db": float(gain[0])}
+
+
+def point_or_top(power, gain, earlier_gain, drop):
+    """(compression_point, 1), or with no step drop dB down (the top of the sweep, 0) once every step has settled."""
+    if np.any(np.asarray(gain) <= gain[0] - drop):
+        return compression_point(power, gain, earlier_gain, drop), 1.0
+    check_settled(gain, earlier_gain)
+    return float(power[-1]), 0.0
 
 
 def p1db_or_top(power, gain, earlier_gain):
@@ -69,10 +81,14 @@ def p1db_or_top(power, gain, earlier_gain):
 
     p1db_within_sweep says which: 1 for a compression point, 0 for the bound.
     """
-    if np.any(np.asarray(gain) <= gain[0] - 1.0):
-        return {**p1db(power, gain, earlier_gain), "p1db_within_sweep": 1.0}
-    check_settled(gain, earlier_gain)
-    return {"p1db_dbm": float(power[-1]), "small_signal_gain_db": float(gain[0]), "p1db_within_sweep": 0.0}
+    point, within = point_or_top(power, gain, earlier_gain, 1.0)
+    return {"p1db_dbm": point, "small_signal_gain_db": float(gain[0]), "p1db_within_sweep": within}
+
+
+def p0_1db_or_top(power, gain, earlier_gain):
+    """Input 0.1 dB compression point under the same rules as p1db_or_top."""
+    point, within = point_or_top(power, gain, earlier_gain, 0.1)
+    return {"p0_1db_dbm": point, "p0_1db_within_sweep": within}
 
 
 def record_gains(table, deck, emf, load, freq, dwell, window, r, steps):
@@ -94,4 +110,5 @@ def deck_gains(table, deck, freq, dwell, window, emf, load, r):
 
 
 def measure(table, deck, freq, dwell, window, emf, load, r):
-    return p1db_or_top(*deck_gains(table, deck, freq, dwell, window, emf, load, r))
+    steps = deck_gains(table, deck, freq, dwell, window, emf, load, r)
+    return {**p1db_or_top(*steps), **p0_1db_or_top(*steps)}

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
-from jalousie_meas.compression import measure, p1db, step_gains
+from jalousie_meas.compression import measure, p0_1db_or_top, p1db, step_gains
 from jalousie_meas.decks import read_deck
 from jalousie_meas.ngspice import run as ngspice_run
 from jalousie_meas.tones import Waveform
@@ -46,6 +46,42 @@ def test_known_compression_point(tmp_path):
     assert figures["p1db_dbm"] == pytest.approx(7.5, abs=0.01)
     assert figures["small_signal_gain_db"] == pytest.approx(-0.8, abs=0.005)
     assert figures["p1db_within_sweep"] == 1
+
+
+def test_known_0_1db_compression_point(tmp_path):
+    figures = run(write(tmp_path / "p1db.txt", *sweep(POWER, GAIN)))
+    assert figures["p0_1db_dbm"] == pytest.approx(5.25, abs=0.01)
+    assert figures["p0_1db_within_sweep"] == 1
+
+
+def test_0_1db_point_inside_a_sweep_that_ends_before_1db(tmp_path):
+    power = POWER[:8]
+    figures = run(write(tmp_path / "short.txt", *sweep(power, GAIN[:8])))
+    assert figures["p1db_dbm"] == pytest.approx(7.0, abs=0.01)
+    assert figures["p1db_within_sweep"] == 0
+    assert figures["p0_1db_dbm"] == pytest.approx(5.25, abs=0.01)
+    assert figures["p0_1db_within_sweep"] == 1
+
+
+def test_0_1db_point_bound_when_the_gain_falls_less(tmp_path):
+    power = POWER[:6]
+    figures = run(write(tmp_path / "flat.txt", *sweep(power, -0.8 - 0.04 * power / power[-1])))
+    assert figures["p0_1db_dbm"] == pytest.approx(5.0, abs=0.01)
+    assert figures["p0_1db_within_sweep"] == 0
+    assert figures["p1db_within_sweep"] == 0
+
+
+def test_0_1db_point_needs_its_steps_settled(tmp_path):
+    with pytest.raises(MeasurementError, match="step 5 not settled"):
+        run(write(tmp_path / "early.txt", *sweep(POWER, GAIN, drift={4: 0.05})))
+
+
+def test_0_1db_interpolation_between_steps():
+    power = np.array([-5.0, 0.0, 5.0, 10.0])
+    gain = np.array([-1.0, -1.04, -1.24, -2.6])
+    assert p0_1db_or_top(power, gain, gain)["p0_1db_dbm"] == pytest.approx(1.5)
+    assert p0_1db_or_top(power, gain[:3], gain[:3])["p0_1db_dbm"] == pytest.approx(1.5)
+    assert p0_1db_or_top(power[:2], gain[:2], gain[:2]) == {"p0_1db_dbm": 0.0, "p0_1db_within_sweep": 0.0}
 
 
 def test_a_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path):
@@ -150,8 +186,10 @@ def test_cli_prints_the_converged_operating_point(bench_folder, tmp_path):
     result = p1db_cli(bench_with_log(bench_folder, tmp_path, "op_converges"))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["p1db_dbm", "small_signal_gain_db", "p1db_within_sweep", "op_converged"]
+    assert list(figures) == ["p1db_dbm", "small_signal_gain_db", "p1db_within_sweep", "p0_1db_dbm",
+                             "p0_1db_within_sweep", "op_converged"]
     assert float(figures["p1db_dbm"]) == pytest.approx(14.0, abs=0.01)
+    assert float(figures["p0_1db_dbm"]) == pytest.approx(12.2, abs=0.01)
     assert figures["op_converged"] == "1" and figures["p1db_within_sweep"] == "1"
 
 
