@@ -135,3 +135,86 @@ def mode_change_stress(table, deck):
         "tx_shunt_peak_v": float(np.max(np.abs(volts["tx"][after]))),
         "rx_series_peak_v": float(np.max(np.abs(volts["ant"][after] - volts["rx"][after]))),
     }
+
+
+# Switching time as switch datasheets give it
+
+ON_FRACTION = 0.9
+OFF_FRACTION = 0.1
+
+
+def envelope(wave, freq, centres, window):
+    """Amplitude of the tone at freq over a window centred at each of centres.
+
+    Time resolution: the window averages the amplitude over its length, so an
+    abrupt step reads as a ramp one window long and its 90% or 10% point
+    comes 0.4 windows late (10 ns for 25 ns). A change much slower than the
+    window reads true.
+    """
+    whole_cycles(freq, window)
+    return np.abs(wave.tones(freq, np.asarray(centres) - window / 2, window))
+
+
+def lasting_crossing(centres, values, level, rising, where):
+    """First time after which values stay at or beyond level (above if rising), linear between points."""
+    beyond = values >= level if rising else values <= level
+    if not beyond[-1]:
+        raise MeasurementError(f"{where} does not stay {'above' if rising else 'below'} {level:.4g} V "
+                               f"by {centres[-1] * 1e9:.6g} ns")
+    outside = np.nonzero(~beyond)[0]
+    if outside.size == 0:
+        raise MeasurementError(f"{where} is already {'above' if rising else 'below'} {level:.4g} V at the edge")
+    index = int(outside[-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(centres[index] + fraction * (centres[index + 1] - centres[index]))
+
+
+def switch_times(table, deck, tx_freq, rx_freq, window, stride):
+    """Time from each mode edge (50% of mode) until the path that turns on holds 90% of its final amplitude,
+    and until the path that turns off falls to 10% of its amplitude before the edge.
+
+    A path's amplitude is its own source's tone at the node it feeds: the PA
+    tone at ANT for TX, the antenna tone at RX for RX.
+    """
+    time = deck.time_of(table)
+    if stride <= 0:
+        raise MeasurementError("stride must be positive")
+    paths = {True: ("tx", Waveform(time, table.real("ant"), "ant"), tx_freq),
+             False: ("rx", Waveform(time, table.real("rx"), "rx"), rx_freq)}
+    whole_cycles(tx_freq, window)
+    whole_cycles(rx_freq, window)
+
+    spans = phases(time, table.real("mode"))
+    check_edges([edge for _, _, _, edge in spans[1:]], deck.changes(MODE_SOURCE), deck)
+    directions = {is_tx for _, _, is_tx, edge in spans if edge is not None}
+    if directions != {True, False}:
+        missing = "RX to TX" if True not in directions else "TX to RX"
+        raise MeasurementError(f"the record holds no {missing} mode edge")
+
+    found = {}
+    for start, stop, is_tx, edge in spans:
+        if edge is None:
+            continue
+        centres = np.arange(edge, stop - window / 2 + 1e-9 * window, stride)
+        if centres.size < 2:
+            raise MeasurementError(f"the phase from {start * 1e9:.6g} to {stop * 1e9:.6g} ns holds no "
+                                   f"{window * 1e9:.6g} ns windows after its edge")
+        for turning_on in (True, False):
+            name, wave, freq = paths[is_tx if turning_on else not is_tx]
+            values = envelope(wave, freq, centres, window)
+            if turning_on:
+                reference = values[-1]
+                level = ON_FRACTION * reference
+            else:
+                reference = envelope(wave, freq, [edge - window / 2], window)[0]
+                level = OFF_FRACTION * reference
+            if not reference > 0:
+                raise MeasurementError(f"{name.upper()} carries no tone at {freq / 1e9:.6g} GHz "
+                                       f"around {edge * 1e9:.6g} ns")
+            where = f"the {name.upper()} path after the edge at {edge * 1e9:.6g} ns"
+            at = lasting_crossing(centres, values, level, turning_on, where)
+            key = f"{name}_{'on' if turning_on else 'off'}_ns"
+            found[key] = max(found.get(key, 0.0), (at - edge) * 1e9)
+
+    return {"switch_on_ns": max(found["tx_on_ns"], found["rx_on_ns"]),
+            "switch_off_ns": max(found["tx_off_ns"], found["rx_off_ns"]), **found}

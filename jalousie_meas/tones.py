@@ -82,3 +82,44 @@ class Waveform:
         carrier = np.exp(-2j * np.pi * freq * (points - start))
         integral = np.sum(weights * self.spline(points) * carrier)
         return 2.0 * integral / span
+
+    def tones(self, freq, starts, span):
+        """tone(freq, start, start + span) for every one of starts, from one running integral over the record."""
+        starts = np.asarray(starts, dtype=float)
+        stops = starts + span
+        if span <= 0:
+            raise MeasurementError(f"{self.name}: empty windows")
+        slack = 1e-9 * span
+        if starts.size == 0:
+            return np.empty(0, dtype=complex)
+        if starts.min() < self.time[0] - slack or stops.max() > self.time[-1] + slack:
+            raise MeasurementError(
+                f"{self.name}: windows {starts.min():.6g} to {stops.max():.6g} s reach outside the record "
+                f"({self.time[0]:.6g} to {self.time[-1]:.6g} s)")
+        starts = np.clip(starts, self.time[0], self.time[-1])
+        stops = np.clip(stops, self.time[0], self.time[-1])
+
+        inside = np.searchsorted(self.time, stops, side="left") - np.searchsorted(self.time, starts, side="right")
+        thin = np.nonzero(inside + 1 < MIN_POINTS_PER_PERIOD * freq * span)[0]
+        if thin.size:
+            start = starts[thin[0]]
+            raise MeasurementError(
+                f"{self.name}: {inside[thin[0]]} points from {start:.6g} to {start + span:.6g} s, fewer than "
+                f"{MIN_POINTS_PER_PERIOD} per period at {freq / 1e9:.6g} GHz")
+
+        omega = 2 * np.pi * freq
+
+        def integral(lower, upper):
+            middle = 0.5 * (lower + upper)[:, None]
+            half = 0.5 * (upper - lower)[:, None]
+            points = middle + half * _NODES
+            return np.sum(half * _WEIGHTS * self.spline(points) * np.exp(-1j * omega * points), axis=1)
+
+        # running integral at every sample, and the part of an interval up to each window edge
+        running = np.concatenate(([0], np.cumsum(integral(self.time[:-1], self.time[1:]))))
+
+        def up_to(at):
+            index = np.clip(np.searchsorted(self.time, at, side="right") - 1, 0, self.time.size - 2)
+            return running[index] + integral(self.time[index], at)
+
+        return 2.0 * (up_to(stops) - up_to(starts)) * np.exp(1j * omega * starts) / span

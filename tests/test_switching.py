@@ -5,7 +5,8 @@ import pytest
 
 from jalousie_meas import MeasurementError, read_wrdata, write_wrdata
 from jalousie_meas.decks import read_deck
-from jalousie_meas.switching import measure, mode_change_stress
+from jalousie_meas.switching import envelope, measure, mode_change_stress, switch_times
+from jalousie_meas.tones import Waveform
 from signals import bench_deck, cut_copy, cut_record, jittered_time, stand_in_deck
 
 TX_FREQ = 2.44e9
@@ -230,3 +231,134 @@ def test_mode_change_stress_refusals(tmp_path):
     cut_record(tmp_path / "cut" / "top.txt", 800e-9)
     with pytest.raises(MeasurementError, match="not at the stop time"):
         mode_change_stress(read_wrdata(tmp_path / "cut" / "top.txt"), deck)
+
+
+# Switching time from the envelopes of the two paths
+
+def envelope_record(folder, tx_corners, rx_corners, edges=BENCH_EDGES, stop=2.3e-6, seed=9, deck=True):
+    """A top record whose TX and RX path amplitudes follow the (time, fraction) corners given.
+
+    Fractions are of the path's full amplitude. ANT also carries the antenna
+    tone at 0.4 of its EMF, and RX the PA's tone at 0.05 of its EMF, more
+    than the antenna tone at RX, as the leakage of the other path.
+    """
+    time = jittered_time(stop, seed)
+    tx_phase = 2 * np.pi * TX_FREQ * time
+    rx_phase = 2 * np.pi * RX_FREQ * time + 0.4
+    at, value = mode_corners(edges, False, 0.5e-9)
+    tx = np.interp(time, *np.array(tx_corners).T)
+    rx = np.interp(time, *np.array(rx_corners).T)
+    vectors = {
+        "v(pa_emf)": PA_EMF * np.cos(tx_phase),
+        "v(ant_emf)": ANT_EMF * np.cos(rx_phase),
+        "v(ant)": PA_EMF / 2 * tx * np.cos(tx_phase - 0.9) + 0.4 * ANT_EMF * np.cos(rx_phase),
+        "v(rx)": ANT_EMF / 2 * rx * np.cos(rx_phase - 1.3) + 0.05 * PA_EMF * np.cos(tx_phase),
+        "v(mode)": np.interp(time, at, value),
+    }
+    write_wrdata(folder / "top.txt", "time", time, vectors)
+    if deck:
+        bench_deck(folder, "top")
+    return folder
+
+
+def ramps(edges, delays, length=200e-9, low=0.03, rx_floor=0.02):
+    """Corners of paths that each ramp linearly over length, delays after the edges.
+
+    delays are (TX on, RX off) after the first edge and (RX on, TX off) after
+    the second. The answers are when each ramp passes 90% of its final or 10%
+    of its starting amplitude.
+    """
+    first, second = edges
+    tx_on, rx_off, rx_on, tx_off = delays
+    tx = [(0, low), (first + tx_on, low), (first + tx_on + length, 1.0),
+          (second + tx_off, 1.0), (second + tx_off + length, low), (3e-6, low)]
+    rx = [(0, 1.0), (first + rx_off, 1.0), (first + rx_off + length, rx_floor),
+          (second + rx_on, rx_floor), (second + rx_on + length, 1.0), (3e-6, 1.0)]
+    answers = {"tx_on_ns": tx_on + length * (0.9 - low) / (1 - low),
+               "rx_off_ns": rx_off + length * 0.9 / (1 - rx_floor),
+               "rx_on_ns": rx_on + length * (0.9 - rx_floor) / (1 - rx_floor),
+               "tx_off_ns": tx_off + length * 0.9 / (1 - low)}
+    return tx, rx, {name: value * 1e9 for name, value in answers.items()}
+
+
+def switched(folder, stride=0.5e-9):
+    return switch_times(read_wrdata(folder / "top.txt"), read_deck(folder / "run.sp"),
+                        TX_FREQ, RX_FREQ, 25e-9, stride)
+
+
+# the worst on and off times at either edge, each order
+@pytest.mark.parametrize("delays", [(60e-9, 20e-9, 150e-9, 40e-9), (150e-9, 40e-9, 60e-9, 20e-9)])
+def test_switch_times_of_known_ramps(tmp_path, delays):
+    tx, rx, answers = ramps(BENCH_EDGES, delays)
+    figures = switched(envelope_record(tmp_path, tx, rx))
+    for name, value in answers.items():
+        assert figures[name] == pytest.approx(value, abs=0.05), name
+    assert figures["switch_on_ns"] == pytest.approx(max(answers["tx_on_ns"], answers["rx_on_ns"]), abs=0.05)
+    assert figures["switch_off_ns"] == pytest.approx(max(answers["tx_off_ns"], answers["rx_off_ns"]), abs=0.05)
+
+
+def test_halving_the_stride_does_not_move_the_times(tmp_path):
+    tx, rx, _ = ramps(BENCH_EDGES, (60e-9, 20e-9, 150e-9, 40e-9))
+    folder = envelope_record(tmp_path, tx, rx)
+    coarse, fine = switched(folder, 0.5e-9), switched(folder, 0.25e-9)
+    for name, value in coarse.items():
+        assert fine[name] == pytest.approx(value, abs=0.02), name
+
+
+def test_abrupt_steps_read_late_by_the_window(tmp_path):
+    """A step over 0.5 ns reads where the 25 ns average passes the level, 0.4 windows late from a zero floor."""
+    first, second = BENCH_EDGES
+    tx = [(0, 0.0), (first + 80e-9, 0.0), (first + 80.5e-9, 1.0), (second + 30e-9, 1.0),
+          (second + 30.5e-9, 0.0), (3e-6, 0.0)]
+    rx = [(0, 1.0), (first + 30e-9, 1.0), (first + 30.5e-9, 0.0), (second + 80e-9, 0.0),
+          (second + 80.5e-9, 1.0), (3e-6, 1.0)]
+    figures = switched(envelope_record(tmp_path, tx, rx))
+    late = 0.4 * 25.0
+    assert figures["tx_on_ns"] == pytest.approx(80.25 + late, abs=0.1)
+    assert figures["rx_on_ns"] == pytest.approx(80.25 + late, abs=0.1)
+    assert figures["tx_off_ns"] == pytest.approx(30.25 + late, abs=0.1)
+    assert figures["rx_off_ns"] == pytest.approx(30.25 + late, abs=0.1)
+
+
+def test_a_window_that_holds_the_other_tone_spoils_the_envelope(tmp_path):
+    tx, rx, _ = ramps(BENCH_EDGES, (60e-9, 20e-9, 150e-9, 40e-9))
+    table = read_wrdata(envelope_record(tmp_path, tx, rx, deck=False) / "top.txt")
+    rx_node = Waveform(table.expect_scale("time"), table.real("rx"), "rx")
+    centres = np.array([1200e-9])
+    truth = ANT_EMF / 2 * 0.02
+    assert envelope(rx_node, RX_FREQ, centres, 25e-9)[0] == pytest.approx(truth, rel=0.01)
+
+    # 12.5 ns holds 30 cycles of the antenna tone but 30.5 of the PA's
+    assert abs(envelope(rx_node, RX_FREQ, centres, 12.5e-9)[0] - truth) > truth
+
+
+def test_switch_times_refuse_a_record_cut_short(tmp_path):
+    tx, rx, _ = ramps(BENCH_EDGES, (60e-9, 20e-9, 150e-9, 40e-9))
+    for name in ("whole", "cut"):
+        (tmp_path / name).mkdir()
+    folder = envelope_record(tmp_path / "whole", tx, rx)
+    end = cut_copy(folder, tmp_path / "cut", "top.txt", 1700e-9)
+    with pytest.raises(MeasurementError, match=f"top.txt ends at {end * 1e9:.6g} ns, not at the stop time"):
+        switched(tmp_path / "cut")
+
+
+def test_switch_times_need_both_mode_edges(tmp_path):
+    tx, rx, _ = ramps(BENCH_EDGES, (60e-9, 20e-9, 150e-9, 40e-9))
+    envelope_record(tmp_path, tx, rx, edges=BENCH_EDGES[:1], deck=False)
+    table = read_wrdata(tmp_path / "top.txt")
+
+    # a deck with the TX to RX edge that the record lacks, and a deck without it
+    with pytest.raises(MeasurementError, match="0 times on the ramp of vmode from 1500.6"):
+        switch_times(table, read_deck(bench_deck(tmp_path, "top")), TX_FREQ, RX_FREQ, 25e-9, 0.5e-9)
+    with pytest.raises(MeasurementError, match="no TX to RX mode edge"):
+        switch_times(table, mode_deck(tmp_path, BENCH_EDGES[:1], False, 2.3e-6), TX_FREQ, RX_FREQ, 25e-9, 0.5e-9)
+
+
+def test_switch_times_refuse_a_path_that_never_settles(tmp_path):
+    first, second = BENCH_EDGES
+    tx, rx, _ = ramps(BENCH_EDGES, (60e-9, 20e-9, 150e-9, 40e-9))
+    # RX falls only to 20% after the first edge
+    rx = [(0, 1.0), (first + 20e-9, 1.0), (first + 220e-9, 0.2), (second + 150e-9, 0.2),
+          (second + 350e-9, 1.0), (3e-6, 1.0)]
+    with pytest.raises(MeasurementError, match="RX path after the edge at 700.85 ns does not stay below"):
+        switched(envelope_record(tmp_path, tx, rx))

@@ -57,3 +57,25 @@ def test_refusals():
     assert whole_cycles(RX_FREQ, 25e-9) == 60
     with pytest.raises(MeasurementError, match="not a whole number"):
         whole_cycles(TX_FREQ, 20.1e-9)
+
+
+def test_sliding_tones_equal_single_windows():
+    time = jittered_time(120e-9, seed=6)
+    values = (0.7 * (1 + time / 120e-9) * np.cos(2 * np.pi * TX_FREQ * time)
+              + 0.2 * np.sin(2 * np.pi * RX_FREQ * time + 1.0))
+    wave = Waveform(time, values)
+    starts = np.array([0.0, 7.31e-9, 40e-9, 95e-9])
+    for freq in (TX_FREQ, RX_FREQ):
+        sliding = wave.tones(freq, starts, 25e-9)
+        single = np.array([wave.tone(freq, start, start + 25e-9) for start in starts])
+        assert np.max(np.abs(sliding - single)) < 1e-9 * np.max(np.abs(single))
+
+
+def test_sliding_tones_refuse_windows_outside_or_thin():
+    time = jittered_time(60e-9, seed=7)
+    wave = Waveform(time, np.cos(2 * np.pi * TX_FREQ * time))
+    with pytest.raises(MeasurementError, match="reach outside the record"):
+        wave.tones(TX_FREQ, [10e-9, 40e-9], 25e-9)
+    sparse = Waveform(time[::3], np.cos(2 * np.pi * TX_FREQ * time[::3]))
+    with pytest.raises(MeasurementError, match="fewer than 10 per period"):
+        sparse.tones(TX_FREQ, [0.0, 10e-9], 25e-9)
