@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import arms, compression, flow_report, merge_check, model, overlap, sparams, stress, supply, switching
+from . import arms, compression, flow_report, intermod, merge_check, model, overlap, sparams, stress, supply, \
+    switching
 from .decks import RUN_DECK, read_deck
 from .errors import MeasurementError
 from .ngspice import check_operating_point
@@ -76,6 +77,8 @@ def build_parser():
     top.add_argument("--stride", type=positive, default=5e-9)
     top.add_argument("--r", type=positive, default=50.0)
     top.add_argument("--tolerance", type=positive, default=0.1)
+    top.add_argument("--envelope-stride", type=positive, default=0.5e-9,
+                     help="spacing of the windows of the switching time's envelopes")
 
     mode_stress = commands.add_parser("mode_stress", help="peaks across M1 and the off paths through the top "
                                                            "bench's mode changes")
@@ -110,7 +113,14 @@ def build_parser():
                               help="time steps per period in the two runs at the rated power")
     stress_bench.add_argument("--sweep-steps-per-period", type=int, default=stress.SWEEP_STEPS_PER_PERIOD,
                               help="time steps per period in the power sweep")
-    for command in (arms_bench, model_bench, stress_bench):
+    iip3 = commands.add_parser("iip3", help="input third-order intercept from two-tone transients, runs ngspice")
+    iip3.add_argument("--dbm", type=number, nargs="+", default=list(intermod.LEVELS_DBM), metavar="DBM",
+                      help="available power of each tone at every level (default: %(default)s)")
+    iip3.add_argument("--floor-dbm", type=number, default=intermod.FLOOR_DBM, metavar="DBM",
+                      help="a level well below the others, where IM3 shows the models' floor (default: %(default)s)")
+    iip3.add_argument("--steps-per-period", type=int, default=intermod.STEPS_PER_PERIOD,
+                      help="time steps per period of 2.44 GHz")
+    for command in (arms_bench, model_bench, stress_bench, iip3):
         command.add_argument("--top", default=TOP, metavar="NAME",
                              help="the variant's top level, circuits/NAME.spice (default: %(default)s)")
 
@@ -163,6 +173,11 @@ def run(args):
         return stress.measure(folder, header, netlist, Path.cwd(), vdd, args.dbm, args.steps_per_period,
                               top=args.top, sweep_steps_per_period=args.sweep_steps_per_period)
 
+    if args.command == "iip3":
+        folder, header, netlist = command_bench("iip3", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        return intermod.measure(folder, header, netlist, Path.cwd(), args.dbm, args.floor_dbm, args.steps_per_period,
+                               top=args.top)
+
     if args.command == "flow":
         return flow_report.measure(args.route, args.drc, args.slow, args.fast)
 
@@ -184,8 +199,10 @@ def run(args):
                                       args.emf, args.load, args.r)
         return {**figures, "op_converged": 1}
     if args.command == "top":
-        return switching.measure(table, deck, args.tx_freq, args.rx_freq,
-                                 args.window, args.stride, args.r, args.tolerance)
+        figures = switching.measure(table, deck, args.tx_freq, args.rx_freq,
+                                    args.window, args.stride, args.r, args.tolerance)
+        return {**figures, **switching.switch_times(table, deck, args.tx_freq, args.rx_freq,
+                                                    args.window, args.envelope_stride)}
     if args.command == "mode_stress":
         return switching.mode_change_stress(table, deck)
     if args.command == "idd":
