@@ -40,7 +40,7 @@ LOGIC_VVP := $(RTL_DIR)/$(VARIANT)_logic_tb.vvp
 LOGIC_LOG := $(RTL_DIR)/$(VARIANT)_logic_tb.log
 
 .PHONY: all deps models layout decks generated picture test top flow cosim rtl-test seq-rtl seq-reset logic-bench \
-        model-params datasheet clean
+        model-params datasheet touchstone iip3 clean
 
 all: cosim models layout decks test
 
@@ -131,6 +131,22 @@ datasheet: deps
 	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the name of the runs" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --name "$(RUN_NAME)" \
 	  --hp-run $(HP_SIGNOFF_RUN) --hp-core-run $(HP_CORE_RUN) --hp-name "$(HP_RUN_NAME)"
+
+# Three-port Touchstone files of every corner and mode, from the sp benches
+# of the same whole runs
+TOUCHSTONE_DIR := $(BUILD)/touchstone
+
+touchstone: deps
+	$(PYTHON) scripts/touchstone.py --out $(TOUCHSTONE_DIR) \
+	  --run jalousie=$(SIGNOFF_RUN):signoff/jalousie.toml --run jalousie_hp=$(HP_SIGNOFF_RUN):signoff/jalousie_hp.toml
+
+# IIP3 of both variants at tt from the iip3 bench, recorded with the commit
+# and the commands that made it. The record is committed, and a failed run
+# is written as failed and fails the target.
+IIP3_RECORD := doc/datasheet/iip3.rst
+
+iip3: deps models layout
+	$(PYTHON) scripts/iip3.py --out $(IIP3_RECORD) --runs $(BUILD)/iip3
 
 # jalousie_hp's copies of the bench decks: its top level, and the number of
 # devices in a stack, the PA's rated power and a p1db sweep to +22 dBm
