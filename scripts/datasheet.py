@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jalousie_meas import compression, model, sparams, stress, switching  # noqa: E402
+from jalousie_meas import compression, intermod, model, sparams, stress, switching  # noqa: E402
 from jalousie_meas import decks  # noqa: E402
 from jalousie_meas.decks import RUN_DECK, read_deck  # noqa: E402
 from jalousie_meas.errors import MeasurementError  # noqa: E402
@@ -721,6 +721,14 @@ def electrical_lines():
         within = run.figure("p1db", "p1db_within_sweep")
         return run.by_corner("tx_p1db"), {corner: value == 0 for corner, value in within.items()}
 
+    def p0_1db(run):
+        within = run.figure("p1db", "p0_1db_within_sweep")
+        return run.figure("p1db", "p0_1db_dbm"), {corner: value == 0 for corner, value in within.items()}
+
+    def iip3(run):
+        found = run.iip3
+        return f"{found['iip3_dbm']:.1f} (IM3 slope {found['im3_slope']:.1f})"
+
     def rated(run):
         values = run.figure("stress", "rated_dbm")
         top = run.pa_dbm + stress.SWEEP_ABOVE_DB
@@ -753,13 +761,19 @@ def electrical_lines():
         Line("TX isolation into RX, band", "dB", core, "sp_tx", row("tx_isolation"), 1, ("tx_isolation",)),
         Line("ANT return loss, TX mode, band", "dB", core, "sp_tx", row("tx_antenna_return_loss"), 1,
              ("tx_antenna_return_loss",)),
+        Line("TX return loss, TX mode, band", "dB", core, "sp_tx", figure("sp_tx", "tx_s11_db"), 1),
+        Line("RX return loss, TX mode, band", "dB", core, "sp_tx", figure("sp_tx", "rx_s33_db"), 1),
         Line("RX insertion loss, 2.44 GHz", "dB", core, "sp_rx", row("rx_insertion_loss"), 2,
              ("rx_insertion_loss",)),
         Line("RX isolation into TX, band", "dB", core, "sp_rx", row("rx_isolation"), 1, ("rx_isolation",)),
         Line("ANT return loss, RX mode, band", "dB", core, "sp_rx", row("rx_antenna_return_loss"), 1,
              ("rx_antenna_return_loss",)),
+        Line("TX return loss, RX mode, band", "dB", core, "sp_rx", figure("sp_rx", "tx_s11_db"), 1),
+        Line("RX return loss, RX mode, band", "dB", core, "sp_rx", figure("sp_rx", "rx_s33_db"), 1),
         Line("Input P1dB, TX mode, 2.44 GHz", "dBm", core, "p1db", p1db, 1, ("tx_p1db", "hp_p1db"),
              ("tx_p1db_stretch", "hp_p1db_stretch")),
+        Line("Input P0.1dB, TX mode, 2.44 GHz", "dBm", core, "p1db", p0_1db, 1),
+        Line("Input IP3, TX mode, tones at 2.435 and 2.445 GHz (typical)", "dBm", core, "iip3", iip3),
         Line("Static supply current, worse of TX and RX mode", "nA", core, "idd",
              lambda run: max(run.row("idd_tx", "tt"), run.row("idd_rx", "tt")) * 1e3, 2,
              ("idd_tx", "idd_rx"), scale=1000),
@@ -769,6 +783,10 @@ def electrical_lines():
              ("function_rx",), ("function_rx_typical",)),
         Line("Settling to 0.1 dB after a mode edge, default gap", "ns", core, "top", row("switching"), 0,
              ("switching",)),
+        Line("Switching on, 50% of mode to 90% of RF, worse edge", "ns", core, "top",
+             figure("top", "switch_on_ns"), 0),
+        Line("Switching off, 50% of mode to 10% of RF, worse edge", "ns", core, "top",
+             figure("top", "switch_off_ns"), 0),
         Line("Series gate overlap, minimum gap", "ns", core, "bbm", row("bbm_overlap"), 1, ("bbm_overlap",)),
         Line("Enable gap, gap register 1", "ns", core, "bbm", row("bbm_minimum_gap"), 1, ("bbm_minimum_gap",)),
         Line("Resistor factor w R C, worst device", "", core, "arms", row("arm_resistor_factor"), 0,
@@ -1023,7 +1041,25 @@ def noise_table(runs):
 
 
 def runs_text(runs):
-    return "\n".join(f"* {run.variant}: {run.name}" for run in runs)
+    lines = [f"* {run.variant}: {run.name}" for run in runs]
+    for run in runs:
+        tree = "" if run.iip3["clean"] else " with uncommitted changes"
+        lines.append(f"* {run.variant}, IIP3: make iip3 at commit {run.iip3['commit']}{tree} "
+                     f"(``{run.iip3['command']}``)")
+    return "\n".join(lines)
+
+
+def attach_iip3(runs, path):
+    """Give every run its variant's entry of the make iip3 record, which must have passed."""
+    found = intermod.read_record(path)
+    for run in runs:
+        entry = found.get(run.variant)
+        if entry is None:
+            raise MeasurementError(f"{path}: make iip3 recorded no run of {run.variant}")
+        if entry["status"] != "passed":
+            raise MeasurementError(f"{path}: make iip3 recorded {run.variant}'s run as {entry['status']}: "
+                                   f"{entry.get('error', '')}")
+        run.iip3 = entry
 
 
 def main():
@@ -1035,6 +1071,7 @@ def main():
                         help="folder of a whole run of jalousie_hp.toml")
     parser.add_argument("--hp-core-run", default="build/signoff/core-hp", help="folder of a whole run of core_hp.toml")
     parser.add_argument("--hp-name", required=True, help="how the datasheet names jalousie_hp's runs")
+    parser.add_argument("--iip3", default=intermod.RECORD, help="the record that make iip3 wrote")
     parser.add_argument("--out", default="doc/datasheet")
     args = parser.parse_args()
 
@@ -1042,6 +1079,7 @@ def main():
     if [run.variant for run in runs] != [model.TOP, "jalousie_hp"]:
         raise MeasurementError(f"the runs are of {', '.join(run.variant for run in runs)}, "
                                f"not of jalousie and jalousie_hp in that order")
+    attach_iip3(runs, args.iip3)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
