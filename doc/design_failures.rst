@@ -308,3 +308,8 @@ Planted faults broke on the second variant
 The first whole run of jalousie's configuration after jalousie_hp was added caught three of its six planted faults and stopped on the other three (``signoff run signoff/jalousie.toml`` at commit d524e47). The driver fault no longer applied, because the driver's output stages had taken their multipliers, and the fault gate_resistor_tenth stopped in its build, because ``make layout`` now draws both cores and the layout script refused a gate resistor of 0.83 um on a stack member of 100 fingers. A fault whose patch or build fails is no catch. The driver patch is cut again against the driver as it is, and the two layout faults of jalousie rebuild jalousie's core alone (``make -s build/merged/jalousie_core.spice``).
 
 The next clean-clone CI run (commit e3e8568) still missed tx_shunt_gate_polarity_model. Under the fault the switch never compresses, and the model's compression sweep now rises to +32 dBm before it places the limiter at its top, but the model's tone testbench swept only to +30 dBm, so it found no model P1dB and the bench stopped. The tone testbench now sweeps to +40 dBm. On a patched copy the model bench at tt then printed a model TX loss of 20.69 dB, which fails the row, and the clean-clone CI run of commit 89029cc caught all six of jalousie's faults.
+
+IM3 floor of the device models
+------------------------------
+
+The first iip3 runs of jalousie drove the two tones at -16, -12, -8 and -4 dBm each and took the record's content at 2.44 GHz, where no product of the two tones falls, as the simulator's floor. That bin read -150 to -190 dBm, yet IM3 at ANT read -98.7, -98.0 and -99.1 dBm at the three lowest levels, an IM3 slope of 0.7 where a cubic gives 3. Halving the time step at -12 dBm, running to 600 ns in place of 300 ns, and tightening vntol to 1 nV and abstol to 1 fA each left it within 0.2 dB. The same deck with a resistor and a capacitor in place of the switch read its products below -200 dBm, so neither the integration nor the measurement makes the floor, and it comes from the circuit's device models. At -16 dBm every odd product stands out of the record, IM5 at -106, IM7 at -112 and IM9 at -116 dBm, falling slowly with the order as a kink in a device characteristic would give, and since it is locked to the tones the empty bin cannot see it. The bench now runs one level well below the measured ones and refuses any measured IM3 that is less than 20 dB above the IM3 there. On jalousie that leaves the levels from 0 dBm a tone upwards, where the products already rise faster than 3:1, so the figure is printed with its slope.

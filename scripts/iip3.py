@@ -54,7 +54,7 @@ def simulate(variant, config, out, signoff):
         return {**result, "status": "failed", "error": why}
     levels = [figures[name] for name in sorted(figures) if re.fullmatch(r"level\d+_input_dbm", name)]
     return {**result, "status": "passed", **{name: figures[name] for name in RECORD_FIGURES},
-            "levels_dbm": [round(level, 2) for level in levels]}
+            "levels_dbm": [round(level, 2) + 0.0 for level in levels]}
 
 
 def table(results):
