@@ -72,12 +72,14 @@ The radio writes mode at any time. The sequencer synchronises it, waits until th
 
 The radio ignores ready for five clock periods after it writes mode and then waits until ready is high. ready high then always belongs to the mode last written, even when the radio reverses mode during the gap. With the default gap the new path is within 0.1 dB of its final loss about 290 ns after the mode edge (top bench, tt), of which 250 ns are the synchroniser, the glitch filter and the gap.
 
+The top bench also gives the switching time as switch datasheets give it, for both mode changes. It runs from 50 % of the mode edge until the path that turns on holds 90 % of its final RF amplitude, and until the path that turns off has fallen to 10 % of its amplitude before the edge. A path's amplitude is its own source's tone at the node it feeds, the PA tone at ANT for TX and the antenna tone at RX for RX. The other tone reaches both nodes too, so the amplitude comes from 25 ns windows that hold whole cycles of both tones (61 and 60), slid in 0.5 ns steps. Such a window averages the amplitude over its length, so an abrupt step reads up to 10 ns late. At tt (top bench, extracted core) RX falls to 10 % 127 ns after the edge to TX and TX 139 ns after the edge to RX, and TX reaches 90 % after 254 ns and RX after 266 ns. The electrical table gives the worse edge of each at every corner.
+
 Electrical characteristics
 --------------------------
 
 Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances and the kit's well junctions at the drawn areas, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, "drawn layout" is the core's boundary in the GDS that the core run checked, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the runs below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
 
-Each variant's columns come from its own runs, the whole switch and the drawn core, and a blank cell is a figure that the variant does not have. The lines marked "rated PA power" are at +3 dBm on jalousie and +15 dBm on jalousie_hp, and so is the top bench's PA tone. A figure written "> +22.0" is a lower bound. jalousie_hp's gain has not fallen 1 dB at +22 dBm, where its p1db sweep stops because ngspice stops near +24 dBm once the stacked core's wells go forward, so its P1dB is only known to lie above the top of the sweep.
+Each variant's columns come from its own runs, the whole switch and the drawn core, and a blank cell is a figure that the variant does not have. The lines marked "rated PA power" are at +3 dBm on jalousie and +15 dBm on jalousie_hp, and so is the top bench's PA tone. A figure written "> +22.0" is a lower bound. jalousie_hp's gain has not fallen 1 dB at +22 dBm, where its p1db sweep stops because ngspice stops near +24 dBm once the stacked core's wells go forward, so its P1dB is only known to lie above the top of the sweep. P0.1dB comes from the same sweep, the input power at which the gain has fallen 0.1 dB below that of the first step at -10 dBm, and it is a bound in the same way where the sweep ends first. The return loss lines give the worst |S11| of each port across the band, so they read negative.
 
 The figures come from these runs:
 
@@ -243,12 +245,28 @@ Sequencer
 
 ``rtl/jalousie_seq.sv`` is checked by three benches: its own self-checking RTL bench in Icarus (seq_rtl), the Icarus reset test that fails on any unknown output (logic_reset), and the logic bench, which runs it around two copies of the model. In the logic bench a seeded radio stand-in writes every gap from 0 to 15 and then random gaps, writes mode at random times off the clock edges, reverses mode during the gap in about half the rounds, and follows the handshake. It checks that en_tx and en_rx are never high together, that the PA's wave never reaches RX less than 25 dB down, that both enables stay low for the gap before an arm is enabled, that ready falls within four clock periods of every mode write, that ready rises for the mode last written, and that the loss of that mode is within 0.1 dB of its final value 500 ns after every write at the default gap. The flow's settings and its timing are in doc/flow.rst.
 
+Intermodulation
+---------------
+
+The iip3 bench drives TX with two tones of equal available power at 2.435 and 2.445 GHz, in TX mode with ANT and RX into 50 ohm, and reads the tones and the third-order products at 2.425 and 2.455 GHz at ANT. All four are whole multiples of 5 MHz, so one 200 ns window after 100 ns of settling holds whole cycles of each, and a second window 50 ns earlier must agree within 0.1 dB. Each product is taken against the tone beside it, IIP3 = P_in + (P_tone - P_IM3) / 2 with P_in the available power of one tone, and the bench prints the lowest over the two products and its input levels. It also prints the IM3 slope fitted over the levels, so a run off the 3:1 slope shows. The bench runs at tt only, as switch datasheets give IIP3, and the p1db bench and the stress bench's harmonics cover the corners. It sets reltol to 1e-5 and takes 64 steps a period of 2.44 GHz. With 128 steps jalousie's IIP3 moved by 0.014 dB.
+
+At low levels the kit's device models put IM3 near -98 dBm at ANT (-95 dBm on jalousie_hp) whatever the input (design failure note "IM3 floor of the device models"). The bench therefore also runs one level well below the others and requires every measured product to stand at least 20 dB above the product there, which keeps the floor's share of the intercept within about 0.4 dB. jalousie runs at 0, +2 and +4 dBm a tone with the floor at -12 dBm, and jalousie_hp at +8, +11 and +14 dBm with the floor at -8 dBm. jalousie's products clear the floor only from 0 dBm, and there they already rise faster than 3:1 (a slope of 5.3 from 0 to +4 dBm), so its IIP3 depends on the level, 37.5, 36.5 and 32.8 dBm at the three levels, and the record gives the lowest. jalousie_hp stays on the 3:1 slope (2.95), with 47.6 to 47.9 dBm at its three levels.
+
+``make iip3`` runs the bench of both variants at tt on the extracted core and writes the record below with the commit and the commands that made it. A run that fails is recorded as failed, with its last error line, and the target then fails. The electrical table takes its IIP3 from this record.
+
+.. include:: datasheet/iip3.rst
+
+S-parameter files
+-----------------
+
+``make touchstone`` writes a three-port Touchstone file for every corner and mode of both variants into build/touchstone, from the sp_tx and sp_rx benches of the same whole runs as ``make datasheet`` (build/signoff/jalousie and build/signoff/jalousie-hp). The ports are TX 1, ANT 2 and RX 3, all 50 ohm, and the sweep is that of the benches, 2.402 to 2.480 GHz in 2 MHz steps. A file is named after its variant, mode and corner, for example jalousie_hp_tx_ss_hot.s3p, and its comment lines name the run. A corner or mode missing from a run, or a garbled record, fails the target before any file is written. The files are not committed.
+
 Not simulated
 -------------
 
 * No pads, ESD protection, bond wires, package or board. The 50 ohm ports sit on the core's RF pins through the drawn wiring.
 * No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
-* No intermodulation. The harmonics come from the stress bench at each variant's rated power only, and the compression rows measure the fundamental.
+* Intermodulation only at tt, and only in TX mode with ANT matched. The harmonics come from the stress bench at each variant's rated power only, and the compression rows measure the fundamental.
 * No layout of the gate driver or of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
 * No mismatch, which does not bear on these figures. The antenna is a 50 ohm port in every bench but the stress bench, which also leaves it open.
