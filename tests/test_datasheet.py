@@ -323,3 +323,92 @@ def test_table_groups_span_their_columns():
     assert lines[1].split() == ["Variant", "jalousie_hp"]
     assert lines[2].split() == ["-" * len("Parameter"), "-" * len(lines[2].split()[1]), "-" * len("Unit")]
     assert len(lines[2].split()[1]) == len("  ".join(lines[0].split()[1:4]))
+
+
+# Lines of the electrical table that read figures the benches print
+
+def printed_run(tmp_path, figures):
+    """A run whose benches printed {bench: {name: {corner: value}}} in their post logs."""
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.folder = tmp_path
+    for bench, names in figures.items():
+        for corner in datasheet.CORNERS:
+            folder = tmp_path / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            text = "".join(f"{name} = {values[corner]}\n" for name, values in names.items())
+            (folder / "post.log").write_text(text)
+    return run
+
+
+def line(label):
+    found = [item for item in datasheet.electrical_lines() if item.label.startswith(label)]
+    assert len(found) == 1, label
+    return found[0]
+
+
+def corners(*values):
+    return dict(zip(datasheet.CORNERS, values))
+
+
+def test_port_match_lines_read_each_port_in_each_mode(tmp_path):
+    run = printed_run(tmp_path, {
+        "sp_tx": {"tx_s11_db": corners(-21.0, -19.5, -23.0, -20.0, -22.0),
+                  "rx_s33_db": corners(-1.2, -1.1, -1.3, -1.0, -1.4)},
+        "sp_rx": {"tx_s11_db": corners(-0.9, -0.8, -1.0, -0.7, -1.1),
+                  "rx_s33_db": corners(-16.0, -17.0, -15.0, -18.0, -14.5)}})
+    assert datasheet.line_cells(line("TX return loss, TX mode"), run) == ["-23.0", "-21.0", "-19.5"]
+    assert datasheet.line_cells(line("RX return loss, TX mode"), run) == ["-1.4", "-1.2", "-1.0"]
+    assert datasheet.line_cells(line("TX return loss, RX mode"), run) == ["-1.1", "-0.9", "-0.7"]
+    assert datasheet.line_cells(line("RX return loss, RX mode"), run) == ["-18.0", "-16.0", "-14.5"]
+
+
+def test_p0_1db_line_marks_the_corners_where_the_sweep_ended_first(tmp_path):
+    run = printed_run(tmp_path, {"p1db": {
+        "p0_1db_dbm": corners(11.2, 10.9, 12.3, 22.0, 22.0),
+        "p0_1db_within_sweep": corners(1, 1, 1, 0, 0)}})
+    assert datasheet.line_cells(line("Input P0.1dB"), run) == ["10.9", "11.2", "> +22.0"]
+
+
+@pytest.mark.parametrize("on, off", [((266.0, 250.0, 270.5, 240.0, 245.0), (139.0, 150.2, 120.0, 130.0, 125.0)),
+                                     ((240.0, 245.0, 250.0, 266.0, 270.5), (150.2, 139.0, 130.0, 125.0, 120.0))])
+def test_switching_lines_give_the_spread_of_the_worse_edge(tmp_path, on, off):
+    run = printed_run(tmp_path, {"top": {"switch_on_ns": corners(*on), "switch_off_ns": corners(*off)}})
+    assert datasheet.line_cells(line("Switching on"), run) == ["240", f"{on[0]:.0f}", "270"]
+    assert datasheet.line_cells(line("Switching off"), run) == ["120", f"{off[0]:.0f}", "150"]
+
+
+def iip3_record(path, **changes):
+    entries = {variant: {"variant": variant, "status": "passed", "iip3_dbm": value, "im3_slope": slope,
+                         "im3_above_floor_db": 23.0, "commit": "abc1234", "clean": True,
+                         "command": f"signoff sim signoff/{variant}.toml iip3 --corner tt"}
+               for variant, value, slope in (("jalousie", 32.79, 5.36), ("jalousie_hp", 47.57, 2.95))}
+    for variant, change in changes.items():
+        entries[variant].update(change)
+    path.write_text("".join(f".. iip3-record {json.dumps(entry)}\n" for entry in entries.values()))
+    return path
+
+
+class Named:
+    def __init__(self, variant):
+        self.variant = variant
+
+
+def test_iip3_line_and_run_text_come_from_the_record(tmp_path):
+    runs = [Named("jalousie"), Named("jalousie_hp")]
+    for run in runs:
+        run.name = f"runs of {run.variant}"
+    datasheet.attach_iip3(runs, iip3_record(tmp_path / "iip3.rst", jalousie_hp={"clean": False}))
+    assert datasheet.line_cells(line("Input IP3"), runs[0]) == ["", "32.8 (IM3 slope 5.4)", ""]
+    assert datasheet.line_cells(line("Input IP3"), runs[1]) == ["", "47.6 (IM3 slope 3.0)", ""]
+    text = datasheet.runs_text(runs)
+    assert "* jalousie, IIP3: make iip3 at commit abc1234 (``signoff sim signoff/jalousie.toml" in text
+    assert "* jalousie_hp, IIP3: make iip3 at commit abc1234 with uncommitted changes" in text
+
+
+def test_iip3_record_must_hold_a_passed_run_of_every_variant(tmp_path):
+    runs = [Named("jalousie"), Named("jalousie_hp")]
+    failed = {"status": "failed", "error": "error: ngspice failed on iip3_2.sp (exit 1)"}
+    with pytest.raises(MeasurementError, match="recorded jalousie_hp's run as failed: error: ngspice failed"):
+        datasheet.attach_iip3(runs, iip3_record(tmp_path / "failed.rst", jalousie_hp=failed))
+    with pytest.raises(MeasurementError, match="recorded no run of jalousie_xl"):
+        datasheet.attach_iip3([Named("jalousie_xl")], iip3_record(tmp_path / "iip3.rst"))
