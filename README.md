@@ -110,7 +110,7 @@ After every write of mode the radio ignores ready for five clock periods and the
 | jalousie_meas | Python measurement (numpy, scikit-rf) that turns what the decks write into figures, and the command benches arms, model, stress (device voltages and harmonics at a rated PA power) and merge_check (the merged against the per-finger core) |
 | tests | pytest tests of the measurement, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | The sign-off configurations (jalousie and jalousie_hp for the whole switch, core and core_hp for the drawn cores), their locked limits and the pending list |
-| scripts | variant_decks.py, which writes a variant's copy of a bench deck (make decks), well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and takes the area junction out of its well capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
+| scripts | variant_decks.py, which writes a variant's copy of a bench deck (make decks), well_diodes.py, which writes the PDK's well junction cards with their series resistance in ngspice's units (make models), merge_fingers.py, which merges the identical fingers of Magic's extraction and takes the area junction out of its well capacitors (make layout), datasheet.py, which draws the datasheet's curves and tables from a whole run (make datasheet), touchstone.py, which writes the sp benches of whole runs as .s3p files (make touchstone), iip3.py, which runs the iip3 bench of both variants at tt and records it in doc/datasheet/iip3.rst (make iip3), and crossed_corners.toml, the corners between the locked ones, which is run by hand and not by CI |
 | doc | The datasheet with its generated tables and curves in doc/datasheet, the design review table, design failure notes, the layout, flow and crossed-corner notes and the picture of the drawn core |
 
 ## Tools
@@ -126,4 +126,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `make touchstone` writes the S-parameters of the same runs as Touchstone files into build/touchstone. `make iip3` runs the two-tone bench of both variants at tt and records the figures that `make datasheet` reads. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
