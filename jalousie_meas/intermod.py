@@ -121,22 +121,27 @@ def level_figures(time, source, load, where):
             "gain_db": float(np.mean(last["tones"])) - power}
 
 
+def check_levels(levels, floor_dbm):
+    """Refuse input levels that cannot give a slope, or a floor's level too close to them, before any run."""
+    levels = sorted(levels)
+    if len(levels) < 2:
+        raise MeasurementError(f"{len(levels)} input levels, the IM3 slope needs at least two")
+    if np.any(np.diff(levels) < 1.0):
+        raise MeasurementError(f"input levels {', '.join(f'{value:g}' for value in levels)} dBm lie closer "
+                               f"than 1 dB")
+    if floor_dbm > levels[0] - FLOOR_BELOW_DB:
+        raise MeasurementError(f"the floor's level of {floor_dbm:g} dBm is less than {FLOOR_BELOW_DB:g} dB "
+                               f"below the lowest level, {levels[0]:g} dBm")
+
+
 def intercept(levels, floor):
     """The bench's figures from the figures of every level and of the floor's level.
 
     IIP3 is the lowest of the levels' intercepts. The IM3 slope is fitted
     over all levels, and a run off the 3:1 slope shows there.
     """
-    if len(levels) < 2:
-        raise MeasurementError(f"{len(levels)} input levels, the IM3 slope needs at least two")
     levels = sorted(levels, key=lambda found: found["input_dbm"])
     power = np.array([found["input_dbm"] for found in levels])
-    if np.any(np.diff(power) < 1.0):
-        raise MeasurementError(f"input levels {', '.join(f'{value:.3g}' for value in power)} dBm lie closer "
-                               f"than 1 dB")
-    if floor["input_dbm"] > power[0] - FLOOR_BELOW_DB:
-        raise MeasurementError(f"the floor's level of {floor['input_dbm']:.1f} dBm is less than {FLOOR_BELOW_DB:g} dB "
-                               f"below the lowest level, {power[0]:.1f} dBm")
     im3 = np.array([found["im3_dbm"] for found in levels])
     above = float(np.min(im3) - floor["im3_dbm"])
     if above < FLOOR_MARGIN_DB:
@@ -159,6 +164,7 @@ def measure(folder, header, netlist, root, levels=LEVELS_DBM, floor_dbm=FLOOR_DB
     if steps_per_period != int(steps_per_period) or steps_per_period < MIN_STEPS_PER_PERIOD:
         raise MeasurementError(f"{steps_per_period} steps a period is not a whole number of at least "
                                f"{MIN_STEPS_PER_PERIOD}")
+    check_levels(levels, floor_dbm)
     folder = Path(folder)
     variant = arms.variant_of(netlist, root, top)
     step = 1 / 2.44e9 / steps_per_period

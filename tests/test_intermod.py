@@ -71,7 +71,7 @@ def fake_ngspice(tmp_path):
     return path
 
 
-def bench(tmp_path, fake_ngspice, levels=intermod.LEVELS_DBM, floor_dbm=intermod.FLOOR_DBM, steps=32):
+def bench(tmp_path, fake_ngspice, levels=intermod.LEVELS_DBM, floor_dbm=intermod.FLOOR_DBM, steps=16):
     return intermod.measure(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", ROOT,
                             levels, floor_dbm, steps_per_period=steps, ngspice=str(fake_ngspice))
 
@@ -119,8 +119,8 @@ def test_the_worse_product_sets_the_intercept(tmp_path, fake_ngspice, monkeypatc
 
 
 def test_halving_the_step_does_not_move_the_intercept(tmp_path, fake_ngspice):
-    coarse = bench(tmp_path, fake_ngspice, steps=32)["iip3_dbm"]
-    fine = bench(tmp_path, fake_ngspice, steps=64)["iip3_dbm"]
+    coarse = bench(tmp_path, fake_ngspice, steps=16)["iip3_dbm"]
+    fine = bench(tmp_path, fake_ngspice, steps=32)["iip3_dbm"]
     assert fine == pytest.approx(coarse, abs=0.01)
 
 
@@ -130,15 +130,16 @@ def test_refuses_products_near_the_floor(tmp_path, fake_ngspice, monkeypatch):
         bench(tmp_path, fake_ngspice)
 
 
-def test_refuses_levels_it_cannot_fit(tmp_path, fake_ngspice):
+def test_refuses_levels_it_cannot_fit_before_running(tmp_path, fake_ngspice):
     with pytest.raises(MeasurementError, match="1 input levels"):
         bench(tmp_path, fake_ngspice, levels=(0.0,))
     with pytest.raises(MeasurementError, match="closer than 1 dB"):
         bench(tmp_path, fake_ngspice, levels=(0.0, 0.5))
-    with pytest.raises(MeasurementError, match="floor's level of -3.0 dBm is less than 6 dB below"):
+    with pytest.raises(MeasurementError, match="floor's level of -3 dBm is less than 6 dB below"):
         bench(tmp_path, fake_ngspice, floor_dbm=-3.0)
     with pytest.raises(MeasurementError, match="steps a period"):
         bench(tmp_path, fake_ngspice, steps=8)
+    assert list((tmp_path / "run").iterdir()) == []
 
 
 def test_refuses_a_record_cut_short(tmp_path, fake_ngspice, monkeypatch):
