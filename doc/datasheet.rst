@@ -252,7 +252,7 @@ The iip3 bench drives TX with two tones of equal available power at 2.435 and 2.
 
 At low levels the kit's device models put IM3 near -98 dBm at ANT (-95 dBm on jalousie_hp) whatever the input (design failure note "IM3 floor of the device models"). The bench therefore also runs one level well below the others and requires every measured product to stand at least 20 dB above the product there, which keeps the floor's share of the intercept within about 0.4 dB. jalousie runs at 0, +2 and +4 dBm a tone with the floor at -12 dBm, and jalousie_hp at +8, +11 and +14 dBm with the floor at -8 dBm. jalousie's products clear the floor only from 0 dBm, and there they already rise faster than 3:1 (a slope of 5.3 from 0 to +4 dBm), so its IIP3 depends on the level, 37.5, 36.5 and 32.8 dBm at the three levels, and the record gives the lowest. jalousie_hp stays on the 3:1 slope (2.95), with 47.6 to 47.9 dBm at its three levels. These figures come from the run of the record below, whose bench folders (build/iip3) keep every level's figures.
 
-``make iip3`` runs the bench of both variants at tt on the extracted core and writes the record below with the commit and the commands that made it. A run that fails is recorded as failed, with its last error line, and the target then fails. The electrical table takes its IIP3 from this record.
+``make iip3`` runs the bench of both variants at tt on the extracted core and writes the record below with the commit and the commands that made it. A run that fails is recorded as failed, with its last error line, and the target then fails. The electrical table takes its IIP3 from this record. No row uses the bench, so a whole ``signoff run`` skips it and only ``make iip3`` runs it.
 
 .. include:: datasheet/iip3.rst
 

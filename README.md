@@ -126,4 +126,4 @@ make top
 make test
 ```
 
-A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `make touchstone` writes the S-parameters of the same runs as Touchstone files into build/touchstone. `make iip3` runs the two-tone bench of both variants at tt and records the figures that `make datasheet` reads. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
+A single bench runs at one corner with `signoff sim signoff/jalousie.toml BENCH --corner tt` (or `signoff/jalousie_hp.toml` for the stacked variant), after `make cosim models layout decks` has built the sequencer's d_cosim library, the well junction cards, both drawn cores with their merged extractions, and jalousie_hp's decks. `make logic-bench` runs the sequencer around the model in Icarus. After a change to the circuits, `make model-params` (with `VARIANT=jalousie_hp` for the stacked variant) makes the model's typical parameters again from the model bench at tt, and after whole runs of jalousie, jalousie_hp and their cores `make datasheet RUN_NAME="..." HP_RUN_NAME="..."` draws the datasheet's curves and tables of both variants from them. `make touchstone` writes the S-parameters of the same runs as Touchstone files into build/touchstone. `make iip3` runs the two-tone bench of both variants at tt and records the figures that `make datasheet` reads. No row uses the iip3 bench, so a whole `signoff run` skips it. `signoff run signoff/core.toml --only drc,lvs` (or `signoff/core_hp.toml`) judges a drawing alone in seconds. The whole sign-off, as CI runs it, is `bash .ci/run`.
