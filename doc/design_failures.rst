@@ -381,3 +381,8 @@ Each attempt was drawn with the layout script, with its constants changed or its
      - not estimated
 
 The cut met1 was the strongest measure, but at 0.6 um the TX loss at tt was already 0.001 dB above that of commit 2658af3, and at 1.0 um, with met3 and met4 set back, the loss at ss_hot was 0.007 dB above it for 39.3 dB of isolation. Widening the bare li1 to 0.41 um lowered its resistance but brought it within 0.17 um of the neighbouring li1, which gave back more capacitance than it saved. A longer cut on M2 alone should have unloaded ANT in TX mode, but the ANT path is counted to the farther series arm, so M2's bare li1 added to the TX loss. The plates as met2 strips removed 7 fF at no cut, but their stacked part would be 2 um shorter, and by our path estimate that costs 0.03 to 0.04 ohm on each side, more than a small cut costs for the same capacitance. The last row shows the limit of this kind of drawing. With no facing met1 at all, M1 holds 38.6 fF and the capacitance alone would give 40.4 dB, but li1 would then carry nearly half of every finger, about 0.6 ohm more on each side of M1 by the li1 estimate, or some 0.1 dB of TX loss. A further 1.4 dB at ss_hot without loss needs another finger arrangement, for example drains and sources collected in more than two bands along the finger, which the present plates cannot route.
+
+IM3 floor of the device models
+------------------------------
+
+The first iip3 runs of jalousie drove the two tones at -16, -12, -8 and -4 dBm each and took the record's content at 2.44 GHz, where no product of the two tones falls, as the simulator's floor. That bin read -150 to -190 dBm, yet IM3 at ANT read -98.7, -98.0 and -99.1 dBm at the three lowest levels, an IM3 slope of 0.7 where a cubic gives 3. Halving the time step at -12 dBm, running to 600 ns in place of 300 ns, and tightening vntol to 1 nV and abstol to 1 fA each left it within 0.2 dB. The same deck with a resistor and a capacitor in place of the switch read its products below -200 dBm, so neither the integration nor the measurement makes the floor, and it comes from the circuit's device models. At -16 dBm every odd product stands out of the record, IM5 at -106, IM7 at -112 and IM9 at -116 dBm, falling slowly with the order as a kink in a device characteristic would give, and since it is locked to the tones the empty bin cannot see it. The bench now runs one level well below the measured ones and refuses any measured IM3 that is less than 20 dB above the IM3 there. On jalousie that leaves the levels from 0 dBm a tone upwards, where the products already rise faster than 3:1, so the figure is printed with its slope.
