@@ -77,7 +77,7 @@ The top bench also gives the switching time as switch datasheets give it, for bo
 Electrical characteristics
 --------------------------
 
-Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances and the kit's well junctions at the drawn areas, while the gate driver, the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not part of the drawn block. "model" is the real-number model at each corner's characterised parameters, "drawn layout" is the core's boundary in the GDS that the core run checked, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the runs below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
+Min, Typ and Max are taken over the five locked corners: tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C and -40 C, and ff at 1.98 V with low resistors and capacitors at 85 C and -40 C. Typ is tt. The From column says what was simulated. An "extracted core" figure comes from the capacitance extraction of the drawn core with its identical fingers merged, the drawn path resistances, the kit's well junctions at the drawn areas and Magic's extraction of the drawn gate driver, while the well diodes and the kit's buffer cell that stands for the sequencer's outputs stay schematic, because they are not drawn blocks. signoff still calls such a row "on the schematic" for that reason. "model" is the real-number model at each corner's characterised parameters, "drawn layout" is the core's boundary in the GDS that the core run checked, and "routed layout" is the sequencer after the stock OpenROAD flow. The Bench column names the bench of the runs below. The crossings between the locked corners were run once by hand, and doc/corners.rst lists them.
 
 Each variant's columns come from its own runs, the whole switch and the drawn core, and a blank cell is a figure that the variant does not have. The lines marked "rated PA power" are at +3 dBm on jalousie and +15 dBm on jalousie_hp, and so is the top bench's PA tone. A figure written "> +22.0" is a lower bound. jalousie_hp's gain has not fallen 1 dB at +22 dBm, where its p1db sweep stops because ngspice stops near +24 dBm once the stacked core's wells go forward, so its P1dB is only known to lie above the top of the sweep. P0.1dB comes from the same sweep, the input power at which the gain has fallen 0.1 dB below that of the first step at -10 dBm, and it is a bound in the same way where the sweep ends first. The return loss lines give the worst |S11| of each port across the band, so they read negative.
 
@@ -261,6 +261,25 @@ S-parameter files
 
 ``make touchstone`` writes a three-port Touchstone file for every corner and mode of both variants into build/touchstone, from the sp_tx and sp_rx benches of the same whole runs as ``make datasheet`` (build/signoff/jalousie and build/signoff/jalousie-hp). The ports are TX 1, ANT 2 and RX 3, all 50 ohm, and the sweep is that of the benches, 2.402 to 2.480 GHz in 2 MHz steps. A file is named after its variant, mode and corner, for example jalousie_hp_tx_ss_hot.s3p, and its comment lines name the run. A corner or mode missing from a run, or a garbled record, fails the target before any file is written. The files are not committed.
 
+Integration
+-----------
+
+The block to place is the analog macro, ``jalousie_macro`` or ``jalousie_hp_macro``: the drawn core with its gate driver 12 um above it, joined on metal. ``make layout`` writes its GDS into build/gds and its LEF abstract into build/lef, beside those of each core and each driver. The abstract's outline is the macro's boundary, every port is the metal under its label, and all other metal on li1 to met4 is obstruction. The GDS files and abstracts are built, not committed. The sequencer is a separate digital block, routed with the stock OpenROAD flow, whose en_tx and en_rx reach the macro through the buffer cells of the radio.
+
+=================  =======  =========  ======================================================================
+Macro pin          Layer    Direction  Use
+=================  =======  =========  ======================================================================
+tx, ant, rx        met4     inout      RF ports, through L1 and L2 to VSS off chip
+tx_return          met4     inout      TX shunt arm's return, joined to VSS beside the macro
+rx_return          met4     inout      RX shunt arm's return, joined to VSS beside the macro
+en_tx, en_rx       met2     input      Enables from the sequencer's output cells
+vdd, vss           met1     supply     VDD and VSS rails, VSS the only substrate tap
+body_m*            met1     inout      Each arm's body, for the well diode model in simulation only, left open
+dnw_m*             met1     inout      Each arm's deep n-well: tied to VDD, or on jalousie_hp left open where it floats
+=================  =======  =========  ======================================================================
+
+The macro's own configurations (signoff/macro.toml and signoff/macro_hp.toml) judge its DRC, LVS and abstract, and hold the TX loss through the whole extracted macro to the core's 2.0 dB at every corner. doc/layout.rst gives the outlines and the figures of their runs.
+
 Not simulated
 -------------
 
@@ -268,5 +287,5 @@ Not simulated
 * No noise from a transient, and no noise simulation at all. The noise figure above comes from the loss of a passive network.
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
 * Intermodulation only at tt, and only in TX mode with ANT matched. The harmonics come from the stress bench at each variant's rated power only, and the compression rows measure the fundamental.
-* No layout of the gate driver or of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
+* No layout of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
 * No mismatch, which does not bear on these figures. The antenna is a 50 ohm port in every bench but the stress bench, which also leaves it open.

@@ -71,7 +71,7 @@ The stress bench drives a constant tone at the variant's rated power into TX wit
 
 On jalousie every floating gate and body settles with a tail under 15 ns (our row arm_time_constant). The arms bench reads each body from a 1 uA step in both modes and each gate from the driver's edge, with its whole line, and takes the time constant of the tail from 1 % to 0.1 % of the step. The deep n-wells used to float behind resistors, and each then formed a second pole with its body through the p-well junction, so the bodies settled with tails of up to 24.9 ns at ss_hot. Shorter resistors and a capacitor from each deep n-well to VSS did not close the gap, so the deep n-wells are now pins of the core that the top level ties to VDD, Rg and Rb sit in the window between the 15 ns tail at ss_hot and w R C of 100 at ff_cold, and L1 and L2 moved to 12 nH. The tie costs about 0.02 dB of TX loss and some of the off bodies' swing: the body forward bias at +3 dBm rose by about 0.02 V with ANT matched (doc/design_failures.rst, "Bodies settled on two poles").
 
-The extraction costs isolation and antenna match more than loss. Magic finds 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms, while the drawn paths have less resistance (0.12 to 0.29 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors were shortened to keep the floating nodes settling in time, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes, and later to 12 nH with the deep n-wells tied.
+The extraction costs isolation and antenna match more than loss. Magic first found 92 fF between the drain and source wiring of M1 and 58 fF across M2, which add to the off capacitance of the series arms. Most of it lies between the drain and source stripes along the fingers, and with the series arms' stripes narrowed and shortened and their plates split wider it is 79 fF and 49 fF, which lifts RX-mode isolation by about 0.5 dB at every corner, to 38.6 dB at ss_hot, still short of the 40 dB that we aim at (signoff/pending). The drawn paths have less resistance (0.12 to 0.27 ohm) than the schematic's estimate. Two changes followed from the extraction (doc/design_failures.rst). The arm resistors were shortened to keep the floating nodes settling in time, and L1 and L2 went from 24 to 15 nH, because the extraction adds about 90 fF at the TX and RX nodes, and later to 12 nH with the deep n-wells tied.
 
 Most of the 285 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
