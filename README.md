@@ -22,42 +22,48 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Four configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), and `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges). In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
+Eight configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges), and `signoff/macro.toml` and `signoff/macro_hp.toml` (each analog macro, the core with its driver joined on metal, kind analog, with TX loss through the whole extracted macro). Every drawn block and macro has a LEF abstract written from its GDS (layout/lef.py), which its configuration's lef check judges. In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
 
 Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver of each variant is drawn as a block of its own (layout/gate_driver.py, from circuits/gate_driver.spice, with jalousie_hp's wider output stages in the wrapper cell circuits/gate_driver_hp.spice), and the whole switch simulates Magic's extraction of it. The well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, so signoff's own row lines read "on the schematic".
 
-The columns come from the whole runs `signoff run` of all four configurations on commit d524e47 in its working tree, the runs that the datasheet names. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure. The stress figures are at each variant's rated power, +3 dBm for jalousie and +15 dBm for jalousie_hp, and the limits marked jalousie_hp are rows of that variant only.
+The columns come from the clean-clone CI run of commit cbab39f, the runs that the datasheet names. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure. The stress figures are at each variant's rated power, +3 dBm for jalousie and +15 dBm for jalousie_hp, and the limits marked jalousie_hp are rows of that variant only.
 
 | Figure | Limit | jalousie, tt | jalousie, worst corner | jalousie_hp, tt | jalousie_hp, worst corner | Bench |
 |---|---|---|---|---|---|---|
 | TX insertion loss at 2.44 GHz | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | sp_tx |
-| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 45.5 dB | 42.4 dB (ss_hot) | 52.3 dB | 49.1 dB (ss_hot) | sp_tx |
-| Antenna return loss, TX mode | at most -9 dB | -22.5 dB | -20.1 dB (ss_hot) | -21.4 dB | -18.9 dB (ss_hot) | sp_tx |
-| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.59 dB (ss_hot) | 0.99 dB | 1.24 dB (ss_hot) | sp_rx |
-| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 41.3 dB | 38.1 dB (ss_hot) | 35.5 dB | 32.3 dB (ss_hot) | sp_rx |
-| Antenna return loss, RX mode | at most -9 dB | -19.7 dB | -17.7 dB (ss_hot) | -16.2 dB | -14.1 dB (ss_hot) | sp_rx |
+| TX isolation into RX, 2.402 to 2.480 GHz | at least 25 dB | 46.0 dB | 42.9 dB (ss_hot) | 52.8 dB | 49.6 dB (ss_hot) | sp_tx |
+| Antenna return loss, TX mode | at most -9 dB | -22.9 dB | -20.4 dB (ss_hot) | -21.6 dB | -19.1 dB (ss_hot) | sp_tx |
+| RX insertion loss at 2.44 GHz | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | 0.98 dB | 1.23 dB (ss_hot) | sp_rx |
+| RX isolation into TX, 2.402 to 2.480 GHz | at least 25 dB | 41.8 dB | 38.6 dB (ss_hot) | 36.0 dB | 32.7 dB (ss_hot) | sp_rx |
+| Antenna return loss, RX mode | at most -9 dB | -20.1 dB | -18.0 dB (ss_hot) | -16.6 dB | -14.4 dB (ss_hot) | sp_rx |
 | TX input 1 dB compression point | at least +6 dBm | +15.4 dBm | +14.3 dBm (ff_cold) | above +22.0 dBm | above +22.0 dBm (every corner) | p1db |
+| TX input 0.1 dB compression point |  | +11.2 dBm | +10.1 dBm (ff_hot) | above +22.0 dBm | above +22.0 dBm (every corner) | p1db |
+| TX input IP3, two tones at 2.435 and 2.445 GHz (make iip3) |  | +32.8 dBm (IM3 slope 5.4) | tt only | +47.6 dBm (IM3 slope 3.0) | tt only | iip3 |
 | Static supply current, TX and RX mode | at most 4 uA | 1.1 nA | tt only | 6.0 nA | tt only | idd |
 | TX loss, whole circuit with sequencer | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.53 dB | 0.59 dB (ss_hot) | top |
-| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.46 dB | 0.58 dB (ss_hot) | 0.98 dB | 1.22 dB (ss_hot) | top |
+| RX loss, whole circuit with sequencer | at most 2.5 dB | 0.45 dB | 0.57 dB (ss_hot) | 0.98 dB | 1.21 dB (ss_hot) | top |
 | Settling to 0.1 dB after a mode edge | at most 500 ns | 285 ns | 285 ns (every corner) | 285 ns | 290 ns (ss_hot) | top |
+| Switching on, 50 % of mode to 90 % of RF, worse edge |  | 266 ns | 266 ns (ss_hot) | 262 ns | 263 ns (ff_cold) | top |
+| Switching off, 50 % of mode to 10 % of RF, worse edge |  | 139 ns | 141 ns (ss_hot) | 140 ns | 142 ns (ss_hot) | top |
 | Series gate overlap at the minimum gap | 0 ns | 0 ns | 0 ns (every corner) | 0 ns | 0 ns (every corner) | bbm |
-| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 127 | 103 (ff_cold) | 58 | 43 (ff_cold) | arms |
-| Slowest settling tail of any gate or body | at most 15 ns | 11.5 ns | 14.6 ns (ss_hot) | 13.0 ns | 16.9 ns (ss_hot) | arms |
+| Arm resistors, worst w R C at 2.44 GHz | at least 100 | 127 | 104 (ff_cold) | 57 | 43 (ff_cold) | arms |
+| Slowest settling tail of any gate or body | at most 15 ns | 11.5 ns | 14.7 ns (ss_hot) | 13.0 ns | 16.9 ns (ss_hot) | arms |
 | TX insertion loss, drawn core alone (core configurations) | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | sp_tx |
-| Model minus transistor TX loss, magnitude | at most 0.25 dB | 0.0030 dB | 0.0043 dB (ff_cold) | 0.0038 dB | 0.0044 dB (ff_hot) | model |
-| Model TX loss at the driver's gate levels | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.53 dB | 0.59 dB (ss_hot) | model |
-| Merged against per-finger core, largest difference | at most 0.01 dB | 1e-11 dB | tt only | 4e-10 dB | tt only | merge_check |
+| TX insertion loss, whole extracted macro (macro configurations) | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | sp_tx |
+| Slowest gate driver output edge, 10 to 90 % (driver configurations) | at most 12.5 ns | 4.85 ns | 6.68 ns (ss_cold) | 2.92 ns | 4.58 ns (ss_cold) | driver_edge |
+| Model minus transistor TX loss, magnitude | at most 0.25 dB | 0.0029 dB | 0.0042 dB (ff_cold) | 0.0038 dB | 0.0044 dB (ff_hot) | model |
+| Model TX loss at the driver's gate levels | at most 2.0 dB | 0.34 dB | 0.42 dB (ss_hot) | 0.52 dB | 0.59 dB (ss_hot) | model |
+| Merged against per-finger core, largest difference | at most 0.01 dB | 1e-10 dB | tt only | 1e-10 dB | tt only | merge_check |
 | Off device or member, largest Vds, Vgs or Vgd, ANT matched | at most 1.95 V (jalousie_hp) | 0.45 V | 0.45 V (every corner) | 0.52 V | 0.53 V (ss_hot) | stress |
 | Off device or member, largest Vds, Vgs or Vgd, ANT open | at most 1.95 V (jalousie_hp) | 0.86 V | 0.87 V (ff_cold) | 1.00 V | 1.00 V (ff_hot) | stress |
 | Off body forward bias, ANT matched | at most 0.3 V (jalousie_hp; stretch on jalousie) | 0.26 V | 0.27 V (ss_cold) | 0.27 V | 0.27 V (ff_cold) | stress |
-| Least reverse bias of any p-well junction | at least 0 V (jalousie_hp) | 1.10 V | 0.93 V (ss_cold) | 0.55 V | 0.37 V (ss_cold) | stress |
+| Least reverse bias of any p-well junction | at least 0 V (jalousie_hp) | 1.10 V | 0.93 V (ss_cold) | 0.54 V | 0.37 V (ss_cold) | stress |
 | Least reverse bias of any deep n-well junction | at least 0 V (jalousie_hp) | 1.80 V | 1.62 V (ss_hot) | 0.21 V | 0.06 V (ss_cold) | stress |
 | Highest PA power inside the models' range, every device |  | +4.2 dBm | +4.0 dBm (ss_cold) | +16.1 dBm | +15.8 dBm (ff_cold) | stress |
-| H2 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -53.3 dBm | -50.9 dBm (ss_hot) | -49.3 dBm | -45.3 dBm (ss_hot) | stress |
-| H3 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -83.9 dBm | -76.3 dBm (ff_hot) | -59.4 dBm | -56.2 dBm (ss_hot) | stress |
+| H2 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -53.3 dBm | -50.9 dBm (ss_hot) | -49.3 dBm | -45.2 dBm (ss_hot) | stress |
+| H3 at ANT, rated power, ANT matched (stretch) | at most -41.2 dBm | -83.8 dBm | -76.2 dBm (ff_hot) | -59.4 dBm | -56.2 dBm (ss_hot) | stress |
 | Body forward bias, ANT matched or open (stretch on jalousie) | at most 0.3 V | 0.48 V | 0.49 V (ss_cold) | 0.48 V | 0.49 V (ff_cold) | stress |
-| On arm gate to drain, source or body (stretch) | at most 1.98 V | 1.94 V | 2.10 V (ff_hot) | 2.07 V | 2.22 V (ff_hot) | stress |
+| On arm gate to drain, source or body (stretch) | at most 1.98 V | 1.94 V | 2.10 V (ff_hot) | 2.07 V | 2.21 V (ff_hot) | stress |
 
 jalousie is the part for a PA of up to +3 dBm: it has the lower loss (0.34 against 0.52 dB to the antenna and 0.46 against 0.99 dB to the LNA at tt) on a core of 7,961 um2. jalousie_hp is the part for a PA of up to +15 dBm, on a core of 42,663 um2 (822 by 52 um): every device stays inside the range of the kit's models up to +15.8 dBm of PA power at its worst corner, where jalousie's leave it at +4.0 dBm. The highest PA power in the table counts the off devices' peaks and body forward bias and every well junction of every device, the on arm included. The on arm's gate sits at the supply, which at ff is already the models' 1.95 V, so it is a stretch row of its own.
 
