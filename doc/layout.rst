@@ -646,7 +646,7 @@ Every port of the macro's schematic (``circuits/jalousie_macro.spice``, ``circui
 
 ``make layout`` draws both macros, extracts each with ``signoff extract`` of its own configuration and merges its fingers as for the cores, into ``build/merged/jalousie_macro.spice`` and ``build/merged/jalousie_hp_macro.spice``. ``signoff/macro.toml`` and ``signoff/macro_hp.toml`` judge the drawing (DRC in KLayout and Magic, netgen LVS, the LEF abstract) and the TX insertion loss through the whole extracted macro at every corner, which the core's row limits to 2.0 dB. The sp_tx deck runs unchanged, because each top level places its macro. The whole-switch configurations keep listing the core and the driver as leaf cells.
 
-In the clean-clone CI run of commit cbab39f both macro configurations end SIGNOFF PASS: DRC clean in both decks, LVS matched, the abstract true of the drawing, and a TX loss through the whole extracted macro of 0.340 dB at tt and 0.419 dB at ss_hot for ``jalousie_macro`` and 0.521 dB and 0.586 dB for ``jalousie_hp_macro``. That is within 0.0003 dB of the core alone with the driver extracted beside it, so joining the gate lines on metal adds nothing that the RF paths see.
+In the clean-clone CI run of commit cbab39f both macro configurations end SIGNOFF PASS: DRC clean in both decks, LVS matched, the abstract true of the drawing, and a TX loss through the whole extracted macro of 0.340 dB at tt and 0.419 dB at ss_hot for ``jalousie_macro`` and 0.521 dB and 0.586 dB for ``jalousie_hp_macro``. That is within 0.0003 dB of the same row in the core configurations, so joining the gate lines on metal adds nothing that the RF paths see.
 
 Abstracts
 ---------
