@@ -386,3 +386,8 @@ IM3 floor of the device models
 ------------------------------
 
 The first iip3 runs of jalousie drove the two tones at -16, -12, -8 and -4 dBm each and took the record's content at 2.44 GHz, where no product of the two tones falls, as the simulator's floor. That bin read -150 to -190 dBm, yet IM3 at ANT read -98.7, -98.0 and -99.1 dBm at the three lowest levels, an IM3 slope of 0.7 where a cubic gives 3. Halving the time step at -12 dBm, running to 600 ns in place of 300 ns, and tightening vntol to 1 nV and abstol to 1 fA each left it within 0.2 dB. The same deck with a resistor and a capacitor in place of the switch read its products below -200 dBm, so neither the integration nor the measurement makes the floor, and it comes from the circuit's device models. At -16 dBm every odd product stands out of the record, IM5 at -106, IM7 at -112 and IM9 at -116 dBm, falling slowly with the order as a kink in a device characteristic would give, and since it is locked to the tones the empty bin cannot see it. The bench now runs one level well below the measured ones and refuses any measured IM3 that is less than 20 dB above the IM3 there. On jalousie that leaves the levels from 0 dBm a tone upwards, where the products already rise faster than 3:1, so the figure is printed with its slope.
+
+The driver fault stopped the model bench
+----------------------------------------
+
+With the series arms redrawn, the planted fault tx_shunt_gate_polarity_model was no longer caught: the model bench ended with an error in place of a failing row. Under that fault M3 is on in TX mode, so the gain of the TX path never falls 1 dB, and the model bench's compression sweep rose round by round to its default ceiling of +32 dBm. At the step to +32 dBm ngspice stopped with "Timestep too small" on M1's p-well diode, driven hard forward (975.9 ns into the sweep at tt). With the drawing before the redraw the same sweep had just held. jalousie's compression point lies between +14.3 and +16.2 dBm at the five corners, so its model bench now ends the sweep at +24 dBm (``--ceiling 24``, as jalousie_hp's ends at +22 dBm). The fault then reads a model TX loss of 20.69 dB at tt on a patched copy, and the fault-free bench is unchanged, because its first round of steps up to +20 dBm already runs 2 dB past P1dB.

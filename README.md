@@ -22,7 +22,7 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 ## Results
 
-Eight configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges), and `signoff/macro.toml` and `signoff/macro_hp.toml` (each analog macro, the core with its driver joined on metal, kind analog, with TX loss through the whole extracted macro). Every drawn block and macro has a LEF abstract written from its GDS (layout/lef.py), which its configuration's lef check judges. In the clean-clone CI run of commit 89029cc, core, core_hp and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
+Eight configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges), and `signoff/macro.toml` and `signoff/macro_hp.toml` (each analog macro, the core with its driver joined on metal, kind analog, with TX loss through the whole extracted macro). Every drawn block and macro has a LEF abstract written from its GDS (layout/lef.py), which its configuration's lef check judges. In the clean-clone CI runs of commits cbab39f and d4ab135, core, core_hp, both gate drivers, both macros and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
 
 Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver of each variant is drawn as a block of its own (layout/gate_driver.py, from circuits/gate_driver.spice, with jalousie_hp's wider output stages in the wrapper cell circuits/gate_driver_hp.spice), and the whole switch simulates Magic's extraction of it. The well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, so signoff's own row lines read "on the schematic".
 
@@ -81,9 +81,9 @@ The extraction costs isolation and antenna match more than loss. Magic first fou
 
 Most of the 285 ns of settling is the sequencer itself: up to four clock periods through the synchroniser and glitch filter, then the default gap of four periods. The last 40 ns hold the gate and body settling and the 25 ns measurement window.
 
-Five planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), the sequencer without its gap clamp (sequencer_handshake and logic_bench), and on jalousie_hp a stack member's body and deep n-well pins swapped in the top level's port list (idd_tx, 46.8 uA on the schematic core at tt). The crossings between the locked corners were run by hand on jalousie's merged extraction with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98. jalousie_hp has not been run at the crossings, which stands in signoff/pending.
+Five planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver, which the fault's build step redraws into the extracted driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), the sequencer without its gap clamp (sequencer_handshake and logic_bench), and on jalousie_hp a stack member's body and deep n-well pins swapped in the top level's port list (idd_tx, 46.8 uA on the schematic core at tt). The crossings between the locked corners were run by hand on jalousie's merged extraction with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98. jalousie_hp has not been run at the crossings, which stands in signoff/pending.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 27.2 minutes of wall time and 150 minutes of CPU time on the 8 cores of the machine that ran this work, with both variants (commit 89029cc, 1632 s wall, 8789 s user and 216 s system, 645 tests), inside the 30 minutes that CI may take but close to them. An earlier run of the same work (commit e3e8568) took 24.0 minutes and 136 CPU minutes. `.ci/run` runs the four configurations side by side, because each whole-switch run keeps only part of the machine busy. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone, one configuration after the other) took 13.3 minutes of wall time and 52 minutes of CPU time (797 s wall, 3134 s of user and system time), so the second variant costs about 2 times the wall time and 2.9 times the CPU time. Times are only comparable on one machine.
+The whole of `.ci/run` on a clean clone with an empty HOME took 31.4 minutes of wall time and 213 minutes of CPU time on the 8 cores of the machine that ran this work (commit d4ab135, 1885 s wall, 12537 s user and 260 s system, 740 tests), just over the 30 minutes that CI aims at, which stands in signoff/pending. All eight configurations end as the Results section gives them. The run before it (commit cbab39f), with the tests ahead of the sign-off runs, took 31.6 minutes and 192 CPU minutes. Running the tests beside the sign-off runs and giving the drawn blocks' runs a lower priority did not shorten the run, because the eight cores are busy throughout: the runs need about 27 minutes of the whole machine, and jalousie_hp's whole-switch run is the last to end. The gate drivers' and macros' configurations, the extracted driver in every bench and the driver faults that redraw it added about 40 CPU minutes to the 150 of commit 89029cc, whose run took 27.2 minutes. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone) took 13.3 minutes of wall time and 52 minutes of CPU time. Times are only comparable on one machine.
 
 ## Ports
 
