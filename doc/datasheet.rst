@@ -72,7 +72,7 @@ The radio writes mode at any time. The sequencer synchronises it, waits until th
 
 The radio ignores ready for five clock periods after it writes mode and then waits until ready is high. ready high then always belongs to the mode last written, even when the radio reverses mode during the gap. With the default gap the new path is within 0.1 dB of its final loss about 290 ns after the mode edge (top bench, tt), of which 250 ns are the synchroniser, the glitch filter and the gap.
 
-The top bench also gives the switching time as switch datasheets give it, for both mode changes. It runs from 50 % of the mode edge until the path that turns on holds 90 % of its final RF amplitude, and until the path that turns off has fallen to 10 % of its amplitude before the edge. A path's amplitude is its own source's tone at the node it feeds, the PA tone at ANT for TX and the antenna tone at RX for RX. The other tone reaches both nodes too, so the amplitude comes from 25 ns windows that hold whole cycles of both tones (61 and 60), slid in 0.5 ns steps. Such a window averages the amplitude over its length, so an abrupt step reads up to 10 ns late. At tt (top bench, extracted core) RX falls to 10 % 127 ns after the edge to TX and TX 139 ns after the edge to RX, and TX reaches 90 % after 254 ns and RX after 266 ns. The electrical table gives the worse edge of each at every corner.
+The top bench also gives the switching time as switch datasheets give it, for both mode changes. It runs from 50 % of the mode edge until the path that turns on holds 90 % of its final RF amplitude, and until the path that turns off has fallen to 10 % of its amplitude before the edge. A path's amplitude is its own source's tone at the node it feeds, the PA tone at ANT for TX and the antenna tone at RX for RX. The other tone reaches both nodes too, so the amplitude comes from 25 ns windows that hold whole cycles of both tones (61 and 60), slid in 0.5 ns steps. Such a window averages the amplitude over its length, so an abrupt step reads up to 10 ns late. At tt (top bench of the clean-clone CI run of commit cbab39f, extracted core and driver) RX falls to 10 % 127 ns after the edge to TX and TX 139 ns after the edge to RX, and TX reaches 90 % after 254 ns and RX after 266 ns. The electrical table gives the worse edge of each at every corner.
 
 Electrical characteristics
 --------------------------
@@ -250,7 +250,7 @@ Intermodulation
 
 The iip3 bench drives TX with two tones of equal available power at 2.435 and 2.445 GHz, in TX mode with ANT and RX into 50 ohm, and reads the tones and the third-order products at 2.425 and 2.455 GHz at ANT. All four are whole multiples of 5 MHz, so one 200 ns window after 100 ns of settling holds whole cycles of each, and a second window 50 ns earlier must agree within 0.1 dB. Each product is taken against the tone beside it, IIP3 = P_in + (P_tone - P_IM3) / 2 with P_in the available power of one tone, and the bench prints the lowest over the two products and its input levels. It also prints the IM3 slope fitted over the levels, so a run off the 3:1 slope shows. The bench runs at tt only, as switch datasheets give IIP3, and the p1db bench and the stress bench's harmonics cover the corners. It sets reltol to 1e-5 and takes 64 steps a period of 2.44 GHz. Run once at tt with ``--steps-per-period 128``, jalousie's IIP3 moved by 0.014 dB.
 
-At low levels the kit's device models put IM3 near -98 dBm at ANT (-95 dBm on jalousie_hp) whatever the input (design failure note "IM3 floor of the device models"). The bench therefore also runs one level well below the others and requires every measured product to stand at least 20 dB above the product there, which keeps the floor's share of the intercept within about 0.4 dB. jalousie runs at 0, +2 and +4 dBm a tone with the floor at -12 dBm, and jalousie_hp at +8, +11 and +14 dBm with the floor at -8 dBm. jalousie's products clear the floor only from 0 dBm, and there they already rise faster than 3:1 (a slope of 5.3 from 0 to +4 dBm), so its IIP3 depends on the level, 37.5, 36.5 and 32.8 dBm at the three levels, and the record gives the lowest. jalousie_hp stays on the 3:1 slope (2.95), with 47.6 to 47.9 dBm at its three levels. These figures come from the run of the record below, whose bench folders (build/iip3) keep every level's figures.
+At low levels the kit's device models put IM3 near -98 dBm at ANT (-95 dBm on jalousie_hp) whatever the input (design failure note "IM3 floor of the device models"). The bench therefore also runs one level well below the others and requires every measured product to stand at least 20 dB above the product there, which keeps the floor's share of the intercept within about 0.4 dB. jalousie runs at 0, +2 and +4 dBm a tone with the floor at -12 dBm, and jalousie_hp at +8, +11 and +14 dBm with the floor at -8 dBm. jalousie's products clear the floor only from 0 dBm, and there they already rise faster than 3:1 (a slope of 5.4 from 0 to +4 dBm), so its IIP3 depends on the level, 37.5, 36.5 and 32.8 dBm at the three levels, and the record gives the lowest. jalousie_hp stays on the 3:1 slope (2.96), with 47.6 to 47.9 dBm at its three levels. These figures come from the run of the record below, whose bench folders (build/iip3) keep every level's figures.
 
 ``make iip3`` runs the bench of both variants at tt on the extracted core and writes the record below with the commit and the commands that made it. A run that fails is recorded as failed, with its last error line, and the target then fails. The electrical table takes its IIP3 from this record. No row uses the bench, so a whole ``signoff run`` skips it and only ``make iip3`` runs it.
 
