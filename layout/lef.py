@@ -45,23 +45,31 @@ def outline(layout, top):
     return boundary.bbox()
 
 
-def pins(layout, top, ports):
-    """{port: (layer name, Region)}: each port's connected metal under its label in the top cell."""
-    found = {}
+def labels_on_metal(layout, cell, names=None):
+    """(text, drawing layer, layer name, merged metal under the label, label point) of each label in the cell.
+
+    Where names are given, only labels of those names. Every label taken must lie on its metal.
+    """
     for drawing, label, name in METALS:
-        metal = db.Region(top.begin_shapes_rec(layout.layer(*drawing))).merged()
-        for shape in top.shapes(layout.layer(*label)).each():
-            if not shape.is_text() or shape.text_string not in ports:
+        metal = db.Region(cell.begin_shapes_rec(layout.layer(*drawing))).merged()
+        for shape in cell.shapes(layout.layer(*label)).each():
+            if not shape.is_text() or (names is not None and shape.text_string not in names):
                 continue
-            port = shape.text_string
             point = shape.text_pos
             under = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
             if under.is_empty():
-                raise AbstractError(f"label {port} on {name} lies on no {name} shape")
-            if port in found and found[port][0] != name:
-                raise AbstractError(f"port {port} is labelled on {found[port][0]} and on {name}")
-            region = found[port][1] + under if port in found else under
-            found[port] = (name, region.merged())
+                raise AbstractError(f"label {shape.text_string} on {name} lies on no {name} shape")
+            yield shape.text_string, drawing, name, under, point
+
+
+def pins(layout, top, ports):
+    """{port: (layer name, Region)}: each port's connected metal under its label in the top cell."""
+    found = {}
+    for port, _, name, under, _ in labels_on_metal(layout, top, ports):
+        if port in found and found[port][0] != name:
+            raise AbstractError(f"port {port} is labelled on {found[port][0]} and on {name}")
+        region = found[port][1] + under if port in found else under
+        found[port] = (name, region.merged())
     missing = [port for port in ports if port not in found]
     if missing:
         raise AbstractError(f"ports {', '.join(missing)} have no label on metal in cell {top.name}")

@@ -7,11 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from jalousie_core import BOUNDARY, LABEL, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, nm, snap
-from lef import AbstractError, subckt_ports
+from jalousie_core import BOUNDARY, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, Drawing, nm, snap
+from lef import AbstractError, labels_on_metal, outline, subckt_ports
 
 GATES = ("g_tx_series", "g_tx_shunt", "g_rx_series", "g_rx_shunt")
-LABEL_OF = {label: metal for metal, label in LABEL.items()}
 METALS = (MET1, MET2, MET3, MET4)
 
 # Channel between the core's top edge and the driver: one met4 track per gate
@@ -41,58 +40,37 @@ class Child:
         self.cell = layout.create_cell(name)
         self.cell.copy_tree(found)
         self.layout = layout
-        boundary = db.Region(self.cell.begin_shapes_rec(layout.layer(*BOUNDARY)))
-        if boundary.is_empty():
-            raise MacroError(f"cell {name} in {path} has no outline")
-        self.box = boundary.bbox().to_dtype(layout.dbu)
+        try:
+            self.box = outline(layout, self.cell).to_dtype(layout.dbu)
+        except AbstractError as error:
+            raise MacroError(f"{path}: {error}") from None
         self.dx = self.dy = 0.0
 
     def pins(self):
-        """{label text: (metal, DBox of the merged metal under the label)} in the child's own um."""
-        found = {}
-        for label, metal in LABEL_OF.items():
-            shapes = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*metal))).merged()
-            for text in self.cell.shapes(self.layout.layer(*label)).each():
-                if not text.is_text():
-                    continue
-                point = text.text_pos
-                under = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-                if under.is_empty():
-                    raise MacroError(f"label {text.text_string} of {self.name} lies on no metal")
-                found[text.text_string] = (metal, under.bbox().to_dtype(self.layout.dbu),
-                                           (point.x * self.layout.dbu, point.y * self.layout.dbu))
-        return found
+        """{label text: (metal, DBox of the merged metal under the label, label point)} in the child's own um."""
+        dbu = self.layout.dbu
+        try:
+            return {text: (metal, under.bbox().to_dtype(dbu), (point.x * dbu, point.y * dbu))
+                    for text, metal, _, under, point in labels_on_metal(self.layout, self.cell)}
+        except AbstractError as error:
+            raise MacroError(f"{self.name}: {error}") from None
 
     def placed(self, box):
         return box.moved(self.dx, self.dy)
 
 
-class Macro:
+class Macro(Drawing):
     def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        layout = db.Layout()
+        layout.dbu = 0.001
+        super().__init__(layout, name)
 
     def vias(self, via, x0, y0, x1, y1):
         """An array of cuts inside the overlap of two metals, inset for both enclosures."""
         size, space, inset = VIAS[via]
         x0, y0, x1, y1 = x0 + inset, y0 + inset, x1 - inset, y1 - inset
-        pitch = size + space
-        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        if x1 - x0 < size or y1 - y0 < size:
+        if not self.cuts(via, x0, y0, x1, y1, size, space):
             raise MacroError(f"no room for a cut of {via} in ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
-        left = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
-        bottom = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.box(via, x, y, x + size, y + size)
 
     def step(self, lower, upper, x0, y0, x1, y1):
         """Vias from metal lower up to metal upper over one rectangle, with the metals between."""
@@ -103,10 +81,7 @@ class Macro:
             self.vias(BELOW[metal][1], x0, y0, x1, y1)
 
     def place(self, child):
-        self.top.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(child.dx, child.dy)))
-
-    def label(self, metal, text, x, y):
-        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(db.DText(text, x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(child.dx, child.dy)))
 
 
 def draw(name, ports, core_path, core_name, driver_path, driver_name):
@@ -185,8 +160,8 @@ def draw(name, ports, core_path, core_name, driver_path, driver_name):
         metal, _, (x, y) = (core_pins if child is core else driver_pins)[port]
         macro.label(metal, port, x + child.dx, y + child.dy)
 
-    outline = core.box + driver.placed(driver.box)
-    macro.box(BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
+    bounds = core.box + driver.placed(driver.box)
+    macro.box(BOUNDARY, bounds.left, bounds.bottom, bounds.right, bounds.top)
     return macro.layout
 
 
