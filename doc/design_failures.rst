@@ -391,3 +391,8 @@ The driver fault stopped the model bench
 ----------------------------------------
 
 With the series arms redrawn, the planted fault tx_shunt_gate_polarity_model was no longer caught: the model bench ended with an error in place of a failing row. Under that fault M3 is on in TX mode, so the gain of the TX path never falls 1 dB, and the model bench's compression sweep rose round by round to its default ceiling of +32 dBm. At the step to +32 dBm ngspice stopped with "Timestep too small" on M1's p-well diode, driven hard forward (975.9 ns into the sweep at tt). With the drawing before the redraw the same sweep had just held. jalousie's compression point lies between +14.3 and +16.2 dBm at the five corners, so its model bench now ends the sweep at +24 dBm (``--ceiling 24``, as jalousie_hp's ends at +22 dBm). The fault then reads a model TX loss of 20.69 dB at tt on a patched copy, and the fault-free bench is unchanged, because its first round of steps up to +20 dBm already runs 2 dB past P1dB.
+
+The first abstract was shifted off its drawing
+----------------------------------------------
+
+The first LEF of the core moved every shape so that the outline's lower left corner sat at 0, 0, and wrote ORIGIN as well. signoff's lef check then found every pin off its net's metal (PIN tx off its net's met4 at 67.525, 20.5) and 620 pieces of metal under no PIN or OBS, because it reads the shapes in the cell's own coordinates, as the LEF definition of ORIGIN has it: the macro is shifted by ORIGIN before it is placed. ``layout/lef.py`` now keeps the shapes in the cell's coordinates and lets ORIGIN do the shift, and the check passes on both cores, both drivers and both macros.
