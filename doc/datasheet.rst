@@ -32,7 +32,9 @@ Port          Direction  Description
 TX            RF         From the PA, 50 ohm, DC at 0 V through L1
 ANT           RF         To the antenna, 50 ohm, DC at 0 V through the bleed resistor
 RX            RF         To the LNA, 50 ohm, DC at 0 V through L2
-VDD           supply     1.62 to 1.98 V, gate driver and deep n-well bias
+VDD           supply     1.62 to 1.98 V, gate driver and deep n-wells. On jalousie
+                         VDD carries RF from the deep n-wells and must be decoupled
+                         to VSS at the macro
 VSS           ground     RF and driver ground, the only substrate tap
 clk           in         32 MHz from the radio
 rst_n         in         Asynchronous assertion, synchronous release
@@ -288,4 +290,5 @@ Not simulated
 * No parasitics of L1 and L2 other than their Q, and no self-resonance in the benches. The inductor table covers them through the model's sweep.
 * Intermodulation only at tt, and only in TX mode with ANT matched. The harmonics come from the stress bench at each variant's rated power only, and the compression rows measure the fundamental.
 * No layout of the sequencer's output cell, and the well diodes are the kit's cards sized from the drawn wells. The sequencer's routed netlist is timed but not simulated.
+* Every bench takes VDD as an ideal source, which is a short at RF. jalousie's figures hold only with VDD decoupled to VSS at the macro, because each body's p-well junction couples its RF swing into its deep n-well, which is tied to VDD. Fed through a supply inductance with no decoupling, such as a routed supply or a bond wire and package, the deep n-wells resonate with it near the band, and the TX loss, RX loss and antenna match rows fail. jalousie_hp's deep n-wells float behind resistors of their own, which makes it less sensitive to the supply's impedance.
 * No mismatch, which does not bear on these figures. The antenna is a 50 ohm port in every bench but the stress bench, which also leaves it open.

@@ -248,6 +248,11 @@ A later reading of the landed design measured three figures that were held less 
      - low
      - The Makefile says which PDK file is missing, ``make top`` says what it runs and for how long, requirements.txt pins the versions that CI installs, and pd and ps include the gate edge, as Magic's do.
      - Run by hand: ``make models`` with PDK_ROOT empty and wrong, and ``signoff run signoff/core.toml --only drc,lvs`` after the perimeter change (LVS matches). CI installs the pinned packages.
+   * - 8
+     - Undecoupled supply inductance on VDD resonates with jalousie's deep n-wells near the band, failing TX loss, RX loss and antenna match.
+     - medium
+     - The ports tables require VDD decoupled to VSS at the macro.
+     - None: every bench's VDD is ideal.
 
 The stacked variant
 -------------------

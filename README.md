@@ -92,7 +92,7 @@ The whole of `.ci/run` on a clean clone with an empty HOME took 31.4 minutes of 
 | TX | RF | From the PA, 50 ohm |
 | ANT | RF | To the antenna, 50 ohm |
 | RX | RF | To the LNA, 50 ohm |
-| VDD | supply | 1.62 to 1.98 V, gate driver and deep n-wells |
+| VDD | supply | 1.62 to 1.98 V, gate driver and deep n-wells. On jalousie VDD carries RF from the deep n-wells and must be decoupled to VSS at the macro |
 | VSS | ground | RF and driver ground, substrate |
 | clk | in | 32 MHz from the radio |
 | rst_n | in | Asynchronous assertion, synchronous release |
