@@ -396,3 +396,8 @@ The first abstract was shifted off its drawing
 ----------------------------------------------
 
 The first LEF of the core moved every shape so that the outline's lower left corner sat at 0, 0, and wrote ORIGIN as well. signoff's lef check then found every pin off its net's metal (PIN tx off its net's met4 at 67.525, 20.5) and 620 pieces of metal under no PIN or OBS, because it reads the shapes in the cell's own coordinates, as the LEF definition of ORIGIN has it: the macro is shifted by ORIGIN before it is placed. ``layout/lef.py`` now keeps the shapes in the cell's coordinates and lets ORIGIN do the shift, and the check passes on both cores, both drivers and both macros.
+
+A lower priority starved the driver's runs past the time-out
+------------------------------------------------------------
+
+The clean-clone CI run of commit c7aa3ac ended in SIGNOFF FAIL for gate_driver_hp: its driver_edge bench gave no value at any of the five corners, because ngspice had not finished after signoff's 30-minute time-out. The same bench at tt, run alone with ``signoff sim signoff/gate_driver_hp.toml driver_edge --corner tt`` on that clone, passed in 1.7 minutes of wall time (2.92 ns against 12.5 ns). .ci/run started the drawn blocks' configurations at niceness 10 beside the two whole-switch runs at 0, so while the whole-switch runs kept every core busy the driver's five ngspice runs got only a small share of the processors, and the time-out counts wall time. The earlier clean-clone runs at the same priorities had passed. The lower priority had not shortened CI, so .ci/run now starts every configuration at one priority.
