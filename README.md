@@ -83,7 +83,7 @@ Most of the 285 ns of settling is the sequencer itself: up to four clock periods
 
 Five planted faults, each a patch under tests/faults whose first lines say it is a deliberate test bug, must each fail a row: a swapped TX shunt gate in the driver, which the fault's build step redraws into the extracted driver (tx_insertion_loss on the transistors, and model_tx_insertion_loss, because the model takes each arm's drive from the gate levels that the driver makes), the gate resistors typed a tenth too short (arm_resistor_factor), the fingers drawn at a wide pitch, which reaches the merged netlist through `make layout` (arm_time_constant), the sequencer without its gap clamp (sequencer_handshake and logic_bench), and on jalousie_hp a stack member's body and deep n-well pins swapped in the top level's port list (idd_tx, 46.8 uA on the schematic core at tt). The crossings between the locked corners were run by hand on jalousie's merged extraction with the deep n-wells tied, every bench but the model, merge and sequencer benches at all nine crossings (doc/corners.rst). No row that gates is missed there. As at the locked corners, the stretch row on body forward bias is missed at every crossing with ANT open, and the one on the on arm's gate at ss_cold_1v98. jalousie_hp has not been run at the crossings, which stands in signoff/pending.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 31.4 minutes of wall time and 213 minutes of CPU time on the 8 cores of the machine that ran this work (commit d4ab135, 1885 s wall, 12537 s user and 260 s system, 740 tests), just over the 30 minutes that CI aims at, which stands in signoff/pending. All eight configurations end as the Results section gives them. The run before it (commit cbab39f), with the tests ahead of the sign-off runs, took 31.6 minutes and 192 CPU minutes. Running the tests beside the sign-off runs and giving the drawn blocks' runs a lower priority did not shorten the run, because the eight cores are busy throughout: the runs need about 27 minutes of the whole machine, and jalousie_hp's whole-switch run is the last to end. The gate drivers' and macros' configurations, the extracted driver in every bench and the driver faults that redraw it added about 40 CPU minutes to the 150 of commit 89029cc, whose run took 27.2 minutes. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone) took 13.3 minutes of wall time and 52 minutes of CPU time. Times are only comparable on one machine.
+The last whole `.ci/run` on a clean clone with an empty HOME took 39.8 minutes of wall time and 255 minutes of CPU time on the 8 cores of the machine that ran this work (commit 3db413a, 2386 s wall, 15004 s user and 291 s system, 740 tests), over the 30 minutes that CI aims at, which stands in signoff/pending. All eight configurations end as the Results section gives them. Earlier clean-clone runs took 31.4 minutes and 213 CPU minutes (commit d4ab135) and, with the tests ahead of the sign-off runs, 31.6 minutes and 192 CPU minutes (commit cbab39f); what made the last run slower was not measured. Running the tests beside the sign-off runs and giving the drawn blocks' runs a lower priority did not shorten the run, and the lower priority was taken out again because it starved the drawn jalousie_hp driver's runs past signoff's 30-minute time-out in the clean-clone run of commit c7aa3ac (design failure note "A lower priority starved the driver's runs past the time-out"). The eight cores are busy throughout: the last run's 255 CPU minutes are about 32 minutes of the whole machine, and jalousie_hp's whole-switch run is the last to end. The gate drivers' and macros' configurations, the extracted driver in every bench and the driver faults that redraw it added about 40 CPU minutes to the 150 of commit 89029cc, whose run took 27.2 minutes. On the same machine the last clean-clone run before jalousie_hp (commit 41c314a, jalousie alone) took 13.3 minutes of wall time and 52 minutes of CPU time. Times are only comparable on one machine.
 
 ## Ports
 
