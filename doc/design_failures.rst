@@ -401,3 +401,8 @@ A lower priority starved the driver's runs past the time-out
 ------------------------------------------------------------
 
 The clean-clone CI run of commit c7aa3ac ended in SIGNOFF FAIL for gate_driver_hp: its driver_edge bench gave no value at any of the five corners, because ngspice had not finished after signoff's 30-minute time-out. The same bench at tt, run alone with ``signoff sim signoff/gate_driver_hp.toml driver_edge --corner tt`` on that clone, passed in 1.7 minutes of wall time (2.92 ns against 12.5 ns). .ci/run started the drawn blocks' configurations at niceness 10 beside the two whole-switch runs at 0, so while the whole-switch runs kept every core busy the driver's five ngspice runs got only a small share of the processors, and the time-out counts wall time. The earlier clean-clone runs at the same priorities had passed. The lower priority had not shortened CI, so .ci/run now starts every configuration at one priority.
+
+npc short of the far heads' contacts
+------------------------------------
+
+On the drawing of commit f3ca103 the kit's sky130A.lydrc deck, with its front-end rules on, marked 11 poly contacts in ``jalousie_core`` and 15 in ``jalousie_hp_core`` under rule licon.15, which wants npc 0.1 um around each poly contact. Each was the far head's contact of the widest resistor in a bank or of the antenna bleed. The contact in a far head ends at its poly's end, and the npc window over a bank reached only 0.095 um past the poly. signoff's deck, sky130A_mr.drc, has no licon.15, so its DRC had passed. The window now reaches 0.1 um past the poly on every side. Magic's extraction of both cores and both macros from ``make layout`` is the same byte for byte before and after the change, so no figure moves. ``tests/test_poly_contacts.py`` runs that deck on both cores, both gate drivers and both macros and reads their licon.15 markers, and the planted fault ``tests/faults/npc_short_of_far_heads.patch`` draws the window 0.095 um past the poly again.

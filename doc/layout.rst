@@ -193,6 +193,8 @@ Resistors
 
 Rg, Rb and the bleed resistor are res_high_po_0p35. Each is drawn as an odd number of straight rows of at most 16 um, joined end to end on li1, so that it starts at its stub on the arm's side of the bank and ends on the far side. There, met2 verticals take Rg to its control pin and Rb to the VSS rail. The rows of one resistor add up to the schematic's length, which LVS checks after merging them. Note that each row brings its own contact head, about 685 ohm in the kit's model, so a resistor of n rows is (n - 1) heads above the schematic's single device. The arms bench runs on the extraction and sees this. M1's Rb (15.4 um) is the one body resistor drawn in a single row, which is why its length in the schematic is longer than the others' scaling alone gives.
 
+Each bank, and the bleed resistor, lies under one rpm, p+ implant and npc window. The contact of a far head ends at its poly's end, so the npc window reaches 0.1 um past the poly on every side, the kit's npc enclosure of a poly contact (rule licon.15). signoff's deck, sky130A_mr.drc, has no licon.15. The kit's sky130A.lydrc has it among its front-end rules, which that deck leaves off as shipped, and ``tests/test_poly_contacts.py`` (run by ``make test``) runs a copy with those rules on over both cores, both gate drivers and both macros and holds their licon.15 markers to none. That deck also marks other rules on the cores, which signoff's deck passes: licon.7 and licon.8 on the resistor heads' contacts, and on the stacked core m2.3ab, m3.3ab and m4.5ab. The test does not read those markers, and they have not been examined.
+
 Path resistance
 ---------------
 

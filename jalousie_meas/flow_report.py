@@ -3,9 +3,9 @@
 import json
 import math
 import re
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .drc_report import report_items
 from .errors import MeasurementError
 
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
@@ -42,15 +42,7 @@ def route_violations(path):
 
 def drc_markers(path):
     """Markers in a KLayout DRC report database."""
-    text = read_text(path)
-    try:
-        root = ElementTree.fromstring(text)
-    except ElementTree.ParseError as error:
-        raise MeasurementError(f"{path} is not a KLayout report: {error}") from None
-    items = root.find("items")
-    if root.tag != "report-database" or items is None:
-        raise MeasurementError(f"{path} is not a KLayout report database")
-    return len(items.findall("item"))
+    return len(report_items(path)[1])
 
 
 def paths(text, name="report"):

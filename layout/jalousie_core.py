@@ -42,6 +42,9 @@ NTAP_IN, NWELL_W, DNW_IN = 0.995, 2.4, 1.5
 
 # res_high_po_0p35 rows
 RES_W, HEAD, ROW_PITCH = 0.35, 2.08, 0.8
+# npc reaches this far past a bank's poly on every side. A far head's contact ends at its poly's end,
+# and the kit's npc encloses a poly contact by 0.1 um (licon.15).
+NPC_PAST_POLY = 0.1
 MAX_BODY = 16.0
 # Rds starts in the source half, so its near end reaches the lower plate on met2.
 # Its far end returns to the upper plate on a met3 strap. Both are offsets from the split.
@@ -307,7 +310,7 @@ def implants(drawing, x0, y0, x1, y1):
     """rpm, p+ implant and npc over a block of poly resistor rows."""
     drawing.box(RPM, x0 - 0.2, y0 - 0.46, x1 + 0.2, y1 + 0.46)
     drawing.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    drawing.box(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    drawing.box(NPC, x0 - NPC_PAST_POLY, y0 - NPC_PAST_POLY, x1 + NPC_PAST_POLY, y1 + NPC_PAST_POLY)
 
 
 # One arm: device, body tap ring, n-well ring and deep n-well, its resistor bank

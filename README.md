@@ -24,7 +24,7 @@ For the radio's top-level simulation there is a real-number model of the whole s
 
 Eight configurations judge the two variants: `signoff/jalousie.toml` and `signoff/jalousie_hp.toml` (the whole switch of each, kind models, each with every locked row and rows of our own), `signoff/core.toml` and `signoff/core_hp.toml` (each drawn core, kind analog), `signoff/gate_driver.toml` and `signoff/gate_driver_hp.toml` (each drawn gate driver, kind analog, with one row of our own on its output edges), and `signoff/macro.toml` and `signoff/macro_hp.toml` (each analog macro, the core with its driver joined on metal, kind analog, with TX loss through the whole extracted macro). Every drawn block and macro has a LEF abstract written from its GDS (layout/lef.py), which its configuration's lef check judges. In the clean-clone CI runs of commits cbab39f and d4ab135, core, core_hp, both gate drivers, both macros and jalousie end `SIGNOFF PASS` (jalousie with all six of its planted faults caught), and jalousie_hp ends `SIGNOFF OPEN`: 31 of its 33 rows pass, every locked row among them, its planted fault is caught, and its two missed rows of our own stand in signoff/pending with their figures. Only `SIGNOFF PASS` is signed off, so jalousie_hp is not.
 
-Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver of each variant is drawn as a block of its own (layout/gate_driver.py, from circuits/gate_driver.spice, with jalousie_hp's wider output stages in the wrapper cell circuits/gate_driver_hp.spice), and the whole switch simulates Magic's extraction of it. The well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, so signoff's own row lines read "on the schematic".
+Both cores are drawn by the same script (layout/jalousie_core.py, described in doc/layout.rst), clean in KLayout and Magic DRC and matched in netgen LVS, with npc 0.1 um around every poly contact in the kit's sky130A.lydrc deck (rule licon.15, which signoff's deck does not have; tests/test_poly_contacts.py), and every bench runs the extracted core: Magic's capacitance extraction of the arms, their resistors, MIM capacitors and wiring, with the drawn resistance of each RF path in series with its pin. The well junctions are the kit's pw2dn and ps2dn diodes at the drawn areas, with their bias-dependent capacitance, in place of the area part of Magic's linear capacitors on the same nets, whose wiring part stays. Magic writes every finger as a device, so `make layout` merges each group of identical parallel fingers into one instance with m (scripts/merge_fingers.py), which checks that every capacitance and device count equals Magic's and that each well capacitor lost exactly its area junction, and signoff simulates that netlist through the core's `extracted` key. The gate driver of each variant is drawn as a block of its own (layout/gate_driver.py, from circuits/gate_driver.spice, with jalousie_hp's wider output stages in the wrapper cell circuits/gate_driver_hp.spice), and the whole switch simulates Magic's extraction of it. The well diodes and the kit's buffer cell that stands for the sequencer's output stay schematic, so signoff's own row lines read "on the schematic".
 
 The columns come from the clean-clone CI run of commit cbab39f, the runs that the datasheet names. Stretch rows gate nothing. tt is the typical corner (1.8 V, 27 C), and the worst corner is the worst of the five, with the corner that gave it. doc/datasheet.rst has the minimum, typical and maximum of every figure. The stress figures are at each variant's rated power, +3 dBm for jalousie and +15 dBm for jalousie_hp, and the limits marked jalousie_hp are rows of that variant only.
 
