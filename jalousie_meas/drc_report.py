@@ -1,19 +1,14 @@
 """Markers of a KLayout DRC report database (.lyrdb)."""
 
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
-from .errors import MeasurementError
+from .errors import MeasurementError, read_text
 
 
 def report_items(path):
     """The report's root element and its marker items."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
-    try:
-        root = ElementTree.fromstring(text)
+        root = ElementTree.fromstring(read_text(path))
     except ElementTree.ParseError as error:
         raise MeasurementError(f"{path} is not a KLayout report: {error}") from None
     items = root.find("items")
@@ -37,8 +32,8 @@ def rule_markers(path, rule, top_cell):
         if category not in rules:
             raise MeasurementError(f"{path} has a marker of no listed rule: {category!r}")
         if category == rule:
-            shapes = [value.text for value in item.iterfind("values/value")]
-            if len(shapes) != 1 or not item.findtext("cell"):
+            cell, shapes = item.findtext("cell"), [value.text for value in item.iterfind("values/value")]
+            if len(shapes) != 1 or not cell:
                 raise MeasurementError(f"{path} has a {rule} marker without one cell and one shape")
-            found.append((item.findtext("cell"), shapes[0]))
+            found.append((cell, shapes[0]))
     return found

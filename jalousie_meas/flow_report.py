@@ -3,22 +3,14 @@
 import json
 import math
 import re
-from pathlib import Path
 
 from .drc_report import report_items
-from .errors import MeasurementError
+from .errors import MeasurementError, read_text
 
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
 PATH_TYPE = re.compile(r"^Path Type: (\S+)\s*$", re.M)
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
 
 
 def route_violations(path):

@@ -35,25 +35,26 @@ EDGE_PAIR = re.compile(r"^edge-pair: \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)
                        r"\(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)$")
 
 
-def kit_deck(folder):
+@pytest.fixture(scope="module")
+def kit_deck(tmp_path_factory):
     """The kit's sky130A.lydrc as a plain DRC script with its front-end rules on, on one thread."""
     source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
     script = ElementTree.parse(source).getroot().findtext("text")
     for old, new in (("FEOL    = false", "FEOL    = true"), ("threads(4)", "threads(1)")):
         assert script.count(old) == 1, f"{source} no longer sets {old!r} once"
         script = script.replace(old, new)
-    deck = folder / "sky130A_feol.drc"
+    deck = tmp_path_factory.mktemp("deck") / "sky130A_feol.drc"
     deck.write_text(script)
     return deck
 
 
-def run_deck(gds, top_cell, folder):
+def run_deck(deck, gds, top_cell, folder):
     """licon.15 markers of the kit's deck on one GDS file."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     report = folder / f"{top_cell}.lyrdb"
     run = subprocess.run([klayout, "-b", "-rd", f"input={gds}", "-rd", f"report={report}",
-                          "-r", str(kit_deck(folder))], capture_output=True, text=True, timeout=600)
+                          "-r", str(deck)], capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return rule_markers(report, RULE, top_cell)
 
@@ -79,12 +80,12 @@ def draw_variant(core_module, variant, folder):
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_npc_holds_every_poly_contact(tmp_path, variant):
+def test_npc_holds_every_poly_contact(tmp_path, kit_deck, variant):
     for cell, gds in draw_variant(jalousie_core, variant, tmp_path).items():
-        assert run_deck(gds, cell, tmp_path) == [], cell
+        assert run_deck(kit_deck, gds, cell, tmp_path) == [], cell
 
 
-def test_planted_npc_short_of_the_far_heads_is_found(tmp_path):
+def test_planted_npc_short_of_the_far_heads_is_found(tmp_path, kit_deck):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "layout", copy / "layout")
     patch = ROOT / "tests/faults/npc_short_of_far_heads.patch"
@@ -94,13 +95,13 @@ def test_planted_npc_short_of_the_far_heads_is_found(tmp_path):
     spec.loader.exec_module(planted)
 
     paths = draw_variant(planted, "jalousie", tmp_path)
-    found = run_deck(paths["jalousie_core"], "jalousie_core", tmp_path)
+    found = run_deck(kit_deck, paths["jalousie_core"], "jalousie_core", tmp_path)
     # the far head of the widest resistor in each arm's bank and in the antenna bleed
     assert sorted({cell for cell, _ in found}) == ["arm_m1", "arm_m2", "arm_m3", "arm_m4", "jalousie_core"]
     assert len(found) == 11
     assert {gap(shape) for _, shape in found} == {0.095}
     # and the macro, which places that core, shows the same markers
-    assert len(run_deck(paths["jalousie_macro"], "jalousie_macro", tmp_path)) == 11
+    assert len(run_deck(kit_deck, paths["jalousie_macro"], "jalousie_macro", tmp_path)) == 11
 
 
 # The report reader
@@ -124,9 +125,9 @@ ITEM = """  <item>
   </item>"""
 
 
-def report(tmp_path, *items, text=REPORT):
+def report(tmp_path, *items):
     path = tmp_path / "block.lyrdb"
-    path.write_text(text.format(items="\n".join(ITEM.format(rule=rule, cell=cell, x=x) for rule, cell, x in items)))
+    path.write_text(REPORT.format(items="\n".join(ITEM.format(rule=rule, cell=cell, x=x) for rule, cell, x in items)))
     return path
 
 
